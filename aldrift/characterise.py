@@ -1,0 +1,131 @@
+"""Simulate, fit and hold-out check every arc of a cell at one corner."""
+
+import itertools
+import pickle
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from . import deck, kit, ngspice, sampling
+from .surrogate import TARGETS, ArcSurrogate
+
+BUILD = Path("build")
+
+
+class CharacterisationError(Exception):
+    pass
+
+
+@dataclass
+class CellResult:
+    cell: str
+    corner: str
+    arcs: list
+    boxes: list
+    surrogates: list
+    points: pd.DataFrame
+    capacitance: dict      # pin -> (rise pF, fall pF)
+    seconds: float
+    cached: bool
+    failed: list = field(default_factory=list)
+
+
+def capacitance_states(cell):
+    """Every side state of every input, for the mean charge over swing."""
+    states = []
+    names = [pin.name for pin in cell.inputs]
+    for pin in names:
+        others = [other for other in names if other != pin]
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            states.append((pin, dict(zip(others, levels))))
+    return states
+
+
+def cell_grid(cell, arcs):
+    """The kit's index grid of the cell's timing tables, which must agree over its arcs."""
+    grids = {(tuple(group.index_1), tuple(group.index_2))
+             for pin in cell.outputs for group in pin.timing}
+    if len(grids) != 1:
+        raise CharacterisationError(f"{cell.name}: its kit tables use {len(grids)} different grids")
+    index_1, index_2 = grids.pop()
+    return np.array(index_1), np.array(index_2)
+
+
+def point_frame(points, values, arcs, devices):
+    rows = []
+    for point, value in zip(points, values):
+        row = {"arc": arcs[point.arc].name, "kind": point.kind, "slew": point.slew, "load": point.load}
+        for device, shift in zip(devices, point.dvth):
+            row[f"dvth_{device.name}"] = shift
+        # a delay may be negative (slow input, early output); -1 marks a failed measure
+        good = (value is not ngspice.FAILED and all(number > -0.5 for number in value[:2])
+                and all(number > 0 for number in value[2:]))
+        for target, number in zip(TARGETS, value if good else (np.nan,) * len(TARGETS)):
+            row[target] = number * 1e9 if good else np.nan
+        row["status"] = "ok" if good else "failed"
+        rows.append(row)
+    return pd.DataFrame(rows)
+
+
+def simulate_cell(cell_name, corner, build=BUILD):
+    subckt = kit.read_subcircuit(cell_name)
+    cell = kit.read_cell(cell_name, corner)
+    header = kit.read_header(corner)
+    arcs = kit.arcs_of(cell)
+    index_1, index_2 = cell_grid(cell, arcs)
+    boxes, points = [], []
+    for number, arc in enumerate(arcs):
+        box = sampling.box_for(index_1, index_2, subckt.devices)
+        boxes.append(box)
+        points.extend(sampling.arc_points(number, box, index_1, index_2, salt=number))
+    states = capacitance_states(cell)
+    text = deck.arc_bench(subckt, cell, arcs, points, corner, header, capacitance_pins=states)
+    folder = build / "runs" / corner / cell_name
+    values, seconds, cached = ngspice.run(text, folder, len(points) + len(states), 4, build / "cache")
+
+    frame = point_frame(points, values[:len(points)], arcs, subckt.devices)
+    vdd = kit.CORNER_CONDITIONS[corner]["vdd"]
+    charges = {}
+    for (pin, _), value in zip(states, values[len(points):]):
+        if value is ngspice.FAILED:
+            raise CharacterisationError(f"{cell_name} {corner}: capacitance run of {pin} failed")
+        charges.setdefault(pin, []).append((abs(value[0]) / vdd * 1e12, abs(value[1]) / vdd * 1e12))
+    capacitance = {pin: tuple(np.mean(np.array(list_), axis=0)) for pin, list_ in charges.items()}
+    return cell, subckt, arcs, boxes, frame, capacitance, seconds, cached
+
+
+def shift_columns(frame):
+    return [column for column in frame.columns if column.startswith("dvth_")]
+
+
+def fit_cell(cell_name, corner, build=BUILD):
+    cell, subckt, arcs, boxes, frame, capacitance, seconds, cached = simulate_cell(cell_name, corner, build)
+    failed = frame[frame.status != "ok"]
+    result = CellResult(cell_name, corner, arcs, boxes, [], frame, capacitance, seconds, cached,
+                        failed=list(zip(failed.arc, failed.index)))
+    columns = ["slew", "load", *shift_columns(frame)]
+    for arc, box in zip(arcs, boxes):
+        training = frame[(frame.arc == arc.name) & frame.kind.isin(["train", "grid"])]
+        if (training.status != "ok").any():
+            # a failed training point refuses the fit for this arc
+            result.surrogates.append(None)
+            continue
+        surrogate = ArcSurrogate(box).fit(training[columns].to_numpy(), training[list(TARGETS)].to_numpy())
+        result.surrogates.append(surrogate)
+
+    out = build / "models" / corner
+    out.mkdir(parents=True, exist_ok=True)
+    frame.to_csv(build / "models" / corner / f"{cell_name}.points.csv", index=False)
+    with open(out / f"{cell_name}.pkl", "wb") as handle:
+        pickle.dump(result, handle)
+    return result
+
+
+def load_result(cell_name, corner, build=BUILD):
+    path = build / "models" / corner / f"{cell_name}.pkl"
+    if not path.is_file():
+        raise CharacterisationError(f"no fitted model of {cell_name} at {corner}; run aldrift build first")
+    with open(path, "rb") as handle:
+        return pickle.load(handle)

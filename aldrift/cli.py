@@ -1,0 +1,77 @@
+"""The aldrift command: build, verify and report."""
+
+import argparse
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import characterise, kit, liberty, report
+
+SLICE_CELLS = ("sg13g2_nand3_1", "sg13g2_a22oi_1")
+
+
+def _fit(arguments):
+    from threadpoolctl import threadpool_limits
+
+    cell, corner, build = arguments
+    started = time.monotonic()
+    # one core per worker, for ngspice and the fit alike
+    with threadpool_limits(1):
+        result = characterise.fit_cell(cell, corner, Path(build))
+    return cell, time.monotonic() - started, result.seconds, result.cached, len(result.points)
+
+
+def build(args):
+    build_dir = Path(args.build)
+    cells = args.cells or list(SLICE_CELLS)
+    for cell in cells:
+        kit.read_subcircuit(cell)
+        kit.read_cell(cell, args.corner)
+    jobs = max(1, min(args.jobs or os.cpu_count() or 1, len(cells)))
+    started = time.monotonic()
+    timings = {}
+    # the longest session first, so that two cores finish together
+    order = sorted(cells, key=lambda name: -len(kit.arcs_of(kit.read_cell(name, args.corner))))
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        for cell, wall, seconds, cached, count in pool.map(_fit, [(c, args.corner, build_dir) for c in order]):
+            timings[cell] = {"wall_s": wall, "ngspice_s": seconds, "cached": cached, "points": count}
+            print(f"{cell} {args.corner}: {count} points, ngspice {seconds:.1f} s"
+                  f"{' (cached)' if cached else ''}, {wall:.1f} s in all", flush=True)
+    total = time.monotonic() - started
+    outcome = report.finish_corner(args.corner, cells, build_dir, timings, total, jobs,
+                                   command=" ".join(["aldrift", *sys.argv[1:]]))
+    print(f"{args.corner}: wrote {outcome.library} with {len(outcome.written)} cells; "
+          f"left out {sorted(outcome.left_out) or 'none'}")
+    return 0
+
+
+def verify(args):
+    return report.verify_corner(args.corner, Path(args.build), Path(args.pending))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="aldrift")
+    sub = parser.add_subparsers(dest="command", required=True)
+    build_parser = sub.add_parser("build", help="characterise cells at a corner and write its Liberty")
+    build_parser.add_argument("--corner", default="tt", choices=sorted(kit.CORNER_LIBERTY))
+    build_parser.add_argument("--cells", nargs="*")
+    build_parser.add_argument("--jobs", type=int)
+    build_parser.add_argument("--build", default="build")
+    build_parser.set_defaults(handler=build)
+    verify_parser = sub.add_parser("verify", help="the hold-out gate of a built corner")
+    verify_parser.add_argument("--corner", default="tt", choices=sorted(kit.CORNER_LIBERTY))
+    verify_parser.add_argument("--build", default="build")
+    verify_parser.add_argument("--pending", default="signoff/pending")
+    verify_parser.set_defaults(handler=verify)
+    args = parser.parse_args(argv)
+    try:
+        return args.handler(args)
+    except (kit.KitError, characterise.CharacterisationError, liberty.LibertyError) as error:
+        print(f"aldrift: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

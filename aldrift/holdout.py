@@ -1,0 +1,98 @@
+"""The hold-out gate: surrogate against direct ngspice runs of points the fit never saw."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from .surrogate import TARGETS
+
+LIMIT_PCT = 5.0
+LIMIT_PS = 2.0
+
+
+class HoldoutError(Exception):
+    pass
+
+
+@dataclass
+class Worst:
+    arc: str
+    target: str
+    point: int
+    measured_ps: float
+    predicted_ps: float
+    error_ps: float
+    error_pct: float
+    limit_ps: float
+
+    @property
+    def passed(self):
+        return self.error_ps <= self.limit_ps
+
+
+def limit_ps(measured_ps, pct=LIMIT_PCT, floor_ps=LIMIT_PS):
+    """5 % or 2 ps, whichever is larger."""
+    return np.maximum(np.abs(measured_ps) * pct / 100.0, floor_ps)
+
+
+def worst_error(arc, target, points, measured_ps, predicted_ps):
+    """The point whose error uses the largest share of its limit."""
+    measured_ps = np.asarray(measured_ps, dtype=float)
+    predicted_ps = np.asarray(predicted_ps, dtype=float)
+    if measured_ps.size == 0 or measured_ps.shape != predicted_ps.shape:
+        raise HoldoutError(f"{arc} {target}: no hold-out points, or unequal counts")
+    if not (np.all(np.isfinite(measured_ps)) and np.all(np.isfinite(predicted_ps))):
+        raise HoldoutError(f"{arc} {target}: a hold-out point has no measurement")
+    if np.any(measured_ps <= 0):
+        raise HoldoutError(f"{arc} {target}: a non-positive measurement")
+    errors = np.abs(predicted_ps - measured_ps)
+    limits = limit_ps(measured_ps)
+    index = int(np.argmax(errors / limits))
+    return Worst(arc, target, int(points[index]), float(measured_ps[index]), float(predicted_ps[index]),
+                 float(errors[index]), float(100.0 * errors[index] / measured_ps[index]), float(limits[index]))
+
+
+REQUIRED = ("arc", "kind", "slew", "load", "status", *TARGETS)
+
+
+def read_points(path):
+    """A point file written by the build; a missing, short or garbled file is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise HoldoutError(f"measurement file {path} is missing")
+    try:
+        frame = pd.read_csv(path)
+    except Exception as error:
+        raise HoldoutError(f"measurement file {path} cannot be read: {error}") from error
+    missing = [column for column in REQUIRED if column not in frame.columns]
+    if missing:
+        raise HoldoutError(f"measurement file {path} lacks columns {missing}")
+    if frame.empty:
+        raise HoldoutError(f"measurement file {path} holds no points")
+    numeric = ["slew", "load", *TARGETS, *[c for c in frame.columns if c.startswith("dvth_")]]
+    for column in numeric:
+        if not pd.api.types.is_numeric_dtype(frame[column]):
+            raise HoldoutError(f"measurement file {path}: column {column} is not numeric")
+    return frame
+
+
+def check_cell(result, frame):
+    """Worst hold-out error of every arc and target of a fitted cell."""
+    columns = ["slew", "load", *[c for c in frame.columns if c.startswith("dvth_")]]
+    rows = []
+    for arc, surrogate in zip(result.arcs, result.surrogates):
+        held = frame[(frame.arc == arc.name) & (frame.kind == "holdout")]
+        if held.empty:
+            raise HoldoutError(f"{arc.name}: no hold-out points")
+        if (held.status != "ok").any():
+            failed = list(held.index[held.status != "ok"])
+            raise HoldoutError(f"{arc.name}: hold-out points {failed} failed in ngspice")
+        if surrogate is None:
+            raise HoldoutError(f"{arc.name}: no surrogate (a training point failed)")
+        predicted = surrogate.predict(held[columns].to_numpy()) * 1e3
+        for column, target in enumerate(TARGETS):
+            rows.append(worst_error(arc.name, target, held.index.to_numpy(),
+                                    held[target].to_numpy() * 1e3, predicted[:, column]))
+    return rows

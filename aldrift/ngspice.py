@@ -1,0 +1,114 @@
+"""Running ngspice sessions, one thread each, with results cached by deck."""
+
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+import time
+from functools import lru_cache
+from pathlib import Path
+
+from . import kit
+
+FAILED = None
+
+
+class SimulationError(Exception):
+    pass
+
+
+@lru_cache(maxsize=None)
+def version():
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
+    match = re.search(r"ngspice-(\S+)", result.stdout + result.stderr)
+    if not match:
+        raise SimulationError("cannot read the ngspice version")
+    return match.group(1)
+
+
+def model_files():
+    return sorted(path.name for path in (kit.ngspice_dir() / "models").glob("*.lib"))
+
+
+def cache_key(deck_text):
+    digest = hashlib.sha256()
+    digest.update(deck_text.encode())
+    digest.update(f"\nngspice {version()}\n".encode())
+    digest.update("\n".join(model_files()).encode())
+    return digest.hexdigest()
+
+
+def prepare_folder(folder):
+    """A run folder with the kit's .spiceinit, held to one thread."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit = (kit.ngspice_dir() / ".spiceinit").read_text()
+    # ngspice defaults to two OpenMP threads; one run owns one core here
+    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
+    return folder
+
+
+def parse_points(text, count, width):
+    """POINT lines into a list indexed by point, each a tuple of floats or FAILED."""
+    values = [FAILED] * count
+    for line in text.splitlines():
+        if not line.startswith("POINT "):
+            continue
+        words = line.split()
+        try:
+            index = int(words[1])
+        except (IndexError, ValueError) as error:
+            raise SimulationError(f"unparsed result line: {line!r}") from error
+        if not 0 <= index < count:
+            raise SimulationError(f"result line for unknown point {index}")
+        fields = words[2:]
+        if len(fields) != width:
+            values[index] = FAILED
+            continue
+        try:
+            numbers = tuple(float(field) for field in fields)
+        except ValueError:
+            values[index] = FAILED
+            continue
+        values[index] = numbers
+    return values
+
+
+def run(deck_text, folder, count, width, cache_dir, timeout_per_point=60.0):
+    """Simulate a deck in its folder, or reuse the cached result of an equal deck.
+
+    Returns (values, seconds, cached). A point whose line is missing, short or
+    unparsable is FAILED; the caller decides what a negative measurement means.
+    """
+    key = cache_key(deck_text)
+    cache_dir = Path(cache_dir)
+    cache_file = cache_dir / f"{key}.json"
+    if cache_file.is_file():
+        stored = json.loads(cache_file.read_text())
+        if stored.get("key") == key and len(stored["values"]) == count:
+            values = [tuple(value) if value is not None else FAILED for value in stored["values"]]
+            return values, stored["seconds"], True
+
+    folder = prepare_folder(folder)
+    deck_path = folder / "deck.sp"
+    deck_path.write_text(deck_text)
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    started = time.monotonic()
+    try:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=60 + timeout_per_point * count)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"ngspice timed out in {folder}") from error
+    seconds = time.monotonic() - started
+    (folder / "ngspice.log").write_text(result.stdout + "\n" + result.stderr)
+    if "POINT" not in result.stdout:
+        raise SimulationError(f"ngspice printed no result in {folder} (exit {result.returncode})")
+    values = parse_points(result.stdout, count, width)
+
+    cache_dir.mkdir(parents=True, exist_ok=True)
+    cache_file.write_text(json.dumps({"key": key, "seconds": seconds, "values": values}))
+    return values, seconds, False

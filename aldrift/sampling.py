@@ -1,0 +1,109 @@
+"""Sample points of each arc: Latin hypercube, the kit grid at zero shift, and the hold-out set."""
+
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.stats import qmc
+
+from .deck import Point
+
+TRAIN_SEED = 20261
+HOLDOUT_SEED = 90417
+SLOW_SEED = 31337
+TRAIN_COUNT = 640
+SLOW_COUNT = 160
+HOLDOUT_COUNT = 40
+
+# shift range of every device until the ageing engine sets it from the ageing file
+DVTH_RANGE = (-0.040, 0.120)
+
+
+class BoxError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Box:
+    """The fitted range of one arc: slew (ns) and load (pF) on a log scale, shifts (V) linear."""
+    slew: tuple
+    load: tuple
+    devices: tuple   # device names
+    dvth: tuple      # (low, high) per device
+
+    @property
+    def dimensions(self):
+        return 2 + len(self.devices)
+
+    def check(self, slew, load, dvth):
+        """Raise BoxError naming the first coordinate outside the box."""
+        if not self.slew[0] <= slew <= self.slew[1]:
+            raise BoxError(f"input slew {slew:.6g} ns outside the fitted box {self.slew}")
+        if not self.load[0] <= load <= self.load[1]:
+            raise BoxError(f"load {load:.6g} pF outside the fitted box {self.load}")
+        if len(dvth) != len(self.devices):
+            raise BoxError(f"{len(dvth)} shifts given for {len(self.devices)} devices")
+        for name, value, (low, high) in zip(self.devices, dvth, self.dvth):
+            if not low <= value <= high:
+                raise BoxError(f"device {name}: shift {value * 1e3:.4g} mV outside the fitted box "
+                               f"{low * 1e3:.4g} to {high * 1e3:.4g} mV")
+
+    def scale(self, rows):
+        """Map rows of (slew, load, dvth...) into the unit cube, log axes for slew and load."""
+        rows = np.atleast_2d(np.asarray(rows, dtype=float))
+        unit = np.empty_like(rows)
+        unit[:, 0] = np.log(rows[:, 0] / self.slew[0]) / np.log(self.slew[1] / self.slew[0])
+        unit[:, 1] = np.log(rows[:, 1] / self.load[0]) / np.log(self.load[1] / self.load[0])
+        for column, (low, high) in enumerate(self.dvth, start=2):
+            unit[:, column] = (rows[:, column] - low) / (high - low)
+        return unit
+
+    def unscale(self, unit):
+        unit = np.atleast_2d(np.asarray(unit, dtype=float))
+        rows = np.empty_like(unit)
+        rows[:, 0] = self.slew[0] * (self.slew[1] / self.slew[0]) ** unit[:, 0]
+        rows[:, 1] = self.load[0] * (self.load[1] / self.load[0]) ** unit[:, 1]
+        for column, (low, high) in enumerate(self.dvth, start=2):
+            rows[:, column] = low + (high - low) * unit[:, column]
+        return rows
+
+
+def box_for(index_1, index_2, devices, dvth_range=DVTH_RANGE):
+    return Box((float(index_1[0]), float(index_1[-1])), (float(index_2[0]), float(index_2[-1])),
+               tuple(device.name for device in devices), tuple(dvth_range for _ in devices))
+
+
+def hypercube(box, count, seed):
+    sampler = qmc.LatinHypercube(d=box.dimensions, seed=seed)
+    return box.unscale(sampler.random(count))
+
+
+def between(index):
+    """Midpoints of every interval of an index, the last one included."""
+    index = np.asarray(index, dtype=float)
+    return (index[:-1] + index[1:]) / 2
+
+
+def arc_points(arc_index, box, index_1, index_2, salt=0):
+    """Training and hold-out points of one arc."""
+    devices = len(box.devices)
+    zero = (0.0,) * devices
+    points = []
+    for row in hypercube(box, TRAIN_COUNT, TRAIN_SEED + salt):
+        points.append(Point(arc_index, float(row[0]), float(row[1]), tuple(float(v) for v in row[2:]), "train"))
+    # A slow ramp into a light load gives the smallest delay beside the longest crossing time,
+    # so the fit needs its densest sampling there.
+    slow = Box((float(index_1[-3]), box.slew[1]), (box.load[0], float(index_2[1])), box.devices, box.dvth)
+    for row in hypercube(slow, SLOW_COUNT, SLOW_SEED + salt):
+        points.append(Point(arc_index, float(row[0]), float(row[1]), tuple(float(v) for v in row[2:]), "train"))
+    for slew in index_1:
+        for load in index_2:
+            points.append(Point(arc_index, float(slew), float(load), zero, "grid"))
+    for row in hypercube(box, HOLDOUT_COUNT, HOLDOUT_SEED + salt):
+        points.append(Point(arc_index, float(row[0]), float(row[1]), tuple(float(v) for v in row[2:]), "holdout"))
+    # fresh points between grid lines: the diagonal of interval midpoints, and the far corners
+    slews, loads = between(index_1), between(index_2)
+    pairs = {(i, i) for i in range(min(len(slews), len(loads)))}
+    pairs |= {(len(slews) - 1, 0), (0, len(loads) - 1), (len(slews) - 1, len(loads) - 1)}
+    for i, j in sorted(pairs):
+        points.append(Point(arc_index, float(slews[i]), float(loads[j]), zero, "holdout"))
+    return points

@@ -1,0 +1,119 @@
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from aldrift.sampling import DVTH_RANGE, BoxError, arc_points, between, box_for
+
+INDEX_1 = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
+INDEX_2 = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+DEVICES = [SimpleNamespace(name=name) for name in ("XP0", "XP1", "XN0", "XN1")]
+
+
+def make_box():
+    return box_for(INDEX_1, INDEX_2, DEVICES)
+
+
+def test_box_ranges():
+    box = make_box()
+    assert box.slew == (0.0186, 2.5074)
+    assert box.load == (0.001, 0.3)
+    assert box.devices == ("XP0", "XP1", "XN0", "XN1")
+    assert box.dvth == (DVTH_RANGE,) * 4
+    assert box.dimensions == 6
+
+
+def test_corners_and_inside_accepted():
+    box = make_box()
+    low, high = DVTH_RANGE
+    for slew in box.slew:
+        for load in box.load:
+            for shift in (low, high):
+                box.check(slew, load, (shift,) * 4)
+    box.check(0.2, 0.05, (0.0, 0.01, -0.02, 0.1))
+
+
+# just outside
+def test_shift_above_top_names_device():
+    box = make_box()
+    shifts = (0.0, 0.0, DVTH_RANGE[1] + 1e-6, 0.0)
+    with pytest.raises(BoxError, match="XN0"):
+        box.check(0.2, 0.05, shifts)
+
+
+def test_shift_below_bottom_names_device():
+    box = make_box()
+    shifts = (0.0, DVTH_RANGE[0] - 1e-6, 0.0, 0.0)
+    with pytest.raises(BoxError, match="XP1"):
+        box.check(0.2, 0.05, shifts)
+
+
+def test_slew_below_range():
+    box = make_box()
+    with pytest.raises(BoxError, match="slew"):
+        box.check(INDEX_1[0] * (1 - 1e-9), 0.05, (0.0,) * 4)
+
+
+def test_load_above_range():
+    box = make_box()
+    with pytest.raises(BoxError, match="load"):
+        box.check(0.2, INDEX_2[-1] * (1 + 1e-9), (0.0,) * 4)
+
+
+@pytest.mark.parametrize("count", [0, 3, 5])
+def test_wrong_shift_count(count):
+    with pytest.raises(BoxError, match="shifts"):
+        make_box().check(0.2, 0.05, (0.0,) * count)
+
+
+# unit cube mapping
+def test_scale_round_trip():
+    box = make_box()
+    generator = np.random.default_rng(7)
+    unit = generator.random((200, box.dimensions))
+    rows = box.unscale(unit)
+
+    assert np.allclose(box.scale(rows), unit, rtol=0, atol=1e-12)
+    assert np.allclose(box.unscale(box.scale(rows)), rows, rtol=1e-12, atol=0)
+    assert np.allclose(box.scale([[box.slew[0], box.load[1], *(DVTH_RANGE[0],) * 4]]),
+                       [[0, 1, 0, 0, 0, 0]], rtol=0, atol=1e-12)
+
+
+# sample points
+def point_key(point):
+    return (point.slew, point.load, point.dvth)
+
+
+def test_points_inside_box():
+    box = make_box()
+    points = arc_points(2, box, INDEX_1, INDEX_2)
+    assert {point.kind for point in points} == {"train", "grid", "holdout"}
+    for point in points:
+        assert point.arc == 2
+        box.check(point.slew, point.load, point.dvth)
+
+
+def test_grid_is_index_product_at_zero_shift():
+    points = arc_points(0, make_box(), INDEX_1, INDEX_2)
+    grid = [point for point in points if point.kind == "grid"]
+    expected = [(slew, load, (0.0,) * 4) for slew in INDEX_1 for load in INDEX_2]
+    assert sorted(point_key(point) for point in grid) == sorted(expected)
+
+
+def test_holdout_reaches_last_interval():
+    points = arc_points(0, make_box(), INDEX_1, INDEX_2)
+    held = [point for point in points if point.kind == "holdout"]
+    assert any(INDEX_1[-2] < point.slew < INDEX_1[-1] and INDEX_2[-2] < point.load < INDEX_2[-1]
+               for point in held)
+
+    # the far corner midpoint itself, at zero shift
+    corner = (between(INDEX_1)[-1], between(INDEX_2)[-1], (0.0,) * 4)
+    assert corner in {point_key(point) for point in held}
+
+
+def test_holdout_differs_from_training():
+    points = arc_points(0, make_box(), INDEX_1, INDEX_2)
+    training = {point_key(point) for point in points if point.kind in ("train", "grid")}
+    held = [point_key(point) for point in points if point.kind == "holdout"]
+    assert held
+    assert not training.intersection(held)

@@ -1,0 +1,143 @@
+import math
+
+import pandas as pd
+import pytest
+
+from aldrift.holdout import HoldoutError, limit_ps, read_points, worst_error
+
+
+@pytest.mark.parametrize("measured, expected", [
+    (100.0, 5.0),
+    (200.0, 10.0),
+    (10.0, 2.0),
+    (40.0, 2.0),
+    (1.0, 2.0),
+])
+def test_limit_is_five_percent_or_two_ps(measured, expected):
+    assert limit_ps(measured) == pytest.approx(expected, rel=1e-12)
+
+
+# percentage limit
+def test_just_past_five_percent_fails():
+    worst = worst_error("arc", "cell_rise", [0], [200.0], [210.2])
+    assert worst.limit_ps == pytest.approx(10.0)
+    assert not worst.passed
+
+
+def test_just_inside_five_percent_passes():
+    worst = worst_error("arc", "cell_rise", [0], [200.0], [209.8])
+    assert worst.passed
+    assert worst.error_pct == pytest.approx(4.9, rel=1e-9)
+
+
+# floor limit
+def test_just_past_two_ps_fails():
+    worst = worst_error("arc", "cell_fall", [0], [20.0], [22.1])
+    assert worst.limit_ps == pytest.approx(2.0)
+    assert not worst.passed
+
+
+def test_just_inside_two_ps_passes():
+    assert worst_error("arc", "cell_fall", [0], [20.0], [21.9]).passed
+
+
+# worst point
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_is_found_in_either_order(order):
+    points = [7, 3]
+    measured = [100.0, 100.0]
+    predicted = [101.0, 104.0]
+    worst = worst_error("arc", "cell_rise", [points[i] for i in order],
+                        [measured[i] for i in order], [predicted[i] for i in order])
+    assert worst.point == 3
+    assert worst.error_ps == pytest.approx(4.0)
+    assert worst.predicted_ps == 104.0
+
+
+def test_worst_is_by_share_of_limit():
+    # 3 ps on 20 ps uses 150 % of its 2 ps floor, 4 ps on 200 ps only 40 % of its 10 ps
+    worst = worst_error("arc", "rise_transition", [11, 12], [200.0, 20.0], [204.0, 23.0])
+    assert worst.point == 12
+    assert worst.error_ps == pytest.approx(3.0)
+    assert not worst.passed
+
+
+# bad input
+@pytest.mark.parametrize("measured, predicted", [
+    ([], []),
+    ([100.0, 120.0], [100.0]),
+    ([100.0, math.nan], [100.0, 120.0]),
+    ([100.0, 120.0], [math.nan, 120.0]),
+    ([100.0, 0.0], [100.0, 1.0]),
+    ([100.0, -5.0], [100.0, -5.0]),
+])
+def test_worst_error_rejects_bad_input(measured, predicted):
+    with pytest.raises(HoldoutError, match="A1->Y"):
+        worst_error("A1->Y", "cell_rise", list(range(len(measured))), measured, predicted)
+
+
+# point files
+COLUMNS = ["arc", "kind", "slew", "load", "status",
+           "cell_rise", "cell_fall", "rise_transition", "fall_transition", "dvth_XN0"]
+
+
+def good_frame():
+    return pd.DataFrame({
+        "arc": ["nand2:A->Y:B1", "nand2:A->Y:B1"],
+        "kind": ["train", "holdout"],
+        "slew": [0.0186, 0.174],
+        "load": [0.001, 0.039],
+        "status": ["ok", "ok"],
+        "cell_rise": [0.021, 0.064],
+        "cell_fall": [0.018, 0.055],
+        "rise_transition": [0.025, 0.110],
+        "fall_transition": [0.017, 0.081],
+        "dvth_XN0": [0.0, 0.06],
+    }, columns=COLUMNS)
+
+
+def test_good_file_reads(tmp_path):
+    path = tmp_path / "points.csv"
+    good_frame().to_csv(path, index=False)
+
+    frame = read_points(path)
+    assert list(frame.columns) == COLUMNS
+    assert len(frame) == 2
+    assert frame.cell_rise.iloc[1] == pytest.approx(0.064)
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(HoldoutError, match="missing"):
+        read_points(tmp_path / "absent.csv")
+
+
+def test_empty_file(tmp_path):
+    path = tmp_path / "points.csv"
+    path.write_text("")
+    with pytest.raises(HoldoutError, match="points.csv"):
+        read_points(path)
+
+
+def test_header_only_file(tmp_path):
+    path = tmp_path / "points.csv"
+    good_frame().iloc[:0].to_csv(path, index=False)
+    with pytest.raises(HoldoutError, match="points.csv"):
+        read_points(path)
+
+
+def test_missing_column(tmp_path):
+    path = tmp_path / "points.csv"
+    good_frame().drop(columns="fall_transition").to_csv(path, index=False)
+    with pytest.raises(HoldoutError, match="lacks columns.*fall_transition"):
+        read_points(path)
+
+
+@pytest.mark.parametrize("column", ["cell_rise", "slew", "dvth_XN0"])
+def test_non_numeric_value(tmp_path, column):
+    path = tmp_path / "points.csv"
+    frame = good_frame()
+    frame[column] = frame[column].astype(object)
+    frame.loc[1, column] = "abc"
+    frame.to_csv(path, index=False)
+    with pytest.raises(HoldoutError, match=f"column {column} is not numeric"):
+        read_points(path)

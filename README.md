@@ -1,0 +1,36 @@
+# aldrift
+
+aldrift predicts how the delays of IHP sg13g2 standard cells drift under bias-temperature stress. Each cell is characterised in ngspice with a threshold shift on every transistor, a surrogate of delay and slew is fitted over input slew, load and those shifts, and Liberty is written from the surrogate for OpenSTA and Yosys.
+
+This release is the first slice: sg13g2_nand3_1 and sg13g2_a22oi_1 at the typical corner (mos_tt, 1.20 V, 25 °C), fresh. The ageing engine, the other cells and corners, the SDF calculator and the studies are not built yet. Each of them stands as a row in signoff/pending.
+
+## Commands
+
+Both commands install what they need with pip and must be run from the checkout, with `PDK_ROOT` pointing at the installed kits.
+
+| command | what it does |
+| --- | --- |
+| `make all` | characterises the cells at tt, writes build/lib/tt/aldrift_tt.lib, and runs the hold-out gate (`aldrift verify`), which writes reports/accuracy.md and reports/misses.csv |
+| `make test` | runs the tests (pytest), some of which run ngspice |
+
+`make all JOBS=N` runs N ngspice sessions at once, one per cell. Results are cached under build/cache, keyed by the SHA-256 of each deck, so a second build with the same decks simulates nothing.
+
+## Outputs
+
+| path | contents |
+| --- | --- |
+| build/lib/tt/aldrift_tt.lib | Liberty of every cell that passed the hold-out gate |
+| build/models/tt/ | the fitted surrogates and the measured points of each cell |
+| reports/accuracy.md | point counts, seeds, run times and the worst hold-out error of every arc and table |
+| reports/misses.csv | arcs whose worst hold-out error is over the limit, with that error |
+| libraries/tt/aldrift_tt.lib | committed copy of the tt library, compared with the rebuilt one by signoff |
+
+## Sign-off
+
+The project is signed off by `signoff`, a tool installed on the machine that the project needs. `signoff run signoff/aldrift.toml` reads and simulates the written Liberty again (logic, liberty, arcs and the median against the kit's tables), compares the committed library with the rebuilt one, and plants the faults of tests/faults/ in a copy. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, the one list of unmet figures and unbuilt parts. CI (.ci/run) runs both make targets and then signoff, and prints the pending list.
+
+The locked limits files under signoff/ are copies and must not be edited there.
+
+## Packages
+
+Python 3.11 with numpy, scipy, scikit-learn, pandas, matplotlib, liberty-parser and pytest from PyPI, ngspice 45, OpenSTA and Yosys. All of them are served, so no substitute is used.
