@@ -96,3 +96,29 @@ def check_cell(result, frame):
             rows.append(worst_error(arc.name, target, held.index.to_numpy(),
                                     held[target].to_numpy() * 1e3, predicted[:, column]))
     return rows
+
+
+SPEEDUP_SLEW = 0.0966
+SPEEDUP_LOAD = 0.0234
+SPEEDUP_SHIFT = 0.050
+SPEEDUP_ALLOWED_PS = 0.1
+
+
+def speedups(result, subckt):
+    """Arcs that the surrogate makes faster when one conducting device is weakened by 50 mV."""
+    from . import kit
+
+    names = [device.name for device in subckt.devices]
+    found = []
+    for arc, surrogate in zip(result.arcs, result.surrogates):
+        if surrogate is None:
+            raise HoldoutError(f"{arc.name}: no surrogate")
+        fresh = surrogate.predict([[SPEEDUP_SLEW, SPEEDUP_LOAD, *([0.0] * len(names))]])[0]
+        for edge, column in (("rise", 0), ("fall", 1)):
+            for device in kit.conducting_devices(subckt, arc, edge):
+                shifts = [SPEEDUP_SHIFT if name == device.name else 0.0 for name in names]
+                aged = surrogate.predict([[SPEEDUP_SLEW, SPEEDUP_LOAD, *shifts]])[0]
+                change_ps = (aged[column] - fresh[column]) * 1e3
+                if change_ps < -SPEEDUP_ALLOWED_PS:
+                    found.append(f"{arc.name} {edge}: +50 mV on {device.name} speeds it up by {-change_ps:.3f} ps")
+    return found

@@ -108,6 +108,9 @@ def verify_corner(corner, build, pending, reports=REPORTS):
             problems.append(f"{cell}: {error}")
             continue
         rows.extend(cell_rows)
+        result = characterise.load_result(cell, corner, build)
+        for speedup in holdout.speedups(result, kit.read_subcircuit(cell)):
+            problems.append(f"no speed-up: {speedup}")
         missed = [row for row in cell_rows if not row.passed]
         if missed and cell in in_library:
             problems.append(f"{cell} misses the hold-out gate but is in the written library")
