@@ -62,7 +62,7 @@ The points of an arc are:
      - 40
      - hold-out
    * - fresh points between grid lines, the last interval of both axes included
-     - 9
+     - 8
      - hold-out
 
 Slew and load are sampled on a log scale over the kit's first to last index, and every device shift over −40 to +120 mV until the ageing engine sets the box from the ageing file. A call of the surrogate outside its box raises an error that names the coordinate and, for a shift, the device.
