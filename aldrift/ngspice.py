@@ -56,9 +56,9 @@ def parse_points(text, count, width):
     """POINT lines into a list indexed by point, each a tuple of floats or FAILED."""
     values = [FAILED] * count
     for line in text.splitlines():
-        if not line.startswith("POINT "):
-            continue
         words = line.split()
+        if words[:1] != ["POINT"]:
+            continue
         try:
             index = int(words[1])
         except (IndexError, ValueError) as error:
@@ -109,6 +109,9 @@ def run(deck_text, folder, count, width, cache_dir, timeout_per_point=60.0):
         raise SimulationError(f"ngspice printed no result in {folder} (exit {result.returncode})")
     values = parse_points(result.stdout, count, width)
 
-    cache_dir.mkdir(parents=True, exist_ok=True)
-    cache_file.write_text(json.dumps({"key": key, "seconds": seconds, "values": values}))
+    # a session that stopped early is never cached, so that the next build runs it again
+    printed = sum(1 for line in result.stdout.splitlines() if line.split()[:1] == ["POINT"])
+    if result.returncode == 0 and printed == count:
+        cache_dir.mkdir(parents=True, exist_ok=True)
+        cache_file.write_text(json.dumps({"key": key, "seconds": seconds, "values": values}))
     return values, seconds, False
