@@ -87,7 +87,8 @@ def pending_keys(path):
 
 
 def listed(cell, corner, keys):
-    return any(cell in key and corner in key for key in keys)
+    """A cell left out of a corner stands as NAME:liberty:CELL/CORNER/present."""
+    return any(key.split(":", 1)[-1] == f"liberty:{cell}/{corner}/present" for key in keys)
 
 
 def verify_corner(corner, build, pending, reports=REPORTS):
@@ -103,14 +104,13 @@ def verify_corner(corner, build, pending, reports=REPORTS):
     rows, problems = [], []
     for cell in summary["cells"]:
         try:
-            _, cell_rows = cell_holdout(cell, corner, build)
-        except (holdout.HoldoutError, characterise.CharacterisationError) as error:
+            result, cell_rows = cell_holdout(cell, corner, build)
+            speedups = holdout.speedups(result, kit.read_subcircuit(cell))
+        except (holdout.HoldoutError, characterise.CharacterisationError, kit.KitError) as error:
             problems.append(f"{cell}: {error}")
             continue
         rows.extend(cell_rows)
-        result = characterise.load_result(cell, corner, build)
-        for speedup in holdout.speedups(result, kit.read_subcircuit(cell)):
-            problems.append(f"no speed-up: {speedup}")
+        problems.extend(f"no speed-up: {speedup}" for speedup in speedups)
         missed = [row for row in cell_rows if not row.passed]
         if missed and cell in in_library:
             problems.append(f"{cell} misses the hold-out gate but is in the written library")

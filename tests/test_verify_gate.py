@@ -21,7 +21,6 @@ def corner(tmp_path, monkeypatch):
     (build / "lib" / "tt" / "summary.json").write_text(json.dumps(summary))
     rows = {}
     monkeypatch.setattr(report, "cell_holdout", lambda cell, corner, build: (None, rows[cell]))
-    monkeypatch.setattr(report.characterise, "load_result", lambda *args: None)
     monkeypatch.setattr(report.kit, "read_subcircuit", lambda cell: None)
     monkeypatch.setattr(report.holdout, "speedups", lambda result, subckt: [])
 
@@ -56,6 +55,21 @@ def test_miss_left_out_and_listed_passes(corner, tmp_path):
     assert run(["sg13g2_a22oi_1"], ["aldrift:liberty:sg13g2_nand3_1/tt/present"]) == 0
     misses = (tmp_path / "reports" / "misses.csv").read_text().splitlines()
     assert len(misses) == 2 and "nand3" in misses[1]
+
+
+def test_miss_listed_for_another_corner_fails(corner):
+    rows, run = corner
+    rows["sg13g2_nand3_1"] = [row("nand3", 5.1)]
+    rows["sg13g2_a22oi_1"] = [row("a22oi", 1.0)]
+    assert run(["sg13g2_a22oi_1"], ["aldrift:liberty:sg13g2_nand3_1/ff/present"]) == 1
+
+
+def test_speedup_fails_the_gate(corner, monkeypatch):
+    rows, run = corner
+    rows["sg13g2_nand3_1"] = [row("nand3", 1.0)]
+    rows["sg13g2_a22oi_1"] = [row("a22oi", 1.0)]
+    monkeypatch.setattr(report.holdout, "speedups", lambda result, subckt: ["arc rise: sped up"])
+    assert run(["sg13g2_nand3_1", "sg13g2_a22oi_1"], []) == 1
 
 
 def test_miss_left_out_but_unlisted_fails(corner):
