@@ -69,6 +69,29 @@ def point_frame(points, values, arcs, devices):
     return pd.DataFrame(rows)
 
 
+def cell_drives(subckt, cell, arcs, corner, header, index_1, index_2, build=BUILD):
+    """Each arc's own output resistance per edge, from a fast ramp into the cell's largest load.
+
+    The 20 to 80 % output slew of an RC edge is RC·ln((1 − lower)/(1 − upper)). The result
+    sizes the time step and the time limit of the main session only, never a table value.
+    """
+    zero = (0.0,) * len(subckt.devices)
+    slew, load = float(index_1[0]), float(index_2[-1])
+    points = [deck.Point(number, slew, load, zero, "drive") for number in range(len(arcs))]
+    text = deck.arc_bench(subckt, cell, arcs, points, corner, header, drives=[deck.PROBE_DRIVE] * len(arcs))
+    folder = build / "runs" / corner / f"{cell.name}.drive"
+    values, _, _ = ngspice.run(text, folder, len(points), 4, build / "cache")
+    thresholds = deck.thresholds_of(header)
+    spread = np.log((1 - thresholds["slew_lower"]) / (1 - thresholds["slew_upper"]))
+    drives = []
+    for arc, value in zip(arcs, values):
+        if value is ngspice.FAILED or min(value[2:]) <= 0:
+            raise CharacterisationError(f"{arc.name} {corner}: the drive probe failed")
+        rise, fall = (slew_s / (spread * load * 1e-12) for slew_s in value[2:])
+        drives.append(deck.Drive(rise, fall))
+    return drives
+
+
 def simulate_cell(cell_name, corner, build=BUILD):
     subckt = kit.read_subcircuit(cell_name)
     cell = kit.read_cell(cell_name, corner)
@@ -80,8 +103,9 @@ def simulate_cell(cell_name, corner, build=BUILD):
         box = sampling.box_for(index_1, index_2, subckt.devices)
         boxes.append(box)
         points.extend(sampling.arc_points(number, box, index_1, index_2, salt=number))
+    drives = cell_drives(subckt, cell, arcs, corner, header, index_1, index_2, build)
     states = capacitance_states(cell)
-    text = deck.arc_bench(subckt, cell, arcs, points, corner, header, capacitance_pins=states)
+    text = deck.arc_bench(subckt, cell, arcs, points, corner, header, drives=drives, capacitance_pins=states)
     folder = build / "runs" / corner / cell_name
     values, seconds, cached = ngspice.run(text, folder, len(points) + len(states), 4, build / "cache")
 

@@ -1,6 +1,5 @@
 """SPICE decks: the aged subcircuit, the arc bench with its alter loop, and single-device benches."""
 
-import re
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
@@ -11,13 +10,15 @@ from . import kit
 
 TEMPLATES = Path(__file__).parent / "decks"
 
-# Output drive of a unit cell, used only to size stop time and time step. It is taken
-# high on purpose (a22oi_1 rising measures near 5 kohm) so that every edge settles.
-UNIT_DRIVE_OHM = 8e3
+# Output resistance taken before a cell's own drive is measured. It is high on purpose, so
+# that the time limit of the drive probe is long enough for the weakest edge.
+PROBE_DRIVE_OHM = 20e3
 SELF_LOAD = 5e-15
 EDGE_START = 20e-12
 MAX_STEP = 50e-12
-MIN_STEP = 0.2e-12
+MIN_STEP = 0.5e-12
+# a run stops once the output is this far past its last measured threshold
+STOP_MARGIN = 0.05
 
 
 class DeckError(Exception):
@@ -78,49 +79,44 @@ class Point:
     kind: str         # train, grid, holdout
 
 
-def drive_strength(cell):
-    match = re.search(r"_(\d+)$", cell)
-    return float(match.group(1)) if match else 1.0
+@dataclass(frozen=True)
+class Drive:
+    """Output resistance of one arc for each output edge, in ohm; sizes step and time limit only."""
+    rise: float
+    fall: float
+
+    def of(self, edge):
+        return self.rise if edge == "rise" else self.fall
 
 
-def edge_timing(cell, slew_ns, load_pf):
-    """Ramp length, settle time and maximum step of one point, in seconds."""
+PROBE_DRIVE = Drive(PROBE_DRIVE_OHM, PROBE_DRIVE_OHM)
+
+
+def edge_timing(slew_ns, load_pf, resistance, step_scale=1.0):
+    """Ramp length, time limit and maximum step of one output edge, in seconds.
+
+    A run normally ends well before its time limit, at the stop condition after the last
+    measured crossing, so the limit only has to be generous.
+    """
     ramp = slew_ns * 1e-9 / 0.6
-    resistance = UNIT_DRIVE_OHM / drive_strength(cell)
     output_edge = 2.2 * resistance * (load_pf * 1e-12 + SELF_LOAD)
-    settle = 3 * output_edge + 0.3e-9
-    # A slow ramp into a small load gives an output edge near a tenth of the ramp, which a
-    # fiftieth of the ramp resolved to only 1.7 % in slew; a 250th holds it to 0.1 %.
-    step = min(MAX_STEP, max(MIN_STEP, ramp / 250, output_edge / 50))
-    return ramp, settle, step
+    limit = EDGE_START + ramp + 10 * output_edge + 0.5e-9
+    # A slow ramp into a small load gives an output edge near a tenth of the ramp, whose slew
+    # a 250th of the ramp still missed by 0.18 % against a sixteenth of the step. The twelfth
+    # of the ramp caps a fast ramp into a heavy load, whose edge term alone let a 52.8 ps
+    # ramp run at 33.7 ps steps.
+    step = min(MAX_STEP, ramp / 12, max(ramp / 400, output_edge / 50))
+    step = max(MIN_STEP, step) * step_scale
+    return ramp, limit, step
 
 
-def _pulse(level_low, level_high, start, ramp, width, period):
-    return f"[ {level_low:.6g} {level_high:.6g} {start:.6g} {ramp:.6g} {ramp:.6g} {width:.6g} {period:.6g} ]"
+def _edge(level_from, level_to, ramp):
+    """One input edge after EDGE_START, held at its final level to the end of the run."""
+    return f"[ {level_from:.6g} {level_to:.6g} {EDGE_START:.6g} {ramp:.6g} {ramp:.6g} 1 2 ]"
 
 
 def _constant(level):
     return f"[ {level:.6g} {level:.6g} 0 1e-12 1e-12 1 2 ]"
-
-
-def _measures(sense, vdd, thresholds, second_edge):
-    """meas cards for both output edges of one transient, in seconds."""
-    low = thresholds["slew_lower"] * vdd
-    high = thresholds["slew_upper"] * vdd
-    vin = thresholds["input"] * vdd
-    vout = thresholds["output"] * vdd
-    if sense == "negative_unate":
-        rise_edge, fall_edge = "fall", "rise"
-    else:
-        rise_edge, fall_edge = "rise", "fall"
-    rise_td = 0.0 if rise_edge == "rise" else second_edge
-    fall_td = 0.0 if fall_edge == "rise" else second_edge
-    return [
-        f"meas tran cr trig v(in_active) val={vin:.6g} {rise_edge}=1 targ v(out) val={vout:.6g} rise=1 td={rise_td:.6g}",
-        f"meas tran cf trig v(in_active) val={vin:.6g} {fall_edge}=1 targ v(out) val={vout:.6g} fall=1 td={fall_td:.6g}",
-        f"meas tran rt trig v(out) val={low:.6g} rise=1 td={rise_td:.6g} targ v(out) val={high:.6g} rise=1 td={rise_td:.6g}",
-        f"meas tran ft trig v(out) val={high:.6g} fall=1 td={fall_td:.6g} targ v(out) val={low:.6g} fall=1 td={fall_td:.6g}",
-    ]
 
 
 def thresholds_of(header):
@@ -133,12 +129,73 @@ def thresholds_of(header):
     }
 
 
-def arc_bench(subckt, cell, arcs, points, corner, header, capacitance_pins=()):
+def input_edge(sense, output_edge):
+    """The input edge that gives an output edge in a side state of the given sense."""
+    if sense == "positive_unate":
+        return output_edge
+    if sense == "negative_unate":
+        return "fall" if output_edge == "rise" else "rise"
+    raise DeckError(f"an arc in one side state must be unate, not {sense}")
+
+
+def _edge_run(pin, output_edge, sense, vdd, thresholds, ramp, limit, step):
+    """Cards of one transient from the DC operating point of the initial input levels.
+
+    It sets the control variables delay_<edge> and slew_<edge> to the measured values in
+    seconds, or to -1 where a measurement failed.
+    """
+    rising_input = input_edge(sense, output_edge) == "rise"
+    low = thresholds["slew_lower"] * vdd
+    high = thresholds["slew_upper"] * vdd
+    vin = thresholds["input"] * vdd
+    vout = thresholds["output"] * vdd
+    start, end = (0.0, vdd) if rising_input else (vdd, 0.0)
+    input_crossing = EDGE_START + ramp * (thresholds["input"] if rising_input else 1 - thresholds["input"])
+    if output_edge == "rise":
+        stop = f"stop when v(out) > {(thresholds['slew_upper'] + STOP_MARGIN) * vdd:.6g}"
+        slew = f"meas tran slew_{output_edge} trig v(out) val={low:.6g} rise=1 targ v(out) val={high:.6g} rise=1"
+    else:
+        stop = f"stop when v(out) < {(thresholds['slew_lower'] - STOP_MARGIN) * vdd:.6g}"
+        slew = f"meas tran slew_{output_edge} trig v(out) val={high:.6g} fall=1 targ v(out) val={low:.6g} fall=1"
+    return [
+        f"alter @v_{pin}[pulse] = {_edge(start, end, ramp)}",
+        # the run must also have passed the input's own crossing, which a slow ramp into a
+        # light load reaches after the output has switched
+        f"{stop} when time > {input_crossing + step:.6g}",
+        f"tran {step:.6g} {limit:.6g} 0 {step:.6g}",
+        f"let delay_{output_edge} = -1",
+        f"let slew_{output_edge} = -1",
+        f"meas tran delay_{output_edge} trig v(in_{pin}) val={vin:.6g} {'rise' if rising_input else 'fall'}=1 "
+        f"targ v(out) val={vout:.6g} {output_edge}=1",
+        slew,
+        f'set delay_{output_edge} = "$&delay_{output_edge}"',
+        f'set slew_{output_edge} = "$&slew_{output_edge}"',
+        "delete all",
+        "destroy all",
+    ]
+
+
+def _charge_run(pin, rising, vdd, ramp, limit, step, name):
+    """Cards of one transient that integrates the charge into a pin over its edge."""
+    start, end = (0.0, vdd) if rising else (vdd, 0.0)
+    return [
+        f"alter @v_{pin}[pulse] = {_edge(start, end, ramp)}",
+        f"tran {step:.6g} {limit:.6g} 0 {step:.6g}",
+        f"let {name} = 0",
+        f"meas tran {name} integ i(v_{pin}) from=0 to={limit:.6g}",
+        f'set {name} = "$&{name}"',
+        "destroy all",
+    ]
+
+
+def arc_bench(subckt, cell, arcs, points, corner, header, drives=None, capacitance_pins=(), step_scale=1.0):
     """One deck that visits every point of every arc of a cell with alter, printing one line each.
 
     A point prints `POINT k cell_rise cell_fall rise_transition fall_transition` in seconds,
-    or -1 where a measurement failed. A capacitance point prints the charge into the pin on
-    its rising and falling edge.
+    or -1 where a measurement failed. Each output edge is its own transient, started from the
+    DC operating point of its initial input levels. A capacitance point prints the charge into
+    the pin on its rising and falling edge. `drives` holds one Drive per arc and sizes the time
+    step; the probe of a cell's own drive runs with PROBE_DRIVE.
     """
     conditions = kit.CORNER_CONDITIONS[corner]
     vdd = conditions["vdd"]
@@ -147,6 +204,8 @@ def arc_bench(subckt, cell, arcs, points, corner, header, capacitance_pins=()):
     outputs = [pin.name for pin in cell.outputs]
     if len(outputs) != 1:
         raise DeckError(f"{cell.name}: one output expected, found {outputs}")
+    if drives is None or len(drives) != len(arcs):
+        raise DeckError(f"{cell.name}: one drive per arc expected")
     port_nets = []
     for port in subckt.ports:
         if port in inputs:
@@ -166,48 +225,32 @@ def arc_bench(subckt, cell, arcs, points, corner, header, capacitance_pins=()):
         arc = arcs[point.arc]
         if len(point.dvth) != len(subckt.devices):
             raise DeckError(f"point {index} has {len(point.dvth)} shifts for {len(subckt.devices)} devices")
-        ramp, settle, step = edge_timing(cell.name, point.slew, point.load)
-        second = EDGE_START + ramp + settle
-        stop = second + ramp + settle
         lines.append(f"* point {index} {point.kind} {arc.name}")
         lines.append(f"alter cload = {point.load * 1e-12:.6g}")
         side = arc.side_map()
         for pin in inputs:
-            if pin == arc.pin:
-                waveform = _pulse(0, vdd, EDGE_START, ramp, second - EDGE_START - ramp, 4 * stop)
-            else:
-                waveform = _constant(vdd * side[pin])
-            lines.append(f"alter @v_{pin}[pulse] = {waveform}")
+            if pin != arc.pin:
+                lines.append(f"alter @v_{pin}[pulse] = {_constant(vdd * side[pin])}")
         for device, shift in zip(subckt.devices, point.dvth):
             lines.append(f"alter v.x1.{source_name(device).lower()} dc = {source_value(device, shift):.6g}")
-        lines.append(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}")
-        lines.append("let in_active = v(in_" + arc.pin + ")")
-        lines.append("let cr = -1\nlet cf = -1\nlet rt = -1\nlet ft = -1")
-        lines.extend(_measures(arc.sense, vdd, thresholds, second))
-        lines.append(f"echo POINT {index} $&cr $&cf $&rt $&ft")
-        lines.append("destroy all")
+        for edge in ("rise", "fall"):
+            ramp, limit, step = edge_timing(point.slew, point.load, drives[point.arc].of(edge), step_scale)
+            lines.extend(_edge_run(arc.pin, edge, arc.sense, vdd, thresholds, ramp, limit, step))
+        lines.append(f"echo POINT {index} $delay_rise $delay_fall $slew_rise $slew_fall")
 
     for offset, (pin, side) in enumerate(capacitance_pins):
         index = len(points) + offset
-        ramp, settle, step = edge_timing(cell.name, 0.1, 0.001)
-        second = EDGE_START + ramp + settle
-        stop = second + ramp + settle
+        ramp, limit, step = edge_timing(0.1, 0.001, PROBE_DRIVE_OHM, step_scale)
         lines.append(f"* capacitance {index} {pin}")
         lines.append("alter cload = 1e-15")
         for other in inputs:
-            if other == pin:
-                waveform = _pulse(0, vdd, EDGE_START, ramp, second - EDGE_START - ramp, 4 * stop)
-            else:
-                waveform = _constant(vdd * side[other])
-            lines.append(f"alter @v_{other}[pulse] = {waveform}")
+            if other != pin:
+                lines.append(f"alter @v_{other}[pulse] = {_constant(vdd * side[other])}")
         for device in subckt.devices:
             lines.append(f"alter v.x1.{source_name(device).lower()} dc = 0")
-        lines.append(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}")
-        lines.append("let qr = 0\nlet qf = 0")
-        lines.append(f"meas tran qr integ i(v_{pin}) from=0 to={second:.6g}")
-        lines.append(f"meas tran qf integ i(v_{pin}) from={second:.6g} to={stop:.6g}")
-        lines.append(f"echo POINT {index} $&qr $&qf 0 0")
-        lines.append("destroy all")
+        lines.extend(_charge_run(pin, True, vdd, ramp, limit, step, "charge_rise"))
+        lines.extend(_charge_run(pin, False, vdd, ramp, limit, step, "charge_fall"))
+        lines.append(f"echo POINT {index} $charge_rise $charge_fall 0 0")
 
     return template("arc_bench.sp").substitute(
         cell=cell.name, corner=corner, section=conditions["section"], temp=f"{conditions['temp']:g}",

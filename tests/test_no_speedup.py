@@ -3,6 +3,7 @@
 import pytest
 
 from aldrift import deck, kit, ngspice
+from bench_inputs import bench_inputs
 
 SLEW = 0.0966
 LOAD = 0.0234
@@ -29,11 +30,9 @@ def stack_points(subckt, arcs):
 
 @pytest.mark.parametrize("cell_name", CELLS)
 def test_no_speedup_in_ngspice(cell_name, tmp_path):
-    subckt = kit.read_subcircuit(cell_name)
-    cell = kit.read_cell(cell_name)
-    arcs = kit.arcs_of(cell)
+    subckt, cell, arcs, header, drives = bench_inputs(cell_name, tmp_path)
     points, checks = stack_points(subckt, arcs)
-    text = deck.arc_bench(subckt, cell, arcs, points, "tt", kit.read_header("tt"))
+    text = deck.arc_bench(subckt, cell, arcs, points, "tt", header, drives=drives)
     values, _, _ = ngspice.run(text, tmp_path / "run", len(points), 4, tmp_path / "cache")
     assert all(value is not ngspice.FAILED and value[0] > -0.5 and value[1] > -0.5 for value in values)
 

@@ -1,0 +1,17 @@
+* aldrift lone single-edge deck of @cell, the kit subcircuit as shipped, one input edge from its operating point
+.lib cornerMOSlv.lib mos_tt
+.include @netlist
+.temp 25
+
+vdd vdd 0 1.2
+vss vss 0 0
+vin in 0 pwl(0 @start 20p @start @end_time @end)
+@sides
+x1 @ports @cell
+cload out 0 @load
+
+.tran @step @stop
+.meas tran delay trig v(in) val=0.6 @input_edge=1 targ v(out) val=0.6 @output_edge=1
+.meas tran slew trig v(out) val=@slew_from @output_edge=1 targ v(out) val=@slew_to @output_edge=1
+.meas tran charge integ i(vin) from=0 to=@stop
+.end
