@@ -6,11 +6,11 @@ import numpy as np
 
 from . import kit
 from .sampling import between
+from .surrogate import TARGETS
 
 REFINE_PCT = 0.5
 REFINE_FLOOR_NS = 0.1e-3
 MAX_INDEX = 40
-DELAY_PAIRS = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))
 
 
 class LibertyError(Exception):
@@ -79,8 +79,21 @@ def refine_grid(index_1, index_2, evaluate, pct=REFINE_PCT):
         index_2 = np.sort(np.concatenate([index_2, between(index_2)[bad_2]]))
 
 
+def slowest_tables(stack):
+    """The greatest value over side states at every entry, each table on its own.
+
+    stack: (states, slews, loads, 4) in TARGETS order. The state with the slowest delay is not
+    always the one with the slowest transition (a22oi_1 A2 falls slowest with B1 and B2 low,
+    but its fall_transition is up to 23 % longer with B2 high), so no table follows another.
+    """
+    stack = np.asarray(stack, dtype=float)
+    if stack.ndim != 4 or stack.shape[0] == 0 or stack.shape[-1] != len(TARGETS):
+        raise LibertyError(f"a stack of states x slews x loads x {len(TARGETS)} expected, got {stack.shape}")
+    return {name: stack[..., column].max(axis=0) for column, name in enumerate(TARGETS)}
+
+
 def group_tables(result, group, arcs_allowed, slews, loads, dvth):
-    """The four tables of one kit timing group: the slowest allowed side state at every entry."""
+    """The four tables of one kit timing group from the side states that its `when` allows."""
     grid_slew, grid_load = np.meshgrid(slews, loads, indexing="ij")
     rows = np.column_stack([grid_slew.ravel(), grid_load.ravel(),
                             np.tile(np.asarray(dvth, dtype=float), (grid_slew.size, 1))])
@@ -89,16 +102,8 @@ def group_tables(result, group, arcs_allowed, slews, loads, dvth):
         surrogate = result.surrogates[number]
         if surrogate is None:
             raise LibertyError(f"{result.arcs[number].name} has no surrogate")
-        predictions.append(surrogate.predict(rows).reshape(len(slews), len(loads), 4))
-    stack = np.stack(predictions)  # (states, slews, loads, 4)
-    names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-    tables = {}
-    for delay, slew in DELAY_PAIRS:
-        slowest = np.argmax(stack[..., names.index(delay)], axis=0)
-        pick = slowest[None, ..., None]
-        tables[delay] = np.take_along_axis(stack[..., names.index(delay)][..., None], pick, 0)[0, ..., 0]
-        tables[slew] = np.take_along_axis(stack[..., names.index(slew)][..., None], pick, 0)[0, ..., 0]
-    return tables
+        predictions.append(surrogate.predict(rows).reshape(len(slews), len(loads), len(TARGETS)))
+    return slowest_tables(np.stack(predictions))
 
 
 def timing_groups(result, cell):
@@ -134,9 +139,9 @@ def cell_tables(result, cell, dvth):
     """Refined index and the tables of every timing group of one cell at one shift vector.
 
     The grid is refined on each side state's own tables. A group that allows several states
-    takes the slowest at every entry, and where two states cross that table has a crease
-    which no grid resolves. Between points the interpolated crease lies above the true
-    slowest delay, never below it.
+    takes the slowest state of each table at every entry, and where two states cross that
+    table has a crease which no grid resolves. Between points the interpolated crease lies
+    above the true slowest value, never below it.
     """
     groups = timing_groups(result, cell)
     first = groups[0][1]
