@@ -23,6 +23,25 @@ def _fit(arguments):
     return cell, time.monotonic() - started, result.seconds, result.cached, len(result.points)
 
 
+def _run(work, jobs):
+    # one job runs in this process, with no worker pool to start
+    if jobs == 1:
+        yield from map(_fit, work)
+        return
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        yield from pool.map(_fit, work)
+
+
+def _positive(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"must be 1 or more, not {value}")
+    return value
+
+
 def build(args):
     build_dir = Path(args.build)
     cells = args.cells or list(SLICE_CELLS)
@@ -34,21 +53,23 @@ def build(args):
     timings = {}
     # the longest session first, so that two cores finish together
     order = sorted(cells, key=lambda name: -len(kit.arcs_of(kit.read_cell(name, args.corner))))
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
-        for cell, wall, seconds, cached, count in pool.map(_fit, [(c, args.corner, build_dir) for c in order]):
-            timings[cell] = {"wall_s": wall, "ngspice_s": seconds, "cached": cached, "points": count}
-            print(f"{cell} {args.corner}: {count} points, ngspice {seconds:.1f} s"
-                  f"{' (cached)' if cached else ''}, {wall:.1f} s in all", flush=True)
+    work = [(cell, args.corner, build_dir) for cell in order]
+    for cell, wall, seconds, cached, count in _run(work, jobs):
+        timings[cell] = {"wall_s": wall, "ngspice_s": seconds, "cached": cached, "points": count}
+        print(f"{cell} {args.corner}: {count} points, ngspice {seconds:.1f} s"
+              f"{' (cached)' if cached else ''}, {wall:.1f} s in all", flush=True)
     total = time.monotonic() - started
     outcome = report.finish_corner(args.corner, cells, build_dir, timings, total, jobs,
-                                   command=" ".join(["aldrift", *sys.argv[1:]]))
+                                   command=" ".join(["aldrift", *args.argv]))
     print(f"{args.corner}: wrote {outcome.library} with {len(outcome.written)} cells; "
           f"left out {sorted(outcome.left_out) or 'none'}")
     return 0
 
 
 def verify(args):
-    return report.verify_corner(args.corner, Path(args.build), Path(args.pending))
+    baseline = args.baseline or Path(report.REPORTS) / f"baseline_{args.corner}.json"
+    return report.verify_corner(args.corner, Path(args.build), Path(args.pending), baseline=baseline,
+                                signoff=Path(args.build) / "signoff" / "aldrift" / "report.json")
 
 
 def main(argv=None):
@@ -57,15 +78,17 @@ def main(argv=None):
     build_parser = sub.add_parser("build", help="characterise cells at a corner and write its Liberty")
     build_parser.add_argument("--corner", default="tt", choices=sorted(kit.CORNER_LIBERTY))
     build_parser.add_argument("--cells", nargs="*")
-    build_parser.add_argument("--jobs", type=int)
+    build_parser.add_argument("--jobs", type=_positive)
     build_parser.add_argument("--build", default="build")
     build_parser.set_defaults(handler=build)
     verify_parser = sub.add_parser("verify", help="the hold-out gate of a built corner")
     verify_parser.add_argument("--corner", default="tt", choices=sorted(kit.CORNER_LIBERTY))
     verify_parser.add_argument("--build", default="build")
     verify_parser.add_argument("--pending", default="signoff/pending")
+    verify_parser.add_argument("--baseline", help="timing of an earlier build, JSON (default reports/baseline_CORNER.json)")
     verify_parser.set_defaults(handler=verify)
     args = parser.parse_args(argv)
+    args.argv = list(sys.argv[1:] if argv is None else argv)
     try:
         return args.handler(args)
     except (kit.KitError, characterise.CharacterisationError, liberty.LibertyError) as error:

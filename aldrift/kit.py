@@ -297,6 +297,8 @@ def read_cell(cell, corner="tt", kit=KIT):
             tables = {}
             index_1 = index_2 = template = None
             for table_name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                if not timing.get_groups(table_name):
+                    raise KitError(f"{cell}: a timing group of pin {name} has no {table_name} table")
                 table = timing.get_group(table_name)
                 tables[table_name] = np.asarray(table.get_array("values"), dtype=float)
                 index_1 = np.asarray(table.get_array("index_1"), dtype=float).ravel()

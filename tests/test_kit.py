@@ -122,3 +122,19 @@ def test_spice_number_rejects_text():
 def test_spice_number_rejects_bare_point():
     with pytest.raises(KitError):
         kit.spice_number(".")
+
+
+# timing types
+@pytest.mark.parametrize("name, groups", [("sg13g2_nand3_1", 3), ("sg13g2_a22oi_1", 10)])
+def test_slice_timing_is_combinational(name, groups):
+    # the tt kit Liberty writes timing_type : combinational in every group of both cells
+    timing = [group for pin in kit.read_cell(name).pins.values() for group in pin.timing]
+    assert len(timing) == groups
+    assert all(group.timing_type == "combinational" for group in timing)
+
+
+def test_timing_type_kept_from_kit():
+    # flop and latch constraint groups have no cell_rise for read_cell, so take a three-state buffer
+    cell = kit.read_cell("sg13g2_ebufn_2")
+    types = {(group.related_pin, group.timing_type) for group in cell.pins["Z"].timing}
+    assert types == {("A", "combinational"), ("TE_B", "three_state_disable"), ("TE_B", "three_state_enable")}
