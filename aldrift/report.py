@@ -91,7 +91,7 @@ def listed(cell, corner, keys):
     return any(key.split(":", 1)[-1] == f"liberty:{cell}/{corner}/present" for key in keys)
 
 
-def verify_corner(corner, build, pending, reports=REPORTS):
+def verify_corner(corner, build, pending, reports=REPORTS, baseline=None, signoff=None):
     build = Path(build)
     summary_path = build / "lib" / corner / "summary.json"
     if not summary_path.is_file():
@@ -116,7 +116,13 @@ def verify_corner(corner, build, pending, reports=REPORTS):
             problems.append(f"{cell} misses the hold-out gate but is in the written library")
         if missed and not listed(cell, corner, keys):
             problems.append(f"{cell} misses the hold-out gate and is not on the pending list")
-    write_reports(corner, summary, rows, reports)
+    try:
+        earlier = read_baseline(baseline) if baseline else None
+        signed = read_signoff(signoff, corner) if signoff else None
+    except ReportError as error:
+        problems.append(str(error))
+        earlier = signed = None
+    write_reports(corner, summary, rows, reports, earlier, signed)
     for problem in problems:
         print(f"aldrift verify: FAIL {problem}")
     worst = max(rows, key=lambda row: row.error_ps / row.limit_ps) if rows else None
@@ -129,7 +135,50 @@ def verify_corner(corner, build, pending, reports=REPORTS):
     return 1 if problems else 0
 
 
-def write_reports(corner, summary, rows, reports):
+class ReportError(Exception):
+    pass
+
+
+def read_baseline(path):
+    """The timing of an earlier build of the corner, kept in reports/ to compare run costs."""
+    path = Path(path)
+    if not path.is_file():
+        return None
+    try:
+        baseline = json.loads(path.read_text())
+        missing = [key for key in ("source", "command", "cells") if key not in baseline]
+        bad = [cell for cell, timing in baseline.get("cells", {}).items()
+               if not (float(timing["ngspice_s"]) > 0 and int(timing["points"]) > 0)]
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise ReportError(f"baseline {path} cannot be read: {error!r}") from error
+    if missing or bad:
+        raise ReportError(f"baseline {path} lacks {missing} or has no timing for {bad}")
+    return baseline
+
+
+def read_signoff(path, corner):
+    """Verdict and kit median of the last signoff run, or None where it has not run."""
+    path = Path(path)
+    if not path.is_file():
+        return None
+    try:
+        report = json.loads(path.read_text())
+        figure = f"kit_median_error_{corner}_plain_pct"
+        return {"verdict": str(report["verdict"]), "figure": figure, "median": report["figures"].get(figure)}
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise ReportError(f"signoff report {path} cannot be read: {error!r}") from error
+
+
+def per_arc(rows):
+    """The worst target of each arc, by share of its limit."""
+    worst = {}
+    for row in rows:
+        if row.arc not in worst or row.error_ps / row.limit_ps > worst[row.arc].error_ps / worst[row.arc].limit_ps:
+            worst[row.arc] = row
+    return list(worst.values())
+
+
+def write_reports(corner, summary, rows, reports, baseline=None, signed=None):
     reports = Path(reports)
     reports.mkdir(parents=True, exist_ok=True)
     misses = [row for row in rows if not row.passed]
@@ -156,15 +205,39 @@ def write_reports(corner, summary, rows, reports):
         f"{sampling.DVTH_RANGE[0] * 1e3:g} to {sampling.DVTH_RANGE[1] * 1e3:g} mV. The limit is 5 % or 2 ps, "
         "whichever is larger, at every point.",
         "",
-        "| cell | points | ngspice s | s per point | wall s |",
-        "| --- | --- | --- | --- | --- |",
+        "| cell | points | points per arc | ngspice s | s per point | wall s |",
+        "| --- | --- | --- | --- | --- | --- |",
     ]
     for cell, timing in summary["cells"].items():
         per_point = timing["ngspice_s"] / max(timing["points"], 1)
-        lines.append(f"| {cell} | {timing['points']} | {timing['ngspice_s']:.1f}"
+        arcs = len({row.arc for row in rows if row.arc.startswith(f"{cell}:")})
+        per_arc_count = f"{timing['points'] / arcs:g}" if arcs else "unknown"
+        lines.append(f"| {cell} | {timing['points']} | {per_arc_count} | {timing['ngspice_s']:.1f}"
                      f"{' (cached)' if timing['cached'] else ''} | {per_point:.3f} | {timing['wall_s']:.1f} |")
-    lines += ["", f"The corner took {summary['wall_s']:.0f} s of wall time.", "",
-              "| arc | target | worst error % | worst error ps | limit ps | point | result |",
+    lines += ["", f"The corner took {summary['wall_s']:.0f} s of wall time. Every point runs one transient "
+              "per output edge from its own operating point.", ""]
+    if baseline:
+        lines += [f"The earlier build in the table below is {baseline['source']}, made by `{baseline['command']}`"
+                  f" on the same machine. {baseline.get('note', '')}".rstrip(), "",
+                  "| cell | s per point, earlier | s per point, this build |",
+                  "| --- | --- | --- |"]
+        for cell, timing in summary["cells"].items():
+            before = baseline["cells"].get(cell)
+            earlier = f"{before['ngspice_s'] / before['points']:.3f}" if before else "not built"
+            lines.append(f"| {cell} | {earlier} | {timing['ngspice_s'] / max(timing['points'], 1):.3f} |")
+        lines.append("")
+    if signed:
+        median = "not reported" if signed["median"] is None else f"{float(signed['median']):.2f} %"
+        lines += [f"The last `signoff run signoff/aldrift.toml` on this build ended {signed['verdict']}, with "
+                  f"{signed['figure']} = {median} (limit 25 %).", ""]
+    else:
+        lines += ["signoff had not run on this build when this report was written.", ""]
+    lines += ["| arc | worst target | worst error % | worst error ps | limit ps | share of limit |",
+              "| --- | --- | --- | --- | --- | --- |"]
+    for row in per_arc(rows):
+        lines.append(f"| {row.arc} | {row.target} | {row.error_pct:.2f} | {row.error_ps:.2f} | {row.limit_ps:.2f} | "
+                     f"{row.error_ps / row.limit_ps:.2f} |")
+    lines += ["", "| arc | target | worst error % | worst error ps | limit ps | point | result |",
               "| --- | --- | --- | --- | --- | --- | --- |"]
     for row in rows:
         lines.append(f"| {row.arc} | {row.target} | {row.error_pct:.2f} | {row.error_ps:.2f} | "

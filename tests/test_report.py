@@ -1,0 +1,76 @@
+import json
+
+import pytest
+
+from aldrift import holdout, report
+
+
+def row(arc, target, error_ps, measured_ps=100.0):
+    return holdout.Worst(arc, target, 0, measured_ps, measured_ps + error_ps, error_ps,
+                         100 * error_ps / measured_ps, holdout.limit_ps(measured_ps))
+
+
+# worst target per arc
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_per_arc_takes_largest_share_of_limit(order):
+    # 3 ps on 20 ps uses 150 % of its 2 ps floor, 4 ps on 200 ps only 40 % of its 10 ps
+    rows = [row("a:A->Y:B1", "cell_rise", 4.0, 200.0), row("a:A->Y:B1", "fall_transition", 3.0, 20.0)]
+    [worst] = report.per_arc([rows[i] for i in order])
+    assert worst.target == "fall_transition"
+
+
+def test_per_arc_keeps_arcs_apart():
+    rows = [row("a:A->Y:B1", "cell_rise", 1.0), row("a:B->Y:A1", "cell_fall", 0.5)]
+    assert [worst.arc for worst in report.per_arc(rows)] == ["a:A->Y:B1", "a:B->Y:A1"]
+
+
+# earlier build
+def baseline():
+    return {"source": "commit 5bd5cbe", "command": "aldrift build --corner tt --jobs 2",
+            "cells": {"sg13g2_nand3_1": {"points": 2691, "ngspice_s": 136.8}}}
+
+
+def test_baseline_reads(tmp_path):
+    path = tmp_path / "baseline.json"
+    path.write_text(json.dumps(baseline()))
+    assert report.read_baseline(path)["cells"]["sg13g2_nand3_1"]["points"] == 2691
+
+
+def test_missing_baseline_is_none(tmp_path):
+    assert report.read_baseline(tmp_path / "absent.json") is None
+
+
+@pytest.mark.parametrize("damage", ["garbled", "no source", "zero points", "text seconds"])
+def test_bad_baseline_fails(tmp_path, damage):
+    content = baseline()
+    timing = content["cells"]["sg13g2_nand3_1"]
+    if damage == "no source":
+        del content["source"]
+    elif damage == "zero points":
+        timing["points"] = 0
+    elif damage == "text seconds":
+        timing["ngspice_s"] = "abc"
+    path = tmp_path / "baseline.json"
+    path.write_text("{not json" if damage == "garbled" else json.dumps(content))
+    with pytest.raises(report.ReportError, match="baseline"):
+        report.read_baseline(path)
+
+
+# signoff verdict
+def test_signoff_verdict_and_median(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"verdict": "SIGNOFF OPEN", "figures": {"kit_median_error_tt_plain_pct": 3.35}}))
+    signed = report.read_signoff(path, "tt")
+    assert signed == {"verdict": "SIGNOFF OPEN", "figure": "kit_median_error_tt_plain_pct", "median": 3.35}
+
+
+def test_signoff_not_run_is_none(tmp_path):
+    assert report.read_signoff(tmp_path / "absent.json", "tt") is None
+
+
+@pytest.mark.parametrize("text", ["", "[]", '{"figures": {}}', '{"verdict": "SIGNOFF PASS"}'])
+def test_garbled_signoff_fails(tmp_path, text):
+    path = tmp_path / "report.json"
+    path.write_text(text)
+    with pytest.raises(report.ReportError, match="signoff report"):
+        report.read_signoff(path, "tt")

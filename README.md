@@ -13,7 +13,7 @@ Both commands install what they need with pip and must be run from the checkout,
 | `make all` | characterises the cells at tt, writes build/lib/tt/aldrift_tt.lib, and runs the hold-out gate (`aldrift verify`), which writes reports/accuracy.md and reports/misses.csv |
 | `make test` | runs the tests (pytest), some of which run ngspice |
 
-`make all JOBS=N` runs N ngspice sessions at once, one per cell. Results are cached under build/cache, keyed by the SHA-256 of each deck, so a second build with the same decks simulates nothing.
+`make all JOBS=N` runs N ngspice sessions at once, one per cell. Results are cached under build/cache, keyed by the SHA-256 of each deck, so a second build with the same decks simulates nothing. `make verify` after `signoff run` writes signoff's verdict and kit median into reports/accuracy.md as well.
 
 ## Outputs
 
@@ -23,6 +23,7 @@ Both commands install what they need with pip and must be run from the checkout,
 | build/models/tt/ | the fitted surrogates and the measured points of each cell |
 | reports/accuracy.md | point counts, seeds, run times and the worst hold-out error of every arc and table |
 | reports/misses.csv | arcs whose worst hold-out error is over the limit, with that error |
+| reports/baseline_tt.json | ngspice time of an earlier tt build, which reports/accuracy.md compares with the current one |
 | libraries/tt/aldrift_tt.lib | committed copy of the tt library, compared with the rebuilt one by signoff |
 
 ## Sign-off
