@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. Each finding below is a failing case that was shown against the kit files or a small run, with the change it made to the design and the test or run that covers it. Rows 12 to 15 come from a second reading of the plan and had not been simulated when they were entered. A row whose part is not built yet says so, and that part stands on signoff/pending.
+The plan was reviewed before any design work by reviewers who had no part in it. Each finding below is a failing case that was shown against the kit files or a small run, with the change it made to the design and the test or run that covers it. Rows 12 to 15 come from a second reading of the plan and had not been simulated when they were entered. Rows 16 to 19 come from the review of the plan's changes after the first slice. Rows 20 to 23 come from a check of the first slice's library and surrogates against separate decks on points of new seeds (624 fresh table points and 120 aged points), and from a mutation score of the tests. A row whose part is not built yet says so, and that part stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +35,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - 5
      - One corner at a fixed 1 ps step took about 70 minutes on one core.
      - high
-     - The maximum step follows the ramp and the expected output edge.
+     - The maximum step follows the ramp and the expected output edge, and each run stops after its last measured crossing.
      - reports/accuracy.md gives points, seconds per point and wall time of every build.
    * - 6
      - The surrogate passed its hold-out but missed a grid corner (2.5 ns, 1 fF) by 7.6 %.
@@ -87,3 +87,43 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - medium
      - Training reaches down to zero load and below the fastest output slew, and a default input ramp is defined.
      - Not built yet (calculator). Listed on signoff/pending.
+   * - 16
+     - The calculator needs zero load and an ideal edge inside the box, but both axes were logarithmic from 1 fF and 18.6 ps, so a bare output port or an input with no set_input_transition gave NaN or the out-of-box error. A slew of 0 also made the ramp/12 step cap 0, which ngspice reads as unset.
+     - high
+     - Slew is sampled on log(slew + 5 ps) and load on log(load + 1 fF), from 0. An ideal edge is simulated as a 1 ps ramp, checked against 0.25 ps. The step has a floor of 0.5 ps.
+     - The 0.5 ps floor is built and tested in tests/test_time_step.py. The shifted axes and the ideal edge are not built yet (calculator), listed on signoff/pending as unbuilt:calculator:below-grid.
+   * - 17
+     - 250 runs per arc lies below the 240 random points that left 2 of 15 arcs over the limit, and xnor2_1 and mux2_1 have 12 and 14 inputs. Rounds that add points where the predictive spread is largest only fill space and drive points to the corners of the box.
+     - high
+     - Rounds add points near the validation points with the largest error. The count per cell is set from a measurement of the rounds on the first slice and one mux2_1 arc, within 30 minutes of build on 2 cores.
+     - Not built yet. The slice still draws fixed counts (640 and 160 hypercube points and the kit grid per arc).
+   * - 18
+     - A heavily loaded stage held to 10 % in sigma asks the fit for about 0.2 % accuracy in slope along the draws.
+     - high
+     - The ring stage keeps the specification's 1 ps or 10 %. A second check holds the sigma within 30 % of a linearised hand calculation from per-device ngspice slopes.
+     - Not built yet (spread study), listed on signoff/pending as unbuilt:study:spread.
+   * - 19
+     - The plan gave signoff's benches as the reason for starting each edge from the operating point, but signoff accepts any value within the range of the paths it tries.
+     - low
+     - The reason is that a Liberty table carries no history and the operating point is the one start that needs none.
+     - doc/method.rst states the start. The ring against its transistor-level run is not built yet.
+   * - 20
+     - In the sg13g2_a22oi_1 A1 and A2 groups without ``when`` all four tables came from the state with the slowest cell_fall. At A2, slew 0.02186 ns and 1.25 fF, the library held 0.03993 ns of fall_transition where ngspice gives 0.04922 ns with A1=1, B1=0, B2=1, 3.78 times the limit.
+     - high
+     - Every table of a group takes its own slowest allowed state at every entry.
+     - tests/test_default_group.py: the picker with unequal per-state tables in both orders, and the committed A2 fall_transition at that point against a lone deck of each state.
+   * - 21
+     - Both output edges shared one transient, so the second started from the charge that the first left on internal nodes. At a22oi_1 A1 with A2=1, B1=1, B2=0, slew 0.18067 ns and 1.35 fF, the library held 0.05718 ns of rise_transition against 0.05347 ns from a DC start, 1.39 times the limit.
+     - high
+     - Each output edge is its own transient from the DC operating point of its initial input levels, in training, hold-out and the no-speed-up check alike.
+     - tests/test_edge_start.py: one point of each A1 state against a lone single-edge deck of the kit subcircuit, within 0.1 %.
+   * - 22
+     - The step min(50 ps, max(ramp/250, edge/50)) let a 52.8 ps ramp into 91 fF at nand3_1 A run at 33.7 ps steps, and cell_rise came out 0.72 % low. The edge term assumed 8 kohm for every cell, and 18 % of all Newton iterations went to an unmeasured tail.
+     - medium
+     - The step is held to a twelfth of the ramp with a 0.5 ps floor, the ramp term is a 400th, the edge term uses each arc's own measured drive, and each run stops after its last measured crossing.
+     - tests/test_time_step.py: six points across the box against a sixteenth of the step, within 0.1 %, and the step rule at its cap, floor and twelfth.
+   * - 23
+     - A mutation score of the tests alone left survivors: the grid size limit read as ``>=``, the default timing_type lost, the input threshold divided by the supply, the capacitance points' printed index, and the command line (default cells, ``--jobs 0``, the total time, a missing subcommand).
+     - medium
+     - A short test for each. ``--jobs`` now refuses anything under 1, and the build records the command that it was given.
+     - tests/test_refine_limit.py, tests/test_kit.py, tests/test_edge_start.py, tests/test_capacitance.py and tests/test_cli.py.

@@ -30,11 +30,41 @@ Arc bench
 
 An arc is one related pin of one output in one side state. Its side states are taken from the cell's function: every assignment of the other inputs under which the output depends on the pin. sg13g2_nand3_1 has three arcs and sg13g2_a22oi_1 has twelve.
 
-The bench drives the pin with a straight ramp from 0 to 100 % over slew/0.6, since the kit's slews are measured from 20 to 80 %. The side inputs sit at their levels and the output drives a capacitor. One transient gives both output edges: the input rises, the output settles, then the input falls. Delays are taken at the kit's 50 % thresholds and slews between its 20 and 80 % thresholds, with the 1.0 slew derate of its header.
+The characterisation conditions are these, and the hold-out and the no-speed-up check share them.
 
-One ngspice session serves one cell at one corner. Its ``.control`` block visits every point with ``alter`` on the ramp, the load and every gate source, runs ``tran`` and prints one line per point. A measurement that fails prints −1 and the point is recorded as failed. The fit refuses an arc with a failed training point, and the hold-out gate fails on a failed check point. Each session runs in its own folder under build/runs, with the kit's ``.spiceinit`` and one thread.
+.. list-table::
+   :header-rows: 1
 
-The maximum time step is the larger of a 250th of the ramp and a 50th of the expected output edge, never above 50 ps. A 50th of the ramp was tried first and measured slews 1.7 % long for a slow ramp into a light load, against 0.1 % now. Stop time and settle time are scaled from the load and the cell's drive strength.
+   * - condition
+     - value
+   * - input edge
+     - a straight ramp from 0 to 100 % of the supply over slew/0.6, starting at 20 ps, since the kit's slews are measured from 20 to 80 %
+   * - side inputs
+     - held at 0 V or the supply for the whole run
+   * - load
+     - one capacitor on the output
+   * - start state
+     - each output edge is its own transient, started from the DC operating point of its initial input levels
+   * - delay
+     - input crossing 50 % to output crossing 50 %, the kit's input and output thresholds
+   * - slew
+     - output between 20 and 80 %, the kit's slew thresholds, with the 1.0 slew derate of its header
+   * - end of a run
+     - the output 5 % of the supply past its last slew threshold (below 15 % or above 85 %) and the input past its own 50 % crossing
+   * - maximum time step
+     - the larger of a 400th of the ramp and a 50th of the expected output edge, held to at most a twelfth of the ramp and 50 ps, with a floor of 0.5 ps
+   * - expected output edge
+     - 2.2·R·(load + 5 fF), with R the arc's own output resistance for that edge
+
+Each edge starts from the operating point because a Liberty table carries no history, and this is the one start that needs none. When both edges shared one transient, the second edge started from the charge that the first had left on internal nodes. In sg13g2_a22oi_1 the PMOS mid node net3 is cut off from VDD before an A1 or A2 output rise, and its leftover charge moved the light-load rise by up to 6 % in cell_rise and 9 % in rise_transition. A ring does carry history, and the ring study measures what that costs.
+
+The run ends through an ngspice ``stop when`` breakpoint once both conditions hold, so nothing after the last measured crossing is simulated. The time limit of ``tran`` is only a bound (the ramp, ten expected output edges and 0.5 ns). An edge that has not crossed by then fails its measurement.
+
+The output resistance R of each arc and edge comes from a probe session before the main one. It drives the fastest ramp of the kit's grid into the cell's largest load and takes R as the 20 to 80 % slew over ln(4) times that load. The probe itself runs with R = 20 kohm. R sizes the step and the time limit, never a table value. For nand3_1 it measured about 2.9 kohm rising and 5.7 kohm falling, where the first slice had assumed 8 kohm for every cell.
+
+The step rule was set against runs at a sixteenth of the step. A fiftieth of the ramp measured slews 1.7 % long for a slow ramp into a light load, and a 250th still left 0.18 % at 2.5 ns into 1 fF. Without the twelfth of the ramp, a 52.8 ps ramp into 91 fF ran at 33.7 ps steps and cell_rise came out 0.72 % low. With the rule above, six points across the box agree with the finer step within 0.1 % (tests/test_time_step.py).
+
+One ngspice session serves one cell at one corner. Its ``.control`` block visits every point with ``alter`` on the load, the side inputs and every gate source, then runs the two transients, each with its own ``alter`` of the active input and its own breakpoint, and prints one line per point. A measurement that fails prints −1 and the point is recorded as failed. The fit refuses an arc with a failed training point, and the hold-out gate fails on a failed check point. Each session runs in its own folder under build/runs, with the kit's ``.spiceinit`` and one thread.
 
 Results are cached in build/cache by the SHA-256 of the deck text, the ngspice version and the names of the kit's model files. A cached result is used only under an equal key.
 
@@ -81,8 +111,8 @@ Liberty
 
 The header (units, thresholds, slew derate, operating conditions) and every cell's pins, functions, related_pin, timing_sense, timing_type, ``when``, ``sdf_cond`` and max_capacitance are copied from the kit's Liberty of the corner. The tables are ours.
 
-Each kit timing group is written with the slowest of the side states that its ``when`` allows, taken at every table entry, and the slew of that state. A group with no ``when`` takes the slowest of all states.
+Each kit timing group is written from the side states that its ``when`` allows. Every table takes the greatest value over those states at each entry, on its own, so a group with several states need not take its delay and its slew from the same state. In sg13g2_a22oi_1 the A2 group without ``when`` falls slowest with B1 and B2 low, but its fall_transition is slowest with B2 high, where net1 hangs on the output through the B2 device, by up to 23 % at light loads. A group with no ``when`` takes every state.
 
 The grid starts as the kit's and gains interval midpoints wherever bilinear interpolation misses the surrogate by more than 0.5 % (or 0.1 ps for small values) on any side state's table. The refinement runs on each state's own tables because the slowest-state table has a crease where two states cross, which no grid resolves. Between points an interpolated crease lies above the true slowest delay.
 
-Input capacitance is charge over swing, measured by ngspice in every side state of the pin and averaged over the states. The rising and falling edge give rise_capacitance and fall_capacitance, and capacitance is their mean.
+Input capacitance is charge over swing, measured by ngspice in every side state of the pin and averaged over the states. The input ramps over a 0.1 ns slew into a 1 fF output load, each edge from its operating point, and the charge is integrated over the whole run. The rising and falling edge give rise_capacitance and fall_capacitance, and capacitance is their mean.
