@@ -215,7 +215,11 @@ def write_reports(corner, summary, rows, reports, baseline=None, signed=None):
         lines.append(f"| {cell} | {timing['points']} | {per_arc_count} | {timing['ngspice_s']:.1f}"
                      f"{' (cached)' if timing['cached'] else ''} | {per_point:.3f} | {timing['wall_s']:.1f} |")
     lines += ["", f"The corner took {summary['wall_s']:.0f} s of wall time. Every point runs one transient "
-              "per output edge from its own operating point.", ""]
+              "per output edge from its own operating point."]
+    if any(timing["cached"] for timing in summary["cells"].values()):
+        lines.append("A cell marked cached reused the results of an earlier ngspice run of the same decks, so its "
+                     "ngspice seconds are that run's and its wall time is this build's.")
+    lines.append("")
     if baseline:
         lines += [f"The earlier build in the table below is {baseline['source']}, made by `{baseline['command']}`"
                   f" on the same machine. {baseline.get('note', '')}".rstrip(), "",
@@ -228,8 +232,8 @@ def write_reports(corner, summary, rows, reports, baseline=None, signed=None):
         lines.append("")
     if signed:
         median = "not reported" if signed["median"] is None else f"{float(signed['median']):.2f} %"
-        lines += [f"The last `signoff run signoff/aldrift.toml` on this build ended {signed['verdict']}, with "
-                  f"{signed['figure']} = {median} (limit 25 %).", ""]
+        lines += [f"The last `signoff run signoff/aldrift.toml` on this build gave the verdict {signed['verdict']} "
+                  f"(only PASS is signed off), with {signed['figure']} = {median} (limit 25 %).", ""]
     else:
         lines += ["signoff had not run on this build when this report was written.", ""]
     lines += ["| arc | worst target | worst error % | worst error ps | limit ps | share of limit |",

@@ -59,9 +59,9 @@ def test_bad_baseline_fails(tmp_path, damage):
 # signoff verdict
 def test_signoff_verdict_and_median(tmp_path):
     path = tmp_path / "report.json"
-    path.write_text(json.dumps({"verdict": "SIGNOFF OPEN", "figures": {"kit_median_error_tt_plain_pct": 3.35}}))
+    path.write_text(json.dumps({"verdict": "OPEN", "figures": {"kit_median_error_tt_plain_pct": 3.35}}))
     signed = report.read_signoff(path, "tt")
-    assert signed == {"verdict": "SIGNOFF OPEN", "figure": "kit_median_error_tt_plain_pct", "median": 3.35}
+    assert signed == {"verdict": "OPEN", "figure": "kit_median_error_tt_plain_pct", "median": 3.35}
 
 
 def test_signoff_not_run_is_none(tmp_path):
