@@ -96,7 +96,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - 250 runs per arc lies below the 240 random points that left 2 of 15 arcs over the limit, and xnor2_1 and mux2_1 have 12 and 14 inputs. Rounds that add points where the predictive spread is largest only fill space and drive points to the corners of the box.
      - high
      - Rounds add points near the validation points with the largest error. The count per cell is set from a measurement of the rounds on the first slice and one mux2_1 arc, within 30 minutes of build on 2 cores.
-     - Not built yet. The slice still draws fixed counts (640 and 160 hypercube points and the kit grid per arc).
+     - Not built yet, listed on signoff/pending as unbuilt:part:rounds. The slice still draws fixed counts (640 and 160 hypercube points and the kit grid per arc).
    * - 18
      - A heavily loaded stage held to 10 % in sigma asks the fit for about 0.2 % accuracy in slope along the draws.
      - high
