@@ -6,18 +6,17 @@ Each arc was fitted on 640 Latin hypercube points over its box (seed 20261 plus 
 
 | cell | points | points per arc | ngspice s | s per point | wall s |
 | --- | --- | --- | --- | --- | --- |
-| sg13g2_a22oi_1 | 10764 | 897 | 1274.4 (cached) | 0.118 | 169.6 |
-| sg13g2_nand3_1 | 2691 | 897 | 295.0 (cached) | 0.110 | 41.2 |
+| sg13g2_a22oi_1 | 10764 | 897 | 1143.1 | 0.106 | 1306.6 |
+| sg13g2_nand3_1 | 2691 | 897 | 233.8 | 0.087 | 271.3 |
 
-The corner took 170 s of wall time. Every point runs one transient per output edge from its own operating point.
-A cell marked cached reused the results of an earlier ngspice run of the same decks, so its ngspice seconds are that run's and its wall time is this build's.
+The corner took 1307 s of wall time. Every point runs one transient per output edge from its own operating point.
 
-The earlier build in the table below is the build of commit 5bd5cbe (both output edges in one transient, a fixed 8 kohm drive for the step), made by `aldrift build --corner tt --jobs 2` on the same machine. Both builds shared the machine's 8 cores with other jobs, so their seconds carry that load.
+The earlier build in the table below is the build of commit 5bd5cbe (both output edges in one transient, a fixed 8 kohm drive for the step), made by `aldrift build --corner tt --jobs 2` on the same machine. That build shared the machine's 8 cores with up to three other ngspice and pytest jobs, so its seconds carry that load.
 
 | cell | s per point, earlier | s per point, this build |
 | --- | --- | --- |
-| sg13g2_a22oi_1 | 0.152 | 0.118 |
-| sg13g2_nand3_1 | 0.125 | 0.110 |
+| sg13g2_a22oi_1 | 0.152 | 0.106 |
+| sg13g2_nand3_1 | 0.125 | 0.087 |
 
 The last `signoff run signoff/aldrift.toml` on this build gave the verdict OPEN (only PASS is signed off), with kit_median_error_tt_plain_pct = 3.45 % (limit 25 %).
 
