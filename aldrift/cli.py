@@ -67,6 +67,9 @@ def build(args):
 
 
 def verify(args):
+    if args.baseline and not Path(args.baseline).is_file():
+        print(f"aldrift: baseline {args.baseline} not found", file=sys.stderr)
+        return 2
     baseline = args.baseline or Path(report.REPORTS) / f"baseline_{args.corner}.json"
     return report.verify_corner(args.corner, Path(args.build), Path(args.pending), baseline=baseline,
                                 signoff=Path(args.build) / "signoff" / "aldrift" / "report.json")

@@ -119,6 +119,9 @@ def verify_corner(corner, build, pending, reports=REPORTS, baseline=None, signof
     try:
         earlier = read_baseline(baseline) if baseline else None
         signed = read_signoff(signoff, corner) if signoff else None
+        # a signoff report older than the build judged an earlier one
+        if signed and Path(signoff).stat().st_mtime < summary_path.stat().st_mtime:
+            signed = None
     except ReportError as error:
         problems.append(str(error))
         earlier = signed = None

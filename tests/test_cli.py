@@ -87,3 +87,8 @@ def test_unknown_corner(corner, capsys, command):
     assert stop.value.code == 2
     assert "nokit" in capsys.readouterr().err
     assert not corner.calls
+
+
+def test_named_baseline_must_exist(tmp_path, capsys):
+    assert cli.main(["verify", "--build", str(tmp_path), "--baseline", str(tmp_path / "nokit.json")]) == 2
+    assert "nokit.json" in capsys.readouterr().err

@@ -1,4 +1,5 @@
 import json
+import os
 
 import pytest
 
@@ -74,3 +75,40 @@ def test_garbled_signoff_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(report.ReportError, match="signoff report"):
         report.read_signoff(path, "tt")
+
+
+# verify's signoff section
+@pytest.fixture
+def built(tmp_path, monkeypatch):
+    build = tmp_path / "build"
+    (build / "lib" / "tt").mkdir(parents=True)
+    timing = {"wall_s": 1.0, "ngspice_s": 1.0, "cached": False, "points": 10}
+    (build / "lib" / "tt" / "summary.json").write_text(json.dumps(
+        {"corner": "tt", "command": "aldrift build", "jobs": 1, "wall_s": 2.0, "left_out": {},
+         "cells": {"sg13g2_nand3_1": timing}}))
+    (build / "lib" / "tt" / "aldrift_tt.lib").write_text("library (x) {\n  cell (sg13g2_nand3_1) {\n  }\n}\n")
+    monkeypatch.setattr(report, "cell_holdout", lambda cell, corner, build: (None, [row("n:A->Y:B1C1", "cell_rise", 1.0)]))
+    monkeypatch.setattr(report.kit, "read_subcircuit", lambda cell: None)
+    monkeypatch.setattr(report.holdout, "speedups", lambda result, subckt: [])
+    signoff = tmp_path / "report.json"
+    signoff.write_text(json.dumps({"verdict": "OPEN", "figures": {"kit_median_error_tt_plain_pct": 3.45}}))
+    return build, signoff, tmp_path / "reports"
+
+
+def test_signoff_of_this_build_is_reported(built):
+    build, signoff, reports = built
+    summary = build / "lib" / "tt" / "summary.json"
+    stamp = summary.stat().st_mtime
+    os.utime(signoff, (stamp + 10, stamp + 10))
+    assert report.verify_corner("tt", build, build / "pending", reports, signoff=signoff) == 0
+    assert "verdict OPEN" in (reports / "accuracy.md").read_text()
+
+
+def test_signoff_older_than_the_build_is_not_reported(built):
+    build, signoff, reports = built
+    summary = build / "lib" / "tt" / "summary.json"
+    stamp = summary.stat().st_mtime
+    os.utime(signoff, (stamp - 10, stamp - 10))
+    assert report.verify_corner("tt", build, build / "pending", reports, signoff=signoff) == 0
+    text = (reports / "accuracy.md").read_text()
+    assert "verdict" not in text and "signoff had not run on this build" in text
