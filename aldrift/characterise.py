@@ -8,10 +8,12 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from . import deck, kit, ngspice, sampling
+from . import ageing, deck, kit, ngspice, sampling
 from .surrogate import TARGETS, ArcSurrogate
 
 BUILD = Path("build")
+AGEING = Path("tests/cases/ageing.toml")
+PROFILE = Path("tests/cases/library_profile.toml")
 
 
 class CharacterisationError(Exception):
@@ -30,6 +32,7 @@ class CellResult:
     seconds: float
     cached: bool
     failed: list = field(default_factory=list)
+    aged: dict = field(default_factory=dict)   # stress time (s) -> mean shift per device (V)
 
 
 def capacitance_states(cell):
@@ -92,17 +95,22 @@ def cell_drives(subckt, cell, arcs, corner, header, index_1, index_2, build=BUIL
     return drives
 
 
-def simulate_cell(cell_name, corner, build=BUILD):
+def simulate_cell(cell_name, corner, build=BUILD, ageing_path=AGEING, profile_path=PROFILE):
     subckt = kit.read_subcircuit(cell_name)
     cell = kit.read_cell(cell_name, corner)
     header = kit.read_header(corner)
     arcs = kit.arcs_of(cell)
     index_1, index_2 = cell_grid(cell, arcs)
+    model = ageing.read_ageing(ageing_path)
+    profile = ageing.read_profile(profile_path)
+    ranges = ageing.shift_box(model, subckt.devices, profile.supply, max(profile.times), corner, build)
+    aged = ageing.aged_states(model, profile, subckt, corner, build)
     boxes, points = [], []
     for number, arc in enumerate(arcs):
-        box = sampling.box_for(index_1, index_2, subckt.devices)
+        box = sampling.box_for(index_1, index_2, subckt.devices, ranges)
         boxes.append(box)
-        points.extend(sampling.arc_points(number, box, index_1, index_2, salt=number))
+        points.extend(sampling.arc_points(number, box, index_1, index_2, salt=number,
+                                          aged=[aged[time] for time in sorted(aged)]))
     drives = cell_drives(subckt, cell, arcs, corner, header, index_1, index_2, build)
     states = capacitance_states(cell)
     text = deck.arc_bench(subckt, cell, arcs, points, corner, header, drives=drives, capacitance_pins=states)
@@ -117,18 +125,19 @@ def simulate_cell(cell_name, corner, build=BUILD):
             raise CharacterisationError(f"{cell_name} {corner}: capacitance run of {pin} failed")
         charges.setdefault(pin, []).append((abs(value[0]) / vdd * 1e12, abs(value[1]) / vdd * 1e12))
     capacitance = {pin: tuple(np.mean(np.array(list_), axis=0)) for pin, list_ in charges.items()}
-    return cell, subckt, arcs, boxes, frame, capacitance, seconds, cached
+    return cell, subckt, arcs, boxes, frame, capacitance, seconds, cached, aged
 
 
 def shift_columns(frame):
     return [column for column in frame.columns if column.startswith("dvth_")]
 
 
-def fit_cell(cell_name, corner, build=BUILD):
-    cell, subckt, arcs, boxes, frame, capacitance, seconds, cached = simulate_cell(cell_name, corner, build)
+def fit_cell(cell_name, corner, build=BUILD, ageing_path=AGEING, profile_path=PROFILE):
+    cell, subckt, arcs, boxes, frame, capacitance, seconds, cached, aged = simulate_cell(
+        cell_name, corner, build, ageing_path, profile_path)
     failed = frame[frame.status != "ok"]
     result = CellResult(cell_name, corner, arcs, boxes, [], frame, capacitance, seconds, cached,
-                        failed=list(zip(failed.arc, failed.index)))
+                        failed=list(zip(failed.arc, failed.index)), aged=aged)
     columns = ["slew", "load", *shift_columns(frame)]
     for arc, box in zip(arcs, boxes):
         training = frame[(frame.arc == arc.name) & frame.kind.isin(["train", "grid"])]

@@ -7,7 +7,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import characterise, kit, liberty, report
+from . import ageing, characterise, kit, liberty, report
 
 SLICE_CELLS = ("sg13g2_nand3_1", "sg13g2_a22oi_1")
 
@@ -15,11 +15,11 @@ SLICE_CELLS = ("sg13g2_nand3_1", "sg13g2_a22oi_1")
 def _fit(arguments):
     from threadpoolctl import threadpool_limits
 
-    cell, corner, build = arguments
+    cell, corner, build, ageing_path, profile_path = arguments
     started = time.monotonic()
     # one core per worker, for ngspice and the fit alike
     with threadpool_limits(1):
-        result = characterise.fit_cell(cell, corner, Path(build))
+        result = characterise.fit_cell(cell, corner, Path(build), Path(ageing_path), Path(profile_path))
     return cell, time.monotonic() - started, result.seconds, result.cached, len(result.points)
 
 
@@ -48,12 +48,14 @@ def build(args):
     for cell in cells:
         kit.read_subcircuit(cell)
         kit.read_cell(cell, args.corner)
+    ageing.read_ageing(args.ageing)
+    ageing.read_profile(args.profile)
     jobs = max(1, min(args.jobs or os.cpu_count() or 1, len(cells)))
     started = time.monotonic()
     timings = {}
     # the longest session first, so that two cores finish together
     order = sorted(cells, key=lambda name: -len(kit.arcs_of(kit.read_cell(name, args.corner))))
-    work = [(cell, args.corner, build_dir) for cell in order]
+    work = [(cell, args.corner, build_dir, args.ageing, args.profile) for cell in order]
     for cell, wall, seconds, cached, count in _run(work, jobs):
         timings[cell] = {"wall_s": wall, "ngspice_s": seconds, "cached": cached, "points": count}
         print(f"{cell} {args.corner}: {count} points, ngspice {seconds:.1f} s"
@@ -63,6 +65,9 @@ def build(args):
                                    command=" ".join(["aldrift", *args.argv]))
     print(f"{args.corner}: wrote {outcome.library} with {len(outcome.written)} cells; "
           f"left out {sorted(outcome.left_out) or 'none'}")
+    for name, aged in outcome.aged.items():
+        print(f"{name}: wrote {report.library_path(name, build_dir)} with {len(aged['written'])} cells; "
+              f"left out {sorted(aged['left_out']) or 'none'}")
     return 0
 
 
@@ -83,6 +88,9 @@ def main(argv=None):
     build_parser.add_argument("--cells", nargs="*")
     build_parser.add_argument("--jobs", type=_positive)
     build_parser.add_argument("--build", default="build")
+    build_parser.add_argument("--ageing", default=str(characterise.AGEING), help="ageing file, TOML")
+    build_parser.add_argument("--profile", default=str(characterise.PROFILE),
+                              help="stress profile of the written libraries, TOML")
     build_parser.set_defaults(handler=build)
     verify_parser = sub.add_parser("verify", help="the hold-out gate of a built corner")
     verify_parser.add_argument("--corner", default="tt", choices=sorted(kit.CORNER_LIBERTY))
@@ -94,7 +102,7 @@ def main(argv=None):
     args.argv = list(sys.argv[1:] if argv is None else argv)
     try:
         return args.handler(args)
-    except (kit.KitError, characterise.CharacterisationError, liberty.LibertyError) as error:
+    except (kit.KitError, characterise.CharacterisationError, liberty.LibertyError, ageing.AgeingError) as error:
         print(f"aldrift: {error}", file=sys.stderr)
         return 2
 

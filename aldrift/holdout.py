@@ -78,12 +78,30 @@ def read_points(path):
     return frame
 
 
-def check_cell(result, frame):
-    """Worst hold-out error of every arc and target of a fitted cell."""
+def aged_mask(frame):
+    """Points with a shift on any device."""
+    columns = [c for c in frame.columns if c.startswith("dvth_")]
+    return (frame[columns] != 0).any(axis=1)
+
+
+def state_mask(frame, states):
+    """Points at one of the given shift vectors (the written aged states)."""
+    columns = [c for c in frame.columns if c.startswith("dvth_")]
+    values = frame[columns].to_numpy()
+    mask = np.zeros(len(frame), dtype=bool)
+    for state in states:
+        mask |= np.all(values == np.asarray(state, dtype=float), axis=1)
+    return pd.Series(mask, index=frame.index)
+
+
+def check_cell(result, frame, mask=None):
+    """Worst hold-out error of every arc and target of a fitted cell, over the points that mask keeps."""
     columns = ["slew", "load", *[c for c in frame.columns if c.startswith("dvth_")]]
     rows = []
     for arc, surrogate in zip(result.arcs, result.surrogates):
         held = frame[(frame.arc == arc.name) & (frame.kind == "holdout")]
+        if mask is not None:
+            held = held[mask.loc[held.index]]
         if held.empty:
             raise HoldoutError(f"{arc.name}: no hold-out points")
         if (held.status != "ok").any():

@@ -113,5 +113,8 @@ def run(deck_text, folder, count, width, cache_dir, timeout_per_point=60.0):
     printed = sum(1 for line in result.stdout.splitlines() if line.split()[:1] == ["POINT"])
     if result.returncode == 0 and printed == count:
         cache_dir.mkdir(parents=True, exist_ok=True)
-        cache_file.write_text(json.dumps({"key": key, "seconds": seconds, "values": values}))
+        # two workers can run the same deck, so the file appears whole or not at all
+        partial = cache_file.with_suffix(f".{os.getpid()}.part")
+        partial.write_text(json.dumps({"key": key, "seconds": seconds, "values": values}))
+        os.replace(partial, cache_file)
     return values, seconds, False

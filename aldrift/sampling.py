@@ -13,9 +13,8 @@ SLOW_SEED = 31337
 TRAIN_COUNT = 640
 SLOW_COUNT = 160
 HOLDOUT_COUNT = 40
-
-# shift range of every device until the ageing engine sets it from the ageing file
-DVTH_RANGE = (-0.040, 0.120)
+AGED_SEED = 52711
+AGED_HOLDOUT_COUNT = 4
 
 
 class BoxError(ValueError):
@@ -67,9 +66,15 @@ class Box:
         return rows
 
 
-def box_for(index_1, index_2, devices, dvth_range=DVTH_RANGE):
+def box_for(index_1, index_2, devices, ranges):
+    """ranges: one (low, high) shift in V per device, from the ageing engine's box."""
+    if len(ranges) != len(devices):
+        raise BoxError(f"{len(ranges)} shift ranges for {len(devices)} devices")
+    for device, (low, high) in zip(devices, ranges):
+        if not low < 0 < high:
+            raise BoxError(f"device {device.name}: shift range {low} to {high} V does not hold zero inside")
     return Box((float(index_1[0]), float(index_1[-1])), (float(index_2[0]), float(index_2[-1])),
-               tuple(device.name for device in devices), tuple(dvth_range for _ in devices))
+               tuple(device.name for device in devices), tuple((float(low), float(high)) for low, high in ranges))
 
 
 def hypercube(box, count, seed):
@@ -83,8 +88,8 @@ def between(index):
     return (index[:-1] + index[1:]) / 2
 
 
-def arc_points(arc_index, box, index_1, index_2, salt=0):
-    """Training and hold-out points of one arc."""
+def arc_points(arc_index, box, index_1, index_2, salt=0, aged=()):
+    """Training and hold-out points of one arc; aged holds the shift vector of each written aged state."""
     devices = len(box.devices)
     zero = (0.0,) * devices
     points = []
@@ -98,6 +103,12 @@ def arc_points(arc_index, box, index_1, index_2, salt=0):
     for slew in index_1:
         for load in index_2:
             points.append(Point(arc_index, float(slew), float(load), zero, "grid"))
+    # the slew and load corners of every aged state that a library is written at
+    corners = [(float(slew), float(load)) for slew in (index_1[0], index_1[-1]) for load in (index_2[0], index_2[-1])]
+    for state in aged:
+        box.check(box.slew[0], box.load[0], state)
+        for slew, load in corners:
+            points.append(Point(arc_index, slew, load, tuple(float(v) for v in state), "train"))
     for row in hypercube(box, HOLDOUT_COUNT, HOLDOUT_SEED + salt):
         points.append(Point(arc_index, float(row[0]), float(row[1]), tuple(float(v) for v in row[2:]), "holdout"))
     # fresh points between grid lines: the diagonal of interval midpoints, and the far corners
@@ -106,4 +117,9 @@ def arc_points(arc_index, box, index_1, index_2, salt=0):
     pairs |= {(len(slews) - 1, 0), (0, len(loads) - 1), (len(slews) - 1, len(loads) - 1)}
     for i, j in sorted(pairs):
         points.append(Point(arc_index, float(slews[i]), float(loads[j]), zero, "holdout"))
+    # unseen slews and loads at each aged state
+    plane = Box(box.slew, box.load, (), ())
+    for number, state in enumerate(aged):
+        for row in hypercube(plane, AGED_HOLDOUT_COUNT, AGED_SEED + 100 * salt + number):
+            points.append(Point(arc_index, float(row[0]), float(row[1]), tuple(float(v) for v in state), "holdout"))
     return points

@@ -17,8 +17,11 @@ class _AtTemplate(Template):
 
 
 def run_edge(cell, pin, side, input_edge, output_edge, slew_ns, load_pf, folder, step_ps=0.05, stop_ns=1.5,
-             needs=("delay", "slew", "charge")):
-    """Delay and slew (s) and the input charge (C) of one edge at tt, with thresholds typed by hand."""
+             needs=("delay", "slew", "charge"), netlist=None):
+    """Delay and slew (s) and the input charge (C) of one edge at tt, with thresholds typed by hand.
+
+    netlist replaces the kit's SPICE file, for an aged subcircuit under the kit cell's name.
+    """
     subckt = kit.read_subcircuit(cell)
     ramp_ps = slew_ns / 0.6 * 1e3
     nets, sides = [], []
@@ -35,7 +38,7 @@ def run_edge(cell, pin, side, input_edge, output_edge, slew_ns, load_pf, folder,
     rising = input_edge == "rise"
     slew_from, slew_to = (0.24, 0.96) if output_edge == "rise" else (0.96, 0.24)
     text = _AtTemplate(DECK.read_text()).substitute(
-        cell=cell, netlist=kit.spice_netlist(), start=f"{0 if rising else VDD:g}",
+        cell=cell, netlist=netlist or kit.spice_netlist(), start=f"{0 if rising else VDD:g}",
         end=f"{VDD if rising else 0:g}", end_time=f"{20 + ramp_ps:.6g}p", sides="\n".join(sides),
         ports=" ".join(nets), load=f"{load_pf:.6g}p", step=f"{step_ps:g}p",
         stop=f"{stop_ns + ramp_ps / 1e3:.6g}n", input_edge=input_edge, output_edge=output_edge,

@@ -3,15 +3,18 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from aldrift.sampling import DVTH_RANGE, BoxError, arc_points, between, box_for
+from aldrift.sampling import AGED_HOLDOUT_COUNT, BoxError, arc_points, between, box_for
 
 INDEX_1 = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
 INDEX_2 = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
 DEVICES = [SimpleNamespace(name=name) for name in ("XP0", "XP1", "XN0", "XN1")]
+# unequal ranges, so that a range given to the wrong device shows
+RANGES = [(-0.030, 0.140), (-0.031, 0.141), (-0.036, 0.060), (-0.037, 0.061)]
+AGED = [(0.010, 0.011, 0.002, 0.003), (0.020, 0.021, 0.004, 0.005)]
 
 
 def make_box():
-    return box_for(INDEX_1, INDEX_2, DEVICES)
+    return box_for(INDEX_1, INDEX_2, DEVICES, RANGES)
 
 
 def test_box_ranges():
@@ -19,31 +22,38 @@ def test_box_ranges():
     assert box.slew == (0.0186, 2.5074)
     assert box.load == (0.001, 0.3)
     assert box.devices == ("XP0", "XP1", "XN0", "XN1")
-    assert box.dvth == (DVTH_RANGE,) * 4
+    assert box.dvth == tuple(RANGES)
     assert box.dimensions == 6
 
 
 def test_corners_and_inside_accepted():
     box = make_box()
-    low, high = DVTH_RANGE
+    lows = tuple(low for low, _ in RANGES)
+    highs = tuple(high for _, high in RANGES)
     for slew in box.slew:
         for load in box.load:
-            for shift in (low, high):
-                box.check(slew, load, (shift,) * 4)
-    box.check(0.2, 0.05, (0.0, 0.01, -0.02, 0.1))
+            for shifts in (lows, highs):
+                box.check(slew, load, shifts)
+    box.check(0.2, 0.05, (0.0, 0.01, -0.02, 0.05))
+
+
+@pytest.mark.parametrize("ranges", [RANGES[:3], [(0.0, 0.1)] + RANGES[1:], [(-0.01, 0.0)] + RANGES[1:]])
+def test_bad_ranges_refused(ranges):
+    with pytest.raises(BoxError):
+        box_for(INDEX_1, INDEX_2, DEVICES, ranges)
 
 
 # just outside
 def test_shift_above_top_names_device():
     box = make_box()
-    shifts = (0.0, 0.0, DVTH_RANGE[1] + 1e-6, 0.0)
+    shifts = (0.0, 0.0, RANGES[2][1] + 1e-6, 0.0)
     with pytest.raises(BoxError, match="XN0"):
         box.check(0.2, 0.05, shifts)
 
 
 def test_shift_below_bottom_names_device():
     box = make_box()
-    shifts = (0.0, DVTH_RANGE[0] - 1e-6, 0.0, 0.0)
+    shifts = (0.0, RANGES[1][0] - 1e-6, 0.0, 0.0)
     with pytest.raises(BoxError, match="XP1"):
         box.check(0.2, 0.05, shifts)
 
@@ -75,7 +85,7 @@ def test_scale_round_trip():
 
     assert np.allclose(box.scale(rows), unit, rtol=0, atol=1e-12)
     assert np.allclose(box.unscale(box.scale(rows)), rows, rtol=1e-12, atol=0)
-    assert np.allclose(box.scale([[box.slew[0], box.load[1], *(DVTH_RANGE[0],) * 4]]),
+    assert np.allclose(box.scale([[box.slew[0], box.load[1], *(low for low, _ in RANGES)]]),
                        [[0, 1, 0, 0, 0, 0]], rtol=0, atol=1e-12)
 
 
@@ -117,3 +127,29 @@ def test_holdout_differs_from_training():
     held = [point_key(point) for point in points if point.kind == "holdout"]
     assert held
     assert not training.intersection(held)
+
+
+# aged states
+def test_aged_states_train_at_their_corners():
+    points = arc_points(0, make_box(), INDEX_1, INDEX_2, aged=AGED)
+    for state in AGED:
+        trained = {(point.slew, point.load) for point in points if point.kind == "train" and point.dvth == state}
+        assert trained == {(slew, load) for slew in (INDEX_1[0], INDEX_1[-1]) for load in (INDEX_2[0], INDEX_2[-1])}
+
+
+def test_aged_states_held_out_off_the_corners():
+    box = make_box()
+    points = arc_points(0, box, INDEX_1, INDEX_2, aged=AGED)
+    training = {point_key(point) for point in points if point.kind in ("train", "grid")}
+    for state in AGED:
+        held = [point for point in points if point.kind == "holdout" and point.dvth == state]
+        assert len(held) == AGED_HOLDOUT_COUNT
+        assert not training.intersection(point_key(point) for point in held)
+        for point in held:
+            box.check(point.slew, point.load, point.dvth)
+
+
+def test_aged_state_outside_box_refused():
+    state = (0.0, 0.0, RANGES[2][1] * 1.01, 0.0)
+    with pytest.raises(BoxError, match="XN0"):
+        arc_points(0, make_box(), INDEX_1, INDEX_2, aged=[state])

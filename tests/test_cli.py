@@ -11,14 +11,14 @@ def corner(monkeypatch):
     seen = SimpleNamespace(fitted=[], calls=[])
 
     def fit(arguments):
-        cell, _, _ = arguments
+        cell = arguments[0]
         seen.fitted.append(cell)
         return cell, 1.0, 0.5, False, 10
 
     def finish_corner(corner, cells, build, timings, total_seconds, jobs, command):
         seen.calls.append({"corner": corner, "cells": list(cells), "timings": timings,
                            "total_seconds": total_seconds, "jobs": jobs, "command": command})
-        return SimpleNamespace(library=build / f"aldrift_{corner}.lib", written=list(cells), left_out={})
+        return SimpleNamespace(library=build / f"aldrift_{corner}.lib", written=list(cells), left_out={}, aged={})
 
     monkeypatch.setattr(cli, "_fit", fit)
     monkeypatch.setattr(cli.report, "finish_corner", finish_corner)

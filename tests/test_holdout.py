@@ -1,9 +1,12 @@
 import math
+from types import SimpleNamespace
 
+import numpy as np
 import pandas as pd
 import pytest
 
-from aldrift.holdout import HoldoutError, limit_ps, read_points, worst_error
+from aldrift.holdout import (HoldoutError, aged_mask, check_cell, limit_ps, read_points, state_mask,
+                             worst_error)
 
 
 @pytest.mark.parametrize("measured, expected", [
@@ -141,3 +144,55 @@ def test_non_numeric_value(tmp_path, column):
     frame.to_csv(path, index=False)
     with pytest.raises(HoldoutError, match=f"column {column} is not numeric"):
         read_points(path)
+
+
+# aged subsets of the hold-out points
+class Constant:
+    """A surrogate that predicts 0.050 ns for every target."""
+
+    def predict(self, rows):
+        return np.full((len(rows), 4), 0.050)
+
+
+def shifted_frame():
+    # hold-out points: one fresh, one at an aged state, one at another shift
+    return pd.DataFrame({
+        "arc": ["n:A->Y:B1"] * 4,
+        "kind": ["train", "holdout", "holdout", "holdout"],
+        "slew": [0.0186, 0.174, 0.174, 0.174],
+        "load": [0.001, 0.039, 0.039, 0.039],
+        "status": ["ok"] * 4,
+        "cell_rise": [0.05, 0.0501, 0.0520, 0.0540],
+        "cell_fall": [0.05] * 4,
+        "rise_transition": [0.05] * 4,
+        "fall_transition": [0.05] * 4,
+        "dvth_XN0": [0.0, 0.0, 0.010, 0.020],
+        "dvth_XP0": [0.0, 0.0, 0.011, -0.020],
+    })
+
+
+def cell_result():
+    return SimpleNamespace(arcs=[SimpleNamespace(name="n:A->Y:B1")], surrogates=[Constant()])
+
+
+def test_aged_mask_keeps_points_with_a_shift():
+    frame = shifted_frame()
+    rows = check_cell(cell_result(), frame, aged_mask(frame))
+    rise = next(row for row in rows if row.target == "cell_rise")
+    assert rise.point == 3 and rise.error_ps == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("states, point, error_ps", [([(0.010, 0.011)], 2, 2.0), ([(0.020, -0.020)], 3, 4.0),
+                                                      ([(0.020, -0.020), (0.010, 0.011)], 3, 4.0),
+                                                      ([(0.010, 0.011), (0.020, -0.020)], 3, 4.0)])
+def test_state_mask_keeps_exact_states(states, point, error_ps):
+    frame = shifted_frame()
+    rows = check_cell(cell_result(), frame, state_mask(frame, states))
+    rise = next(row for row in rows if row.target == "cell_rise")
+    assert rise.point == point and rise.error_ps == pytest.approx(error_ps)
+
+
+def test_mask_that_leaves_no_point_fails():
+    frame = shifted_frame()
+    with pytest.raises(HoldoutError, match="no hold-out points"):
+        check_cell(cell_result(), frame, state_mask(frame, [(0.010, 0.0110001)]))

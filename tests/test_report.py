@@ -1,5 +1,6 @@
 import json
 import os
+from types import SimpleNamespace
 
 import pytest
 
@@ -87,7 +88,9 @@ def built(tmp_path, monkeypatch):
         {"corner": "tt", "command": "aldrift build", "jobs": 1, "wall_s": 2.0, "left_out": {},
          "cells": {"sg13g2_nand3_1": timing}}))
     (build / "lib" / "tt" / "aldrift_tt.lib").write_text("library (x) {\n  cell (sg13g2_nand3_1) {\n  }\n}\n")
-    monkeypatch.setattr(report, "cell_holdout", lambda cell, corner, build: (None, [row("n:A->Y:B1C1", "cell_rise", 1.0)]))
+    rows = [row("n:A->Y:B1C1", "cell_rise", 1.0)]
+    monkeypatch.setattr(report, "cell_holdout", lambda cell, corner, build: (SimpleNamespace(boxes=[None]), rows))
+    monkeypatch.setattr(report, "aged_holdout", lambda result, cell, corner, build: (rows, rows))
     monkeypatch.setattr(report.kit, "read_subcircuit", lambda cell: None)
     monkeypatch.setattr(report.holdout, "speedups", lambda result, subckt: [])
     signoff = tmp_path / "report.json"
@@ -112,3 +115,20 @@ def test_signoff_older_than_the_build_is_not_reported(built):
     assert report.verify_corner("tt", build, build / "pending", reports, signoff=signoff) == 0
     text = (reports / "accuracy.md").read_text()
     assert "verdict" not in text and "signoff had not run on this build" in text
+
+
+@pytest.mark.parametrize("aged_age, shown", [(10, True), (-10, False)])
+def test_aged_verdict_reported_only_for_this_build(built, aged_age, shown):
+    build, _, reports = built
+    stamp = (build / "lib" / "tt" / "summary.json").stat().st_mtime
+    paths = {}
+    for name, verdict in (("aldrift", "OPEN"), ("aldrift-aged", "FAIL")):
+        paths[name] = build / "signoff" / name / "report.json"
+        paths[name].parent.mkdir(parents=True)
+        paths[name].write_text(json.dumps({"verdict": verdict, "figures": {}}))
+    os.utime(paths["aldrift"], (stamp + 10, stamp + 10))
+    os.utime(paths["aldrift-aged"], (stamp + aged_age, stamp + aged_age))
+    assert report.verify_corner("tt", build, build / "pending", reports, signoff=paths["aldrift"]) == 0
+    text = (reports / "accuracy.md").read_text()
+    assert "verdict OPEN" in text
+    assert ("gave FAIL on the aged corners" in text) == shown

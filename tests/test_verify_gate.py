@@ -1,4 +1,5 @@
 import json
+from types import SimpleNamespace
 
 import pytest
 
@@ -8,6 +9,9 @@ from aldrift import holdout, report
 def row(arc, error_ps, measured_ps=100.0):
     return holdout.Worst(arc, "cell_rise", 0, measured_ps, measured_ps + error_ps, error_ps,
                          100 * error_ps / measured_ps, holdout.limit_ps(measured_ps))
+
+
+AGED = ["tt_aged_1y", "tt_aged_3y", "tt_aged_10y"]
 
 
 @pytest.fixture
@@ -20,9 +24,11 @@ def corner(tmp_path, monkeypatch):
                "cells": {"sg13g2_nand3_1": timing, "sg13g2_a22oi_1": timing}}
     (build / "lib" / "tt" / "summary.json").write_text(json.dumps(summary))
     rows = {}
-    monkeypatch.setattr(report, "cell_holdout", lambda cell, corner, build: (None, rows[cell]))
+    monkeypatch.setattr(report, "cell_holdout", lambda cell, corner, build: (SimpleNamespace(boxes=[None]), rows[cell]))
     monkeypatch.setattr(report.kit, "read_subcircuit", lambda cell: None)
     monkeypatch.setattr(report.holdout, "speedups", lambda result, subckt: [])
+    monkeypatch.setattr(report, "aged_holdout",
+                        lambda result, cell, corner, build: ([row(cell, 0.5)], [row(cell, 0.4)]))
 
     def run(library_cells, pending_rows):
         text = "".join(f"  cell ({cell}) {{\n  }}\n" for cell in library_cells)
@@ -52,7 +58,8 @@ def test_miss_left_out_and_listed_passes(corner, tmp_path):
     rows, run = corner
     rows["sg13g2_nand3_1"] = [row("nand3", 5.1)]
     rows["sg13g2_a22oi_1"] = [row("a22oi", 1.0)]
-    assert run(["sg13g2_a22oi_1"], ["aldrift:liberty:sg13g2_nand3_1/tt/present"]) == 0
+    assert run(["sg13g2_a22oi_1"], ["aldrift:liberty:sg13g2_nand3_1/tt/present",
+                                    *(f"aldrift-aged:liberty:sg13g2_nand3_1/{name}/present" for name in AGED)]) == 0
     misses = (tmp_path / "reports" / "misses.csv").read_text().splitlines()
     assert len(misses) == 2 and "nand3" in misses[1]
 
@@ -62,6 +69,15 @@ def test_miss_listed_for_another_corner_fails(corner):
     rows["sg13g2_nand3_1"] = [row("nand3", 5.1)]
     rows["sg13g2_a22oi_1"] = [row("a22oi", 1.0)]
     assert run(["sg13g2_a22oi_1"], ["aldrift:liberty:sg13g2_nand3_1/ff/present"]) == 1
+
+
+@pytest.mark.parametrize("unlisted", AGED)
+def test_miss_unlisted_at_an_aged_corner_fails(corner, unlisted):
+    rows, run = corner
+    rows["sg13g2_nand3_1"] = [row("nand3", 5.1)]
+    rows["sg13g2_a22oi_1"] = [row("a22oi", 1.0)]
+    listed = [f"aldrift-aged:liberty:sg13g2_nand3_1/{name}/present" for name in AGED if name != unlisted]
+    assert run(["sg13g2_a22oi_1"], ["aldrift:liberty:sg13g2_nand3_1/tt/present", *listed]) == 1
 
 
 def test_speedup_fails_the_gate(corner, monkeypatch):

@@ -1,4 +1,4 @@
-* aldrift lone single-edge deck of @cell, the kit subcircuit as shipped, one input edge from its operating point
+* aldrift lone single-edge deck of @cell, the kit subcircuit or an aged one, one input edge from its operating point
 .lib cornerMOSlv.lib mos_tt
 .include @netlist
 .temp 25
