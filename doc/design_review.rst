@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. Each finding below is a failing case that was shown against the kit files or a small run, with the change it made to the design and the test or run that covers it. Rows 12 to 15 come from a second reading of the plan and had not been simulated when they were entered. Rows 16 to 19 come from the review of the plan's changes after the first slice. Rows 20 to 23 come from a check of the first slice's library and surrogates against separate decks on points of new seeds (624 fresh table points and 120 aged points), and from a mutation score of the tests. A row whose part is not built yet says so, and that part stands on signoff/pending.
+The plan was reviewed before any design work by reviewers who had no part in it. Each finding below is a failing case that was shown against the kit files or a small run, with the change it made to the design and the test or run that covers it. Rows 12 to 15 come from a second reading of the plan and had not been simulated when they were entered. Rows 16 to 19 come from the review of the plan's changes after the first slice. Rows 20 to 23 come from a check of the first slice's library and surrogates against separate decks on points of new seeds (624 fresh table points and 120 aged points), and from a mutation score of the tests. Row 24 comes from the aged corners, whose drift is smaller than the limit that they are signed off to. A row whose part is not built yet says so, and that part stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -26,12 +26,12 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - The kit's `w` is the total width over fingers, but the plan took W times the finger count, so σVT came out 2.83 times too small for buf_8's output devices.
      - high
      - Gate area is w·l·m.
-     - tests/test_kit.py checks buf_8 XN1's width and area. The σVT hand calculation waits for the ageing engine.
+     - tests/test_kit.py checks buf_8 XN1's width and area. tests/test_ageing_model.py checks σVT and N_T of buf_8's XN1 (w = 5.92 µm, ng = 8) and σVT of a single-finger device against hand calculations.
    * - 4
      - Monte Carlo draws fell outside the fitted ΔVth box, whose top ignored the heavy defect tail and the time-zero Gaussian.
      - high
      - The box runs from the 1e-6 quantile of the Gaussian to the 1 − 1e-6 quantile of the defect part plus the Gaussian, at stressed fraction 1. A call outside the box raises an error that names the device.
-     - tests/test_box.py checks that a point just past the edge raises with the device's name. The box is fixed at −40 to +120 mV until the ageing engine is built.
+     - tests/test_shift_box.py checks that every draw of the CI Monte Carlo of both slice cells lies in the box at every stress time and at input probabilities 0, 0.5 and 1, that a draw just past either edge raises with the device's name, and the upper quantile against 400 000 draws. tests/test_box.py does the same for the surrogate's box.
    * - 5
      - One corner at a fixed 1 ps step took about 70 minutes on one core.
      - high
@@ -61,7 +61,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - A normal-theory standard error made the sampler's variance check fail spuriously, 46 % of the time at N_T = 0.1.
      - medium
      - The standard error of the variance uses the fourth cumulant.
-     - Not built yet (ageing engine).
+     - tests/test_ageing_model.py at N_T of 0.1, 2 and 50, 20 000 draws each.
    * - 11
      - The SDC recorder treated get_ports as an unknown command.
      - medium
@@ -71,7 +71,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - Tied inputs age at the default signal probability, so a ring's tied devices get a stressed fraction of 0.5 instead of 1 and their mean shift comes out 13 % low at n = 0.2.
      - high
      - A constant in the netlist sets its net's probability to 0 or 1, ahead of the profile and its default.
-     - Not built yet (ageing engine and calculator). Listed on signoff/pending.
+     - Not built yet (calculator). The ageing engine takes each net's probability from its caller, so the rule lands with the calculator. Listed on signoff/pending.
    * - 13
      - Carrying the slew of the latest arrival makes a merging path optimistic. A nand2 whose later input has a 30 ps slew hides an earlier input's 250 ps slew, and the next stage is 50 ps short.
      - medium
@@ -127,3 +127,8 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - medium
      - A short test for each. ``--jobs`` now refuses anything under 1, and the build records the command that it was given.
      - tests/test_refine_limit.py, tests/test_kit.py, tests/test_edge_start.py, tests/test_capacitance.py and tests/test_cli.py.
+   * - 24
+     - Ten years of stress move the slice's delays by 0.2 to 3 % at the centre of the grid, so signoff's 5 % or 2 ps on the aged tables would pass an aged library written at zero shift, or at twice the drift.
+     - high
+     - The drift of the aged library is compared with two ngspice runs of a lone deck, aged and fresh, within a quarter of the simulated drift or 0.3 ps.
+     - tests/test_aged_drift.py, on nand3_1 A to Y rising (6.6 ps) and falling (1.5 ps).

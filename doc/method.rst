@@ -94,12 +94,53 @@ The points of an arc are:
    * - fresh points between grid lines, the last interval of both axes included
      - 8
      - hold-out
+   * - the four slew and load corners at the mean shifts of each aged corner (one, three and ten years)
+     - 12
+     - fit
+   * - a Latin hypercube over slew and load at the mean shifts of each aged corner
+     - 12
+     - hold-out
 
-Slew and load are sampled on a log scale over the kit's first to last index, and every device shift over −40 to +120 mV until the ageing engine sets the box from the ageing file. A call of the surrogate outside its box raises an error that names the coordinate and, for a shift, the device.
+Slew and load are sampled on a log scale over the kit's first to last index. The shift of each device is sampled linearly over its own range in the box of the ageing engine (below). A call of the surrogate outside its box raises an error that names the coordinate and, for a shift, the device.
 
 Each of the four targets (cell_rise, cell_fall, rise_transition, fall_transition) is fitted by a Gaussian process with an anisotropic Matérn kernel (ν = 2.5) in the unit cube. Slews are fitted in logarithm. A delay is fitted as the logarithm of delay plus half the ramp, which is the output crossing time measured from the start of the input ramp. The delay itself nears zero and can go negative for a slow ramp into a light load, where its logarithm could not be fitted. The kernel is tuned on a seeded subset of 300 points and then conditioned on all of them.
 
 The extra hypercube at slow ramps and light loads is there because that corner needs the finest fit. There the delay is a few per cent of the crossing time, so a 5 % error in delay is a fraction of a per cent of what the model fits.
+
+Ageing
+------
+
+The ageing engine turns a stress profile into a threshold shift per device with the defect-centric model. The number of charged defects in a device is Poisson with mean N_T, each defect shifts the threshold by an exponential amount of mean η, and the time-zero mismatch adds a Gaussian of σVT. The parameters are read from an ageing file whose origin must be ``team`` (tests/cases/ageing.toml, which cites the basis of each value). For a device with gate area a = w·l·m, gate net probability p and stress time t:
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - value
+   * - stressed fraction
+     - 1 − p for a PMOS (NBTI, gate low) and p for an NMOS (PBTI, gate high)
+   * - N_T
+     - A·V_ov^γ·(fraction·t)^n·a/a_ref, with V_ov the stress supply less \|Vth0\| and A taken per device type
+   * - η
+     - η_ref·a_ref/a
+   * - mean shift
+     - N_T·η
+   * - σVT
+     - A_VT/√(2·a)
+
+The mean shift does not depend on the area, but its spread does, because a small device holds fewer defects that each move it further. The model has no temperature term, and the stress of a device depends on its gate net alone, so a PMOS in a series stack ages as if its source sat at VDD. Both simplifications overstate the drift.
+
+The probability of an input pin comes from the stress profile, which must state a default probability or the word ``none``. A net with no probability of its own and no default is an error that names it. The probability of a net inside a cell follows from the cell's logic with independent inputs, found by switch-level resolution of the transistor netlist over every input vector. In sg13g2_buf_8, for example, net1 is high with probability 1 − p(A).
+
+Vth0 is found per device type and geometry by the constant-current method. A DC sweep of the lone device at \|V_DS\| = 50 mV in 1 mV steps finds the gate voltage where the drain current reaches 100 nA·W/L, with W the total width w·m. The sweep is cached like every other run. At tt it gives 0.456 V for sg13_lv_nmos and 0.450 V for sg13_lv_pmos at the slice's geometries.
+
+The Monte Carlo draws, per device, a Poisson count with mean N_T, the sum of that many exponential shifts of mean η (a gamma variate whose shape is the count), and a Gaussian time-zero shift, from numpy's default generator seeded by the profile. CI uses the profile's 100 samples.
+
+The box of shifts that the surrogate is fitted over is set per device from the ageing file and the library profile. It runs from the 1e-6 quantile of the time-zero Gaussian to the 1 − 1e-6 quantile of the defect part plus the Gaussian, at stressed fraction 1, the longest stress time and the supply of the profile. The upper quantile comes from the compound Poisson density e^(−N−y/η)·√(N/(η·y))·I₁(2√(N·y/η)) beside its atom e^(−N) at zero, integrated against the Gaussian tail. A draw outside the box raises an error that names the device. A profile with a higher supply or a longer time than the library profile can draw outside the box, and such a profile needs a box of its own.
+
+An aged corner is its process corner with every device at the mean shift of the corner's stress time, with probability 0.5 on every input pin. The aged Liberty holds the surrogate's tables at those shifts on a grid refined as for the fresh library, and keeps the fresh pin capacitances. At zero stress time every mean shift is exactly zero, so the library written there equals the fresh one. The aged netlist of each cell (build/netlists/CORNER/CELL.sp) is the kit subcircuit under its own name with the gate sources fixed at the same shifts, and signoff simulates the aged library against it.
+
+Ten years move the slice's delays by less than 3 % at the centre of the grid, which is inside the 5 % that signoff holds every table to, so a library that left out the ageing would still pass there. The drift itself is therefore checked at one grid point of sg13g2_nand3_1 (A to Y, 0.174 ns, 64.8 fF). The aged table less the fresh one must match the difference of two lone-deck ngspice runs, on the aged netlist and on the kit netlist, within a quarter of that difference or 0.3 ps, whichever is larger (tests/test_aged_drift.py). The rising drift is 6.6 ps there and the falling one 1.5 ps.
 
 Hold-out gate
 -------------

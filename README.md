@@ -2,7 +2,7 @@
 
 aldrift predicts how the delays of IHP sg13g2 standard cells drift under bias-temperature stress. Each cell is characterised in ngspice with a threshold shift on every transistor, a surrogate of delay and slew is fitted over input slew, load and those shifts, and Liberty is written from the surrogate for OpenSTA and Yosys.
 
-This release is the first slice: sg13g2_nand3_1 and sg13g2_a22oi_1 at the typical corner (mos_tt, 1.20 V, 25 °C), fresh. The ageing engine, the other cells and corners, the SDF calculator and the studies are not built yet. Each of them stands as a row in signoff/pending.
+This release holds sg13g2_nand3_1 and sg13g2_a22oi_1 at the typical corner (mos_tt, 1.20 V, 25 °C), fresh and aged by one, three and ten years of bias-temperature stress. The ageing engine reads the team's BTI parameters from tests/cases/ageing.toml and the stress profile of the libraries from tests/cases/library_profile.toml. The other cells and corners, the SDF calculator and the studies are not built yet. Each of them stands as a row in signoff/pending.
 
 ## Commands
 
@@ -10,7 +10,7 @@ Both commands install what they need with pip and must be run from the checkout,
 
 | command | what it does |
 | --- | --- |
-| `make all` | characterises the cells at tt, writes build/lib/tt/aldrift_tt.lib, and runs the hold-out gate (`aldrift verify`), which writes reports/accuracy.md and reports/misses.csv |
+| `make all` | characterises the cells at tt, writes the fresh and aged tt libraries and the aged netlists, and runs the hold-out gate (`aldrift verify`), which writes reports/accuracy.md and reports/misses.csv |
 | `make test` | runs the tests (pytest), some of which run ngspice |
 
 `make all JOBS=N` runs N ngspice sessions at once, one per cell. Results are cached under build/cache, keyed by the SHA-256 of each deck, so a second build with the same decks simulates nothing. `make verify` after `signoff run` writes signoff's verdict and kit median into reports/accuracy.md as well.
@@ -20,15 +20,17 @@ Both commands install what they need with pip and must be run from the checkout,
 | path | contents |
 | --- | --- |
 | build/lib/tt/aldrift_tt.lib | Liberty of every cell that passed the hold-out gate |
+| build/lib/tt_aged_1y/, tt_aged_3y/, tt_aged_10y/ | the same cells at the mean threshold shifts of one, three and ten years, probability 0.5 on every input |
+| build/netlists/CORNER/CELL.sp | aged transistor netlist of each cell at an aged corner, which signoff simulates |
 | build/models/tt/ | the fitted surrogates and the measured points of each cell |
 | reports/accuracy.md | point counts, seeds, run times and the worst hold-out error of every arc and table |
 | reports/misses.csv | arcs whose worst hold-out error is over the limit, with that error |
 | reports/baseline_tt.json | ngspice time of an earlier tt build, which reports/accuracy.md compares with the current one |
-| libraries/tt/aldrift_tt.lib | committed copy of the tt library, compared with the rebuilt one by signoff |
+| libraries/ | committed copies of the fresh and aged tt libraries, compared with the rebuilt ones by signoff |
 
 ## Sign-off
 
-The project is signed off by `signoff`, a tool installed on the machine that the project needs. `signoff run signoff/aldrift.toml` reads and simulates the written Liberty again (logic, liberty, arcs and the median against the kit's tables), compares the committed library with the rebuilt one, and plants the faults of tests/faults/ in a copy. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, the one list of unmet figures and unbuilt parts. CI (.ci/run) runs both make targets and then signoff, and prints the pending list.
+The project is signed off by `signoff`, a tool installed on the machine that the project needs. `signoff run signoff/aldrift.toml` reads and simulates the fresh Liberty again on the kit's netlists (logic, liberty, arcs and the median against the kit's tables), compares the committed library with the rebuilt one, and plants the faults of tests/faults/ in a copy. `signoff run signoff/aldrift-aged.toml` does the same for the aged corners on our aged netlists, with the three faults of the ageing engine. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, the one list of unmet figures and unbuilt parts. CI (.ci/run) runs both make targets and then both signoff configurations, and prints the pending list.
 
 The locked limits files under signoff/ are copies and must not be edited there.
 
