@@ -229,15 +229,7 @@ def _settle(subckt, levels):
             rail_net = next(port for port in subckt.ports if port.upper() == rail)
             conducting = [device for device in subckt.devices if device.kind == kind
                           and known.get(device.gate) == (0 if kind == "pmos" else 1)]
-            reached, frontier = {rail_net}, [rail_net]
-            while frontier:
-                net = frontier.pop()
-                for device in conducting:
-                    for near, far in ((device.source, device.drain), (device.drain, device.source)):
-                        if near == net and far not in reached:
-                            reached.add(far)
-                            frontier.append(far)
-            for net in reached:
+            for net in kit.channel_nets(rail_net, conducting):
                 if net in supplies or net in levels:
                     continue
                 if known.get(net, value) != value:

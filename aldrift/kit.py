@@ -425,6 +425,19 @@ def states_allowed(arcs, when):
             or evaluate(when, {**arc.side_map(), arc.pin: 1})]
 
 
+def channel_nets(start, devices):
+    """Nets joined to start through the channels of the given devices, start included."""
+    seen, frontier = {start}, [start]
+    while frontier:
+        net = frontier.pop()
+        for device in devices:
+            for near, far in ((device.drain, device.source), (device.source, device.drain)):
+                if near == net and far not in seen:
+                    seen.add(far)
+                    frontier.append(far)
+    return seen
+
+
 def conducting_devices(subckt, arc, edge):
     """Devices on a conducting path from the output to its rail after an output edge.
 
@@ -445,22 +458,11 @@ def conducting_devices(subckt, arc, edge):
         if conducts and device.kind == kind:
             on.append(device)
 
-    def reaches(start, goal, devices):
-        seen, frontier = {start}, [start]
-        while frontier:
-            net = frontier.pop()
-            for device in devices:
-                for a, b in ((device.drain, device.source), (device.source, device.drain)):
-                    if a == net and b not in seen:
-                        seen.add(b)
-                        frontier.append(b)
-        return goal in seen
-
     result = []
     for device in on:
         others = [other for other in on if other is not device]
         for near, far in ((device.drain, device.source), (device.source, device.drain)):
-            if reaches(arc.output, near, others) and reaches(far, rail, others):
+            if near in channel_nets(arc.output, others) and rail in channel_nets(far, others):
                 result.append(device)
                 break
     return result

@@ -7,6 +7,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from aldrift import ageing, deck, kit
+from liberty_groups import default_group
 from lone_deck import run_edge
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,18 +19,10 @@ SHARE, FLOOR_PS = 0.25, 0.3
 
 def table_entry(path, cell, pin, table):
     """Entry of the kit grid point (SLEW, LOAD), which every refined grid keeps."""
-    library = parse_liberty(path.read_text())
-    for group in library.get_groups("cell"):
-        if str(group.args[0]).strip('"') != cell:
-            continue
-        for output in group.get_groups("pin"):
-            for timing in output.get_groups("timing"):
-                if str(timing["related_pin"]).strip('"') == pin and timing["when"] is None:
-                    values = timing.get_group(table)
-                    index_1 = list(np.asarray(values.get_array("index_1")).ravel())
-                    index_2 = list(np.asarray(values.get_array("index_2")).ravel())
-                    return float(np.asarray(values.get_array("values"))[index_1.index(SLEW), index_2.index(LOAD)])
-    raise AssertionError(f"{path.name}: no {cell} {pin} group without when")
+    values = default_group(parse_liberty(path.read_text()), cell, pin).get_group(table)
+    index_1 = list(np.asarray(values.get_array("index_1")).ravel())
+    index_2 = list(np.asarray(values.get_array("index_2")).ravel())
+    return float(np.asarray(values.get_array("values"))[index_1.index(SLEW), index_2.index(LOAD)])
 
 
 @pytest.mark.parametrize("table, input_edge, output_edge", [("cell_rise", "fall", "rise"),

@@ -9,6 +9,7 @@ from liberty.parser import parse_liberty
 from aldrift.holdout import limit_ps
 from aldrift.liberty import LibertyError, bilinear, slowest_tables
 from aldrift.surrogate import TARGETS
+from liberty_groups import default_group
 from lone_deck import run_edge
 
 LIBRARY = Path(__file__).resolve().parents[1] / "libraries" / "tt" / "aldrift_tt.lib"
@@ -58,17 +59,6 @@ def test_garbled_stack_is_refused(shape):
 SLEW = 0.02186
 LOAD = 0.00125
 A2_STATES = ({"A1": 1, "B1": 0, "B2": 0}, {"A1": 1, "B1": 0, "B2": 1}, {"A1": 1, "B1": 1, "B2": 0})
-
-
-def default_group(library, cell, related_pin):
-    for group in library.get_groups("cell"):
-        if str(group.args[0]).strip('"') != cell:
-            continue
-        for pin in group.get_groups("pin"):
-            for timing in pin.get_groups("timing"):
-                if str(timing["related_pin"]).strip('"') == related_pin and timing["when"] is None:
-                    return timing
-    raise AssertionError(f"{cell} has no {related_pin} group without when")
 
 
 def test_committed_default_fall_transition_against_slowest_state(tmp_path):
