@@ -106,3 +106,8 @@ def test_default_must_be_stated(tmp_path):
 def test_bad_profile_refused(tmp_path, old, new, word):
     with pytest.raises(AgeingError, match=word):
         read_profile(written(tmp_path, PROFILE.replace(old, new)))
+
+
+def test_garbled_profile_refused(tmp_path):
+    with pytest.raises(AgeingError, match="not a TOML file"):
+        read_profile(written(tmp_path, PROFILE.replace("seed = 4242", "seed 4242")))

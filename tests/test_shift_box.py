@@ -71,3 +71,15 @@ def test_draw_just_past_edge_names_device(edge, build):
         ageing.check_draws(draw, names, box)
     draw[5] = box[5][edge] * (1 - 1e-6)
     ageing.check_draws(draw, names, box)
+
+
+def test_no_defects_gives_the_gaussian_quantile():
+    # 1 - 1e-6 quantile of a unit normal is 4.7534
+    assert ageing.upper_quantile(0.0, 1e-3, 10e-3) * 1e3 == pytest.approx(47.534, rel=1e-4)
+
+
+def test_failed_threshold_sweep_is_an_error(build, monkeypatch):
+    xn0 = next(device for device in kit.read_subcircuit("sg13g2_nand3_1").devices if device.name == "XN0")
+    monkeypatch.setattr(ageing.ngspice, "run", lambda *args: ([ageing.ngspice.FAILED], 0.0, False))
+    with pytest.raises(ageing.AgeingError, match="XN0.*no crossing"):
+        ageing.threshold(xn0, "tt", build)
