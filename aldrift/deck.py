@@ -19,6 +19,9 @@ MAX_STEP = 50e-12
 MIN_STEP = 0.5e-12
 # a run stops once the output is this far past its last measured threshold
 STOP_MARGIN = 0.05
+# An ideal input edge (slew 0) is simulated as this ramp. A 1 ps ramp was 0.26 ps slower than a
+# 0.25 ps one on nand3_1's rising output, so the ideal edge is the 0.25 ps ramp itself.
+IDEAL_RAMP = 0.25e-12
 
 
 class DeckError(Exception):
@@ -79,6 +82,11 @@ class Point:
     kind: str         # train, grid, holdout
 
 
+def ramp_seconds(slew_ns):
+    """Full input ramp of a 20 to 80 % slew in ns, never shorter than the ideal edge's ramp."""
+    return np.maximum(np.asarray(slew_ns, dtype=float) * 1e-9 / 0.6, IDEAL_RAMP)
+
+
 @dataclass(frozen=True)
 class Drive:
     """Output resistance of one arc for each output edge, in ohm; sizes step and time limit only."""
@@ -98,7 +106,7 @@ def edge_timing(slew_ns, load_pf, resistance, step_scale=1.0):
     A run normally ends well before its time limit, at the stop condition after the last
     measured crossing, so the limit only has to be generous.
     """
-    ramp = slew_ns * 1e-9 / 0.6
+    ramp = float(ramp_seconds(slew_ns))
     output_edge = 2.2 * resistance * (load_pf * 1e-12 + SELF_LOAD)
     limit = EDGE_START + ramp + 10 * output_edge + 0.5e-9
     # A slow ramp into a small load gives an output edge near a tenth of the ramp, whose slew

@@ -269,7 +269,10 @@ def write_reports(corner, summary, rows, reports, baseline=None, signed=None, ag
         "",
         f"Each arc was fitted on {sampling.TRAIN_COUNT} Latin hypercube points over its box (seed "
         f"{sampling.TRAIN_SEED} plus the arc number), {sampling.SLOW_COUNT} more at slow ramps and light loads "
-        f"(seed {sampling.SLOW_SEED} plus the arc number) and the kit grid at zero shift. It was checked on {sampling.HOLDOUT_COUNT} "
+        f"(seed {sampling.SLOW_SEED} plus the arc number), the kit grid at zero shift, and the ideal edge and the "
+        "bare output along the box's lower edges at zero shift. The box runs from an ideal edge and zero load, on "
+        f"log(slew + {sampling.SLEW_OFFSET * 1e3:g} ps) and log(load + {sampling.LOAD_OFFSET * 1e3:g} fF). "
+        f"It was checked on {sampling.HOLDOUT_COUNT} "
         f"hypercube points of another seed ({sampling.HOLDOUT_SEED} plus the arc number), on fresh "
         "points between the grid lines, the last interval of both axes included, and on "
         f"{sampling.AGED_HOLDOUT_COUNT} points of slew and load at each aged state (seed {sampling.AGED_SEED}). "

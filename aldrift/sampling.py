@@ -15,6 +15,10 @@ SLOW_COUNT = 160
 HOLDOUT_COUNT = 40
 AGED_SEED = 52711
 AGED_HOLDOUT_COUNT = 4
+# Slew and load are sampled on log(slew + 5 ps) and log(load + 1 fF), so that the box reaches an
+# ideal edge and a bare output port, which an SDC with no transition or load gives.
+SLEW_OFFSET = 0.005
+LOAD_OFFSET = 0.001
 
 
 class BoxError(ValueError):
@@ -23,7 +27,7 @@ class BoxError(ValueError):
 
 @dataclass(frozen=True)
 class Box:
-    """The fitted range of one arc: slew (ns) and load (pF) on a log scale, shifts (V) linear."""
+    """The fitted range of one arc: slew (ns) and load (pF) on shifted log axes, shifts (V) linear."""
     slew: tuple
     load: tuple
     devices: tuple   # device names
@@ -50,8 +54,8 @@ class Box:
         """Map rows of (slew, load, dvth...) into the unit cube, log axes for slew and load."""
         rows = np.atleast_2d(np.asarray(rows, dtype=float))
         unit = np.empty_like(rows)
-        unit[:, 0] = np.log(rows[:, 0] / self.slew[0]) / np.log(self.slew[1] / self.slew[0])
-        unit[:, 1] = np.log(rows[:, 1] / self.load[0]) / np.log(self.load[1] / self.load[0])
+        unit[:, 0] = _to_unit(rows[:, 0], self.slew, SLEW_OFFSET)
+        unit[:, 1] = _to_unit(rows[:, 1], self.load, LOAD_OFFSET)
         for column, (low, high) in enumerate(self.dvth, start=2):
             unit[:, column] = (rows[:, column] - low) / (high - low)
         return unit
@@ -59,21 +63,33 @@ class Box:
     def unscale(self, unit):
         unit = np.atleast_2d(np.asarray(unit, dtype=float))
         rows = np.empty_like(unit)
-        rows[:, 0] = self.slew[0] * (self.slew[1] / self.slew[0]) ** unit[:, 0]
-        rows[:, 1] = self.load[0] * (self.load[1] / self.load[0]) ** unit[:, 1]
+        rows[:, 0] = _from_unit(unit[:, 0], self.slew, SLEW_OFFSET)
+        rows[:, 1] = _from_unit(unit[:, 1], self.load, LOAD_OFFSET)
         for column, (low, high) in enumerate(self.dvth, start=2):
             rows[:, column] = low + (high - low) * unit[:, column]
         return rows
 
 
+def _to_unit(values, span, offset):
+    low, high = span[0] + offset, span[1] + offset
+    return np.log((values + offset) / low) / np.log(high / low)
+
+
+def _from_unit(unit, span, offset):
+    low, high = span[0] + offset, span[1] + offset
+    # the end points come back exactly, so that a corner sample is never outside the box
+    return np.clip(low * (high / low) ** unit - offset, span[0], span[1])
+
+
 def box_for(index_1, index_2, devices, ranges):
-    """ranges: one (low, high) shift in V per device, from the ageing engine's box."""
+    """Slew and load run from zero to the kit's last index; ranges holds one (low, high) shift in V
+    per device, from the ageing engine's box."""
     if len(ranges) != len(devices):
         raise BoxError(f"{len(ranges)} shift ranges for {len(devices)} devices")
     for device, (low, high) in zip(devices, ranges):
         if not low < 0 < high:
             raise BoxError(f"device {device.name}: shift range {low} to {high} V does not hold zero inside")
-    return Box((float(index_1[0]), float(index_1[-1])), (float(index_2[0]), float(index_2[-1])),
+    return Box((0.0, float(index_1[-1])), (0.0, float(index_2[-1])),
                tuple(device.name for device in devices), tuple((float(low), float(high)) for low, high in ranges))
 
 
@@ -103,6 +119,11 @@ def arc_points(arc_index, box, index_1, index_2, salt=0, aged=()):
     for slew in index_1:
         for load in index_2:
             points.append(Point(arc_index, float(slew), float(load), zero, "grid"))
+    # the ideal edge and the bare output below the grid, at zero shift
+    for slew in (0.0, *index_1):
+        points.append(Point(arc_index, float(slew), 0.0, zero, "train"))
+    for load in index_2:
+        points.append(Point(arc_index, 0.0, float(load), zero, "train"))
     # the slew and load corners of every aged state that a library is written at
     corners = [(float(slew), float(load)) for slew in (index_1[0], index_1[-1]) for load in (index_2[0], index_2[-1])]
     for state in aged:

@@ -12,6 +12,8 @@ from sklearn.exceptions import ConvergenceWarning
 from sklearn.gaussian_process import GaussianProcessRegressor
 from sklearn.gaussian_process.kernels import ConstantKernel, Matern, WhiteKernel
 
+from .deck import ramp_seconds
+
 TARGETS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 FIT_SEED = 7
 HYPER_COUNT = 300
@@ -73,6 +75,6 @@ class ArcSurrogate:
 
 def ramp_offsets(slews):
     """Half the input ramp for the two delays, nothing for the two slews (ns)."""
-    half = np.asarray(slews, dtype=float) / 0.6 / 2
+    half = ramp_seconds(slews) * 1e9 / 2
     zero = np.zeros_like(half)
     return np.column_stack([half, half, zero, zero])

@@ -19,8 +19,8 @@ def make_box():
 
 def test_box_ranges():
     box = make_box()
-    assert box.slew == (0.0186, 2.5074)
-    assert box.load == (0.001, 0.3)
+    assert box.slew == (0.0, 2.5074)
+    assert box.load == (0.0, 0.3)
     assert box.devices == ("XP0", "XP1", "XN0", "XN1")
     assert box.dvth == tuple(RANGES)
     assert box.dimensions == 6
@@ -58,10 +58,20 @@ def test_shift_below_bottom_names_device():
         box.check(0.2, 0.05, shifts)
 
 
+def test_ideal_edge_and_bare_output_inside():
+    make_box().check(0.0, 0.0, (0.0,) * 4)
+
+
 def test_slew_below_range():
     box = make_box()
     with pytest.raises(BoxError, match="slew"):
-        box.check(INDEX_1[0] * (1 - 1e-9), 0.05, (0.0,) * 4)
+        box.check(-1e-9, 0.05, (0.0,) * 4)
+
+
+def test_load_below_range():
+    box = make_box()
+    with pytest.raises(BoxError, match="load"):
+        box.check(0.2, -1e-9, (0.0,) * 4)
 
 
 def test_load_above_range():
@@ -89,6 +99,13 @@ def test_scale_round_trip():
                        [[0, 1, 0, 0, 0, 0]], rtol=0, atol=1e-12)
 
 
+def test_shifted_log_axes_by_hand():
+    # log(slew + 5 ps) and log(load + 1 fF): the kit's first index lies at these fractions
+    unit = make_box().scale([[0.0186, 0.001, 0.0, 0.0, 0.0, 0.0]])[0]
+    assert unit[0] == pytest.approx(np.log(23.6 / 5) / np.log(2512.4 / 5), rel=1e-12)
+    assert unit[1] == pytest.approx(np.log(2) / np.log(301), rel=1e-12)
+
+
 # sample points
 def point_key(point):
     return (point.slew, point.load, point.dvth)
@@ -101,6 +118,23 @@ def test_points_inside_box():
     for point in points:
         assert point.arc == 2
         box.check(point.slew, point.load, point.dvth)
+
+
+def test_below_grid_edges_trained_at_zero_shift():
+    points = arc_points(0, make_box(), INDEX_1, INDEX_2)
+    trained = {point_key(point) for point in points if point.kind == "train"}
+    zero = (0.0,) * 4
+    for slew in (0.0, *INDEX_1):
+        assert (slew, 0.0, zero) in trained
+    for load in INDEX_2:
+        assert (0.0, load, zero) in trained
+
+
+def test_hypercube_reaches_below_grid():
+    points = arc_points(0, make_box(), INDEX_1, INDEX_2)
+    drawn = [point for point in points if point.kind == "holdout" and any(point.dvth)]
+    assert any(point.slew < INDEX_1[0] for point in drawn)
+    assert any(point.load < INDEX_2[0] for point in drawn)
 
 
 def test_grid_is_index_product_at_zero_shift():

@@ -29,6 +29,15 @@ def test_fast_ramp_into_heavy_load_is_held_to_a_twelfth():
     assert step == pytest.approx(ramp / 12)
 
 
+def test_ideal_edge_ramp():
+    ramp, _, step = deck.edge_timing(0.0, 0.0, 3.7e3)
+    assert ramp == pytest.approx(deck.IDEAL_RAMP)
+    assert step == pytest.approx(deck.MIN_STEP)
+    assert deck.ramp_seconds(0.00015) == pytest.approx(0.25e-12)
+    assert deck.ramp_seconds(0.0003) == pytest.approx(0.5e-12)
+    assert deck.ramp_seconds(0.0186) == pytest.approx(31e-12)
+
+
 def test_step_floor():
     _, _, step = deck.edge_timing(0.0006, 0.0, 3.7e3)
     assert step == pytest.approx(deck.MIN_STEP)
