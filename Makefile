@@ -16,5 +16,11 @@ build: setup
 verify:
 	aldrift verify --corner $(CORNER)
 
-test: setup
+# the calculator's tests read the fitted models, so a checkout without a build makes one first
+MODELS = build/lib/$(CORNER)/summary.json
+
+$(MODELS):
+	$(MAKE) build
+
+test: setup $(MODELS)
 	$(PYTHON) -m pytest -q -p no:cacheprovider

@@ -7,7 +7,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import ageing, characterise, kit, liberty, report
+from . import ageing, calculator, characterise, design, kit, liberty, report, sdc, sdf
 
 SLICE_CELLS = ("sg13g2_nand3_1", "sg13g2_a22oi_1")
 
@@ -80,6 +80,16 @@ def verify(args):
                                 signoff=Path(args.build) / "signoff" / "aldrift" / "report.json")
 
 
+def write_sdf(args):
+    started = time.monotonic()
+    paths = calculator.design_sdfs(args.verilog, args.sdc, args.profile, args.ageing, args.corner, Path(args.build),
+                                   Path(args.out), top=args.top)
+    for path in paths:
+        print(f"wrote {path}")
+    print(f"{len(paths)} SDF files in {time.monotonic() - started:.1f} s")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="aldrift")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -98,11 +108,22 @@ def main(argv=None):
     verify_parser.add_argument("--pending", default="signoff/pending")
     verify_parser.add_argument("--baseline", help="timing of an earlier build, JSON (default reports/baseline_CORNER.json)")
     verify_parser.set_defaults(handler=verify)
+    sdf_parser = sub.add_parser("sdf", help="per-instance aged delays of a design, one SDF per stress time")
+    sdf_parser.add_argument("--verilog", required=True, help="gate-level netlist")
+    sdf_parser.add_argument("--sdc", required=True)
+    sdf_parser.add_argument("--profile", required=True, help="stress profile of the design, TOML")
+    sdf_parser.add_argument("--ageing", default=str(characterise.AGEING), help="ageing file, TOML")
+    sdf_parser.add_argument("--top", help="top module (default: the one Yosys finds)")
+    sdf_parser.add_argument("--corner", default="tt", choices=sorted(kit.CORNER_LIBERTY))
+    sdf_parser.add_argument("--build", default="build")
+    sdf_parser.add_argument("--out", default="build/sdf")
+    sdf_parser.set_defaults(handler=write_sdf)
     args = parser.parse_args(argv)
     args.argv = list(sys.argv[1:] if argv is None else argv)
     try:
         return args.handler(args)
-    except (kit.KitError, characterise.CharacterisationError, liberty.LibertyError, ageing.AgeingError) as error:
+    except (kit.KitError, characterise.CharacterisationError, liberty.LibertyError, ageing.AgeingError,
+            calculator.CalculatorError, design.DesignError, sdc.SdcError, sdf.SdfError) as error:
         print(f"aldrift: {error}", file=sys.stderr)
         return 2
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. Each finding below is a failing case that was shown against the kit files or a small run, with the change it made to the design and the test or run that covers it. Rows 12 to 15 come from a second reading of the plan and had not been simulated when they were entered. Rows 16 to 19 come from the review of the plan's changes after the first slice. Rows 20 to 23 come from a check of the first slice's library and surrogates against separate decks on points of new seeds (624 fresh table points and 120 aged points), and from a mutation score of the tests. Row 24 comes from the aged corners, whose drift is smaller than the limit that they are signed off to. A row whose part is not built yet says so, and that part stands on signoff/pending.
+The plan was reviewed before any design work by reviewers who had no part in it. Each finding below is a failing case that was shown against the kit files or a small run, with the change it made to the design and the test or run that covers it. Rows 12 to 15 come from a second reading of the plan and had not been simulated when they were entered. Rows 16 to 19 come from the review of the plan's changes after the first slice. Rows 20 to 23 come from a check of the first slice's library and surrogates against separate decks on points of new seeds (624 fresh table points and 120 aged points), and from a mutation score of the tests. Row 24 comes from the aged corners, whose drift is smaller than the limit that they are signed off to. Row 25 comes from the check of the ideal edge's ramp, and rows 26 to 30 from a review of the calculator as built by a reviewer who had no part in it, each shown on made-up cells or in OpenSTA. A row whose part is not built yet says so, and that part stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - The SDF wrote COND with the Liberty `when` text. OpenSTA matches COND only against `sdf_cond`, so it warned and timed the arc from Liberty, and a plain IOPATH written after a COND one overwrote it.
      - high
      - `sdf_cond` is copied into the written Liberty. The SDF writes the plain IOPATH first, then COND entries with the `sdf_cond` text.
-     - `sdf_cond` is written for every kit arc that has one (signoff liberty). The SDF writer is not built yet.
+     - `sdf_cond` is written for every kit arc that has one (signoff liberty). tests/test_sdf_read.py reads every SDF of the test design and of the three-stage ring in OpenSTA and fails on any warning or unannotated cell arc. tests/test_sdf_timing.py checks the order of the plain and COND entries.
    * - 3
      - The kit's `w` is the total width over fingers, but the plan took W times the finger count, so σVT came out 2.83 times too small for buf_8's output devices.
      - high
@@ -51,12 +51,12 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - Taking the slowest side state per output edge lost the other sense of a non-unate arc (xnor2_1 gave 286 ps where OpenSTA gives 541 ps).
      - medium
      - Each output edge takes the latest over side states of the paired input edge's arrival plus that state's delay.
-     - Not built yet (calculator).
+     - tests/test_calculator.py, with unequal rise and fall arrivals in both orders through a made-up xnor2 cell with linear delays. xnor2_1 and mux2_1 themselves are not built yet.
    * - 9
      - In the ring, tied side inputs were not treated as case analysis, and the slowest a22oi state added 6.5 % to the period.
      - medium
      - A pin driven by a constant fixes the side state.
-     - Not built yet (ring study).
+     - tests/test_calculator.py, with ties and set_case_analysis on a made-up a22oi-like cell. The ring study against its transistor-level run is not built yet.
    * - 10
      - A normal-theory standard error made the sampler's variance check fail spuriously, 46 % of the time at N_T = 0.1.
      - medium
@@ -66,17 +66,17 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - The SDC recorder treated get_ports as an unknown command.
      - medium
      - Object queries return the names they match.
-     - Not built yet (calculator).
+     - tests/test_sdc.py reads the test design's SDC with get_ports, all_outputs and -clock, and fails an unknown command with its name and line. tests/test_sdf_errors.py does the same through the SDF writer and the command line.
    * - 12
      - Tied inputs age at the default signal probability, so a ring's tied devices get a stressed fraction of 0.5 instead of 1 and their mean shift comes out 13 % low at n = 0.2.
      - high
      - A constant in the netlist sets its net's probability to 0 or 1, ahead of the profile and its default.
-     - Not built yet (calculator). The ageing engine takes each net's probability from its caller, so the rule lands with the calculator. Listed on signoff/pending.
+     - tests/test_calculator.py: a tie and a set_case_analysis win over the profile's entry. tests/test_sdf_timing.py: the tied nets and e (0.3 in the profile, 1 by set_case_analysis) of the test design, and N_T of u1's tied NMOS by hand.
    * - 13
      - Carrying the slew of the latest arrival makes a merging path optimistic. A nand2 whose later input has a 30 ps slew hides an earlier input's 250 ps slew, and the next stage is 50 ps short.
      - medium
      - The greatest slew per net and edge over all enabled arcs is propagated apart from the latest arrival.
-     - Not built yet (calculator). Listed on signoff/pending.
+     - tests/test_calculator.py, with the slow slew on the earlier and on the later input, each on either pin.
    * - 14
      - The spread check passes with a sigma of zero or twice the true one, because a stage sigma near 0.7 ps lies under the 1 ps floor.
      - medium
@@ -85,13 +85,13 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - 15
      - An output with no set_load (0 fF) and an input with no set_input_transition lie below the fitted box, so the calculator would refuse an ordinary netlist.
      - medium
-     - Training reaches down to zero load and below the fastest output slew, and a default input ramp is defined.
-     - Not built yet (calculator). Listed on signoff/pending.
+     - Training reaches down to zero load and to an ideal edge (row 16).
+     - tests/test_sdf_timing.py times a bare output and an ideal input edge of the test design against ngspice.
    * - 16
      - The calculator needs zero load and an ideal edge inside the box, but both axes were logarithmic from 1 fF and 18.6 ps, so a bare output port or an input with no set_input_transition gave NaN or the out-of-box error. A slew of 0 also made the ramp/12 step cap 0, which ngspice reads as unset.
      - high
-     - Slew is sampled on log(slew + 5 ps) and load on log(load + 1 fF), from 0. An ideal edge is simulated as a 1 ps ramp, checked against 0.25 ps. The step has a floor of 0.5 ps.
-     - The 0.5 ps floor is built and tested in tests/test_time_step.py. The shifted axes and the ideal edge are not built yet (calculator), listed on signoff/pending as unbuilt:calculator:below-grid.
+     - Slew is sampled on log(slew + 5 ps) and load on log(load + 1 fF), from 0. An ideal edge is simulated as a 0.25 ps ramp, checked against 0.0625 ps (the planned 1 ps ramp missed 0.25 ps by 0.26 ps). The step has a floor of 0.5 ps.
+     - tests/test_time_step.py (the floor and the ideal edge's ramp), tests/test_box.py (the shifted axes, by hand), and tests/test_sdf_timing.py (a bare output and an ideal edge against ngspice, the 0.25 ps ramp against 0.0625 ps, and the 1 ps ramp's miss kept as an expected failure).
    * - 17
      - 250 runs per arc lies below the 240 random points that left 2 of 15 arcs over the limit, and xnor2_1 and mux2_1 have 12 and 14 inputs. Rounds that add points where the predictive spread is largest only fill space and drive points to the corners of the box.
      - high
@@ -132,3 +132,33 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - high
      - The drift of the aged library is compared with two ngspice runs of a lone deck, aged and fresh, within a quarter of the simulated drift or 0.3 ps.
      - tests/test_aged_drift.py, on nand3_1 A to Y rising (6.6 ps) and falling (1.5 ps).
+   * - 25
+     - The ideal edge was planned as a 1 ps ramp that must agree with a 0.25 ps ramp within 0.1 ps. On nand3_1 A at 6.6 fF the rising output came out 0.26 ps slower with the 1 ps ramp.
+     - low
+     - The ideal edge is a 0.25 ps ramp, which agrees with a 0.0625 ps ramp within 0.07 ps on both edges and costs no extra steps.
+     - tests/test_sdf_timing.py, with the 1 ps case kept as an expected failure.
+   * - 26
+     - SDC patterns went through Tcl's glob, so ``get_ports {a[0]}`` read ``[0]`` as a character class and matched nothing, where OpenSTA times the bus bit.
+     - medium
+     - Only * and ? are wildcards, and a bus name matches each of its bits.
+     - tests/test_sdc.py, a bus bit and a whole bus, and a bracket pattern that must match nothing.
+   * - 27
+     - A hierarchical netlist was flattened with Yosys's default divider, so the SDF named ``sub\.u1``, which OpenSTA could not place (Warning 195, 3 of 6 arcs unannotated).
+     - medium
+     - The netlist is flattened with / between levels, which the SDF writes unescaped.
+     - tests/test_design.py and tests/test_sdf_read.py, a two-level netlist read clean in OpenSTA with every arc annotated.
+   * - 28
+     - A set_case_analysis on an input pin was left out of the driven net's probability. With a = 0.9, b = 0.2 and u1/B held at 1, n1 came out at 0.82 instead of 0.10, and a net driven by a nand3 with two held pins aged its PMOS devices 20 % too little.
+     - medium
+     - The driver logic takes a constant input pin at its level.
+     - tests/test_calculator.py, a case on an input pin reaching the driven net.
+   * - 29
+     - A set_case_analysis on an output pin was accepted and then ignored, so arcs behind it stayed enabled and its net aged at the driver's logic.
+     - low
+     - A case on an output pin holds its whole net.
+     - tests/test_calculator.py, a case on u1/Y.
+   * - 30
+     - A COND entry took the slowest state that its ``when`` allows even where a constant made that state impossible. OpenSTA keeps such an arc, so an a22oi with B2 tied high timed A1 at a B1-high state that never occurs.
+     - low
+     - A COND entry takes the slowest enabled state that its ``when`` allows, and the plain value when none is enabled.
+     - tests/test_calculator.py, the impossible condition and a condition at its own state.

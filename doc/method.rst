@@ -39,6 +39,8 @@ The characterisation conditions are these, and the hold-out and the no-speed-up 
      - value
    * - input edge
      - a straight ramp from 0 to 100 % of the supply over slew/0.6, starting at 20 ps, since the kit's slews are measured from 20 to 80 %
+   * - ideal edge
+     - a slew of 0 (and any ramp under 0.25 ps) is simulated as a 0.25 ps ramp
    * - side inputs
      - held at 0 V or the supply for the whole run
    * - load
@@ -61,6 +63,8 @@ Each edge starts from the operating point because a Liberty table carries no his
 The run ends through an ngspice ``stop when`` breakpoint once both conditions hold, so nothing after the last measured crossing is simulated. The time limit of ``tran`` is only a bound (the ramp, ten expected output edges and 0.5 ns). An edge that has not crossed by then fails its measurement.
 
 The output resistance R of each arc and edge comes from a probe session before the main one. It drives the fastest ramp of the kit's grid into the cell's largest load and takes R as the 20 to 80 % slew over ln(4) times that load. The probe itself runs with R = 20 kohm. R sizes the step and the time limit, never a table value. For nand3_1 it measured about 2.9 kohm rising and 5.7 kohm falling, where the first slice had assumed 8 kohm for every cell.
+
+The ideal edge was planned as a 1 ps ramp, but on nand3_1 A at 6.6 fF its rising output came out 0.26 ps slower than with a 0.25 ps ramp, where 0.1 ps was allowed. The 0.25 ps ramp agrees with a 0.0625 ps ramp within 0.07 ps on both edges (tests/test_sdf_timing.py), so it is the ideal edge. The ramp costs no extra steps, because ngspice places a time point at each corner of the input waveform and the 0.5 ps step floor holds either way.
 
 The step rule was set against runs at a sixteenth of the step. A fiftieth of the ramp measured slews 1.7 % long for a slow ramp into a light load, and a 250th still left 0.18 % at 2.5 ns into 1 fF. Without the twelfth of the ramp, a 52.8 ps ramp into 91 fF ran at 33.7 ps steps and cell_rise came out 0.72 % low. With the rule above, six points across the box agree with the finer step within 0.1 % (tests/test_time_step.py).
 
@@ -100,8 +104,11 @@ The points of an arc are:
    * - a Latin hypercube over slew and load at the mean shifts of each aged corner
      - 12
      - hold-out
+   * - the ideal edge at every grid load and at zero load, and every grid slew at zero load, at zero shift
+     - 15
+     - fit
 
-Slew and load are sampled on a log scale over the kit's first to last index. The shift of each device is sampled linearly over its own range in the box of the ageing engine (below). A call of the surrogate outside its box raises an error that names the coordinate and, for a shift, the device.
+Slew is sampled on log(slew + 5 ps) and load on log(load + 1 fF), each from zero to the kit's last index, so the box holds an ideal edge and a bare output port. Both occur in a design whose SDC sets no input transition or no load. The kit's first index (18.6 ps and 1 fF) lies at 25 % of the slew axis and 12 % of the load axis. The shift of each device is sampled linearly over its own range in the box of the ageing engine (below). A call of the surrogate outside its box raises an error that names the coordinate and, for a shift, the device.
 
 Each of the four targets (cell_rise, cell_fall, rise_transition, fall_transition) is fitted by a Gaussian process with an anisotropic Matérn kernel (ν = 2.5) in the unit cube. Slews are fitted in logarithm. A delay is fitted as the logarithm of delay plus half the ramp, which is the output crossing time measured from the start of the input ramp. The delay itself nears zero and can go negative for a slow ramp into a light load, where its logarithm could not be fitted. The kernel is tuned on a seeded subset of 300 points and then conditioned on all of them.
 
@@ -157,3 +164,42 @@ Each kit timing group is written from the side states that its ``when`` allows. 
 The grid starts as the kit's and gains interval midpoints wherever bilinear interpolation misses the surrogate by more than 0.5 % (or 0.1 ps for small values) on any side state's table. The refinement runs on each state's own tables because the slowest-state table has a crease where two states cross, which no grid resolves. Between points an interpolated crease lies above the true slowest delay.
 
 Input capacitance is charge over swing, measured by ngspice in every side state of the pin and averaged over the states. The input ramps over a 0.1 ns slew into a 1 fF output load, each edge from its operating point, and the charge is integrated over the whole run. The rising and falling edge give rise_capacitance and fall_capacitance, and capacitance is their mean.
+
+Calculator
+----------
+
+The calculator times a gate-level design instance by instance, each at its own threshold shifts, and writes one SDF per stress time of a stress profile (``aldrift sdf``). The netlist is read through Yosys against our fresh Liberty, and the SDC through a Tcl interpreter that records its commands. Units are the library's, ns and pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - rule
+   * - SDC commands
+     - create_clock, set_input_delay, set_output_delay, set_input_transition, set_load and set_case_analysis are recorded. get_ports, get_pins, get_clocks, all_inputs and all_outputs return the names they match, with * and ? as the only wildcards and a bus name matching each of its bits, as in OpenSTA. Any other command is an error that names it and its line.
+   * - constants
+     - a tie in the netlist or a set_case_analysis value, carried through every cell whose output it fixes. A case on a port or an output pin holds the whole net, and a case on an input pin holds that pin alone.
+   * - side state
+     - a constant pin fixes the side states of the other pins' arcs, and an arc from a constant pin never switches
+   * - net probability
+     - a constant first, then the profile's entry for the net, then the driver's logic with independent inputs (a constant input pin at its level), then the profile's default. A net in a loop has no driver logic to follow. A profile that names a net the design does not have is refused.
+   * - instance shifts
+     - the mean shift of every device at the stress time, from its gate net's probability as in the ageing engine
+   * - load
+     - the sum of the fanout pins' rise_capacitance (for a rising output) or fall_capacitance from our fresh Liberty, plus set_load on an output port. A bare output port with no set_load has 0 fF.
+   * - input slew
+     - set_input_transition, or an ideal edge (slew 0) where there is none, as OpenSTA assumes
+   * - input arrival
+     - set_input_delay from the clock's rising edge, or 0 where there is none
+   * - output arrival
+     - per edge the latest over every enabled arc of the input edge that the arc pairs with, plus that arc's delay, so a non-unate arc keeps both senses
+   * - output slew
+     - per edge the greatest over every enabled arc, taken apart from the latest arrival
+   * - loop
+     - every net of the loop starts from an ideal edge. The loop's instances are evaluated in rounds until no slew moves by more than 0.01 ps, for at most 100 rounds, and a loop that has not settled is an error naming its nets. A net in or after a loop has no arrival.
+
+The slew is carried apart from the arrival because the latest input need not be the slowest one. When a nand input with a 250 ps slew switches first and another with a 30 ps slew switches later, the output takes its arrival from the second and its slew from the first, and the next stage is timed at that slower slew, as OpenSTA does.
+
+The SDF is version 3.0 with TIMESCALE 1ps and one CELL per instance. For every pin pair it first gives a plain IOPATH (rise fall) with the slowest enabled side state, then one COND IOPATH for each kit timing group that has an ``sdf_cond``, with that text and the slowest enabled state that its ``when`` allows. A condition that a constant makes impossible takes the plain value, because OpenSTA cannot tell that the condition never holds and would otherwise time the arc at a state that never occurs. Instances of a hierarchical netlist are flattened with / between levels (sub/u1), as OpenSTA names them. OpenSTA matches COND against ``sdf_cond`` only, and a plain IOPATH read after a COND one overwrites it, so both the text and the order matter. Every file is computed before the first is written, so an error leaves no SDF behind. At zero stress time every shift is exactly zero and the SDF equals the fresh one.
+
+tcl/sdf_check.tcl reads our Liberty, the netlist, the SDC and one SDF in OpenSTA, reports the annotation with report_annotated_delay and times the design with report_checks. The tests hold every written SDF of the test design and of a three-stage ring to no warning and every cell arc annotated.
