@@ -4,7 +4,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from aldrift import calculator
+from aldrift import calculator, kit, sdf
 from aldrift.calculator import CalculatorError, calculate, net_probabilities, propagate_constants
 from synthetic_cells import LinearModel, build_design, cell_timing, constraints
 
@@ -230,34 +230,27 @@ def test_round_count_is_a_limit():
 
 
 # SDF entries
-def test_impossible_condition_takes_plain_value():
-    from aldrift import kit, sdf
-
+def a1_entries(b2):
+    """The plain and COND entries of A1 of an aoi22 with A2 tied high, B1 free and B2 as given."""
     library = aoi_library()
     group = kit.TimingGroup("A1", "negative_unate", "combinational", "(A2 * B1)", "A2 == 1'b1 && B1 == 1'b1",
                             None, None, None, {})
     library["aoi22"].cell.pins["Y"].timing.append(group)
-    design = build_design("aoi", {"a": "input", "b": "input", "y": "output"},
-                          [("u1", "aoi22", {"A1": "a", "A2": "1'b1", "B1": "b", "B2": "1'b1", "Y": "y"})], library)
+    design = build_design("aoi", {"a": "input", "b": "input", "c": "input", "y": "output"},
+                          [("u1", "aoi22", {"A1": "a", "A2": "1'b1", "B1": "b", "B2": b2, "Y": "y"})], library)
     state = calculate(design, constraints(), library, zero_shifts(design))
     entries = sdf.instance_paths(design.instances["u1"], library["aoi22"], state)
-    plain, cond = [entry for entry in entries if entry[1] == "A1"]
+    return [entry for entry in entries if entry[1] == "A1"]
+
+
+def test_impossible_condition_takes_plain_value():
+    plain, cond = a1_entries("1'b1")
     # with B2 tied high only B1 low lets A1 through, so the condition B1 high cannot occur
     assert plain[0] is None and plain[3]["fall"] == pytest.approx(0.30)
     assert cond[0] == "A2 == 1'b1 && B1 == 1'b1" and cond[3]["fall"] == pytest.approx(0.30)
 
 
 def test_condition_takes_its_own_state():
-    from aldrift import kit, sdf
-
-    library = aoi_library()
-    group = kit.TimingGroup("A1", "negative_unate", "combinational", "(A2 * B1)", "A2 == 1'b1 && B1 == 1'b1",
-                            None, None, None, {})
-    library["aoi22"].cell.pins["Y"].timing.append(group)
-    design = build_design("aoi", {"a": "input", "b": "input", "c": "input", "y": "output"},
-                          [("u1", "aoi22", {"A1": "a", "A2": "1'b1", "B1": "b", "B2": "c", "Y": "y"})], library)
-    state = calculate(design, constraints(), library, zero_shifts(design))
-    entries = sdf.instance_paths(design.instances["u1"], library["aoi22"], state)
-    plain, cond = [entry for entry in entries if entry[1] == "A1"]
+    plain, cond = a1_entries("c")
     assert plain[3]["fall"] == pytest.approx(0.30)
     assert cond[3]["fall"] == pytest.approx(0.20)

@@ -148,3 +148,24 @@ def test_tied_nmos_defects_by_hand():
     assert stress.defects == pytest.approx(by_hand, rel=1e-9)
     pmos = next(device for device in result.stresses[TEN_YEARS]["u1"] if device.name == "XP2")
     assert pmos.fraction == 0 and pmos.defects == 0
+
+
+def test_merge_in_design_carries_slow_slew():
+    # u6 merges s (arrives first, 1 ns edge) with n5 (arrives later, fast edge)
+    result = run("demo")
+    state = result.states[TEN_YEARS]
+    timing = result.library["sg13g2_a22oi_1"]
+    for edge in ("rise", "fall"):
+        input_edge = deck.input_edge("negative_unate", edge)
+        by_pin = {}
+        for index, arc in enumerate(timing.arcs):
+            if state.enabled[("u6", index)]:
+                delay, slew = state.delays[("u6", index)][edge]
+                net = result.design.instances["u6"].pins[arc.pin]
+                arrival = state.arrivals[net][input_edge] + delay
+                best = by_pin.get(arc.pin, (float("-inf"), 0.0))
+                by_pin[arc.pin] = (max(best[0], arrival), max(best[1], slew))
+        assert by_pin["A1"][0] < by_pin["A2"][0], "s must arrive before n5 here"
+        assert by_pin["A1"][1] > by_pin["A2"][1], "s must carry the slower slew here"
+        assert state.arrivals["n6"][edge] == pytest.approx(max(value[0] for value in by_pin.values()))
+        assert state.slews["n6"][edge] == pytest.approx(by_pin["A1"][1])
