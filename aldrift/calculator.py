@@ -180,6 +180,12 @@ def components(fanout):
     return order
 
 
+def evaluation_order(design):
+    """Groups of instances in topological order, each with whether it forms a loop."""
+    fanout = instance_graph(design)
+    return [(group, len(group) > 1 or group[0] in fanout[group[0]]) for group in components(fanout)]
+
+
 # probabilities and shifts
 
 def net_probabilities(design, constants, pin_constants, profile, library):
@@ -194,11 +200,8 @@ def net_probabilities(design, constants, pin_constants, profile, library):
     if unknown:
         raise CalculatorError(f"the profile names nets that the design does not have: {', '.join(unknown)}")
 
-    fanout = instance_graph(design)
-    looped = set()
-    for group in components(fanout):
-        if len(group) > 1 or group[0] in fanout[group[0]]:
-            looped.update(group)
+    order = evaluation_order(design)
+    looped = {name for group, loop in order if loop for name in group}
     result = dict(constants)
 
     def listed(net):
@@ -220,7 +223,7 @@ def net_probabilities(design, constants, pin_constants, profile, library):
             elif design.nets[net].driver[0] != "instance" or design.nets[net].driver[1] in looped:
                 result[net] = fallback(net)
 
-    for group in components(fanout):
+    for group, _ in order:
         for name in group:
             instance = design.instances[name]
             timing = library[instance.cell]
@@ -326,9 +329,7 @@ def calculate(design, constraints, library, shifts, max_rounds=MAX_ROUNDS):
         state.slews[net] = {"rise": 0.0, "fall": 0.0}
         state.arrivals[net] = {"rise": None, "fall": None}
 
-    fanout = instance_graph(design)
-    for group in components(fanout):
-        looped = len(group) > 1 or group[0] in fanout[group[0]]
+    for group, looped in evaluation_order(design):
         if not looped:
             instance = design.instances[group[0]]
             outputs = evaluate_instance(instance, library[instance.cell], shifts[instance.name], state, pin_constants)
