@@ -1,26 +1,32 @@
 """The aldrift command: build, verify and report."""
 
 import argparse
+import multiprocessing
 import os
+import queue
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
+from contextlib import ExitStack
 from pathlib import Path
 
-from . import ageing, calculator, characterise, design, kit, liberty, report, sdc, sdf
+from . import ageing, calculator, characterise, design, kit, liberty, progress, report, sdc, sdf
 
-SLICE_CELLS = ("sg13g2_nand3_1", "sg13g2_a22oi_1")
+SLICE_CELLS = ("sg13g2_nand3_1", "sg13g2_a22oi_1", "sg13g2_o21ai_1")
 
 
 def _fit(arguments):
     from threadpoolctl import threadpool_limits
 
-    cell, corner, build, ageing_path, profile_path = arguments
+    cell, corner, build, ageing_path, profile_path, reporter = arguments
     started = time.monotonic()
     # one core per worker, for ngspice and the fit alike
     with threadpool_limits(1):
-        result = characterise.fit_cell(cell, corner, Path(build), Path(ageing_path), Path(profile_path))
-    return cell, time.monotonic() - started, result.seconds, result.cached, len(result.points)
+        result = characterise.fit_cell(cell, corner, Path(build), Path(ageing_path), Path(profile_path),
+                                       progress=reporter)
+    return cell, {"wall_s": time.monotonic() - started, "ngspice_s": result.seconds, "cached": result.cached,
+                  "points": len(result.points), "sessions": result.sessions, "longest_s": result.longest,
+                  "worker": os.getpid()}
 
 
 def _run(work, jobs):
@@ -55,11 +61,22 @@ def build(args):
     timings = {}
     # the longest session first, so that two cores finish together
     order = sorted(cells, key=lambda name: -len(kit.arcs_of(kit.read_cell(name, args.corner))))
-    work = [(cell, args.corner, build_dir, args.ageing, args.profile) for cell in order]
-    for cell, wall, seconds, cached, count in _run(work, jobs):
-        timings[cell] = {"wall_s": wall, "ngspice_s": seconds, "cached": cached, "points": count}
-        print(f"{cell} {args.corner}: {count} points, ngspice {seconds:.1f} s"
-              f"{' (cached)' if cached else ''}, {wall:.1f} s in all", flush=True)
+    with ExitStack() as stack:
+        # workers reach the display through a manager queue, the one job in this process through a plain one
+        if jobs == 1:
+            events = queue.Queue()
+        else:
+            events = stack.enter_context(multiprocessing.Manager()).Queue()
+        display = progress.Display(sys.stdout)
+        display.start(events)
+        stack.callback(display.stop)
+        work = [(cell, args.corner, build_dir, args.ageing, args.profile, progress.Reporter(events, cell))
+                for cell in order]
+        for cell, timing in _run(work, jobs):
+            timings[cell] = timing
+            display.message(f"{cell} {args.corner}: {timing['points']} points in {timing['sessions']} sessions, "
+                            f"ngspice {timing['ngspice_s']:.1f} s{' (cached)' if timing['cached'] else ''}, "
+                            f"{timing['wall_s']:.1f} s in all")
     total = time.monotonic() - started
     outcome = report.finish_corner(args.corner, cells, build_dir, timings, total, jobs,
                                    command=" ".join(["aldrift", *args.argv]))

@@ -6,6 +6,8 @@ import os
 import re
 import shutil
 import subprocess
+import tempfile
+import threading
 import time
 from functools import lru_cache
 from pathlib import Path
@@ -13,6 +15,8 @@ from pathlib import Path
 from . import kit
 
 FAILED = None
+# ngspice start-up and model loading, ahead of the per-point allowance
+SESSION_START_S = 60.0
 
 
 class SimulationError(Exception):
@@ -78,11 +82,12 @@ def parse_points(text, count, width):
     return values
 
 
-def run(deck_text, folder, count, width, cache_dir, timeout_per_point=60.0):
+def run(deck_text, folder, count, width, cache_dir, timeout_per_point=60.0, on_point=None):
     """Simulate a deck in its folder, or reuse the cached result of an equal deck.
 
     Returns (values, seconds, cached). A point whose line is missing, short or
     unparsable is FAILED; the caller decides what a negative measurement means.
+    on_point, if given, is called with the number of result lines seen so far.
     """
     key = cache_key(deck_text)
     cache_dir = Path(cache_dir)
@@ -91,27 +96,59 @@ def run(deck_text, folder, count, width, cache_dir, timeout_per_point=60.0):
         stored = json.loads(cache_file.read_text())
         if stored.get("key") == key and len(stored["values"]) == count:
             values = [tuple(value) if value is not None else FAILED for value in stored["values"]]
+            if on_point is not None:
+                on_point(count)
             return values, stored["seconds"], True
 
     folder = prepare_folder(folder)
     deck_path = folder / "deck.sp"
     deck_path.write_text(deck_text)
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    allowance = SESSION_START_S + timeout_per_point * count
+    lines = []
+    printed = 0
     started = time.monotonic()
-    try:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=60 + timeout_per_point * count)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"ngspice timed out in {folder}") from error
-    seconds = time.monotonic() - started
-    (folder / "ngspice.log").write_text(result.stdout + "\n" + result.stderr)
-    if "POINT" not in result.stdout:
-        raise SimulationError(f"ngspice printed no result in {folder} (exit {result.returncode})")
-    values = parse_points(result.stdout, count, width)
+
+    # stderr goes to a file, so that a chatty session never blocks on a full pipe
+    with tempfile.TemporaryFile("w+", errors="replace") as errors:
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
+                                   stdout=subprocess.PIPE, stderr=errors, text=True, errors="replace")
+        expired = threading.Event()
+
+        def expire():
+            if process.poll() is None:
+                expired.set()
+                process.kill()
+
+        timer = threading.Timer(allowance, expire)
+        timer.start()
+        try:
+            for line in process.stdout:
+                lines.append(line)
+                if line.split()[:1] == ["POINT"]:
+                    printed += 1
+                    if on_point is not None:
+                        on_point(printed)
+            returncode = process.wait()
+        finally:
+            timer.cancel()
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+            process.stdout.close()
+        seconds = time.monotonic() - started
+        errors.seek(0)
+        stdout = "".join(lines)
+        (folder / "ngspice.log").write_text(stdout + "\n" + errors.read())
+
+    if expired.is_set():
+        raise SimulationError(f"ngspice timed out in {folder} after {allowance:.1f} s")
+    if "POINT" not in stdout:
+        raise SimulationError(f"ngspice printed no result in {folder} (exit {returncode})")
+    values = parse_points(stdout, count, width)
 
     # a session that stopped early is never cached, so that the next build runs it again
-    printed = sum(1 for line in result.stdout.splitlines() if line.split()[:1] == ["POINT"])
-    if result.returncode == 0 and printed == count:
+    if returncode == 0 and printed == count:
         cache_dir.mkdir(parents=True, exist_ok=True)
         # two workers can run the same deck, so the file appears whole or not at all
         partial = cache_file.with_suffix(f".{os.getpid()}.part")

@@ -1,8 +1,10 @@
 from types import SimpleNamespace
 
+import threading
+
 import pytest
 
-from aldrift import cli
+from aldrift import cli, progress
 
 
 @pytest.fixture
@@ -13,7 +15,8 @@ def corner(monkeypatch):
     def fit(arguments):
         cell = arguments[0]
         seen.fitted.append(cell)
-        return cell, 1.0, 0.5, False, 10
+        return cell, {"wall_s": 1.0, "ngspice_s": 0.5, "cached": False, "points": 10, "sessions": 2,
+                      "longest_s": 0.3, "worker": 1}
 
     def finish_corner(corner, cells, build, timings, total_seconds, jobs, command):
         seen.calls.append({"corner": corner, "cells": list(cells), "timings": timings,
@@ -27,20 +30,20 @@ def corner(monkeypatch):
 
 # cell list
 def test_slice_cells():
-    assert cli.SLICE_CELLS == ("sg13g2_nand3_1", "sg13g2_a22oi_1")
+    assert cli.SLICE_CELLS == ("sg13g2_nand3_1", "sg13g2_a22oi_1", "sg13g2_o21ai_1")
 
 
 def test_default_cells_reach_finish_corner(corner, tmp_path):
     assert cli.main(["build", "--jobs", "1", "--build", str(tmp_path)]) == 0
 
     [call] = corner.calls
-    assert call["cells"] == ["sg13g2_nand3_1", "sg13g2_a22oi_1"]
+    assert call["cells"] == ["sg13g2_nand3_1", "sg13g2_a22oi_1", "sg13g2_o21ai_1"]
     assert call["corner"] == "tt"
     assert call["jobs"] == 1
-    assert sorted(call["timings"]) == ["sg13g2_a22oi_1", "sg13g2_nand3_1"]
+    assert sorted(call["timings"]) == ["sg13g2_a22oi_1", "sg13g2_nand3_1", "sg13g2_o21ai_1"]
 
-    # a22oi_1 has 12 side states to nand3_1's 3, so it is fitted first
-    assert corner.fitted == ["sg13g2_a22oi_1", "sg13g2_nand3_1"]
+    # most arcs first: a22oi_1 has 12, o21ai_1 5 and nand3_1 3
+    assert corner.fitted == ["sg13g2_a22oi_1", "sg13g2_o21ai_1", "sg13g2_nand3_1"]
 
 
 def test_command_is_the_one_given(corner, tmp_path):
@@ -92,3 +95,61 @@ def test_unknown_corner(corner, capsys, command):
 def test_named_baseline_must_exist(tmp_path, capsys):
     assert cli.main(["verify", "--build", str(tmp_path), "--baseline", str(tmp_path / "nokit.json")]) == 2
     assert "nokit.json" in capsys.readouterr().err
+
+
+# progress
+@pytest.fixture
+def reported(monkeypatch):
+    """A fit that sends one round and one done event, and the corner report stubbed."""
+    seen = SimpleNamespace(progress=[])
+
+    def fit_cell(cell, corner, build, ageing_path, profile_path, progress=None):
+        if cell == "nokit":
+            raise cli.characterise.CharacterisationError("nokit failed")
+        seen.progress.append(progress)
+        for done in range(1, 31):
+            progress({"kind": "point", "round": 0, "done": done, "planned": 40, "elapsed": 1.0})
+        progress({"kind": "round", "round": 0, "done": 30, "planned": 40, "worst": None, "elapsed": 2.0,
+                  "active": 3})
+        progress({"kind": "round", "round": 1, "done": 40, "planned": 40, "worst": 0.4, "elapsed": 3.0,
+                  "active": 2})
+        progress({"kind": "done", "done": 40, "elapsed": 4.0, "rounds": 1})
+        return SimpleNamespace(seconds=1.5, cached=False, points=[None] * 40, sessions=2, longest=1.0)
+
+    def finish_corner(corner, cells, build, timings, total_seconds, jobs, command):
+        return SimpleNamespace(library=build / f"aldrift_{corner}.lib", written=list(cells), left_out={}, aged={})
+
+    monkeypatch.setattr(cli.characterise, "fit_cell", fit_cell)
+    monkeypatch.setattr(cli.report, "finish_corner", finish_corner)
+    return seen
+
+
+def progress_threads():
+    return [thread for thread in threading.enumerate() if thread.name == "aldrift-progress"]
+
+
+@pytest.mark.parametrize("jobs", ["1", "2"])
+def test_build_logs_rounds_and_cell_ends(reported, capsys, tmp_path, jobs):
+    cells = ["sg13g2_nand3_1", "sg13g2_inv_1"]
+    assert cli.main(["build", "--jobs", jobs, "--build", str(tmp_path), "--cells", *cells]) == 0
+    lines = capsys.readouterr().out.splitlines()
+
+    for cell in cells:
+        assert f"{cell} round 0: 30/40 points, no validation yet, 3 of 3 arcs training, 2 s" in lines
+        assert f"{cell} round 1: 40/40 points, worst validation 0.40 of the limit, 2 of 3 arcs training, 3 s" in lines
+        assert f"{cell} done: 40 points in 1 round, 4 s" in lines
+    # every progress line comes ahead of the summary
+    assert lines[-1].startswith("tt: wrote")
+    assert len(lines) == 3 * len(cells) + len(cells) + 1
+    assert not progress_threads()
+    if jobs == "1":
+        assert all(isinstance(reporter, progress.Reporter) for reporter in reported.progress)
+
+
+def test_failed_fit_stops_the_display(reported, capsys, monkeypatch, tmp_path):
+    monkeypatch.setattr(cli.kit, "read_subcircuit", lambda name: None)
+    monkeypatch.setattr(cli.kit, "read_cell", lambda name, corner: SimpleNamespace())
+    monkeypatch.setattr(cli.kit, "arcs_of", lambda cell: [])
+    assert cli.main(["build", "--jobs", "1", "--build", str(tmp_path), "--cells", "nokit"]) == 2
+    assert "nokit failed" in capsys.readouterr().err
+    assert not progress_threads()
