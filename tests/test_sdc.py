@@ -95,6 +95,20 @@ def test_add_delay(tmp_path):
     assert constraints.early["set_input_delay"] == {"a": both(0.2)}
 
 
+@pytest.mark.parametrize("first, second", [(0.7, 0.2), (0.2, 0.7)])
+def test_second_delay_replaces(tmp_path, first, second):
+    constraints = read(tmp_path, f"set_input_delay {first} a\nset_input_delay {second} a\n")
+    assert constraints.input_delays == {"a": both(second)}
+    assert constraints.early["set_input_delay"] == {}
+
+
+@pytest.mark.parametrize("first, second", [(0.7, 0.2), (0.2, 0.7)])
+def test_added_delay_keeps_worse(tmp_path, first, second):
+    constraints = read(tmp_path, f"set_input_delay {first} a\nset_input_delay -add_delay {second} a\n")
+    assert constraints.input_delays == {"a": both(0.7)}
+    assert constraints.early["set_input_delay"] == {"a": both(0.2)}
+
+
 def test_clock_fall(tmp_path):
     constraints = read(tmp_path, "create_clock -period 4 -waveform {0.5 1.5} [get_ports s]\n"
                                  "set_input_delay 0.1 -clock s -clock_fall a\n"

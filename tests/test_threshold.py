@@ -6,6 +6,7 @@ from string import Template
 import pytest
 
 from aldrift import ageing, kit, ngspice
+from aldrift.ageing import AgeingError
 
 POINT = (Path(__file__).resolve().parent / "cases" / "threshold_point.sp").read_text()
 
@@ -30,3 +31,21 @@ def test_current_at_threshold_equals_criterion(cell, name, tmp_path):
     criterion = 100e-9 * device.width * device.multiplier / device.length
     assert value[0] == pytest.approx(criterion, rel=0.01), (
         f"{name}: drain current {value[0]:.4e} A at Vth0 {vth0:.4f} V, criterion {criterion:.4e} A")
+
+
+# range of a sweep result
+VDD = kit.CORNER_CONDITIONS["tt"]["vdd"]
+
+
+@pytest.mark.parametrize("value, accepted", [
+    (0.0, False), (1e-6, True), (-1e-6, True), (VDD - 1e-6, True), (VDD, False), (-VDD, False),
+    (None, False)])
+def test_threshold_limits(monkeypatch, tmp_path, value, accepted):
+    device = kit.read_subcircuit("sg13g2_nand3_1").devices[0]
+    result = [ngspice.FAILED if value is None else (value,)]
+    monkeypatch.setattr(ageing.ngspice, "run", lambda *args, **kwargs: (result, 0.0, False))
+    if accepted:
+        assert ageing.threshold(device, "tt", tmp_path) == abs(value)
+    else:
+        with pytest.raises(AgeingError, match="found no crossing"):
+            ageing.threshold(device, "tt", tmp_path)
