@@ -79,7 +79,10 @@ class Point:
     slew: float       # ns, 20-80 %
     load: float       # pF
     dvth: tuple       # V, one per device in netlist order
-    kind: str         # train, grid, holdout
+    kind: str         # grid, edge, corner, seed, valid, near, holdout, twin
+    round: int = 0    # validation: the round that scores it; near: the round whose score drew it
+    pair: int = -1    # links an aged hold-out point with its fresh twin
+    link: int = -1    # links an aged validation point with its fresh twin
 
 
 def ramp_seconds(slew_ns):

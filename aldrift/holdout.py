@@ -45,13 +45,17 @@ def worst_error(arc, target, points, measured_ps, predicted_ps):
         raise HoldoutError(f"{arc} {target}: no hold-out points, or unequal counts")
     if not (np.all(np.isfinite(measured_ps)) and np.all(np.isfinite(predicted_ps))):
         raise HoldoutError(f"{arc} {target}: a hold-out point has no measurement")
-    if np.any(measured_ps <= 0):
-        raise HoldoutError(f"{arc} {target}: a non-positive measurement")
+    # a delay can be negative inside the box (a slow ramp into no load), so every error is
+    # taken against the magnitude of its measurement
     errors = np.abs(predicted_ps - measured_ps)
     limits = limit_ps(measured_ps)
     index = int(np.argmax(errors / limits))
     return Worst(arc, target, int(points[index]), float(measured_ps[index]), float(predicted_ps[index]),
-                 float(errors[index]), float(100.0 * errors[index] / measured_ps[index]), float(limits[index]))
+                 float(errors[index]), percent(errors[index], measured_ps[index]), float(limits[index]))
+
+
+def percent(error, measured):
+    return float(100.0 * error / abs(measured)) if measured != 0 else float("inf")
 
 
 REQUIRED = ("arc", "kind", "slew", "load", "status", *TARGETS)

@@ -6,7 +6,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import ageing, characterise, deck, holdout, kit, liberty, sampling
+from . import ageing, characterise, deck, drift, holdout, kit, liberty, sampling
 
 REPORTS = Path("reports")
 
@@ -28,6 +28,24 @@ def cell_holdout(cell, corner, build):
     result = characterise.load_result(cell, corner, build)
     frame = holdout.read_points(Path(build) / "models" / corner / f"{cell}.points.csv")
     return result, holdout.check_cell(result, frame)
+
+
+def cell_misses(result, rows, drifts):
+    """Why a fitted cell is left out of every library, or None: its hold-out, its drift or its cap."""
+    reasons = []
+    missed = [row for row in rows if not row.passed]
+    if missed:
+        worst = max(missed, key=lambda row: row.error_ps / row.limit_ps)
+        reasons.append(f"hold-out miss on {len(missed)} arc targets, worst {worst.arc} {worst.target} "
+                       f"{worst.error_pct:.2f} % ({worst.error_ps:.2f} ps)")
+    drifted = [row for row in drifts if not row.passed]
+    if drifted:
+        worst = max(drifted, key=lambda row: row.error_ps / row.bound_ps)
+        reasons.append(f"drift miss on {len(drifted)} arc targets, worst {worst.arc} {worst.target} "
+                       f"{worst.error_ps:.3f} ps against {worst.bound_ps:.3f} ps")
+    for arc, share in sorted(getattr(result, "capped", {}).items()):
+        reasons.append(f"{arc} reached the cap of {characterise.CAP_POINTS} points at {share:.2f} of its limit")
+    return "; ".join(reasons) or None
 
 
 def library_entries(fitted, shifts):
@@ -59,15 +77,17 @@ def finish_corner(corner, cells, build, timings, total_seconds, jobs, command):
     for cell_name in cells:
         try:
             result, cell_rows = cell_holdout(cell_name, corner, build)
+            drifts = drift.surrogate_drift(result, result.points)
         except holdout.HoldoutError as error:
             left_out[cell_name] = f"hold-out check could not run: {error}"
             continue
+        except drift.DriftError as error:
+            left_out[cell_name] = f"drift check could not run: {error}"
+            continue
         rows.extend(cell_rows)
-        missed = [row for row in cell_rows if not row.passed]
-        if missed:
-            worst = max(missed, key=lambda row: row.error_ps / row.limit_ps)
-            left_out[cell_name] = (f"hold-out miss on {len(missed)} arc targets, worst {worst.arc} "
-                                   f"{worst.target} {worst.error_pct:.2f} % ({worst.error_ps:.2f} ps)")
+        reason = cell_misses(result, cell_rows, drifts)
+        if reason:
+            left_out[cell_name] = reason
             continue
         fitted.append((kit.read_cell(cell_name, corner), result))
 
@@ -100,8 +120,16 @@ def finish_corner(corner, cells, build, timings, total_seconds, jobs, command):
                                           **aged_left_out},
                              "shifts_mV": devices}
 
+    held = {}
+    for cell_name in cells:
+        try:
+            frame = characterise.load_result(cell_name, corner, build).points
+        except characterise.CharacterisationError:
+            continue
+        counts = frame[frame.kind.isin(["holdout", "twin"])].groupby("arc").size()
+        held.update({arc: int(count) for arc, count in counts.items()})
     summary = {
-        "corner": corner, "command": command, "jobs": jobs, "wall_s": total_seconds,
+        "corner": corner, "command": command, "jobs": jobs, "wall_s": total_seconds, "holdout_points": held,
         "cells": timings, "written": [entry[0].name for entry in entries], "left_out": left_out,
         "grid": {entry[0].name: [len(entry[3]), len(entry[4])] for entry in entries},
         "aged": aged,
@@ -154,26 +182,35 @@ def verify_corner(corner, build, pending, reports=REPORTS, baseline=None, signof
         if process == corner:
             in_library |= written_cells(library_path(aged_corner, build))
     keys = pending_keys(pending)
-    rows, problems, aged_rows, boxes = [], [], {}, {}
+    rows, problems, aged_rows, boxes, drifts, library_drifts, histories = [], [], {}, {}, {}, {}, {}
     for cell in summary["cells"]:
         try:
             result, cell_rows = cell_holdout(cell, corner, build)
             speedups = holdout.speedups(result, kit.read_subcircuit(cell))
             aged_rows[cell] = (cell_rows, *aged_holdout(result, cell, corner, build))
-        except (holdout.HoldoutError, characterise.CharacterisationError, kit.KitError) as error:
+            in_fresh = cell in written_cells(library)
+            aged_holding = [name for name, (process, _) in ageing.AGED_CORNERS.items()
+                            if process == corner and cell in written_cells(library_path(name, build))]
+            if aged_holding and not in_fresh:
+                problems.append(f"{cell} is in the aged libraries {aged_holding} but not in the fresh one")
+            drifts[cell], library_drifts[cell] = cell_drift(result, cell, corner, build, in_fresh)
+        except (holdout.HoldoutError, characterise.CharacterisationError, kit.KitError, drift.DriftError) as error:
             problems.append(f"{cell}: {error}")
             continue
         boxes[cell] = result.boxes[0]
+        histories[cell] = getattr(result, "history", {})
         rows.extend(cell_rows)
         problems.extend(f"no speed-up: {speedup}" for speedup in speedups)
-        missed = [row for row in cell_rows if not row.passed]
+        problems.extend(f"library drift: {cell} {row.group} {row.aged_corner} {row.target} {row.error_ps:.3f} ps "
+                        f"against {row.bound_ps:.3f} ps" for row in library_drifts.get(cell, []) if not row.passed)
+        missed = cell_misses(result, cell_rows, drifts[cell])
         if missed and cell in in_library:
-            problems.append(f"{cell} misses the hold-out gate but is in the written library")
+            problems.append(f"{cell} misses its gate but is in the written library ({missed})")
         if missed and not listed(cell, corner, keys):
-            problems.append(f"{cell} misses the hold-out gate and is not on the pending list")
+            problems.append(f"{cell} misses its gate and is not on the pending list ({missed})")
         for aged_corner, (process, _) in ageing.AGED_CORNERS.items():
             if missed and process == corner and not listed(cell, aged_corner, keys):
-                problems.append(f"{cell} misses the hold-out gate and is not on the pending list at {aged_corner}")
+                problems.append(f"{cell} misses its gate and is not on the pending list at {aged_corner}")
     try:
         earlier = read_baseline(baseline) if baseline else None
         signed = read_signoff(signoff, corner) if signoff else None
@@ -189,7 +226,8 @@ def verify_corner(corner, build, pending, reports=REPORTS, baseline=None, signof
     except ReportError as error:
         problems.append(str(error))
         earlier = signed = None
-    write_reports(corner, summary, rows, reports, earlier, signed, aged_rows, boxes)
+    write_reports(corner, summary, rows, reports, earlier, signed, aged_rows, boxes, drifts, library_drifts,
+                  histories)
     for problem in problems:
         print(f"aldrift verify: FAIL {problem}")
     worst = max(rows, key=lambda row: row.error_ps / row.limit_ps) if rows else None
@@ -204,6 +242,23 @@ def verify_corner(corner, build, pending, reports=REPORTS, baseline=None, signof
 
 class ReportError(Exception):
     pass
+
+
+def cell_drift(result, cell, corner, build, written):
+    """Drift rows of the surrogate, and of the written libraries where the cell is in them."""
+    return (drift.surrogate_drift(result, result.points),
+            written_drift(result, cell, corner, build) if written else [])
+
+
+def written_drift(result, cell, corner, build):
+    """Drift of every written aged library of a corner that holds the cell, at the kit grid points
+    that training ran at its state, against training's runs. An aged library left out of the
+    build fails the check unless the cell was left out of it."""
+    aged_libs = {name: (library_path(name, build), result.aged[time])
+                 for name, (process, time) in ageing.AGED_CORNERS.items() if process == corner
+                 and (cell in written_cells(library_path(name, build)) or not library_path(name, build).exists())}
+    return drift.library_drift(result, result.points, kit.read_cell(cell, corner), library_path(corner, build),
+                               aged_libs)
 
 
 def read_baseline(path):
@@ -245,11 +300,22 @@ def per_arc(rows):
     return list(worst.values())
 
 
+def worst_per(rows, key):
+    """The row of each key whose error uses the largest share of its bound."""
+    worst = {}
+    for row in rows:
+        name = getattr(row, key)
+        if name not in worst or row.error_ps / row.bound_ps > worst[name].error_ps / worst[name].bound_ps:
+            worst[name] = row
+    return list(worst.values())
+
+
 def worst_of(rows):
     return max(rows, key=lambda row: row.error_ps / row.limit_ps)
 
 
-def write_reports(corner, summary, rows, reports, baseline=None, signed=None, aged_rows=None, boxes=None):
+def write_reports(corner, summary, rows, reports, baseline=None, signed=None, aged_rows=None, boxes=None,
+                  drifts=None, library_drifts=None, histories=None):
     reports = Path(reports)
     reports.mkdir(parents=True, exist_ok=True)
     misses = [row for row in rows if not row.passed]
@@ -261,35 +327,54 @@ def write_reports(corner, summary, rows, reports, baseline=None, signed=None, ag
             writer.writerow([corner, row.arc, row.target, row.point, f"{row.measured_ps:.3f}",
                              f"{row.predicted_ps:.3f}", f"{row.error_ps:.3f}", f"{row.error_pct:.2f}",
                              f"{row.limit_ps:.3f}"])
+    near = sampling.NEAR_CENTRES * sampling.NEAR_EACH
     lines = [
         f"# Surrogate accuracy at {corner}",
         "",
         "Generated by `aldrift verify --corner " + corner + "` from the build made by "
         f"`{summary['command']}` with {summary['jobs']} ngspice workers. Do not edit.",
         "",
-        f"Each arc was fitted on {sampling.TRAIN_COUNT} Latin hypercube points over its box (seed "
-        f"{sampling.TRAIN_SEED} plus the arc number), {sampling.SLOW_COUNT} more at slow ramps and light loads "
-        f"(seed {sampling.SLOW_SEED} plus the arc number), the kit grid at zero shift, and the ideal edge and the "
-        "bare output along the box's lower edges at zero shift. The box runs from an ideal edge and zero load, on "
-        f"log(slew + {sampling.SLEW_OFFSET * 1e3:g} ps) and log(load + {sampling.LOAD_OFFSET * 1e3:g} fF). "
-        f"It was checked on {sampling.HOLDOUT_COUNT} "
-        f"hypercube points of another seed ({sampling.HOLDOUT_SEED} plus the arc number), on fresh "
-        "points between the grid lines, the last interval of both axes included, and on "
-        f"{sampling.AGED_HOLDOUT_COUNT} points of slew and load at each aged state (seed {sampling.AGED_SEED}). "
-        "Training also held the slew and load corners of each aged state. The fit never saw "
-        "the check points. The limit is 5 % or 2 ps, whichever is larger, at every point.",
+        "Each arc was trained in rounds. Round 0 holds the kit grid at zero shift, the ideal edge and the bare "
+        "output along the box's lower edges at zero shift, the kit grid at the last aged state and every other grid "
+        "line at the others, "
+        f"{sampling.SEED_COUNT} Latin hypercube points over the box (seed {sampling.SEED_SEED} plus the arc number), "
+        f"{sampling.FACE_COUNT} on the face of zero load (seed {sampling.FACE_SEED} plus the arc number) "
+        f"and {sampling.SLOW_COUNT} more at slow ramps and light loads (seed {sampling.SLOW_SEED} plus the arc "
+        f"number). Every round fits the arc and scores {sampling.VALID_COUNT} validation points of its own seed "
+        f"({sampling.VALID_SEED} plus 1000 times the arc number plus the round, {sampling.VALID_SLOW_COUNT} of them "
+        f"at slow ramps and light loads) and {sampling.VALID_PAIRS} pairs of an aged point and its fresh twin at each "
+        "aged state, whose drift is scored against the drift bound below. The arc stops once the worst "
+        f"validation score uses at most {characterise.STOP_SHARE:g} of its limit, or when the next round would pass "
+        f"{characterise.CAP_POINTS} training and validation points. Otherwise {near} points are drawn near its "
+        f"{sampling.NEAR_CENTRES} worst validation points, {sampling.NEAR_EACH} pairs near its worst pair where that "
+        "is over the same share, and the validation set joins training. The box runs from "
+        f"an ideal edge and zero load, on log(slew + {sampling.SLEW_OFFSET * 1e3:g} ps) and "
+        f"log(load + {sampling.LOAD_OFFSET * 1e3:g} fF).",
         "",
-        "| cell | points | points per arc | ngspice s | s per point | wall s |",
-        "| --- | --- | --- | --- | --- | --- |",
+        f"The hold-out, which no round and no fit sees, is {sampling.HOLDOUT_COUNT} hypercube points (seed "
+        f"{sampling.HOLDOUT_SEED} plus the arc number), fresh points between the grid lines with the last interval "
+        f"of both axes, and {sampling.AGED_HOLDOUT_COUNT} points of slew and load at each aged state (seed "
+        f"{sampling.AGED_SEED}), each with a fresh twin at the same slew and load, run in a session of its own "
+        "after the last round. These seeds were picked after the counts and sets of the rounds had been chosen "
+        "(doc/method.rst names the earlier ones), and nothing was changed after this hold-out was read. The limit "
+        "is 5 % or 2 ps, whichever is larger, at every point, against the magnitude of the measured value.",
+        "",
+        "| cell | points | points per arc | sessions | ngspice s | longest session s | s per point | wall s | worker |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",
     ]
+    workers = {}
     for cell, timing in summary["cells"].items():
         per_point = timing["ngspice_s"] / max(timing["points"], 1)
         arcs = len({row.arc for row in rows if row.arc.startswith(f"{cell}:")})
-        per_arc_count = f"{timing['points'] / arcs:g}" if arcs else "unknown"
-        lines.append(f"| {cell} | {timing['points']} | {per_arc_count} | {timing['ngspice_s']:.1f}"
-                     f"{' (cached)' if timing['cached'] else ''} | {per_point:.3f} | {timing['wall_s']:.1f} |")
-    lines += ["", f"The corner took {summary['wall_s']:.0f} s of wall time. Every point runs one transient "
-              "per output edge from its own operating point."]
+        per_arc_count = f"{timing['points'] / arcs:.0f}" if arcs else "unknown"
+        worker = workers.setdefault(timing.get("worker"), len(workers) + 1)
+        lines.append(f"| {cell} | {timing['points']} | {per_arc_count} | {timing.get('sessions', 'unknown')} | "
+                     f"{timing['ngspice_s']:.1f}{' (cached)' if timing['cached'] else ''} | "
+                     f"{timing.get('longest_s', float('nan')):.1f} | {per_point:.3f} | {timing['wall_s']:.1f} | "
+                     f"{worker} |")
+    lines += ["", f"The cells took {summary['wall_s']:.0f} s of wall time on {summary['jobs']} workers, each running "
+              "its cells one after another with their rounds in sequence. Writing the libraries afterwards is not in "
+              "that time. Every point runs one transient per output edge from its own operating point."]
     if any(timing["cached"] for timing in summary["cells"].values()):
         lines.append("A cell marked cached reused the results of an earlier ngspice run of the same decks, so its "
                      "ngspice seconds are that run's and its wall time is this build's.")
@@ -297,12 +382,23 @@ def write_reports(corner, summary, rows, reports, baseline=None, signed=None, ag
     if baseline:
         lines += [f"The earlier build in the table below is {baseline['source']}, made by `{baseline['command']}`"
                   f" on the same machine. {baseline.get('note', '')}".rstrip(), "",
-                  "| cell | s per point, earlier | s per point, this build |",
-                  "| --- | --- | --- |"]
+                  "| cell | points, earlier | points, this build | ngspice s, earlier | ngspice s, this build | "
+                  "s per point, earlier | s per point, this build | wall s, earlier | wall s, this build |",
+                  "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
         for cell, timing in summary["cells"].items():
             before = baseline["cells"].get(cell)
-            earlier = f"{before['ngspice_s'] / before['points']:.3f}" if before else "not built"
-            lines.append(f"| {cell} | {earlier} | {timing['ngspice_s'] / max(timing['points'], 1):.3f} |")
+            if before:
+                earlier = (f"{before['points']} | {timing['points']} | {before['ngspice_s']:.1f} | "
+                           f"{timing['ngspice_s']:.1f} | {before['ngspice_s'] / before['points']:.3f}")
+                wall = before.get("wall_s")
+                wall = f"{wall:.1f}" if wall is not None else "not recorded"
+            else:
+                earlier = f"not built | {timing['points']} | not built | {timing['ngspice_s']:.1f} | not built"
+                wall = "not built"
+            lines.append(f"| {cell} | {earlier} | {timing['ngspice_s'] / max(timing['points'], 1):.3f} | {wall} | "
+                         f"{timing['wall_s']:.1f} |")
+        if "wall_s" in baseline:
+            lines.append(f"| corner | | | | | | | {baseline['wall_s']:.1f} | {summary['wall_s']:.1f} |")
         lines.append("")
     if boxes:
         lines += ["The shift box of each device runs from the 1e-6 quantile of its time-zero Gaussian to the "
@@ -334,6 +430,43 @@ def write_reports(corner, summary, rows, reports, baseline=None, signed=None, ag
             lines.append(f"| {cell} | " + " | ".join(
                 f"{row.error_pct:.2f} % ({row.error_ps:.2f} ps) {row.arc.split(':', 1)[-1]} {row.target}"
                 for row in (worst_of(every), worst_of(shifted), worst_of(states))) + " |")
+        lines.append("")
+    if histories:
+        lines += ["Rounds of each arc: the points of training and validation together at its last round, the hold-out "
+                  "points with their twins, and the worst validation point of each round as a share of its limit.",
+                  "", "| arc | rounds | training and validation | hold-out | worst validation per round | stop |",
+                  "| --- | --- | --- | --- | --- | --- |"]
+        for cell, history in histories.items():
+            for arc, entries in history.items():
+                last = entries[-1] if entries else {}
+                shares = ", ".join("failed" if entry["worst"] is None else f"{entry['worst']:.2f}" for entry in entries)
+                held = summary.get("holdout_points", {}).get(arc, "")
+                lines.append(f"| {arc} | {len(entries)} | {last.get('training', 0) + last.get('validation', 0)} | "
+                             f"{held} | {shares} | {last.get('stop')} |")
+        lines.append("")
+    if drifts:
+        lines += ["Drift of the surrogate (aged minus fresh) against the same difference from ngspice, at each hold-out "
+                  "point of an aged state and its fresh twin. The bound is a quarter of the simulated drift, 0.3 ps or "
+                  "0.1 % of the aged value, whichever is largest. Worst target of each arc:", "",
+                  "| arc | target | simulated ps | surrogate ps | error ps | bound ps | result |",
+                  "| --- | --- | --- | --- | --- | --- | --- |"]
+        for cell, cell_drifts in drifts.items():
+            for row in worst_per(cell_drifts, "arc"):
+                lines.append(f"| {row.arc} | {row.target} | {row.simulated_ps:.3f} | {row.modelled_ps:.3f} | "
+                             f"{row.error_ps:.3f} | {row.bound_ps:.3f} | {'pass' if row.passed else 'MISS'} |")
+        lines.append("")
+    if library_drifts and any(library_drifts.values()):
+        lines += ["Drift of the written aged libraries against the fresh one, at every kit grid point that training ran "
+                  "at each aged state, against the aged and fresh ngspice runs there, with the same bound. A target "
+                  "marked value compares the aged entry with its own aged run within 0.3 ps or 0.1 % of the value. "
+                  "Worst target and point of each timing group:", "",
+                  "| cell | group | aged corner | target | slew ns | load pF | simulated ps | library ps | error ps | "
+                  "bound ps | result |", "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+        for cell, cell_drifts in library_drifts.items():
+            for row in worst_per(cell_drifts, "group"):
+                lines.append(f"| {cell} | {row.group} | {row.aged_corner} | {row.target} | {row.slew:g} | {row.load:g} | "
+                             f"{row.simulated_ps:.3f} | {row.modelled_ps:.3f} | {row.error_ps:.3f} | "
+                             f"{row.bound_ps:.3f} | {'pass' if row.passed else 'MISS'} |")
         lines.append("")
     if signed:
         median = "not reported" if signed["median"] is None else f"{float(signed['median']):.2f} %"

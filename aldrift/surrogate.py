@@ -28,8 +28,12 @@ class ArcSurrogate:
         self.box = box
         self.models = {}
 
-    def fit(self, rows, values):
-        """rows: (slew ns, load pF, dvth V...); values: (n, 4) in ns, every one measured."""
+    def fit(self, rows, values, kernels=None):
+        """rows: (slew ns, load pF, dvth V...); values: (n, 4) in ns, every one measured.
+
+        Without kernels each target's kernel is tuned on a seeded subset of the rows. With the
+        kernels of an earlier fit they are held, and the model is only conditioned on the rows.
+        """
         rows = np.asarray(rows, dtype=float)
         values = np.asarray(values, dtype=float)
         if rows.shape[0] != values.shape[0] or values.shape[1] != len(TARGETS):
@@ -45,22 +49,28 @@ class ArcSurrogate:
         if np.any(crossing <= 0):
             raise FitError("an output crossing before the input ramp started")
         for column, target in enumerate(TARGETS):
-            kernel = (ConstantKernel(1.0, (1e-3, 1e3))
-                      * Matern(length_scale=np.full(dimensions, 1.0), length_scale_bounds=(1e-2, 1e3), nu=2.5)
-                      + WhiteKernel(1e-6, (1e-10, 1e-3)))
-            # Kernel parameters are tuned on a seeded subset and then held while the model is
-            # conditioned on every point, which costs a fifth of tuning on all 700.
             target_values = np.log(crossing[:, column])
-            subset = np.random.default_rng(FIT_SEED).permutation(len(unit))[:HYPER_COUNT]
-            tuning = GaussianProcessRegressor(kernel, normalize_y=True, n_restarts_optimizer=0,
-                                              random_state=FIT_SEED)
-            with warnings.catch_warnings():
-                warnings.simplefilter("ignore", ConvergenceWarning)
-                tuning.fit(unit[subset], target_values[subset])
-            model = GaussianProcessRegressor(tuning.kernel_, normalize_y=True, optimizer=None)
+            if kernels is None:
+                kernel = (ConstantKernel(1.0, (1e-3, 1e3))
+                          * Matern(length_scale=np.full(dimensions, 1.0), length_scale_bounds=(1e-2, 1e3), nu=2.5)
+                          + WhiteKernel(1e-6, (1e-10, 1e-3)))
+                subset = np.random.default_rng(FIT_SEED).permutation(len(unit))[:HYPER_COUNT]
+                tuning = GaussianProcessRegressor(kernel, normalize_y=True, n_restarts_optimizer=0,
+                                                  random_state=FIT_SEED)
+                with warnings.catch_warnings():
+                    warnings.simplefilter("ignore", ConvergenceWarning)
+                    tuning.fit(unit[subset], target_values[subset])
+                held = tuning.kernel_
+            else:
+                held = kernels[target]
+            model = GaussianProcessRegressor(held, normalize_y=True, optimizer=None)
             model.fit(unit, target_values)
             self.models[target] = model
         return self
+
+    @property
+    def kernels(self):
+        return {target: model.kernel_ for target, model in self.models.items()}
 
     def predict(self, rows, targets=TARGETS):
         """Values in ns for rows inside the box; a row outside raises BoxError."""

@@ -3,7 +3,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from aldrift.sampling import AGED_HOLDOUT_COUNT, BoxError, arc_points, between, box_for
+from aldrift.sampling import AGED_HOLDOUT_COUNT, TRAINING_KINDS, BoxError, arc_points, between, box_for
 
 INDEX_1 = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
 INDEX_2 = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
@@ -114,7 +114,7 @@ def point_key(point):
 def test_points_inside_box():
     box = make_box()
     points = arc_points(2, box, INDEX_1, INDEX_2)
-    assert {point.kind for point in points} == {"train", "grid", "holdout"}
+    assert {point.kind for point in points} == {"grid", "edge", "seed", "valid", "holdout"}
     for point in points:
         assert point.arc == 2
         box.check(point.slew, point.load, point.dvth)
@@ -122,7 +122,7 @@ def test_points_inside_box():
 
 def test_below_grid_edges_trained_at_zero_shift():
     points = arc_points(0, make_box(), INDEX_1, INDEX_2)
-    trained = {point_key(point) for point in points if point.kind == "train"}
+    trained = {point_key(point) for point in points if point.kind == "edge"}
     zero = (0.0,) * 4
     for slew in (0.0, *INDEX_1):
         assert (slew, 0.0, zero) in trained
@@ -157,24 +157,33 @@ def test_holdout_reaches_last_interval():
 
 def test_holdout_differs_from_training():
     points = arc_points(0, make_box(), INDEX_1, INDEX_2)
-    training = {point_key(point) for point in points if point.kind in ("train", "grid")}
+    training = {point_key(point) for point in points if point.kind in TRAINING_KINDS}
     held = [point_key(point) for point in points if point.kind == "holdout"]
     assert held
     assert not training.intersection(held)
 
 
 # aged states
-def test_aged_states_train_at_their_corners():
+def test_aged_states_train_on_the_grid():
     points = arc_points(0, make_box(), INDEX_1, INDEX_2, aged=AGED)
-    for state in AGED:
-        trained = {(point.slew, point.load) for point in points if point.kind == "train" and point.dvth == state}
-        assert trained == {(slew, load) for slew in (INDEX_1[0], INDEX_1[-1]) for load in (INDEX_2[0], INDEX_2[-1])}
+    for number, state in enumerate(AGED):
+        trained = {(point.slew, point.load) for point in points if point.kind == "corner" and point.dvth == state}
+        corners = {(slew, load) for slew in (INDEX_1[0], INDEX_1[-1]) for load in (INDEX_2[0], INDEX_2[-1])}
+        assert corners <= trained
+        if number == len(AGED) - 1:
+            # the last aged state holds the whole kit grid
+            assert trained == {(slew, load) for slew in INDEX_1 for load in INDEX_2}
+        else:
+            # the others every other grid line, the last line always included
+            rows = sorted({*INDEX_1[::2], INDEX_1[-1]})
+            columns = sorted({*INDEX_2[::2], INDEX_2[-1]})
+            assert trained == {(slew, load) for slew in rows for load in columns}
 
 
 def test_aged_states_held_out_off_the_corners():
     box = make_box()
     points = arc_points(0, box, INDEX_1, INDEX_2, aged=AGED)
-    training = {point_key(point) for point in points if point.kind in ("train", "grid")}
+    training = {point_key(point) for point in points if point.kind in TRAINING_KINDS}
     for state in AGED:
         held = [point for point in points if point.kind == "holdout" and point.dvth == state]
         assert len(held) == AGED_HOLDOUT_COUNT
@@ -187,3 +196,12 @@ def test_aged_state_outside_box_refused():
     state = (0.0, 0.0, RANGES[2][1] * 1.01, 0.0)
     with pytest.raises(BoxError, match="XN0"):
         arc_points(0, make_box(), INDEX_1, INDEX_2, aged=[state])
+
+
+def test_unit_edges_come_back_inside_the_box():
+    box = make_box()
+    corner = box.unscale(np.ones((1, box.dimensions)))[0]
+    box.check(corner[0], corner[1], corner[2:])
+    assert tuple(corner[2:]) == tuple(high for _, high in box.dvth)
+    low = box.unscale(np.zeros((1, box.dimensions)))[0]
+    assert tuple(low[2:]) == tuple(value for value, _ in box.dvth)

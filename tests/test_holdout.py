@@ -71,12 +71,25 @@ def test_worst_is_by_share_of_limit():
     ([100.0, 120.0], [100.0]),
     ([100.0, math.nan], [100.0, 120.0]),
     ([100.0, 120.0], [math.nan, 120.0]),
-    ([100.0, 0.0], [100.0, 1.0]),
-    ([100.0, -5.0], [100.0, -5.0]),
 ])
 def test_worst_error_rejects_bad_input(measured, predicted):
     with pytest.raises(HoldoutError, match="A1->Y"):
         worst_error("A1->Y", "cell_rise", list(range(len(measured))), measured, predicted)
+
+
+# A slow ramp into no load gives a negative delay inside the box (o21ai_1 A2 with A1=0, B1=1 at
+# 2020 ps and 0.28 fF falls at -24.9 ps), which is scored against its magnitude.
+@pytest.mark.parametrize("measured, predicted, passed", [
+    (-24.9, -26.8, True),    # 1.9 ps on the 2 ps floor
+    (-24.9, -27.0, False),   # 2.1 ps
+    (-60.0, -62.9, True),    # 2.9 ps on 5 % of 60 ps
+    (-60.0, -63.1, False),
+    (0.0, 1.9, True),
+])
+def test_negative_delay_scored_against_its_magnitude(measured, predicted, passed):
+    worst = worst_error("o21ai:A2->Y:A10B11", "cell_fall", [0, 1], [100.0, measured], [100.0, predicted])
+    assert worst.point == 1
+    assert worst.passed is passed
 
 
 # point files

@@ -93,6 +93,7 @@ def built(tmp_path, monkeypatch):
     monkeypatch.setattr(report, "aged_holdout", lambda result, cell, corner, build: (rows, rows))
     monkeypatch.setattr(report.kit, "read_subcircuit", lambda cell: None)
     monkeypatch.setattr(report.holdout, "speedups", lambda result, subckt: [])
+    monkeypatch.setattr(report, "cell_drift", lambda result, cell, corner, build, written: ([], []))
     signoff = tmp_path / "report.json"
     signoff.write_text(json.dumps({"verdict": "OPEN", "figures": {"kit_median_error_tt_plain_pct": 3.45}}))
     return build, signoff, tmp_path / "reports"

@@ -3,7 +3,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from aldrift import holdout, report
+from aldrift import drift, holdout, report
 
 
 def row(arc, error_ps, measured_ps=100.0):
@@ -27,6 +27,7 @@ def corner(tmp_path, monkeypatch):
     monkeypatch.setattr(report, "cell_holdout", lambda cell, corner, build: (SimpleNamespace(boxes=[None]), rows[cell]))
     monkeypatch.setattr(report.kit, "read_subcircuit", lambda cell: None)
     monkeypatch.setattr(report.holdout, "speedups", lambda result, subckt: [])
+    monkeypatch.setattr(report, "cell_drift", lambda result, cell, corner, build, written: ([], []))
     monkeypatch.setattr(report, "aged_holdout",
                         lambda result, cell, corner, build: ([row(cell, 0.5)], [row(cell, 0.4)]))
 
@@ -103,3 +104,78 @@ def test_unreadable_points_fail(corner, monkeypatch):
 
     monkeypatch.setattr(report, "cell_holdout", broken)
     assert run(["sg13g2_nand3_1", "sg13g2_a22oi_1"], []) == 1
+
+
+# drift
+def drift_row(arc, error_ps, bound_ps=0.4):
+    return drift.Drift(arc, "cell_rise", 0, 100.0, 1.0, 1.0 + error_ps, error_ps, bound_ps, error_ps <= bound_ps)
+
+
+def library_row(error_ps, bound_ps=0.4):
+    return drift.LibraryDrift("A->Y", "tt_aged_10y", "cell_rise", 2.5074, 0.3, 900.0, 30.0, 30.0 + error_ps,
+                              error_ps, bound_ps, error_ps <= bound_ps)
+
+
+def drifting(surrogate, library):
+    return lambda result, cell, corner, build, written: (surrogate.get(cell, []), library.get(cell, []))
+
+
+def test_drift_miss_in_written_library_fails(corner, monkeypatch):
+    rows, run = corner
+    rows["sg13g2_nand3_1"] = [row("nand3", 1.0)]
+    rows["sg13g2_a22oi_1"] = [row("a22oi", 1.0)]
+    monkeypatch.setattr(report, "cell_drift", drifting({"sg13g2_nand3_1": [drift_row("nand3", 0.41)]}, {}))
+    assert run(["sg13g2_nand3_1", "sg13g2_a22oi_1"], []) == 1
+    monkeypatch.setattr(report, "cell_drift", drifting({"sg13g2_nand3_1": [drift_row("nand3", 0.39)]}, {}))
+    assert run(["sg13g2_nand3_1", "sg13g2_a22oi_1"], []) == 0
+
+
+def test_drift_miss_left_out_and_listed_passes(corner, monkeypatch):
+    rows, run = corner
+    rows["sg13g2_nand3_1"] = [row("nand3", 1.0)]
+    rows["sg13g2_a22oi_1"] = [row("a22oi", 1.0)]
+    monkeypatch.setattr(report, "cell_drift", drifting({"sg13g2_nand3_1": [drift_row("nand3", 0.41)]}, {}))
+    listed = ["aldrift:liberty:sg13g2_nand3_1/tt/present",
+              *(f"aldrift-aged:liberty:sg13g2_nand3_1/{name}/present" for name in AGED)]
+    assert run(["sg13g2_a22oi_1"], listed) == 0
+    assert run(["sg13g2_a22oi_1"], listed[:-1]) == 1
+
+
+def test_library_drift_miss_fails_even_when_listed(corner, monkeypatch):
+    rows, run = corner
+    rows["sg13g2_nand3_1"] = [row("nand3", 1.0)]
+    rows["sg13g2_a22oi_1"] = [row("a22oi", 1.0)]
+    monkeypatch.setattr(report, "cell_drift", drifting({}, {"sg13g2_a22oi_1": [library_row(0.39), library_row(0.41)]}))
+    listed = ["aldrift:liberty:sg13g2_a22oi_1/tt/present",
+              *(f"aldrift-aged:liberty:sg13g2_a22oi_1/{name}/present" for name in AGED)]
+    assert run(["sg13g2_nand3_1", "sg13g2_a22oi_1"], listed) == 1
+    monkeypatch.setattr(report, "cell_drift", drifting({}, {"sg13g2_a22oi_1": [library_row(0.41), library_row(0.39)]}))
+    assert run(["sg13g2_nand3_1", "sg13g2_a22oi_1"], []) == 1
+    monkeypatch.setattr(report, "cell_drift", drifting({}, {"sg13g2_a22oi_1": [library_row(0.39)]}))
+    assert run(["sg13g2_nand3_1", "sg13g2_a22oi_1"], []) == 0
+
+
+def test_drift_that_cannot_run_fails(corner, monkeypatch):
+    rows, run = corner
+    rows["sg13g2_nand3_1"] = [row("nand3", 1.0)]
+    rows["sg13g2_a22oi_1"] = [row("a22oi", 1.0)]
+
+    def broken(result, cell, corner, build, written):
+        raise drift.DriftError("hold-out point 3 has no twin")
+
+    monkeypatch.setattr(report, "cell_drift", broken)
+    assert run(["sg13g2_nand3_1", "sg13g2_a22oi_1"], []) == 1
+
+
+def test_cell_in_aged_libraries_only_fails(corner, tmp_path):
+    rows, run = corner
+    rows["sg13g2_nand3_1"] = [row("nand3", 1.0)]
+    rows["sg13g2_a22oi_1"] = [row("a22oi", 1.0)]
+    build = tmp_path / "build"
+    for name in AGED:
+        path = build / "lib" / name / f"aldrift_{name}.lib"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("library (x) {\n  cell (sg13g2_nand3_1) {\n  }\n  cell (sg13g2_a22oi_1) {\n  }\n}\n")
+    assert run(["sg13g2_nand3_1", "sg13g2_a22oi_1"], []) == 0
+    listed = ["aldrift:liberty:sg13g2_nand3_1/tt/present"]
+    assert run(["sg13g2_a22oi_1"], listed) == 1
