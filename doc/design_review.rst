@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. Each finding below is a failing case that was shown against the kit files or a small run, with the change it made to the design and the test or run that covers it. Rows 12 to 15 come from a second reading of the plan and had not been simulated when they were entered. Rows 16 to 19 come from the review of the plan's changes after the first slice. Rows 20 to 23 come from a check of the first slice's library and surrogates against separate decks on points of new seeds (624 fresh table points and 120 aged points), and from a mutation score of the tests. Row 24 comes from the aged corners, whose drift is smaller than the limit that they are signed off to. Row 25 comes from the check of the ideal edge's ramp, and rows 26 to 30 from a review of the calculator as built by a reviewer who had no part in it, each shown on made-up cells or in OpenSTA. A row whose part is not built yet says so, and that part stands on signoff/pending.
+The plan was reviewed before any design work by reviewers who had no part in it. Each finding below is a failing case that was shown against the kit files or a small run, with the change it made to the design and the test or run that covers it. Rows 12 to 15 come from a second reading of the plan and had not been simulated when they were entered. Rows 16 to 19 come from the review of the plan's changes after the first slice. Rows 20 to 23 come from a check of the first slice's library and surrogates against separate decks on points of new seeds (624 fresh table points and 120 aged points), and from a mutation score of the tests. Row 24 comes from the aged corners, whose drift is smaller than the limit that they are signed off to. Row 25 comes from the check of the ideal edge's ramp, and rows 26 to 30 from a review of the calculator as built by a reviewer who had no part in it, each shown on made-up cells or in OpenSTA. Rows 31 to 34 come from a review of the plan for training in rounds and the drift gate by a reviewer who had no part in it, who ran short ngspice cases with the project's deck and fit. Rows 35 to 37 come from the first builds with rounds, and rows 38 to 42 from a review of the rounds and the drift gate as built by a reviewer who had no part in them, each shown with a run of the project's code (a made-up simulator in place of ngspice for rows 40 and 42). A row whose part is not built yet says so, and that part stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - 250 runs per arc lies below the 240 random points that left 2 of 15 arcs over the limit, and xnor2_1 and mux2_1 have 12 and 14 inputs. Rounds that add points where the predictive spread is largest only fill space and drive points to the corners of the box.
      - high
      - Rounds add points near the validation points with the largest error. The count per cell is set from a measurement of the rounds on the first slice and one mux2_1 arc, within 30 minutes of build on 2 cores.
-     - Not built yet, listed on signoff/pending as unbuilt:part:rounds. The slice still draws fixed counts (640 and 160 hypercube points and the kit grid per arc).
+     - ``aldrift build`` trains in rounds (doc/method.rst, Sampling and fit), and reports/accuracy.md gives the points, rounds and worst validation point of each round per arc. The planned comparison with random sampling on the same hold-out, and the mux2_1 arc, were not run.
    * - 18
      - A heavily loaded stage held to 10 % in sigma asks the fit for about 0.2 % accuracy in slope along the draws.
      - high
@@ -130,8 +130,8 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - 24
      - Ten years of stress move the slice's delays by 0.2 to 3 % at the centre of the grid, so signoff's 5 % or 2 ps on the aged tables would pass an aged library written at zero shift, or at twice the drift.
      - high
-     - The drift of the aged library is compared with two ngspice runs of a lone deck, aged and fresh, within a quarter of the simulated drift or 0.3 ps.
-     - tests/test_aged_drift.py, on nand3_1 A to Y rising (6.6 ps) and falling (1.5 ps).
+     - The drift of the aged library is compared with two ngspice runs of a lone deck, aged and fresh, within a quarter of the simulated drift or 0.3 ps. Since rows 31 and 32, ``aldrift verify`` holds the drift of every arc to the bound of row 31.
+     - tests/test_aged_drift.py, on nand3_1 A to Y rising (6.6 ps) and falling (1.5 ps), and the drift gate of rows 31 and 32.
    * - 25
      - The ideal edge was planned as a 1 ps ramp that must agree with a 0.25 ps ramp within 0.1 ps. On nand3_1 A at 6.6 fF the rising output came out 0.26 ps slower with the 1 ps ramp.
      - low
@@ -162,3 +162,64 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - low
      - A COND entry takes the slowest enabled state that its ``when`` allows, and the plain value when none is enabled.
      - tests/test_calculator.py, the impossible condition and a condition at its own state.
+   * - 31
+     - A drift gate on every hold-out point failed surrogates that meet the specification. At nand3_1 A, 1534 ps and 122 fF with random shifts, ngspice drifted +1.33 ps and the surrogate −1.85 ps against a 0.33 ps bound, because shifts of both signs cancel and leave drifts that ask a 1 ns delay for 0.03 % accuracy.
+     - high
+     - Drift is judged at the written aged states only. Each hold-out point at an aged state has a fresh twin at the same slew and load, and the surrogate's aged minus fresh must match ngspice's within a quarter of the simulated drift, 0.3 ps or 0.1 % of the aged value, whichever is largest.
+     - ``aldrift verify`` on every arc and target, reported in reports/accuracy.md. tests/test_drift_gate.py: each term of the bound just inside and just past, unequal errors over two pairs in both orders, zero and double drift, a missing twin, a twin with no partner and a failed point.
+   * - 32
+     - The drift check compared the surrogate with ngspice and never read the written library, so an aged Liberty written at zero shift still passed. signoff holds nand3_1 A cell_rise at 2.5 ns and 300 fF to 96 ps, where one year moves it by 31.2 ps.
+     - medium
+     - The written aged and fresh Liberty are read at every kit grid point that training ran at each aged state (the four slew and load corners among them) and held to the bound of row 31 against the aged and fresh ngspice runs there. A group with several side states takes the slowest state on both sides.
+     - ``aldrift verify`` on every timing group of every written aged library. tests/test_drift_gate.py: an aged library written at zero shift and one at twice the drift fail, a missing library fails, and a group with two states takes the slowest of each in both orders.
+   * - 33
+     - At 250 runs per arc, three corners of 34 arcs need 47 min of ngspice on 2 cores before any fit, and CI had about 90 min of work against 60.
+     - high
+     - CI rebuilds every cell at tt, fresh and aged. ss, ff and ss_aged_10y will be built by ``make all``, committed and judged by signoff from the committed files. The kernel is tuned once per arc and held across rounds, and BLAS runs on one thread per worker.
+     - CI's own time on 2 cores, reported with each landing. The split is done only when ss and ff are built, which stands on signoff/pending.
+   * - 34
+     - A 2.5 ns ramp into no load gives a negative delay inside the box. o21ai_1 A2 with A1=0 and B1=1 at 2020 ps and 0.28 fF gives cell_fall −24.9 ps, and the hold-out stopped on "a non-positive measurement".
+     - high
+     - Every finite delay is scored against 5 % of its magnitude or 2 ps, in the rounds' validation and in the hold-out.
+     - tests/test_holdout.py: negative delays just inside and just past the 2 ps floor and 5 % of their magnitude. tests/test_rounds.py: a negative delay in the validation score.
+   * - 35
+     - With the aged states trained at the four slew and load corners only, the surrogate's drift at a hold-out point between grid lines missed ngspice's. At nand3_1 A, 2.34 ns and 197 fF at ten years, rise_transition drifted +3.20 ps in ngspice and +8.96 ps in the surrogate, against a bound of 1.13 ps. In that build 4 arc targets of nand3_1, 10 of a22oi_1 and 3 of o21ai_1 missed the same way.
+     - high
+     - The aged states lie on one line from zero shift, so training holds the whole kit grid at ten years and every other grid line at one and three years. The same point then drifted +7.13 ps with every other line at each state, and passed with the whole grid at ten years.
+     - The drift gate of row 31 in ``aldrift verify``. tests/test_box.py checks the grid of each aged state.
+   * - 36
+     - Points drawn near a validation point at the box edge were clipped in the unit cube and mapped back 1 ulp past the edge (o21ai_1 XN2 at 67.37 mV against a box to 67.37 mV), so the fit of the next round raised and the worker stopped with no message until the pool was read.
+     - medium
+     - The shifts are clipped to the box when they are mapped back, as slew and load already were.
+     - tests/test_box.py, the unit cube's corners mapped back into the box, and tests/test_rounds.py, near points at the box edge.
+   * - 37
+     - Rounds steered by 20 validation points stopped arcs whose hold-out then missed. nand3_1 C stopped at 0.47 of its limit and its hold-out missed cell_fall by 9.1 % at 1.94 ns into less than 0.05 fF, in the slow ramp and light load corner that 20 uniform points seldom reach.
+     - high
+     - Each round validates on 40 points, 15 of them in the slow box (slews from the third-last grid slew up and loads up to the second grid load), round 0 holds 40 seed points there, and the cap is 520 points. With 10 of 30 validation points and 20 seed points there, a22oi_1 B2 with A1=1, A2=0, B1=1 still missed cell_fall by 3.7 times the limit at 1.47 ns into 0.04 fF, and a Matérn kernel of ν = 1.5, which met that point, made most other arc targets worse (o21ai_1 A1 cell_rise went from 0.21 to 1.56 of the limit on the same points).
+     - The hold-out gate in ``aldrift verify``, and tests/test_rounds.py on the validation sets.
+   * - 38
+     - The hold-out was not unseen by the design. The points that decided rows 35 and 37 (nand3_1 A at 2.34 ns and 197 fF, nand3_1 C at 1.94 ns, a22oi_1 B2 at 1.47 ns) are hold-out points of seeds 61843 and 74219, so the slow box, the face of zero load, the grid at ten years and the kernel were chosen by reading the gate that then judged them.
+     - high
+     - The hold-out runs in a session of its own after the rounds and is drawn from seeds 70919 and 88463, picked after those choices, and nothing was changed after its results were read. doc/method.rst names the earlier seeds.
+     - The hold-out and drift gates of the build in reports/accuracy.md, which names the seeds.
+   * - 39
+     - No round scored drift, so a cell shipped or not by luck at near-zero drifts. o21ai_1 B1 (A1=1, A2=1) stopped in round 1 at 0.38 of its limit, and at a hold-out pair (3 years, 218 ps, 10.7 fF) ngspice drifted 0.014 ps (0.015 ps at a quarter of the step) and the surrogate 0.385 ps, against a 0.3 ps bound.
+     - high
+     - Every validation set holds 2 pairs at each aged state, each pair is scored against the drift bound, an arc stops only when its drift is within half of it too, and 4 more pairs are drawn near the worst pair.
+     - tests/test_rounds.py: a pair's drift share at zero, double and the right drift and at the floor, two pairs in both orders, a pair without a twin. The drift gate in ``aldrift verify``.
+   * - 40
+     - An ngspice failure in round 2 or later removed the arc from training but kept the unfinished surrogate of the round before, so the cell was written with no miss. The same failure in round 1 left the cell out.
+     - medium
+     - A failed point leaves the arc without a surrogate in every round, so the hold-out check cannot run and the cell is left out.
+     - tests/test_round_loop.py, a failed validation point in round 1 and in round 2 with a made-up simulator in place of ngspice, and the rounds run to the cap with the hold-out in its own last session.
+   * - 41
+     - The library drift check passed an aged library written at the neighbouring stress time. The mean shifts of one, three and ten years differ by 19 to 21 %, so the drift was a sixth off, inside the quarter that the bound allows (nand3_1 A cell_rise at 2.5074 ns and 300 fF, 7.90 ps off against 11.26 ps).
+     - medium
+     - The aged entries at the trained grid points are also held to their own aged runs within 0.3 ps or 0.1 % of the value, which the fit meets within 0.12 of that bound on nand3_1.
+     - tests/test_drift_gate.py, a library 16 % of the drift off that passes the drift rows and fails the value rows.
+   * - 42
+     - A cell in the aged libraries but left out of the fresh one escaped the library drift check, and ``aldrift verify`` passed.
+     - medium
+     - ``aldrift verify`` fails a cell that is in an aged library but not in the fresh one, and checks the drift of every aged library that holds the cell.
+     - tests/test_verify_gate.py, a cell in the aged libraries and not in the fresh one.
+

@@ -75,44 +75,46 @@ Results are cached in build/cache by the SHA-256 of the deck text, the ngspice v
 Sampling and fit
 ----------------
 
-The points of an arc are:
+Each arc is trained in rounds, and all arcs of a cell that are still training share one ngspice session per round. Round 0 holds the points that carry the most:
 
 .. list-table::
    :header-rows: 1
 
    * - set
-     - points
-     - used for
-   * - Latin hypercube over the whole box
-     - 640
-     - fit
-   * - Latin hypercube over slews from the third-last grid slew up and loads up to the second grid load
-     - 160
-     - fit
+     - points per arc
+     - kind in the point file
    * - the kit grid at zero shift
      - 49
-     - fit
-   * - Latin hypercube of another seed
-     - 40
-     - hold-out
-   * - fresh points between grid lines, the last interval of both axes included
-     - 8
-     - hold-out
-   * - the four slew and load corners at the mean shifts of each aged corner (one, three and ten years)
-     - 12
-     - fit
-   * - a Latin hypercube over slew and load at the mean shifts of each aged corner
-     - 12
-     - hold-out
+     - grid
    * - the ideal edge at every grid load and at zero load, and every grid slew at zero load, at zero shift
      - 15
-     - fit
+     - edge
+   * - the kit grid at the mean shifts of the last aged corner (ten years), and every other grid line of both axes, corners included, at the other aged corners (one and three years)
+     - 49 + 2 × 16
+     - corner
+   * - a Latin hypercube over the whole box
+     - 60
+     - seed
+   * - a Latin hypercube over the face of zero load (slew and every shift)
+     - 30
+     - seed
+   * - a Latin hypercube over the slow box (slews from the third-last grid slew up, loads up to the second grid load)
+     - 40
+     - seed
+
+Every round fits each arc that is still training and scores a validation set of its own seed (a new seed for every arc and round): 25 hypercube points over the box, 15 in the slow box, and 2 points of slew and load at each aged state, each with a fresh twin at the same slew and load. The score of a point is its worst error over the four targets as a share of its limit, 5 % of the magnitude of the measured value or 2 ps, whichever is larger. The score of a pair is its worst drift error (aged minus fresh) as a share of the drift bound below. An arc stops when the worst score of a round is at most half its limit. Otherwise 4 points are drawn around each of its 5 worst validation points, from a normal distribution of 0.1 in the unit cube, 4 more pairs around the pair with the worst drift where that is over half its bound, and the validation set joins training for the next round. Without the pairs no round ever aimed at the drift, and sg13g2_o21ai_1 B1 (A1=1, A2=1) stopped in round 1 at 0.38 of its limit with a drift 0.37 ps off at a point where ngspice drifted 0.014 ps (design review row 39). The predictive spread of the model plays no part, because with the kernel held it does not depend on the measured values (design review row 17).
+
+An arc also stops when its next round would take it past 600 training and validation points, which allows it four rounds. An arc that stops there with its worst validation point over the limit is left out of the library and stands on signoff/pending with that error. The cap is set by the build time: the largest cell, sg13g2_a22oi_1 with 12 arcs, must finish within the tt build's 15 minutes on one of two workers.
+
+The aged corners share a direction in the shift space (every PMOS at one shift and every NMOS at another, growing with time), so the full grid at ten years and the sparser grids at one and three years hold the drift between grid lines. With only the four slew and load corners at each aged state, the surrogate's drift missed the simulated one by up to 5.8 ps at 2.34 ns and 197 fF on sg13g2_nand3_1 A, where a quarter of the drift or 0.1 % of the value allowed 1.1 ps (design review row 35).
 
 Slew is sampled on log(slew + 5 ps) and load on log(load + 1 fF), each from zero to the kit's last index, so the box holds an ideal edge and a bare output port. Both occur in a design whose SDC sets no input transition or no load. The kit's first index (18.6 ps and 1 fF) lies at 25 % of the slew axis and 12 % of the load axis. The shift of each device is sampled linearly over its own range in the box of the ageing engine (below). A call of the surrogate outside its box raises an error that names the coordinate and, for a shift, the device.
 
-Each of the four targets (cell_rise, cell_fall, rise_transition, fall_transition) is fitted by a Gaussian process with an anisotropic Matérn kernel (ν = 2.5) in the unit cube. Slews are fitted in logarithm. A delay is fitted as the logarithm of delay plus half the ramp, which is the output crossing time measured from the start of the input ramp. The delay itself nears zero and can go negative for a slow ramp into a light load, where its logarithm could not be fitted. The kernel is tuned on a seeded subset of 300 points and then conditioned on all of them.
+Each of the four targets (cell_rise, cell_fall, rise_transition, fall_transition) is fitted by a Gaussian process with an anisotropic Matérn kernel (ν = 2.5) in the unit cube. Slews are fitted in logarithm. A delay is fitted as the logarithm of delay plus half the ramp, which is the output crossing time measured from the start of the input ramp. The delay itself nears zero and can go negative for a slow ramp into a light load, where its logarithm could not be fitted. The kernel of each target is tuned once, in the first round, on a seeded subset of at most 300 points, and then held while later rounds only condition the model on more points. The final model is conditioned on every training point and the last validation set. BLAS runs on one thread per worker.
 
-The extra hypercube at slow ramps and light loads is there because that corner needs the finest fit. There the delay is a few per cent of the crossing time, so a 5 % error in delay is a fraction of a per cent of what the model fits.
+The face of zero load has points of its own because a bare output gives the smallest values beside the tightest limit, and a Gaussian process is weakest at the edge of its box. Added to the training of a finished build, 30 such points took sg13g2_nand3_1 A fall_transition from 1.06 to 0.81 of its limit on the hold-out, and sg13g2_a22oi_1 B2 cell_fall (A1=1, A2=0, B1=1) from 1.09 to 0.59. The slow box has points of its own in round 0 and in every validation set because that corner needs the finest fit. There the delay is a few per cent of the crossing time, so a 5 % error in delay is a fraction of a per cent of what the model fits. On sg13g2_a22oi_1 B2 with A1=1, A2=0 and B1=1, at 1.47 ns into 0.04 fF and shifts near the box edges, cell_fall is 39.3 ps against a crossing time of 1.26 ns, and a run with 20 seed and 10 validation points there per round missed it by 7.4 ps.
+
+The hold-out of each arc is drawn apart and never reaches a round or a fit: 40 hypercube points, 8 fresh points between grid lines (the diagonal of interval midpoints and the far corners, so the last interval of both axes is included), and 4 points of slew and load at each aged state, each with a fresh twin at the same slew and load. It runs in a session of its own after the last round, so that its seeds do not change the training decks. The counts and sets above were chosen while reading the misses of an earlier hold-out (seeds 61843 and 74219), and the design review table names the points that decided them. The hold-out of the build is therefore drawn from seeds that were picked after those choices (70919 plus the arc number, and 88463 for the aged points), and nothing was changed after its results were read.
 
 Ageing
 ------
@@ -147,12 +149,34 @@ The box of shifts that the surrogate is fitted over is set per device from the a
 
 An aged corner is its process corner with every device at the mean shift of the corner's stress time, with probability 0.5 on every input pin. The aged Liberty holds the surrogate's tables at those shifts on a grid refined as for the fresh library, and keeps the fresh pin capacitances. At zero stress time every mean shift is exactly zero, so the library written there equals the fresh one. The aged netlist of each cell (build/netlists/CORNER/CELL.sp) is the kit subcircuit under its own name with the gate sources fixed at the same shifts, and signoff simulates the aged library against it.
 
-Ten years move the slice's delays by less than 3 % at the centre of the grid, which is inside the 5 % that signoff holds every table to, so a library that left out the ageing would still pass there. The drift itself is therefore checked at one grid point of sg13g2_nand3_1 (A to Y, 0.174 ns, 64.8 fF). The aged table less the fresh one must match the difference of two lone-deck ngspice runs, on the aged netlist and on the kit netlist, within a quarter of that difference or 0.3 ps, whichever is larger (tests/test_aged_drift.py). The rising drift is 6.6 ps there and the falling one 1.5 ps.
+Ten years move these delays by less than 3 % at the centre of the grid, which is inside the 5 % that signoff holds every table to, so a library that left out the ageing would still pass there. The drift is therefore a gate of its own (below). A lone-deck test also compares one grid point of sg13g2_nand3_1 (A to Y, 0.174 ns, 64.8 fF) with two ngspice runs, on the aged netlist and on the kit netlist (tests/test_aged_drift.py). The rising drift is 6.6 ps there and the falling one 1.5 ps.
 
 Hold-out gate
 -------------
 
-``aldrift verify`` compares the surrogate with the direct ngspice runs of the hold-out points, which the fit never uses. For every arc and target the worst error must be at most 5 % or 2 ps, whichever is larger. The gate fails the build when a cell in the written library misses it, or when a cell that misses it is not on signoff/pending. A cell that misses is left out of the written library. The worst errors are in reports/accuracy.md and the misses in reports/misses.csv.
+``aldrift verify`` compares the surrogate with the direct ngspice runs of the hold-out points, which no round and no fit sees. For every arc and target the worst error must be at most 5 % of the magnitude of the measured value or 2 ps, whichever is larger. A delay can be negative inside the box (a slow ramp into no load), and it is scored the same way.
+
+Drift gate
+----------
+
+The drift is the aged value less the fresh one at the same slew and load. It is judged at the written aged states only, because random shifts of both signs cancel and leave drifts near zero that no fit can meet to a fraction of a picosecond. The bound is a quarter of the simulated drift, 0.3 ps or 0.1 % of the aged value, whichever is largest, for each of the four targets. It is applied twice:
+
+.. list-table::
+   :header-rows: 1
+
+   * - what is judged
+     - modelled drift
+     - simulated drift
+   * - the surrogate
+     - the surrogate at a hold-out point of an aged state less the surrogate at its fresh twin
+     - the same difference of the two ngspice runs
+   * - the written libraries
+     - the aged table entry less the fresh one, at every kit grid point that training ran at that aged state
+     - the aged and fresh training runs there, each the slowest of the side states that the timing group allows
+
+The second check reads the written Liberty files, so an aged library written at zero shift or at twice the drift fails even where the surrogate is right. The mean shifts of one, three and ten years differ by only 19 to 21 %, so a library written at the neighbouring stress time is off by a sixth of the drift, which a quarter of the drift lets through. The aged entries at the same grid points are therefore also held to their own aged runs within 0.3 ps or 0.1 % of the value, which the fit meets with a margin of about eight (sg13g2_nand3_1, worst 0.12 of that bound).
+
+A cell that misses the hold-out gate or the surrogate's drift, one of whose arcs stopped at the training cap over its limit, or one of whose training points failed in ngspice, is left out of the written libraries, and the gate fails the build unless it stands on signoff/pending at the fresh corner and at every aged corner. A miss of the libraries' drift fails the build. The worst errors are in reports/accuracy.md and the hold-out misses in reports/misses.csv.
 
 Liberty
 -------

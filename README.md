@@ -2,7 +2,7 @@
 
 aldrift predicts how the delays of IHP sg13g2 standard cells drift under bias-temperature stress. Each cell is characterised in ngspice with a threshold shift on every transistor, a surrogate of delay and slew is fitted over input slew, load and those shifts, and Liberty is written from the surrogate for OpenSTA and Yosys.
 
-This release holds sg13g2_nand3_1 and sg13g2_a22oi_1 at the typical corner (mos_tt, 1.20 V, 25 °C), fresh and aged by one, three and ten years of bias-temperature stress. The ageing engine reads the team's BTI parameters from tests/cases/ageing.toml and the stress profile of the libraries from tests/cases/library_profile.toml. The calculator times a gate-level design at tt, each instance at its own threshold shifts, and writes one SDF per stress time. The other cells and corners and the studies are not built yet. Each of them stands as a row in signoff/pending.
+This release holds sg13g2_nand3_1, sg13g2_a22oi_1 and sg13g2_o21ai_1 at the typical corner (mos_tt, 1.20 V, 25 °C), fresh and aged by one, three and ten years of bias-temperature stress. The ageing engine reads the team's BTI parameters from tests/cases/ageing.toml and the stress profile of the libraries from tests/cases/library_profile.toml. The calculator times a gate-level design at tt, each instance at its own threshold shifts, and writes one SDF per stress time. The other cells and corners and the studies are not built yet. Each of them stands as a row in signoff/pending.
 
 ## Commands
 
@@ -10,10 +10,10 @@ Both commands install what they need with pip and must be run from the checkout,
 
 | command | what it does |
 | --- | --- |
-| `make all` | characterises the cells at tt, writes the fresh and aged tt libraries and the aged netlists, and runs the hold-out gate (`aldrift verify`), which writes reports/accuracy.md and reports/misses.csv |
+| `make all` | characterises the cells at tt, writes the fresh and aged tt libraries and the aged netlists, and runs the hold-out and drift gates (`aldrift verify`), which write reports/accuracy.md and reports/misses.csv |
 | `make test` | runs the tests (pytest), some of which run ngspice |
 
-`make test` builds first when no tt build is there, because the calculator's tests read the fitted models. `make all JOBS=N` runs N ngspice sessions at once, one per cell. Results are cached under build/cache, keyed by the SHA-256 of each deck, so a second build with the same decks simulates nothing. `make verify` after `signoff run` writes signoff's verdict and kit median into reports/accuracy.md as well.
+`make test` builds first when no tt build is there, because the calculator's tests read the fitted models. `make all JOBS=N` runs N cells at once. Each cell is trained in rounds, one ngspice session per round, and the build prints one line per cell and round (a bar per cell on a terminal) with the points done, the round, the worst validation error and the time. Results are cached under build/cache, keyed by the SHA-256 of each deck, so a second build with the same decks simulates nothing. `make verify` after `signoff run` writes signoff's verdict and kit median into reports/accuracy.md as well.
 
 After a build, `aldrift sdf --verilog V --sdc S --profile P` writes one SDF per stress time of the profile under build/sdf/, for example with the test design of tests/cases/design/:
 
@@ -28,12 +28,12 @@ tcl/sdf_check.tcl reads such an SDF in OpenSTA, given ALDRIFT_LIBERTY, ALDRIFT_V
 
 | path | contents |
 | --- | --- |
-| build/lib/tt/aldrift_tt.lib | Liberty of every cell that passed the hold-out gate |
+| build/lib/tt/aldrift_tt.lib | Liberty of every cell that passed the hold-out and drift gates |
 | build/lib/tt_aged_1y/, tt_aged_3y/, tt_aged_10y/ | the same cells at the mean threshold shifts of one, three and ten years, probability 0.5 on every input |
 | build/netlists/CORNER/CELL.sp | aged transistor netlist of each cell at an aged corner, which signoff simulates |
 | build/models/tt/ | the fitted surrogates and the measured points of each cell |
 | build/sdf/DESIGN_Ts.sdf | SDF of a design after T seconds of stress, written by `aldrift sdf` |
-| reports/accuracy.md | point counts, seeds, run times and the worst hold-out error of every arc and table |
+| reports/accuracy.md | point counts, rounds, seeds, run times, the worst hold-out error of every arc and table, and the worst drift error of every arc and timing group |
 | reports/misses.csv | arcs whose worst hold-out error is over the limit, with that error |
 | reports/baseline_tt.json | ngspice time of an earlier tt build, which reports/accuracy.md compares with the current one |
 | libraries/ | committed copies of the fresh and aged tt libraries, compared with the rebuilt ones by signoff |
