@@ -104,7 +104,7 @@ Each arc is trained in rounds, and all arcs of a cell that are still training sh
 
 Every round fits each arc that is still training and scores a validation set of its own seed (a new seed for every arc and round): 25 hypercube points over the box, 15 in the slow box, and 2 points of slew and load at each aged state, each with a fresh twin at the same slew and load. The score of a point is its worst error over the four targets as a share of its limit, 5 % of the magnitude of the measured value or 2 ps, whichever is larger. The score of a pair is its worst drift error (aged minus fresh) as a share of the drift bound below. An arc stops when the worst score of a round is at most half its limit. Otherwise 4 points are drawn around each of its 5 worst validation points, from a normal distribution of 0.1 in the unit cube, 4 more pairs around the pair with the worst drift where that is over half its bound, and the validation set joins training for the next round. Without the pairs no round ever aimed at the drift, and sg13g2_o21ai_1 B1 (A1=1, A2=1) stopped in round 1 at 0.38 of its limit with a drift 0.37 ps off at a point where ngspice drifted 0.014 ps (design review row 39). The predictive spread of the model plays no part, because with the kernel held it does not depend on the measured values (design review row 17).
 
-An arc also stops when its next round would take it past 600 training and validation points, which allows it four rounds. An arc that stops there with its worst validation point over the limit is left out of the library and stands on signoff/pending with that error. The cap is set by the build time: the largest cell, sg13g2_a22oi_1 with 12 arcs, must finish within the tt build's 15 minutes on one of two workers.
+An arc also stops when its next round would take it past 600 training and validation points, which allows it four rounds. An arc that stops there with its worst validation point over the limit is left out of the library and stands on signoff/pending with that error. The cap bounds the build time. At 0.147 s a point, an arc of sg13g2_a22oi_1 at the cap with its 72 hold-out points costs about 100 s of ngspice, so its 12 arcs would hold one of two workers for 20 minutes, where the goal for the whole tt build is 15.
 
 The aged corners share a direction in the shift space (every PMOS at one shift and every NMOS at another, growing with time), so the full grid at ten years and the sparser grids at one and three years hold the drift between grid lines. With only the four slew and load corners at each aged state, the surrogate's drift missed the simulated one by up to 5.8 ps at 2.34 ns and 197 fF on sg13g2_nand3_1 A, where a quarter of the drift or 0.1 % of the value allowed 1.1 ps (design review row 35).
 
