@@ -15,8 +15,8 @@ from .surrogate import TARGETS, ArcSurrogate
 BUILD = Path("build")
 AGEING = Path("tests/cases/ageing.toml")
 PROFILE = Path("tests/cases/library_profile.toml")
-# An arc stops training once its worst validation point uses at most half its limit, or at
-# the cap of training and validation points.
+# An arc stops training once its worst validation score (a point against its limit, a pair's
+# drift against its bound) is at most half, or at the cap of training and validation points.
 STOP_SHARE = 0.5
 CAP_POINTS = 600
 
@@ -180,7 +180,7 @@ def drift_shares(surrogate, validation, columns):
 def stop_reason(worst, count, per_round, stop_share=STOP_SHARE, cap=CAP_POINTS):
     """Why an arc stops training after a round, or None while it goes on.
 
-    worst is the worst validation point's share of its limit, count the training and
+    worst is the worst validation score as a share of its limit or bound, count the training and
     validation points of the arc, and per_round the points that one more round adds.
     """
     if not np.isfinite(worst) or worst < 0 or count < 0:
@@ -195,10 +195,11 @@ def stop_reason(worst, count, per_round, stop_share=STOP_SHARE, cap=CAP_POINTS):
 def fit_cell(cell_name, corner, build=BUILD, ageing_path=AGEING, profile_path=PROFILE, progress=None):
     """Train every arc of a cell in rounds, fit it, and keep its hold-out points for the gate.
 
-    Every round fits each arc still training, scores a validation hypercube of its own seed,
-    and stops the arc once the worst validation point uses at most half its limit, or when
-    the next round would pass the cap. Otherwise points are drawn near the worst validation
-    points, and the validation set joins training. All arcs of a round share one session.
+    Every round fits each arc still training, scores a validation set of its own seed (points
+    against their limit, aged pairs against the drift bound), and stops the arc once the worst
+    score is at most half, or when the next round would pass the cap. Otherwise points are drawn
+    near the worst validation points and the worst pair, and the validation set joins training.
+    All arcs of a round share one session, and the hold-out runs in one of its own at the end.
     """
     subckt = kit.read_subcircuit(cell_name)
     cell = kit.read_cell(cell_name, corner)
