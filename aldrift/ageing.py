@@ -215,33 +215,6 @@ def device_stress(model, device, probability, time, supply, threshold):
 
 # signal probability inside a cell
 
-def _settle(subckt, levels):
-    """Logic level of every net of a cell from its input levels, by switch-level resolution.
-
-    A net is 1 when a conducting PMOS path reaches VDD and 0 when a conducting NMOS path reaches
-    VSS. Stages settle in turn, because an internal gate is known only once its own net is.
-    """
-    supplies = {port: (1 if port.upper() == "VDD" else 0) for port in subckt.ports if port.upper() in ("VDD", "VSS")}
-    known = {**levels, **supplies}
-    for _ in range(len(subckt.devices) + 1):
-        changed = False
-        for kind, rail, value in (("pmos", "VDD", 1), ("nmos", "VSS", 0)):
-            rail_net = next(port for port in subckt.ports if port.upper() == rail)
-            conducting = [device for device in subckt.devices if device.kind == kind
-                          and known.get(device.gate) == (0 if kind == "pmos" else 1)]
-            for net in kit.channel_nets(rail_net, conducting):
-                if net in supplies or net in levels:
-                    continue
-                if known.get(net, value) != value:
-                    raise AgeingError(f"{subckt.name}: net {net} is driven both ways at inputs {levels}")
-                if net not in known:
-                    known[net] = value
-                    changed = True
-        if not changed:
-            break
-    return known
-
-
 def gate_probabilities(subckt, pin_probabilities):
     """Probability that each device's gate net is high, with independent inputs."""
     pins = [pin for pin in subckt.ports if pin in pin_probabilities]
@@ -255,7 +228,7 @@ def gate_probabilities(subckt, pin_probabilities):
         weight = 1.0
         for pin, level in zip(pins, levels):
             weight *= pin_probabilities[pin] if level else 1 - pin_probabilities[pin]
-        known = _settle(subckt, dict(zip(pins, levels)))
+        known = kit.settle(subckt, dict(zip(pins, levels)))
         for net in internal:
             if net not in known:
                 raise AgeingError(f"{subckt.name}: gate net {net} floats at inputs {dict(zip(pins, levels))}")

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from . import ageing, calculator, characterise, design, kit, liberty, progress, report, sdc, sdf
 
-SLICE_CELLS = ("sg13g2_nand3_1", "sg13g2_a22oi_1", "sg13g2_o21ai_1")
+SLICE_CELLS = ("sg13g2_nand3_1", "sg13g2_a22oi_1", "sg13g2_o21ai_1", "sg13g2_xnor2_1", "sg13g2_mux2_1")
 
 
 def _fit(arguments):
@@ -38,6 +38,11 @@ def _run(work, jobs):
         yield from pool.map(_fit, work)
 
 
+def session_cost(cell, corner):
+    """Arcs times devices, a measure of a cell's ngspice time."""
+    return len(kit.arcs_of(kit.read_cell(cell, corner))) * len(kit.read_subcircuit(cell).devices)
+
+
 def _positive(text):
     try:
         value = int(text)
@@ -59,8 +64,9 @@ def build(args):
     jobs = max(1, min(args.jobs or os.cpu_count() or 1, len(cells)))
     started = time.monotonic()
     timings = {}
-    # the longest session first, so that two cores finish together
-    order = sorted(cells, key=lambda name: -len(kit.arcs_of(kit.read_cell(name, args.corner))))
+    # the costliest cell first, so that two workers finish together; a point's time grows with
+    # the device count (0.105 s for nand3_1's 6 devices, 0.23 s for mux2_1's 12)
+    order = sorted(cells, key=lambda name: -session_cost(name, args.corner))
     with ExitStack() as stack:
         # workers reach the display through a manager queue, the one job in this process through a plain one
         if jobs == 1:

@@ -17,6 +17,9 @@ SELF_LOAD = 5e-15
 EDGE_START = 20e-12
 MAX_STEP = 50e-12
 MIN_STEP = 0.5e-12
+# ngspice's truncation error control: tight for a fast edge behind an internal stage, and its defaults
+TIGHT_OPTIONS = "option reltol=1e-5 chgtol=1e-20 trtol=0.5"
+DEFAULT_OPTIONS = "option reltol=0.001 chgtol=1e-14 trtol=7"
 # a run stops once the output is this far past its last measured threshold
 STOP_MARGIN = 0.05
 # An ideal input edge (slew 0) is simulated as this ramp. A 1 ps ramp was 0.26 ps slower than a
@@ -121,6 +124,25 @@ def edge_timing(slew_ns, load_pf, resistance, step_scale=1.0):
     return ramp, limit, step
 
 
+def tight_tolerance(slew_ns, load_pf, resistance, buffered):
+    """Whether an output edge behind an internal stage needs the tight truncation error.
+
+    Behind an internal stage the output switches in about 20 ps however slow the ramp, so where
+    the ramp sets the step that step is too coarse for it (mux2_1 S at 2.5 ns into no load came
+    out 12.5 % slow in rise_transition). A step that follows the output edge alone doubled the
+    cost of a mux2_1 point, while TIGHT_OPTIONS place the fine steps at the output edge only.
+    """
+    ramp = float(ramp_seconds(slew_ns))
+    output_edge = 2.2 * resistance * (load_pf * 1e-12 + SELF_LOAD)
+    return buffered and ramp / 400 > output_edge / 50
+
+
+def buffered_edges(subckt, arcs):
+    """(arc index, output edge) pairs whose output follows an internal stage that switches."""
+    return {(number, edge) for number, arc in enumerate(arcs) for edge in ("rise", "fall")
+            if len(kit.switching_stages(subckt, arc, edge)) > 1}
+
+
 def _edge(level_from, level_to, ramp):
     """One input edge after EDGE_START, held at its final level to the end of the run."""
     return f"[ {level_from:.6g} {level_to:.6g} {EDGE_START:.6g} {ramp:.6g} {ramp:.6g} 1 2 ]"
@@ -149,11 +171,14 @@ def input_edge(sense, output_edge):
     raise DeckError(f"an arc in one side state must be unate, not {sense}")
 
 
-def _edge_run(pin, output_edge, sense, vdd, thresholds, ramp, limit, step):
+def _edge_run(pin, output_edge, sense, vdd, thresholds, ramp, limit, step, tight=False):
     """Cards of one transient from the DC operating point of the initial input levels.
 
     It sets the control variables delay_<edge> and slew_<edge> to the measured values in
-    seconds, or to -1 where a measurement failed.
+    seconds, or to -1 where a measurement failed. Every output crossing is the last one before
+    the run stops. A fast edge into a two-stage cell couples a bump onto the output ahead of the
+    real edge (xnor2_1 B rising with A high lifts Y to 0.38 V at no load), and its first crossing
+    of the lower threshold would stretch the slew from 18 ps to 63 ps.
     """
     rising_input = input_edge(sense, output_edge) == "rise"
     low = thresholds["slew_lower"] * vdd
@@ -164,11 +189,12 @@ def _edge_run(pin, output_edge, sense, vdd, thresholds, ramp, limit, step):
     input_crossing = EDGE_START + ramp * (thresholds["input"] if rising_input else 1 - thresholds["input"])
     if output_edge == "rise":
         stop = f"stop when v(out) > {(thresholds['slew_upper'] + STOP_MARGIN) * vdd:.6g}"
-        slew = f"meas tran slew_{output_edge} trig v(out) val={low:.6g} rise=1 targ v(out) val={high:.6g} rise=1"
+        slew = f"meas tran slew_{output_edge} trig v(out) val={low:.6g} rise=last targ v(out) val={high:.6g} rise=last"
     else:
         stop = f"stop when v(out) < {(thresholds['slew_lower'] - STOP_MARGIN) * vdd:.6g}"
-        slew = f"meas tran slew_{output_edge} trig v(out) val={high:.6g} fall=1 targ v(out) val={low:.6g} fall=1"
-    return [
+        slew = f"meas tran slew_{output_edge} trig v(out) val={high:.6g} fall=last targ v(out) val={low:.6g} fall=last"
+    lines = [TIGHT_OPTIONS] if tight else []
+    lines += [
         f"alter @v_{pin}[pulse] = {_edge(start, end, ramp)}",
         # the run must also have passed the input's own crossing, which a slow ramp into a
         # light load reaches after the output has switched
@@ -177,13 +203,14 @@ def _edge_run(pin, output_edge, sense, vdd, thresholds, ramp, limit, step):
         f"let delay_{output_edge} = -1",
         f"let slew_{output_edge} = -1",
         f"meas tran delay_{output_edge} trig v(in_{pin}) val={vin:.6g} {'rise' if rising_input else 'fall'}=1 "
-        f"targ v(out) val={vout:.6g} {output_edge}=1",
+        f"targ v(out) val={vout:.6g} {output_edge}=last",
         slew,
         f'set delay_{output_edge} = "$&delay_{output_edge}"',
         f'set slew_{output_edge} = "$&slew_{output_edge}"',
         "delete all",
         "destroy all",
     ]
+    return lines + ([DEFAULT_OPTIONS] if tight else [])
 
 
 def _charge_run(pin, rising, vdd, ramp, limit, step, name):
@@ -231,6 +258,7 @@ def arc_bench(subckt, cell, arcs, points, corner, header, drives=None, capacitan
             raise DeckError(f"{cell.name}: port {port} is neither pin nor supply")
     sources = "\n".join(f"v_{pin} in_{pin} 0 pulse(0 0 0 1e-12 1e-12 1 2)" for pin in inputs)
 
+    buffered = buffered_edges(subckt, arcs)
     lines = []
     for index, point in enumerate(points):
         arc = arcs[point.arc]
@@ -245,8 +273,10 @@ def arc_bench(subckt, cell, arcs, points, corner, header, drives=None, capacitan
         for device, shift in zip(subckt.devices, point.dvth):
             lines.append(f"alter v.x1.{source_name(device).lower()} dc = {source_value(device, shift):.6g}")
         for edge in ("rise", "fall"):
-            ramp, limit, step = edge_timing(point.slew, point.load, drives[point.arc].of(edge), step_scale)
-            lines.extend(_edge_run(arc.pin, edge, arc.sense, vdd, thresholds, ramp, limit, step))
+            resistance = drives[point.arc].of(edge)
+            ramp, limit, step = edge_timing(point.slew, point.load, resistance, step_scale)
+            tight = tight_tolerance(point.slew, point.load, resistance, (point.arc, edge) in buffered)
+            lines.extend(_edge_run(arc.pin, edge, arc.sense, vdd, thresholds, ramp, limit, step, tight))
         lines.append(f"echo POINT {index} $delay_rise $delay_fall $slew_rise $slew_fall")
 
     for offset, (pin, side) in enumerate(capacitance_pins):

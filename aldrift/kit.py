@@ -425,11 +425,16 @@ def states_allowed(arcs, when):
             or evaluate(when, {**arc.side_map(), arc.pin: 1})]
 
 
-def channel_nets(start, devices):
-    """Nets joined to start through the channels of the given devices, start included."""
+def channel_nets(start, devices, stop=()):
+    """Nets joined to start through the channels of the given devices, start included.
+
+    A net in stop is reached but not passed through.
+    """
     seen, frontier = {start}, [start]
     while frontier:
         net = frontier.pop()
+        if net in stop and net != start:
+            continue
         for device in devices:
             for near, far in ((device.drain, device.source), (device.source, device.drain)):
                 if near == net and far not in seen:
@@ -438,31 +443,85 @@ def channel_nets(start, devices):
     return seen
 
 
-def conducting_devices(subckt, arc, edge):
-    """Devices on a conducting path from the output to its rail after an output edge.
+def settle(subckt, levels):
+    """Logic level of every net of a cell from its input levels, by switch-level resolution.
 
-    Only single-stage cells are handled: every gate must be a pin of the cell.
+    A net is 1 when a conducting PMOS path reaches VDD and 0 when a conducting NMOS path reaches
+    VSS. Stages settle in turn, because an internal gate is known only once its own net is. A net
+    that no conducting path reaches is left out.
     """
-    side = arc.side_map()
-    output_high = edge == "rise"
-    # input level after the edge
-    input_level = int(output_high) if arc.sense == "positive_unate" else int(not output_high)
-    levels = {**side, arc.pin: input_level}
-    kind = "pmos" if output_high else "nmos"
-    rail = next(port for port in subckt.ports if port.upper() == ("VDD" if output_high else "VSS"))
-    on = []
-    for device in subckt.devices:
-        if device.gate not in levels:
-            raise KitError(f"{subckt.name}: gate net {device.gate} of {device.name} is internal")
-        conducts = levels[device.gate] == (1 if device.kind == "nmos" else 0)
-        if conducts and device.kind == kind:
-            on.append(device)
+    supplies = {port: (1 if port.upper() == "VDD" else 0) for port in subckt.ports if port.upper() in ("VDD", "VSS")}
+    known = {**levels, **supplies}
+    for _ in range(len(subckt.devices) + 1):
+        changed = False
+        for kind, rail, value in (("pmos", "VDD", 1), ("nmos", "VSS", 0)):
+            rail_net = next(port for port in subckt.ports if port.upper() == rail)
+            conducting = [device for device in subckt.devices if device.kind == kind
+                          and known.get(device.gate) == (0 if kind == "pmos" else 1)]
+            for net in channel_nets(rail_net, conducting):
+                if net in supplies or net in levels:
+                    continue
+                if known.get(net, value) != value:
+                    raise KitError(f"{subckt.name}: net {net} is driven both ways at inputs {levels}")
+                if net not in known:
+                    known[net] = value
+                    changed = True
+        if not changed:
+            break
+    return known
 
+
+def stage_nets(subckt, output):
+    """The output and every internal net that drives a gate, each the output of one stage."""
+    internal = sorted({device.gate for device in subckt.devices} - set(subckt.ports))
+    return [*internal, output]
+
+
+def switching_stages(subckt, arc, edge):
+    """(net, level after the edge) of every stage whose net changes when the arc's input switches."""
+    output_high = edge == "rise"
+    after = int(output_high) if arc.sense == "positive_unate" else int(not output_high)
+    side = arc.side_map()
+    before_levels = settle(subckt, {**side, arc.pin: 1 - after})
+    after_levels = settle(subckt, {**side, arc.pin: after})
+    nets = stage_nets(subckt, arc.output)
+    for net in nets:
+        for when, levels in (("before", before_levels), ("after", after_levels)):
+            if net not in levels:
+                raise KitError(f"{arc.name}: stage net {net} floats {when} the input edge")
+    if after_levels[arc.output] != int(output_high):
+        raise KitError(f"{arc.name}: the netlist does not give a {edge} on {arc.output} for a {arc.sense} arc")
+    return [(net, after_levels[net]) for net in nets if before_levels[net] != after_levels[net]]
+
+
+def stage_stack(subckt, net, level, levels):
+    """Devices on a conducting path from a stage net to the rail that it is pulled to."""
+    kind = "pmos" if level else "nmos"
+    rail = next(port for port in subckt.ports if port.upper() == ("VDD" if level else "VSS"))
+    on = [device for device in subckt.devices
+          if device.kind == kind and levels.get(device.gate) == (0 if kind == "pmos" else 1)]
     result = []
     for device in on:
         others = [other for other in on if other is not device]
         for near, far in ((device.drain, device.source), (device.source, device.drain)):
-            if near in channel_nets(arc.output, others) and rail in channel_nets(far, others):
+            # a path from the net must not pass through its rail to reach the device
+            if near != rail and near in channel_nets(net, others, stop={rail}) and rail in channel_nets(far, others):
                 result.append(device)
                 break
     return result
+
+
+def conducting_devices(subckt, arc, edge):
+    """Devices of the conducting stack of every stage that switches for one output edge of an arc.
+
+    A stage is the output or an internal net that drives a gate. It switches when its level after
+    the input edge differs from its level before, and its stack holds the devices that pull it
+    there at the final levels. Devices are returned in netlist order.
+    """
+    output_high = edge == "rise"
+    after = int(output_high) if arc.sense == "positive_unate" else int(not output_high)
+    levels = settle(subckt, {**arc.side_map(), arc.pin: after})
+    found = set()
+    for net, level in switching_stages(subckt, arc, edge):
+        found.update(device.name for device in stage_stack(subckt, net, level, levels))
+    return [device for device in subckt.devices if device.name in found]

@@ -106,8 +106,19 @@ def group_tables(result, group, arcs_allowed, slews, loads, dvth):
     return slowest_tables(np.stack(predictions))
 
 
+def states_sense(arcs):
+    """positive_unate or negative_unate when every state has that sense, non_unate when both occur."""
+    senses = {arc.sense for arc in arcs}
+    if not senses or not senses <= {"positive_unate", "negative_unate"}:
+        raise LibertyError(f"side states with senses {sorted(senses)} have no timing_sense")
+    return senses.pop() if len(senses) == 1 else "non_unate"
+
+
 def timing_groups(result, cell):
-    """Each kit timing group with the indices of the arcs (side states) that its `when` allows."""
+    """Each kit timing group with the indices of the arcs (side states) that its `when` allows.
+
+    The kit's timing_sense of each group must be the sense of the states it allows.
+    """
     groups = []
     for pin in cell.outputs:
         for group in pin.timing:
@@ -115,8 +126,13 @@ def timing_groups(result, cell):
                           if arc.pin == group.related_pin and arc.output == pin.name]
             allowed = kit.states_allowed([result.arcs[n] for n in candidates], group.when)
             numbers = [n for n in candidates if result.arcs[n] in allowed]
+            name = f"{cell.name} {group.related_pin}->{pin.name} when {group.when}"
             if not numbers:
-                raise LibertyError(f"{cell.name} {group.related_pin}->{pin.name} when {group.when}: no side state")
+                raise LibertyError(f"{name}: no side state")
+            sense = states_sense([result.arcs[n] for n in numbers])
+            if group.timing_sense != sense:
+                raise LibertyError(f"{name}: the kit's timing_sense is {group.timing_sense}, "
+                                   f"but its side states give {sense}")
             groups.append((pin, group, numbers))
     return groups
 

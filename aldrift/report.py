@@ -432,16 +432,17 @@ def write_reports(corner, summary, rows, reports, baseline=None, signed=None, ag
                 for row in (worst_of(every), worst_of(shifted), worst_of(states))) + " |")
         lines.append("")
     if histories:
-        lines += ["Rounds of each arc: the points of training and validation together at its last round, the hold-out "
-                  "points with their twins, and the worst validation point of each round as a share of its limit.",
-                  "", "| arc | rounds | training and validation | hold-out | worst validation per round | stop |",
-                  "| --- | --- | --- | --- | --- | --- |"]
+        lines += ["Rounds of each arc: the training points of its last round (the validation sets of earlier rounds "
+                  "among them), the validation set of that round, the hold-out points with their twins, and the worst "
+                  "validation point of each round as a share of its limit.",
+                  "", "| arc | rounds | training | validation | hold-out | worst validation per round | stop |",
+                  "| --- | --- | --- | --- | --- | --- | --- |"]
         for cell, history in histories.items():
             for arc, entries in history.items():
                 last = entries[-1] if entries else {}
                 shares = ", ".join("failed" if entry["worst"] is None else f"{entry['worst']:.2f}" for entry in entries)
                 held = summary.get("holdout_points", {}).get(arc, "")
-                lines.append(f"| {arc} | {len(entries)} | {last.get('training', 0) + last.get('validation', 0)} | "
+                lines.append(f"| {arc} | {len(entries)} | {last.get('training', 0)} | {last.get('validation', 0)} | "
                              f"{held} | {shares} | {last.get('stop')} |")
         lines.append("")
     if drifts:

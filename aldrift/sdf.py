@@ -24,13 +24,33 @@ def _slowest(delays, arc_indices):
     return {edge: max(delays[index][edge][0] for index in arc_indices) for edge in ("rise", "fall")}
 
 
-def instance_paths(instance, timing, state):
-    """IOPATH entries of one instance: (condition or None, pin, output, {edge: delay ns}).
+def _by_input_edge(delays, arcs, arc_indices):
+    """(input edge or None, {output edge: delay ns}) of a set of side states.
 
-    Per pin pair the plain entry comes first, with the slowest enabled side state (every state
+    States of one sense give one entry for both input edges. Where both senses occur, each input
+    edge gets its own entry, with each output edge from the states of the sense that pairs them
+    (a rising input gives a rising output through a positive unate state).
+    """
+    positive = [index for index in arc_indices if arcs[index].sense == "positive_unate"]
+    negative = [index for index in arc_indices if arcs[index].sense == "negative_unate"]
+    if not (positive and negative):
+        return [(None, _slowest(delays, arc_indices))]
+    return [
+        ("posedge", {"rise": _slowest(delays, positive)["rise"], "fall": _slowest(delays, negative)["fall"]}),
+        ("negedge", {"rise": _slowest(delays, negative)["rise"], "fall": _slowest(delays, positive)["fall"]}),
+    ]
+
+
+def instance_paths(instance, timing, state):
+    """IOPATH entries of one instance: (condition or None, pin, output, {edge: delay ns}, input edge or None).
+
+    Per pin pair the plain entries come first, with the slowest enabled side state (every state
     when a constant disables the pin). OpenSTA lets a plain IOPATH read after a COND one
     overwrite it, so the order matters. One COND entry follows per kit timing group that has an
-    sdf_cond, with the slowest enabled state that its `when` allows.
+    sdf_cond, with the slowest enabled state that its `when` allows. A pin whose enabled states
+    have both senses gets one entry per input edge (posedge, negedge), because OpenSTA applies
+    an entry without an edge to both input edges of a non_unate arc and would pair a rising
+    input with the slower of both senses.
     """
     delays = {index: state.delays[(instance.name, index)] for index in range(len(timing.arcs))}
     entries = []
@@ -40,7 +60,8 @@ def instance_paths(instance, timing, state):
             if not pair:
                 continue
             enabled = [index for index in pair if state.enabled[(instance.name, index)]] or pair
-            entries.append((None, pin, output.name, _slowest(delays, enabled)))
+            for edge, values in _by_input_edge(delays, timing.arcs, enabled):
+                entries.append((None, pin, output.name, values, edge))
             for group in output.timing:
                 if group.related_pin != pin or not group.sdf_cond:
                     continue
@@ -49,7 +70,8 @@ def instance_paths(instance, timing, state):
                     raise SdfError(f"{instance.cell} {pin}->{output.name}: no side state satisfies {group.when}")
                 indices = [index for index in pair if timing.arcs[index] in allowed and index in enabled]
                 # a condition that a constant makes impossible takes the plain value
-                entries.append((group.sdf_cond, pin, output.name, _slowest(delays, indices or enabled)))
+                for edge, values in _by_input_edge(delays, timing.arcs, indices or enabled):
+                    entries.append((group.sdf_cond, pin, output.name, values, edge))
     return entries
 
 
@@ -76,8 +98,9 @@ def sdf_text(design, library, state, corner):
             "    (DELAY",
             "      (ABSOLUTE",
         ]
-        for condition, pin, output, values in instance_paths(instance, timing, state):
-            path = f"(IOPATH {pin} {output} {_value(values['rise'])} {_value(values['fall'])})"
+        for condition, pin, output, values, edge in instance_paths(instance, timing, state):
+            source = pin if edge is None else f"({edge} {pin})"
+            path = f"(IOPATH {source} {output} {_value(values['rise'])} {_value(values['fall'])})"
             lines.append(f"        {path}" if condition is None else f"        (COND {condition} {path})")
         lines += ["      )", "    )", "  )"]
     lines.append(")")

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. Each finding below is a failing case that was shown against the kit files or a small run, with the change it made to the design and the test or run that covers it. Rows 12 to 15 come from a second reading of the plan and had not been simulated when they were entered. Rows 16 to 19 come from the review of the plan's changes after the first slice. Rows 20 to 23 come from a check of the first slice's library and surrogates against separate decks on points of new seeds (624 fresh table points and 120 aged points), and from a mutation score of the tests. Row 24 comes from the aged corners, whose drift is smaller than the limit that they are signed off to. Row 25 comes from the check of the ideal edge's ramp, and rows 26 to 30 from a review of the calculator as built by a reviewer who had no part in it, each shown on made-up cells or in OpenSTA. Rows 31 to 34 come from a review of the plan for training in rounds and the drift gate by a reviewer who had no part in it, who ran short ngspice cases with the project's deck and fit. Rows 35 to 37 come from the first builds with rounds, and rows 38 to 42 from a review of the rounds and the drift gate as built by a reviewer who had no part in them, each shown with a run of the project's code (a made-up simulator in place of ngspice for rows 40 and 42). A row whose part is not built yet says so, and that part stands on signoff/pending.
+The plan was reviewed before any design work by reviewers who had no part in it. Each finding below is a failing case that was shown against the kit files or a small run, with the change it made to the design and the test or run that covers it. Rows 12 to 15 come from a second reading of the plan and had not been simulated when they were entered. Rows 16 to 19 come from the review of the plan's changes after the first slice. Rows 20 to 23 come from a check of the first slice's library and surrogates against separate decks on points of new seeds (624 fresh table points and 120 aged points), and from a mutation score of the tests. Row 24 comes from the aged corners, whose drift is smaller than the limit that they are signed off to. Row 25 comes from the check of the ideal edge's ramp, and rows 26 to 30 from a review of the calculator as built by a reviewer who had no part in it, each shown on made-up cells or in OpenSTA. Rows 31 to 34 come from a review of the plan for training in rounds and the drift gate by a reviewer who had no part in it, who ran short ngspice cases with the project's deck and fit. Rows 35 to 37 come from the first builds with rounds, and rows 38 to 42 from a review of the rounds and the drift gate as built by a reviewer who had no part in them, each shown with a run of the project's code (a made-up simulator in place of ngspice for rows 40 and 42). Rows 43 to 46 come from the two-stage cells sg13g2_xnor2_1 and sg13g2_mux2_1: rows 43 to 45 from a review of their plan by a reviewer who had no part in it, who ran the project's arc bench in ngspice and OpenSTA on the kit's Liberty, and row 46 from the stack rule's own test. That reviewer found no fault in the stack rule on any arc (+50 mV on a stack device slowed its edge by at least 0.445 ps on xnor2_1 at nine points and moved it by −0.010 ps at worst on mux2_1), in the internal net probabilities, in the sense check, or in OpenSTA's reading of mux2_1's COND text. A row whose part is not built yet says so, and that part stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -222,4 +222,23 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - medium
      - ``aldrift verify`` fails a cell that is in an aged library but not in the fresh one, and checks the drift of every aged library that holds the cell.
      - tests/test_verify_gate.py, a cell in the aged libraries and not in the fresh one.
-
+   * - 43
+     - A fast edge into a two-stage cell couples a bump onto the output ahead of the real edge, and the bench measured the slew from the first crossing. sg13g2_xnor2_1 B with A high, from an ideal edge into no load: Y rises to 0.38 V and falls back before net1 has switched, so rise_transition came out 67.02 ps against 17.79 ps for the edge itself, and fall_transition 71.99 against 25.48 ps. A 2 ps slew still gave 66.21 ps and 4 ps a clean 17.80 ps, so the fit met a 50 ps step in its box, and that arc stopped at the training cap at 8.07 times its limit.
+     - high
+     - Every output crossing of delay and slew is the last one before the run stops. The bump stays below 50 %, so no delay moved.
+     - tests/test_output_crossing.py: the first crossing is more than twice the last on both edges, and the bench agrees with a lone deck at the last one.
+   * - 44
+     - The step followed the ramp, but behind an internal stage the output edge stays near 20 ps however slow the ramp. sg13g2_mux2_1 S with A0 high and A1 low at 2.5074 ns into no load ran at 10.4 ps steps and gave a rise_transition 12.5 % slow (22.42 against 19.92 ps at a sixteenth of the step), and 7.7 % slow at the grid corner of 1 fF, where signoff simulates it. The hold-out shares the deck, so it could not see this.
+     - high
+     - An output edge behind an internal stage whose step the ramp sets runs with a tight truncation error (reltol 1e-5, chgtol 1e-20, trtol 0.5), and the deck restores ngspice's defaults after it. A step that followed the output edge alone, as the review proposed, was as accurate but doubled the cost of a mux2_1 point (0.53 s against 0.26 s), where the tight tolerance costs 0.29 s. Both cells then agree with a sixteenth of the step within 0.071 % at eight points per arc.
+     - tests/test_time_step.py: the buffered edges of each cell, the tolerance restored after a tight edge, and mux2_1 S and xnor2_1 A at 2.5074 ns into no load against a quarter of the step.
+   * - 45
+     - OpenSTA applies a plain IOPATH to both input edges of a non_unate arc. sg13g2_xnor2_1 with B free and A arriving at 100 ps rising and 0 ps falling, with the plain entry (60)(65) and COND entries B==1 (40)(45) and B==0 (60)(65): OpenSTA put Y rising at 160 ps, where the calculator's pairing of each edge with its own sense gives 140 ps.
+     - medium
+     - A pin whose enabled states have both senses gets one plain IOPATH per input edge, (posedge A) with the positive state's rise and the negative state's fall, and (negedge A) the other way round. OpenSTA then gave 140 ps with every arc annotated and no warning.
+     - tests/test_calculator.py, the entries of a free xnor2 in both orders of the senses. tests/test_sdf_read.py, the arrivals of the two-stage test design against OpenSTA's report_checks on its SDF.
+   * - 46
+     - The stack search walked through the rail. In sg13g2_xnor2_1, when A falls with B low, net1's pull-up (XP0 and XP1) conducts and reaches Y only through VDD, yet it was put on the stack of Y, so the no-speed-up check judged two devices that carry none of Y's current.
+     - low
+     - A chain from a stage net to its rail must not pass through the rail itself.
+     - tests/test_conducting_stack.py, the direct xnor2_1 arc on both edges.

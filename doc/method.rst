@@ -28,7 +28,9 @@ The sign is tested against a second simulation. A lone sg13_lv_nmos and a lone s
 Arc bench
 ---------
 
-An arc is one related pin of one output in one side state. Its side states are taken from the cell's function: every assignment of the other inputs under which the output depends on the pin. sg13g2_nand3_1 has three arcs and sg13g2_a22oi_1 has twelve.
+An arc is one related pin of one output in one side state. Its side states are taken from the cell's function: every assignment of the other inputs under which the output depends on the pin, and the sense of the arc is the sense in that state. sg13g2_nand3_1 has three arcs and sg13g2_a22oi_1 has twelve. sg13g2_xnor2_1 has four, since A is positive unate with B high and negative unate with B low, and B the same with A. sg13g2_mux2_1 has six: A0 and A1 in both states of the other data pin, and S positive unate with A0 low and A1 high and negative unate the other way round.
+
+Only the cell's pins are driven. The internal nets of a two-stage cell (net1 of sg13g2_xnor2_1, Sb and net6 of sg13g2_mux2_1) start each edge from the same DC operating point as every other node.
 
 The characterisation conditions are these, and the hold-out and the no-speed-up check share them.
 
@@ -48,17 +50,21 @@ The characterisation conditions are these, and the hold-out and the no-speed-up 
    * - start state
      - each output edge is its own transient, started from the DC operating point of its initial input levels
    * - delay
-     - input crossing 50 % to output crossing 50 %, the kit's input and output thresholds
+     - input crossing 50 % to the output's last crossing of 50 %, the kit's input and output thresholds
    * - slew
-     - output between 20 and 80 %, the kit's slew thresholds, with the 1.0 slew derate of its header
+     - output between its last crossings of 20 and 80 %, the kit's slew thresholds, with the 1.0 slew derate of its header
    * - end of a run
      - the output 5 % of the supply past its last slew threshold (below 15 % or above 85 %) and the input past its own 50 % crossing
    * - maximum time step
      - the larger of a 400th of the ramp and a 50th of the expected output edge, held to at most a twelfth of the ramp and 50 ps, with a floor of 0.5 ps
+   * - truncation error
+     - ngspice's defaults (reltol 1e-3, chgtol 1e-14, trtol 7), except for an output edge behind an internal stage whose step the ramp term sets, which runs with reltol 1e-5, chgtol 1e-20 and trtol 0.5
    * - expected output edge
      - 2.2·R·(load + 5 fF), with R the arc's own output resistance for that edge
 
 Each edge starts from the operating point because a Liberty table carries no history, and this is the one start that needs none. When both edges shared one transient, the second edge started from the charge that the first had left on internal nodes. In sg13g2_a22oi_1 the PMOS mid node net3 is cut off from VDD before an A1 or A2 output rise, and its leftover charge moved the light-load rise by up to 6 % in cell_rise and 9 % in rise_transition. A ring does carry history, and the ring study measures what that costs.
+
+Every output crossing is the last one before the run ends. A fast edge into a two-stage cell couples a bump onto the output ahead of the real edge, through the input's own devices whose drains sit on the output. In sg13g2_xnor2_1, B rising from an ideal edge with A high lifts Y to 0.38 V at no load before net1 has fallen, and the first crossing of 20 % would have given a rise_transition of 63 ps where the edge itself takes 18 ps. The bump stays below 50 %, so the delay is not affected, and above about 4 ps of input slew it no longer reaches 20 %, far below the kit's first index of 18.6 ps. In a single-stage cell the coupling pushes the output beyond the rail that it starts from, so the first and the last crossing are the same.
 
 The run ends through an ngspice ``stop when`` breakpoint once both conditions hold, so nothing after the last measured crossing is simulated. The time limit of ``tran`` is only a bound (the ramp, ten expected output edges and 0.5 ns). An edge that has not crossed by then fails its measurement.
 
@@ -67,6 +73,8 @@ The output resistance R of each arc and edge comes from a probe session before t
 The ideal edge was planned as a 1 ps ramp, but on nand3_1 A at 6.6 fF its rising output came out 0.26 ps slower than with a 0.25 ps ramp, where 0.1 ps was allowed. The 0.25 ps ramp agrees with a 0.0625 ps ramp within 0.07 ps on both edges (tests/test_sdf_timing.py), so it is the ideal edge. The ramp costs no extra steps, because ngspice places a time point at each corner of the input waveform and the 0.5 ps step floor holds either way.
 
 The step rule was set against runs at a sixteenth of the step. A fiftieth of the ramp measured slews 1.7 % long for a slow ramp into a light load, and a 250th still left 0.18 % at 2.5 ns into 1 fF. Without the twelfth of the ramp, a 52.8 ps ramp into 91 fF ran at 33.7 ps steps and cell_rise came out 0.72 % low. With the rule above, six points across the box agree with the finer step within 0.1 % (tests/test_time_step.py).
+
+Behind an internal stage the output edge no longer follows the ramp. The first stage turns slowly, but the output stage still switches in about 20 ps, so a 400th of a 2.5 ns ramp (10.4 ps) is far too coarse for it. sg13g2_mux2_1 S with A0 high and A1 low, at 2.5074 ns into no load, gave a rise_transition of 22.42 ps against 19.92 ps at a sixteenth of the step, and 25.65 against 23.81 ps at the kit's grid corner of 1 fF. ngspice's default truncation error control did not shorten the step at that edge. Lowering chgtol alone changed nothing, while reltol 1e-5, chgtol 1e-20 and trtol 0.5 together brought the error down to 0.07 %. A step that followed the output edge alone was accurate but doubled the cost of a mux2_1 point (0.53 s against 0.26 s). The tight tolerance of the table above puts the fine steps at the output edge only, at 0.29 s a point. The edges that take it are those where an internal stage switches on the way to the output (every arc of sg13g2_mux2_1, and sg13g2_xnor2_1 A with B high and B with A high) and the ramp term sets the step, and the deck restores the defaults after each of them. Over eight points per arc across the box at 30 mV shifts, both cells then agree with a sixteenth of the step within 0.071 %.
 
 One ngspice session serves one cell at one corner. Its ``.control`` block visits every point with ``alter`` on the load, the side inputs and every gate source, then runs the two transients, each with its own ``alter`` of the active input and its own breakpoint, and prints one line per point. A measurement that fails prints −1 and the point is recorded as failed. The fit refuses an arc with a failed training point, and the hold-out gate fails on a failed check point. Each session runs in its own folder under build/runs, with the kit's ``.spiceinit`` and one thread.
 
@@ -178,12 +186,41 @@ The second check reads the written Liberty files, so an aged library written at 
 
 A cell that misses the hold-out gate or the surrogate's drift, one of whose arcs stopped at the training cap over its limit, or one of whose training points failed in ngspice, is left out of the written libraries, and the gate fails the build unless it stands on signoff/pending at the fresh corner and at every aged corner. A miss of the libraries' drift fails the build. The worst errors are in reports/accuracy.md and the hold-out misses in reports/misses.csv.
 
+No speed-up
+-----------
+
+A positive shift weakens a device, so it must not make an arc faster when that device carries the current of a stage that switches. The stages of an arc are the output and every internal net that drives a gate. For each output edge, the level of every net before and after the input edge is found by switch-level resolution of the transistor netlist. A net is 1 when a chain of conducting PMOS reaches VDD and 0 when a chain of conducting NMOS reaches VSS, and the stages settle in turn, because an internal gate is known only once its own net is. A stage switches when its level after the edge differs from its level before. Its conducting stack is every device of the pulling type (PMOS for a rising net, NMOS for a falling one) that conducts at the final levels and lies on a chain of such devices from the net to its rail. The chain must not pass through the rail itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - output edge
+     - switching stages
+     - conducting stack
+   * - sg13g2_xnor2_1 A with B high
+     - rise
+     - net1 falls, Y rises
+     - XN0 and XN1 (net1), XP4 (Y)
+   * - sg13g2_xnor2_1 A with B low
+     - fall
+     - Y falls
+     - XN3 and XN2
+   * - sg13g2_mux2_1 S with A0 high and A1 low
+     - fall
+     - Sb falls, net6 rises, X falls
+     - XN0 (Sb), XP4 and XP3 (net6), XN5 (X)
+
+In the direct sg13g2_xnor2_1 arc, when A falls with B low, the pull-up of net1 (XP0 and XP1) also conducts, but it reaches Y only through VDD, so it is not on the stack of Y.
+
+The check adds 50 mV to one stack device at a time, at a 96.6 ps slew and 23.4 fF with every other shift at zero, and the output edge must not come out faster by more than 0.1 ps. ``aldrift verify`` runs it on the surrogate of every arc, and a test runs it on direct ngspice decks of sg13g2_nand3_1, sg13g2_a22oi_1, sg13g2_xnor2_1 and sg13g2_mux2_1. In ngspice the Sb stage of the positive sg13g2_mux2_1 S arc (A0 low, A1 high) moves the output edge by only 0.001 ps (XN0) and 0.002 ps (XP0), because net6 is pulled through the S devices while Sb switches a branch that is already off. Every other stack device of these two cells slows its edge by at least 1.7 ps.
+
 Liberty
 -------
 
 The header (units, thresholds, slew derate, operating conditions) and every cell's pins, functions, related_pin, timing_sense, timing_type, ``when``, ``sdf_cond`` and max_capacitance are copied from the kit's Liberty of the corner. The tables are ours.
 
-Each kit timing group is written from the side states that its ``when`` allows. Every table takes the greatest value over those states at each entry, on its own, so a group with several states need not take its delay and its slew from the same state. In sg13g2_a22oi_1 the A2 group without ``when`` falls slowest with B1 and B2 low, but its fall_transition is slowest with B2 high, where net1 hangs on the output through the B2 device, by up to 23 % at light loads. A group with no ``when`` takes every state.
+Each kit timing group is written from the side states that its ``when`` allows. Every table takes the greatest value over those states at each entry, on its own, so a group with several states need not take its delay and its slew from the same state. In sg13g2_a22oi_1 the A2 group without ``when`` falls slowest with B1 and B2 low, but its fall_transition is slowest with B2 high, where net1 hangs on the output through the B2 device, by up to 23 % at light loads. A group with no ``when`` takes every state. The non_unate group of sg13g2_xnor2_1 A, for example, holds in each table the slower of its B-high (positive unate) and B-low (negative unate) state at each entry. The kit's timing_sense of every group must equal the sense of the states that it allows, non_unate where both senses occur, or the build stops with an error that names the group.
 
 The grid starts as the kit's and gains interval midpoints wherever bilinear interpolation misses the surrogate by more than 0.5 % (or 0.1 ps for small values) on any side state's table. The refinement runs on each state's own tables because the slowest-state table has a crease where two states cross, which no grid resolves. Between points an interpolated crease lies above the true slowest delay.
 

@@ -17,18 +17,20 @@ class _AtTemplate(Template):
 
 
 def run_edge(cell, pin, side, input_edge, output_edge, slew_ns, load_pf, folder, step_ps=0.05, stop_ns=1.5,
-             needs=("delay", "slew", "charge"), netlist=None):
+             needs=("delay", "slew", "charge"), netlist=None, crossing="last"):
     """Delay and slew (s) and the input charge (C) of one edge at tt, with thresholds typed by hand.
 
     netlist replaces the kit's SPICE file, for an aged subcircuit under the kit cell's name.
+    crossing picks which output crossing is measured (last, or 1 for the first).
     """
     subckt = kit.read_subcircuit(cell)
+    output = kit.read_cell(cell).outputs[0].name
     ramp_ps = slew_ns / 0.6 * 1e3
     nets, sides = [], []
     for port in subckt.ports:
         if port == pin:
             nets.append("in")
-        elif port == "Y":
+        elif port == output:
             nets.append("out")
         elif port in ("VDD", "VSS"):
             nets.append(port.lower())
@@ -42,7 +44,7 @@ def run_edge(cell, pin, side, input_edge, output_edge, slew_ns, load_pf, folder,
         end=f"{VDD if rising else 0:g}", end_time=f"{20 + ramp_ps:.6g}p", sides="\n".join(sides),
         ports=" ".join(nets), load=f"{load_pf:.6g}p", step=f"{step_ps:g}p",
         stop=f"{stop_ns + ramp_ps / 1e3:.6g}n", input_edge=input_edge, output_edge=output_edge,
-        slew_from=f"{slew_from:g}", slew_to=f"{slew_to:g}")
+        slew_from=f"{slew_from:g}", slew_to=f"{slew_to:g}", crossing=crossing)
 
     folder = ngspice.prepare_folder(Path(folder) / f"{pin}_{input_edge}")
     (folder / "lone.sp").write_text(text)

@@ -57,6 +57,18 @@ def test_internal_net_follows_the_logic():
     assert probabilities["net1"] == pytest.approx(0.1, abs=1e-12)
 
 
+def test_two_stage_internal_nets_by_hand():
+    # xnor2_1 net1 is the NAND of A and B: 1 - 0.9 * 0.2 = 0.82
+    xnor = ageing.gate_probabilities(kit.read_subcircuit("sg13g2_xnor2_1"), {"A": 0.9, "B": 0.2})
+    assert xnor["net1"] == pytest.approx(0.82, abs=1e-12)
+
+    # mux2_1 Sb is the inverse of S, and net6 is the inverse of X = !S*A0 + S*A1:
+    # p(X) = 0.7 * 0.9 + 0.3 * 0.2 = 0.69, so p(net6) = 0.31
+    mux = ageing.gate_probabilities(kit.read_subcircuit("sg13g2_mux2_1"), {"A0": 0.9, "A1": 0.2, "S": 0.3})
+    assert mux["Sb"] == pytest.approx(0.7, abs=1e-12)
+    assert mux["net6"] == pytest.approx(0.31, abs=1e-12)
+
+
 # Pelgrom area term
 def test_sigma_vt_single_finger_by_hand():
     # 6.5 mV um / sqrt(2 * 0.74 um * 0.13 um) = 6.5 / 0.438634 = 14.8187 mV

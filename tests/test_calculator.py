@@ -254,3 +254,46 @@ def test_condition_takes_its_own_state():
     plain, cond = a1_entries("c")
     assert plain[3]["fall"] == pytest.approx(0.30)
     assert cond[3]["fall"] == pytest.approx(0.20)
+
+
+# SDF entries of a pin whose enabled states have both senses
+def xnor_delays(positive, negative):
+    """Arcs of a made-up xnor2 and per-arc delays {edge: (delay, slew)} for its A states."""
+    arcs = xnor_design()[1]["xnor2"].arcs
+    first = {arc.sense: index for index, arc in enumerate(arcs) if arc.pin == "A"}
+    delays = {first["positive_unate"]: {edge: (value, 0.02) for edge, value in positive.items()},
+              first["negative_unate"]: {edge: (value, 0.02) for edge, value in negative.items()}}
+    return arcs, delays, first
+
+
+@pytest.mark.parametrize("positive, negative", [
+    ({"rise": 0.11, "fall": 0.13}, {"rise": 0.21, "fall": 0.23}),
+    ({"rise": 0.21, "fall": 0.23}, {"rise": 0.11, "fall": 0.13}),
+])
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_both_senses_give_an_entry_per_input_edge(positive, negative, order):
+    arcs, delays, first = xnor_delays(positive, negative)
+    states = [first["positive_unate"], first["negative_unate"]]
+    entries = sdf._by_input_edge(delays, arcs, [states[i] for i in order])
+    # a rising A gives a rising Y through the positive state and a falling Y through the negative one
+    assert entries == [("posedge", {"rise": positive["rise"], "fall": negative["fall"]}),
+                       ("negedge", {"rise": negative["rise"], "fall": positive["fall"]})]
+
+
+def test_one_sense_gives_a_plain_entry():
+    arcs, delays, first = xnor_delays({"rise": 0.11, "fall": 0.13}, {"rise": 0.21, "fall": 0.23})
+    assert sdf._by_input_edge(delays, arcs, [first["positive_unate"]]) == [(None, {"rise": 0.11, "fall": 0.13})]
+
+
+def test_free_xnor_writes_edge_entries():
+    design, library = xnor_design()
+    state = calculate(design, constraints(), library, zero_shifts(design))
+    text = sdf.sdf_text(design, library, state, "tt")
+    assert "(IOPATH (posedge A) Y (100.000) (200.000))" in text
+    assert "(IOPATH (negedge A) Y (200.000) (100.000))" in text
+    assert "(IOPATH A Y " not in text
+
+    # with B held, A has one sense and one plain entry
+    held = calculate(design, constraints(cases={"b": 1}), library, zero_shifts(design))
+    text = sdf.sdf_text(design, library, held, "tt")
+    assert "(IOPATH A Y (100.000) (100.000))" in text and "posedge A" not in text

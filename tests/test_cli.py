@@ -30,20 +30,20 @@ def corner(monkeypatch):
 
 # cell list
 def test_slice_cells():
-    assert cli.SLICE_CELLS == ("sg13g2_nand3_1", "sg13g2_a22oi_1", "sg13g2_o21ai_1")
+    assert cli.SLICE_CELLS == ("sg13g2_nand3_1", "sg13g2_a22oi_1", "sg13g2_o21ai_1", "sg13g2_xnor2_1", "sg13g2_mux2_1")
 
 
 def test_default_cells_reach_finish_corner(corner, tmp_path):
     assert cli.main(["build", "--jobs", "1", "--build", str(tmp_path)]) == 0
 
     [call] = corner.calls
-    assert call["cells"] == ["sg13g2_nand3_1", "sg13g2_a22oi_1", "sg13g2_o21ai_1"]
+    assert call["cells"] == list(cli.SLICE_CELLS)
     assert call["corner"] == "tt"
     assert call["jobs"] == 1
-    assert sorted(call["timings"]) == ["sg13g2_a22oi_1", "sg13g2_nand3_1", "sg13g2_o21ai_1"]
+    assert sorted(call["timings"]) == sorted(cli.SLICE_CELLS)
 
-    # most arcs first: a22oi_1 has 12, o21ai_1 5 and nand3_1 3
-    assert corner.fitted == ["sg13g2_a22oi_1", "sg13g2_o21ai_1", "sg13g2_nand3_1"]
+    # arcs times devices: a22oi_1 12 x 8, mux2_1 6 x 12, xnor2_1 4 x 10, o21ai_1 5 x 6, nand3_1 3 x 6
+    assert corner.fitted == ["sg13g2_a22oi_1", "sg13g2_mux2_1", "sg13g2_xnor2_1", "sg13g2_o21ai_1", "sg13g2_nand3_1"]
 
 
 def test_command_is_the_one_given(corner, tmp_path):
@@ -147,7 +147,7 @@ def test_build_logs_rounds_and_cell_ends(reported, capsys, tmp_path, jobs):
 
 
 def test_failed_fit_stops_the_display(reported, capsys, monkeypatch, tmp_path):
-    monkeypatch.setattr(cli.kit, "read_subcircuit", lambda name: None)
+    monkeypatch.setattr(cli.kit, "read_subcircuit", lambda name: SimpleNamespace(devices=[]))
     monkeypatch.setattr(cli.kit, "read_cell", lambda name, corner: SimpleNamespace())
     monkeypatch.setattr(cli.kit, "arcs_of", lambda cell: [])
     assert cli.main(["build", "--jobs", "1", "--build", str(tmp_path), "--cells", "nokit"]) == 2

@@ -73,3 +73,38 @@ def test_committed_default_fall_transition_against_slowest_state(tmp_path):
     slowest = max(slews)
     assert abs(written - slowest) <= limit_ps(slowest), (
         f"A2 default fall_transition {written:.2f} ps, slowest state {slowest:.2f} ps (states {slews})")
+
+
+def groups_by_when(library, cell, related_pin):
+    """The timing groups of one related pin, keyed by their `when` (None for the default group)."""
+    found = {}
+    for group in library.get_groups("cell"):
+        if str(group.args[0]).strip('"') != cell:
+            continue
+        for pin in group.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                if str(timing["related_pin"]).strip('"') == related_pin:
+                    when = timing["when"]
+                    found[None if when is None else str(when).strip('"')] = timing
+    return found
+
+
+# each `when` group of these pins allows one side state, of one sense
+@pytest.mark.parametrize("cell, related_pin, positive, negative", [
+    ("sg13g2_xnor2_1", "A", "B", "!B"),
+    ("sg13g2_xnor2_1", "B", "A", "!A"),
+    ("sg13g2_mux2_1", "S", "(!A0 * A1)", "(A0 * !A1)"),
+])
+def test_committed_non_unate_group_is_the_slower_sense(cell, related_pin, positive, negative):
+    assert LIBRARY.is_file(), f"committed library {LIBRARY.name} is missing"
+    groups = groups_by_when(parse_liberty(LIBRARY.read_text()), cell, related_pin)
+    assert str(groups[None]["timing_sense"]) == "non_unate"
+    assert str(groups[positive]["timing_sense"]) == "positive_unate"
+    assert str(groups[negative]["timing_sense"]) == "negative_unate"
+    for name in TARGETS:
+        both = np.asarray(groups[None].get_group(name).get_array("values"), dtype=float)
+        first = np.asarray(groups[positive].get_group(name).get_array("values"), dtype=float)
+        second = np.asarray(groups[negative].get_group(name).get_array("values"), dtype=float)
+        assert np.array_equal(both, np.maximum(first, second)), f"{cell} {related_pin} {name}"
+        # the senses differ, so a group written from one of them alone would fail
+        assert not np.array_equal(first, second), f"{cell} {related_pin} {name}: both senses equal"

@@ -9,7 +9,7 @@ SLEW = 0.0966
 LOAD = 0.0234
 SHIFT = 0.050
 ALLOWED_PS = 0.1
-CELLS = ("sg13g2_nand3_1", "sg13g2_a22oi_1")
+CELLS = ("sg13g2_nand3_1", "sg13g2_a22oi_1", "sg13g2_xnor2_1", "sg13g2_mux2_1")
 
 
 def stack_points(subckt, arcs):

@@ -7,7 +7,7 @@ import subprocess
 import pytest
 
 from aldrift import calculator
-from design_runs import AGEING, BUILD, DEMO, RING, ROOT
+from design_runs import AGEING, BUILD, DEMO, RING, ROOT, TWO_STAGE
 
 SCRIPT = ROOT / "tcl" / "sdf_check.tcl"
 LIBERTY = BUILD / "lib" / "tt" / "aldrift_tt.lib"
@@ -35,7 +35,7 @@ def annotation(output):
     return tuple(int(number) for number in found.groups())
 
 
-@pytest.mark.parametrize("case, arcs", [(DEMO, 51), (RING, 9)], ids=["calc_demo", "ring3"])
+@pytest.mark.parametrize("case, arcs", [(DEMO, 51), (RING, 9), (TWO_STAGE, 36)], ids=["calc_demo", "ring3", "two_stage"])
 def test_every_sdf_read_clean_and_annotated(case, arcs, tmp_path):
     paths = written(case, tmp_path)
     assert len(paths) == 4
@@ -84,3 +84,34 @@ def test_hierarchical_netlist_annotated(tmp_path):
     output = sta_read(case, path)
     assert not re.search(r"warning|error", output, re.I), output
     assert annotation(output) == (6, 6, 0)
+
+
+def sta_arrivals(case, sdf_path):
+    """OpenSTA's latest arrival (ns) at each output port and edge, from report_checks."""
+    environment = dict(os.environ, ALDRIFT_LIBERTY=str(LIBERTY), ALDRIFT_VERILOG=str(case["verilog"]),
+                       ALDRIFT_TOP=case["top"], ALDRIFT_SDC=str(case["sdc"]), ALDRIFT_SDF=str(sdf_path))
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(ROOT / "tcl" / "arrivals.tcl")],
+                            capture_output=True, text=True, timeout=300, env=environment)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert not re.search(r"warning|error", output, re.I), output
+    arrivals = {}
+    for block in output.split("== arrival ")[1:]:
+        port, edge = block.split(None, 2)[:2]
+        found = re.search(r"^\s*([-\d.]+)\s+data arrival time\s*$", block, re.M)
+        assert found, f"no data arrival time for {port} {edge}:\n{block}"
+        arrivals[(port, edge)] = float(found.group(1))
+    return arrivals
+
+
+def test_two_stage_arrivals_match_opensta(tmp_path):
+    # u3 is a free xnor2_1 and u5 a free mux2_1 S, so both senses of each are live
+    run = calculator.run_design(TWO_STAGE["verilog"], TWO_STAGE["sdc"], TWO_STAGE["profile"], AGEING, "tt", BUILD,
+                                top=TWO_STAGE["top"])
+    path = written(TWO_STAGE, tmp_path)[-1]
+    state = run.states[max(run.states)]
+    arrivals = sta_arrivals(TWO_STAGE, path)
+    assert sorted(arrivals) == sorted((port, edge) for port in ("x", "y", "z") for edge in ("rise", "fall"))
+    for (port, edge), found in arrivals.items():
+        ours = state.arrivals[port][edge]
+        assert abs(found - ours) <= 0.0001, f"{port} {edge}: OpenSTA {found:.4f} ns, calculator {ours:.4f} ns"

@@ -5,7 +5,7 @@ import re
 import pytest
 
 from aldrift import ageing, calculator, deck, holdout, kit, sdf
-from design_runs import BUILD, TEN_YEARS, run
+from design_runs import BUILD, TEN_YEARS, aged_netlist, run
 from lone_deck import run_edge
 
 CELL = "sg13g2_nand3_1"
@@ -23,15 +23,6 @@ def iopath(text, instance, pin, output="Y"):
     return float(found.group(1)), float(found.group(2))
 
 
-def aged_netlist(instance, folder):
-    result = run("demo")
-    subckt = kit.read_subcircuit(CELL)
-    shifts = ageing.mean_shifts(result.stresses[TEN_YEARS][instance])
-    path = folder / f"{instance}.sp"
-    path.write_text(deck.aged_netlist(subckt, dict(zip((device.name for device in subckt.devices), shifts))))
-    return path
-
-
 def against_ngspice(instance, pin, side, folder):
     """SDF delays at ten years against lone decks at the instance's slews, load and mean shifts."""
     result = run("demo")
@@ -40,7 +31,7 @@ def against_ngspice(instance, pin, side, folder):
     text = sdf.sdf_text(design, result.library, state, "tt")
     written = dict(zip(("rise", "fall"), iopath(text, instance, pin)))
     net_in, net_out = design.instances[instance].pins[pin], design.instances[instance].pins["Y"]
-    netlist = aged_netlist(instance, folder)
+    netlist = aged_netlist("demo", instance, folder)
     rows = {}
     for edge in ("rise", "fall"):
         input_edge = deck.input_edge("negative_unate", edge)

@@ -3,12 +3,13 @@
 import numpy as np
 import pytest
 
-from aldrift import deck, ngspice
+from aldrift import deck, kit, ngspice
 from bench_inputs import bench_inputs
 
 CELL = "sg13g2_nand3_1"
 TOLERANCE = 0.001
 FINER = 1 / 16
+QUARTER = 1 / 4
 
 # light and heavy loads, fast and slow ramps, fresh and shifted (slew ns, load pF, shift V)
 POINTS = (
@@ -70,3 +71,57 @@ def test_values_hold_at_a_sixteenth_of_the_step(tmp_path):
     assert errors.max() <= TOLERANCE, (
         f"point {POINTS[worst[0]]} value {worst[1]}: {runs[1.0][worst] * 1e12:.3f} ps against "
         f"{runs[FINER][worst] * 1e12:.3f} ps at a sixteenth of the step, {errors.max() * 100:.3f} %")
+
+
+# behind an internal stage the output edge stays fast however slow the ramp
+def test_buffered_edges_follow_the_internal_stage():
+    for name, expected in (("sg13g2_nand3_1", set()), ("sg13g2_xnor2_1", {"A->Y:B1", "B->Y:A1"}),
+                           ("sg13g2_mux2_1", None)):
+        subckt, arcs = kit.read_subcircuit(name), kit.arcs_of(kit.read_cell(name))
+        found = deck.buffered_edges(subckt, arcs)
+        names = {arcs[number].name.split(":", 1)[1] for number, _ in found}
+        assert names == (expected if expected is not None else {arc.name.split(":", 1)[1] for arc in arcs})
+        # both edges of a buffered arc
+        assert all((number, "rise") in found and (number, "fall") in found for number, _ in found)
+
+
+@pytest.mark.parametrize("slew, load, buffered, tight", [
+    (2.5074, 0.0, True, True),      # the ramp sets the step, behind an internal stage
+    (2.5074, 0.0, False, False),    # the same edge in a single-stage arc
+    (0.0186, 0.001, True, False),   # the output edge sets the step
+])
+def test_tight_tolerance_only_where_the_ramp_sets_the_step(slew, load, buffered, tight):
+    assert deck.tight_tolerance(slew, load, 2.9e3, buffered) == tight
+
+
+def test_tolerance_is_restored_after_a_tight_edge(tmp_path):
+    # an xnor2_1 arc with no internal stage, alone and after a tight edge of the arc through net1
+    subckt, cell, arcs, header, drives = bench_inputs("sg13g2_xnor2_1", tmp_path)
+    names = [arc.name for arc in arcs]
+    zero = (0.0,) * len(subckt.devices)
+    tight = deck.Point(names.index("sg13g2_xnor2_1:A->Y:B1"), 2.5074, 0.0, zero, "check")
+    plain = deck.Point(names.index("sg13g2_xnor2_1:A->Y:B0"), 2.5074, 0.0, zero, "check")
+    text = deck.arc_bench(subckt, cell, arcs, [tight, plain], "tt", header, drives=drives)
+    assert text.count(deck.TIGHT_OPTIONS) == 2 and text.count(deck.DEFAULT_OPTIONS) == 2
+    after, _, _ = ngspice.run(text, tmp_path / "after", 2, 4, tmp_path / "cache")
+    alone, _, _ = ngspice.run(deck.arc_bench(subckt, cell, arcs, [plain], "tt", header, drives=drives),
+                              tmp_path / "alone", 1, 4, tmp_path / "cache")
+    assert after[1] == alone[0]
+
+
+# the worst case of the two-stage cells: a 2.5 ns ramp into no load. A quarter of the step keeps
+# the test short and still shows the 12.5 % error of the ramp's step without the tight tolerance.
+@pytest.mark.parametrize("cell_name, arc_name", [("sg13g2_mux2_1", "S->X:A01A10"), ("sg13g2_xnor2_1", "A->Y:B1")])
+def test_buffered_values_hold_at_a_quarter_of_the_step(cell_name, arc_name, tmp_path):
+    subckt, cell, arcs, header, drives = bench_inputs(cell_name, tmp_path)
+    number = [arc.name for arc in arcs].index(f"{cell_name}:{arc_name}")
+    points = [deck.Point(number, 2.5074, 0.0, (0.0,) * len(subckt.devices), "check")]
+    runs = {}
+    for scale in (1.0, QUARTER):
+        text = deck.arc_bench(subckt, cell, arcs, points, "tt", header, drives=drives, step_scale=scale)
+        values, _, _ = ngspice.run(text, tmp_path / f"run{scale:g}", 1, 4, tmp_path / "cache")
+        assert values[0] is not ngspice.FAILED
+        runs[scale] = np.array(values[0])
+    errors = np.abs(runs[1.0] - runs[QUARTER]) / np.abs(runs[QUARTER])
+    assert errors.max() <= TOLERANCE, (
+        f"{arc_name}: {runs[1.0] * 1e12} ps against {runs[QUARTER] * 1e12} ps at a quarter of the step")

@@ -11,7 +11,7 @@ x1 @ports @cell
 cload out 0 @load
 
 .tran @step @stop
-.meas tran delay trig v(in) val=0.6 @input_edge=1 targ v(out) val=0.6 @output_edge=1
-.meas tran slew trig v(out) val=@slew_from @output_edge=1 targ v(out) val=@slew_to @output_edge=1
+.meas tran delay trig v(in) val=0.6 @input_edge=1 targ v(out) val=0.6 @output_edge=@crossing
+.meas tran slew trig v(out) val=@slew_from @output_edge=@crossing targ v(out) val=@slew_to @output_edge=@crossing
 .meas tran charge integ i(vin) from=0 to=@stop
 .end
