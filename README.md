@@ -2,7 +2,7 @@
 
 aldrift predicts how the delays of IHP sg13g2 standard cells drift under bias-temperature stress. Each cell is characterised in ngspice with a threshold shift on every transistor, a surrogate of delay and slew is fitted over input slew, load and those shifts, and Liberty is written from the surrogate for OpenSTA and Yosys.
 
-This release holds sg13g2_nand3_1, sg13g2_a22oi_1 and sg13g2_o21ai_1 at the typical corner (mos_tt, 1.20 V, 25 °C), fresh and aged by one, three and ten years of bias-temperature stress. The ageing engine reads the team's BTI parameters from tests/cases/ageing.toml and the stress profile of the libraries from tests/cases/library_profile.toml. The calculator times a gate-level design at tt, each instance at its own threshold shifts, and writes one SDF per stress time. The other cells and corners and the studies are not built yet. Each of them stands as a row in signoff/pending.
+This release holds sg13g2_nand3_1, sg13g2_a22oi_1, sg13g2_o21ai_1, sg13g2_xnor2_1 and sg13g2_mux2_1 at the typical corner (mos_tt, 1.20 V, 25 °C), fresh and aged by one, three and ten years of bias-temperature stress. The ageing engine reads the team's BTI parameters from tests/cases/ageing.toml and the stress profile of the libraries from tests/cases/library_profile.toml. The calculator times a gate-level design at tt, each instance at its own threshold shifts, and writes one SDF per stress time. The other cells and corners and the studies are not built yet. Each of them stands as a row in signoff/pending.
 
 ## Commands
 
@@ -22,7 +22,9 @@ aldrift sdf --verilog tests/cases/design/calc_demo.v --sdc tests/cases/design/ca
     --profile tests/cases/design/profile.toml
 ```
 
-tcl/sdf_check.tcl reads such an SDF in OpenSTA, given ALDRIFT_LIBERTY, ALDRIFT_VERILOG, ALDRIFT_TOP, ALDRIFT_SDC and ALDRIFT_SDF in the environment (`sta -no_init -exit tcl/sdf_check.tcl`).
+tests/cases/two_stage/ holds a second design, with xnor2_1 and mux2_1 instances in each sense of their side states.
+
+tcl/sdf_check.tcl reads such an SDF in OpenSTA, given ALDRIFT_LIBERTY, ALDRIFT_VERILOG, ALDRIFT_TOP, ALDRIFT_SDC and ALDRIFT_SDF in the environment (`sta -no_init -exit tcl/sdf_check.tcl`). tcl/arrivals.tcl takes the same variables and prints OpenSTA's latest rise and fall arrival at every output port.
 
 ## Outputs
 
