@@ -106,6 +106,11 @@ class Drive:
 PROBE_DRIVE = Drive(PROBE_DRIVE_OHM, PROBE_DRIVE_OHM)
 
 
+def expected_edge(load_pf, resistance):
+    """Expected output edge (s), 2.2·R·C with the cell's own load added to the load."""
+    return 2.2 * resistance * (load_pf * 1e-12 + SELF_LOAD)
+
+
 def edge_timing(slew_ns, load_pf, resistance, step_scale=1.0):
     """Ramp length, time limit and maximum step of one output edge, in seconds.
 
@@ -113,7 +118,7 @@ def edge_timing(slew_ns, load_pf, resistance, step_scale=1.0):
     measured crossing, so the limit only has to be generous.
     """
     ramp = float(ramp_seconds(slew_ns))
-    output_edge = 2.2 * resistance * (load_pf * 1e-12 + SELF_LOAD)
+    output_edge = expected_edge(load_pf, resistance)
     limit = EDGE_START + ramp + 10 * output_edge + 0.5e-9
     # A slow ramp into a small load gives an output edge near a tenth of the ramp, whose slew
     # a 250th of the ramp still missed by 0.18 % against a sixteenth of the step. The twelfth
@@ -132,9 +137,7 @@ def tight_tolerance(slew_ns, load_pf, resistance, buffered):
     out 12.5 % slow in rise_transition). A step that follows the output edge alone doubled the
     cost of a mux2_1 point, while TIGHT_OPTIONS place the fine steps at the output edge only.
     """
-    ramp = float(ramp_seconds(slew_ns))
-    output_edge = 2.2 * resistance * (load_pf * 1e-12 + SELF_LOAD)
-    return buffered and ramp / 400 > output_edge / 50
+    return buffered and float(ramp_seconds(slew_ns)) / 400 > expected_edge(load_pf, resistance) / 50
 
 
 def buffered_edges(subckt, arcs):

@@ -477,10 +477,16 @@ def stage_nets(subckt, output):
     return [*internal, output]
 
 
+def input_level_after(arc, edge):
+    """Level of the arc's input after the input edge that gives this output edge."""
+    output_high = edge == "rise"
+    return int(output_high) if arc.sense == "positive_unate" else int(not output_high)
+
+
 def switching_stages(subckt, arc, edge):
     """(net, level after the edge) of every stage whose net changes when the arc's input switches."""
     output_high = edge == "rise"
-    after = int(output_high) if arc.sense == "positive_unate" else int(not output_high)
+    after = input_level_after(arc, edge)
     side = arc.side_map()
     before_levels = settle(subckt, {**side, arc.pin: 1 - after})
     after_levels = settle(subckt, {**side, arc.pin: after})
@@ -518,9 +524,7 @@ def conducting_devices(subckt, arc, edge):
     the input edge differs from its level before, and its stack holds the devices that pull it
     there at the final levels. Devices are returned in netlist order.
     """
-    output_high = edge == "rise"
-    after = int(output_high) if arc.sense == "positive_unate" else int(not output_high)
-    levels = settle(subckt, {**arc.side_map(), arc.pin: after})
+    levels = settle(subckt, {**arc.side_map(), arc.pin: input_level_after(arc, edge)})
     found = set()
     for net, level in switching_stages(subckt, arc, edge):
         found.update(device.name for device in stage_stack(subckt, net, level, levels))
