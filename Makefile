@@ -14,7 +14,7 @@ build: setup
 	aldrift build --corner $(CORNER) --jobs $(JOBS)
 
 verify:
-	aldrift verify --corner $(CORNER)
+	aldrift verify --corner $(CORNER) --jobs $(JOBS)
 
 # the calculator's tests read the fitted models, so a checkout without a build makes one first
 MODELS = build/lib/$(CORNER)/summary.json

@@ -9,6 +9,8 @@ import itertools
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from . import ageing, characterise, deck, kit, sdf
 from . import design as design_reader
 from . import sdc as sdc_reader
@@ -30,12 +32,15 @@ class CellTiming:
 
     models holds one object per arc whose predict(rows, targets) gives ns, as ArcSurrogate does.
     capacitance maps each input pin to its (rise, fall) capacitance in pF from our fresh Liberty.
+    pin_states holds each input pin's charge over swing in every side state, as characterised
+    ((side levels, rise pF, fall pF), ...); a cell known from a Liberty alone has none.
     """
     cell: kit.Cell
     subckt: kit.Subcircuit
     arcs: list
     models: list
     capacitance: dict
+    pin_states: dict = field(default_factory=dict)
 
     @property
     def outputs(self):
@@ -46,10 +51,20 @@ class CellTiming:
         return [pin.name for pin in self.cell.inputs]
 
     def timing(self, arc_index, slew, load, shifts, edge):
-        """Delay and output slew (ns) of one output edge of an arc."""
+        """Delay and output slew (ns) of one output edge of an arc.
+
+        shifts of shape (samples, devices), or a slew per sample, give one delay and slew per sample.
+        """
         targets = (f"cell_{edge}", f"{edge}_transition")
-        values = self.models[arc_index].predict([[slew, load, *shifts]], targets=targets)[0]
-        return float(values[0]), float(values[1])
+        shifts = np.asarray(shifts, dtype=float)
+        if shifts.ndim == 1 and np.ndim(slew) == 0:
+            values = self.models[arc_index].predict([[slew, load, *shifts]], targets=targets)[0]
+            return float(values[0]), float(values[1])
+        count = max(shifts.shape[0] if shifts.ndim == 2 else 1, np.size(slew))
+        rows = np.column_stack([np.broadcast_to(slew, (count,)), np.full(count, float(load)),
+                                np.broadcast_to(shifts, (count, shifts.shape[-1]))])
+        values = self.models[arc_index].predict(rows, targets=targets)
+        return values[:, 0], values[:, 1]
 
 
 @dataclass
@@ -255,13 +270,37 @@ def instance_stresses(design, library, probabilities, pin_constants, model, prof
 
 # loads
 
-def net_loads(design, constraints, library):
+def pin_load(timing, instance, pin, pin_constants):
+    """(rise, fall) pF of an input pin of an instance.
+
+    A pin whose side inputs are free takes its Liberty capacitance, the mean over every side
+    state. Constant side inputs keep only the states they allow. Where they let the pin switch
+    the output, its charge holds the Miller charge of the output swing, which the mean dilutes
+    (nand3_1 A is 3.75 fF with B and C high against 2.63 fF over the four states).
+    """
+    if not timing.pin_states:
+        return timing.capacitance[pin]
+    states = timing.pin_states[pin]
+    allowed = [(rise, fall) for side, rise, fall in states
+               if all(pin_constants.get((instance.name, other), level) == level for other, level in side.items())]
+    if not allowed:
+        raise CalculatorError(f"instance {instance.name} pin {pin}: no characterised side state fits its constants")
+    if len(allowed) == len(states):
+        return timing.capacitance[pin]
+    rise, fall = np.mean(np.array(allowed), axis=0)
+    return float(rise), float(fall)
+
+
+def net_loads(design, constraints, library, pin_constants=None):
+    """Load of every net per edge (pF): its fanout pins and set_load on its output ports."""
+    pin_constants = pin_constants or {}
     loads = {}
     for name, net in design.nets.items():
         total = {"rise": 0.0, "fall": 0.0}
         for load in net.loads:
             if load[0] == "instance":
-                rise, fall = library[design.instances[load[1]].cell].capacitance[load[2]]
+                instance = design.instances[load[1]]
+                rise, fall = pin_load(library[instance.cell], instance, load[2], pin_constants)
                 total["rise"] += rise
                 total["fall"] += fall
             elif load[1] in constraints.loads:
@@ -277,6 +316,13 @@ def _enabled(arc, instance, pin_constants):
     if (instance.name, arc.pin) in pin_constants:
         return False
     return all(pin_constants.get((instance.name, pin), level) == level for pin, level in arc.side)
+
+
+def _greater(first, second):
+    """The larger of two values, sample by sample where either holds one value per sample."""
+    if np.ndim(first) == 0 and np.ndim(second) == 0:
+        return max(first, second)
+    return np.maximum(first, second)
 
 
 def evaluate_instance(instance, timing, shifts, state, pin_constants):
@@ -303,21 +349,25 @@ def evaluate_instance(instance, timing, shifts, state, pin_constants):
             arrival = None if arrival_in is None else arrival_in + delay
             if edge in found["arrival"]:
                 earlier = found["arrival"][edge]
-                arrival = None if earlier is None or arrival is None else max(earlier, arrival)
+                arrival = None if earlier is None or arrival is None else _greater(earlier, arrival)
             found["arrival"][edge] = arrival
             # the greatest slew over every enabled arc, whichever arrives last
-            found["slew"][edge] = max(found["slew"].get(edge, slew_out), slew_out)
+            found["slew"][edge] = _greater(found["slew"].get(edge, slew_out), slew_out)
         state.delays[(instance.name, arc_index)] = edges
     return outputs
 
 
 def calculate(design, constraints, library, shifts, max_rounds=MAX_ROUNDS):
-    """Loads, slews, arrivals and arc delays of a design; shifts maps instance -> shift vector."""
+    """Loads, slews, arrivals and arc delays of a design; shifts maps instance -> shift vector.
+
+    Shifts of shape (samples, devices) on every instance give every slew, arrival and delay as
+    one value per sample, and a loop settles once no sample's slew moves by more than SETTLE_NS.
+    """
     for name, instance in design.instances.items():
         if instance.cell not in library:
             raise CalculatorError(f"instance {name}: no timing model of {instance.cell}")
     constants, pin_constants = propagate_constants(design, constraints, library)
-    state = Timing(constants, pin_constants, net_loads(design, constraints, library), {}, {}, {}, {})
+    state = Timing(constants, pin_constants, net_loads(design, constraints, library, pin_constants), {}, {}, {}, {})
 
     for port, direction in design.ports.items():
         if direction != "input":
@@ -359,7 +409,7 @@ def _settle_loop(design, group, library, shifts, state, pin_constants, max_round
                 if net in state.constants:
                     continue
                 for edge, value in found["slew"].items():
-                    moved = max(moved, abs(value - state.slews[net][edge]))
+                    moved = max(moved, float(np.max(np.abs(value - state.slews[net][edge]))))
                 state.slews[net] = found["slew"]
                 # a loop has no first arrival to count from
                 state.arrivals[net] = {"rise": None, "fall": None}
@@ -405,8 +455,12 @@ def load_library(cells, corner, build):
         missing = [arc.name for arc, model in zip(result.arcs, result.surrogates) if model is None]
         if missing:
             raise CalculatorError(f"{name} has arcs with no fitted model: {', '.join(missing)}")
+        states = getattr(result, "pin_states", {})
+        if sorted(states) != sorted(capacitance[name]):
+            raise CalculatorError(f"the fitted model of {name} holds no charge per side state of "
+                                  f"{sorted(set(capacitance[name]) - set(states))}; rebuild the corner")
         library[name] = CellTiming(kit.read_cell(name, corner), kit.read_subcircuit(name), result.arcs,
-                                   result.surrogates, capacitance[name])
+                                   result.surrogates, capacitance[name], states)
     return library
 
 

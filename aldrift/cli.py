@@ -10,7 +10,8 @@ from concurrent.futures import ProcessPoolExecutor
 from contextlib import ExitStack
 from pathlib import Path
 
-from . import ageing, calculator, characterise, design, kit, liberty, progress, report, sdc, sdf
+from . import (ageing, calculator, characterise, design, kit, liberty, ngspice, progress, report, ring, ring_bench, sdc,
+               sdf, spread, studies)
 
 SLICE_CELLS = ("sg13g2_nand3_1", "sg13g2_a22oi_1", "sg13g2_o21ai_1", "sg13g2_xnor2_1", "sg13g2_mux2_1")
 
@@ -24,9 +25,14 @@ def _fit(arguments):
     with threadpool_limits(1):
         result = characterise.fit_cell(cell, corner, Path(build), Path(ageing_path), Path(profile_path),
                                        progress=reporter)
-    return cell, {"wall_s": time.monotonic() - started, "ngspice_s": result.seconds, "cached": result.cached,
-                  "points": len(result.points), "sessions": result.sessions, "longest_s": result.longest,
-                  "worker": os.getpid()}
+        fitted = time.monotonic()
+        # The cell's checks and tables are made here, while the other worker still trains. They go
+        # to build/ beside the model, because the fitted result (70 MB for a22oi_1) is too large to
+        # send back through the pool.
+        report.store_cell_library(cell, corner, Path(build), result)
+    return cell, {"wall_s": fitted - started, "library_s": time.monotonic() - fitted, "ngspice_s": result.seconds,
+                  "cached": result.cached, "points": len(result.points), "sessions": result.sessions,
+                  "longest_s": result.longest, "worker": os.getpid()}
 
 
 def _run(work, jobs):
@@ -82,7 +88,7 @@ def build(args):
             timings[cell] = timing
             display.message(f"{cell} {args.corner}: {timing['points']} points in {timing['sessions']} sessions, "
                             f"ngspice {timing['ngspice_s']:.1f} s{' (cached)' if timing['cached'] else ''}, "
-                            f"{timing['wall_s']:.1f} s in all")
+                            f"{timing['wall_s']:.1f} s in all, then {timing['library_s']:.1f} s for its tables")
     total = time.monotonic() - started
     outcome = report.finish_corner(args.corner, cells, build_dir, timings, total, jobs,
                                    command=" ".join(["aldrift", *args.argv]))
@@ -99,8 +105,14 @@ def verify(args):
         print(f"aldrift: baseline {args.baseline} not found", file=sys.stderr)
         return 2
     baseline = args.baseline or Path(report.REPORTS) / f"baseline_{args.corner}.json"
+    problems = []
+    if args.corner == studies.CORNER:
+        problems = studies.verify(args.corner, Path(args.build), args.jobs, report.REPORTS,
+                                  " ".join(["aldrift", *args.argv]))
+    else:
+        print(f"aldrift verify: the ring and spread studies run at {studies.CORNER} only")
     return report.verify_corner(args.corner, Path(args.build), Path(args.pending), baseline=baseline,
-                                signoff=Path(args.build) / "signoff" / "aldrift" / "report.json")
+                                signoff=Path(args.build) / "signoff" / "aldrift" / "report.json", studies=problems)
 
 
 def write_sdf(args):
@@ -110,6 +122,20 @@ def write_sdf(args):
     for path in paths:
         print(f"wrote {path}")
     print(f"{len(paths)} SDF files in {time.monotonic() - started:.1f} s")
+    return 0
+
+
+def ring_frequency(args):
+    case = {"verilog": args.verilog, "sdc": args.sdc, "profile": args.profile, "top": args.top}
+    _, points, seconds = ring.run(case, args.ageing, args.corner, Path(args.build), Path(args.csv), Path(args.plot),
+                                  command=" ".join(["aldrift", *args.argv]))
+    for point in points:
+        samples = point.spread
+        print(f"{point.time:10.6g} s  {point.frequency / 1e6:9.3f} MHz  drift {point.drift_pct:+7.3f} %  "
+              f"Monte Carlo {samples.mean / 1e6:9.3f} MHz sigma {samples.sigma / 1e6:7.4f} MHz "
+              f"over {samples.count} of {samples.samples} samples"
+              + (f", outside the box: {' '.join(map(str, samples.missed_samples))}" if samples.misses else ""))
+    print(f"wrote {args.csv} and {args.plot} in {seconds:.1f} s")
     return 0
 
 
@@ -129,6 +155,7 @@ def main(argv=None):
     verify_parser.add_argument("--corner", default="tt", choices=sorted(kit.CORNER_LIBERTY))
     verify_parser.add_argument("--build", default="build")
     verify_parser.add_argument("--pending", default="signoff/pending")
+    verify_parser.add_argument("--jobs", type=_positive, default=2, help="ngspice sessions side by side in the studies")
     verify_parser.add_argument("--baseline", help="timing of an earlier build, JSON (default reports/baseline_CORNER.json)")
     verify_parser.set_defaults(handler=verify)
     sdf_parser = sub.add_parser("sdf", help="per-instance aged delays of a design, one SDF per stress time")
@@ -141,12 +168,24 @@ def main(argv=None):
     sdf_parser.add_argument("--build", default="build")
     sdf_parser.add_argument("--out", default="build/sdf")
     sdf_parser.set_defaults(handler=write_sdf)
+    ring_parser = sub.add_parser("ring", help="ring frequency and its Monte Carlo spread against stress time")
+    ring_parser.add_argument("--verilog", default=str(ring.RING_CASE["verilog"]))
+    ring_parser.add_argument("--sdc", default=str(ring.RING_CASE["sdc"]))
+    ring_parser.add_argument("--profile", default=str(ring.RING_CASE["profile"]), help="stress profile, TOML")
+    ring_parser.add_argument("--top", default=ring.RING_CASE["top"])
+    ring_parser.add_argument("--ageing", default=str(characterise.AGEING), help="ageing file, TOML")
+    ring_parser.add_argument("--corner", default="tt", choices=sorted(kit.CORNER_LIBERTY))
+    ring_parser.add_argument("--build", default="build")
+    ring_parser.add_argument("--csv", default=str(Path(report.REPORTS) / "ring.csv"))
+    ring_parser.add_argument("--plot", default="build/reports/ring.png")
+    ring_parser.set_defaults(handler=ring_frequency)
     args = parser.parse_args(argv)
     args.argv = list(sys.argv[1:] if argv is None else argv)
     try:
         return args.handler(args)
     except (kit.KitError, characterise.CharacterisationError, liberty.LibertyError, ageing.AgeingError,
-            calculator.CalculatorError, design.DesignError, sdc.SdcError, sdf.SdfError) as error:
+            calculator.CalculatorError, design.DesignError, sdc.SdcError, sdf.SdfError, ngspice.SimulationError,
+            ring_bench.RingBenchError, spread.SpreadError, studies.StudyError) as error:
         print(f"aldrift: {error}", file=sys.stderr)
         return 2
 

@@ -1,9 +1,11 @@
 """Hold-out results, the written library of a corner, and the short committed reports."""
 
 import csv
+import hashlib
 import json
+import pickle
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import ageing, characterise, deck, drift, holdout, kit, liberty, sampling
@@ -23,9 +25,10 @@ def library_path(corner, build):
     return Path(build) / "lib" / corner / f"aldrift_{corner}.lib"
 
 
-def cell_holdout(cell, corner, build):
+def cell_holdout(cell, corner, build, result=None):
     """Worst rows of a cell, or the reason that its check could not run."""
-    result = characterise.load_result(cell, corner, build)
+    if result is None:
+        result = characterise.load_result(cell, corner, build)
     frame = holdout.read_points(Path(build) / "models" / corner / f"{cell}.points.csv")
     return result, holdout.check_cell(result, frame)
 
@@ -48,6 +51,9 @@ def cell_misses(result, rows, drifts):
     return "; ".join(reasons) or None
 
 
+REFINE_MISS = f"grid refinement stopped at {liberty.MAX_INDEX} points before meeting {liberty.REFINE_PCT} %"
+
+
 def library_entries(fitted, shifts):
     """Entries of a library written at one shift vector per cell, and the cells left out.
 
@@ -57,8 +63,7 @@ def library_entries(fitted, shifts):
     for cell, result in fitted:
         index_1, index_2, met, written = liberty.cell_tables(result, cell, shifts[cell.name])
         if not met:
-            left_out[cell.name] = (f"grid refinement stopped at {liberty.MAX_INDEX} points before meeting "
-                                   f"{liberty.REFINE_PCT} %")
+            left_out[cell.name] = REFINE_MISS
             continue
         entries.append((cell, result, result.capacitance, index_1, index_2, written))
     return entries, left_out
@@ -71,63 +76,165 @@ def write_entries(path, name, corner, entries, generator):
         path.unlink()
 
 
+@dataclass
+class CellLibrary:
+    """The per-cell part of a corner's libraries, made in the build worker next to the fitted model.
+
+    tables maps a library corner (the fresh one and each aged one) to cell_tables' output, and is
+    empty for a cell left out by its hold-out or drift check.
+    """
+    cell: str
+    corner: str
+    model: str  # SHA-256 of the model file the tables came from
+    held: dict  # arc -> hold-out points with their twins
+    rows: list
+    drifts: list
+    reason: str = None
+    capacitance: dict = None
+    devices: list = field(default_factory=list)
+    tables: dict = field(default_factory=dict)
+    shifts: dict = field(default_factory=dict)
+    netlists: dict = field(default_factory=dict)
+
+
+def model_path(cell, corner, build):
+    return Path(build) / "models" / corner / f"{cell}.pkl"
+
+
+def cell_library_path(cell, corner, build):
+    return Path(build) / "models" / corner / f"{cell}.library.pkl"
+
+
+def model_digest(cell, corner, build):
+    path = model_path(cell, corner, build)
+    if not path.is_file():
+        raise characterise.CharacterisationError(f"no fitted model of {cell} at {corner}; run aldrift build first")
+    digest = hashlib.sha256()
+    with open(path, "rb") as handle:
+        for block in iter(lambda: handle.read(1 << 20), b""):
+            digest.update(block)
+    return digest.hexdigest()
+
+
+def cell_library(cell_name, corner, build, result=None):
+    """Hold-out and drift rows of one fitted cell, and its tables and aged netlists if it passes."""
+    build = Path(build)
+    digest = model_digest(cell_name, corner, build)
+    if result is None:
+        result = characterise.load_result(cell_name, corner, build)
+    frame = result.points
+    counts = frame[frame.kind.isin(["holdout", "twin"])].groupby("arc").size()
+    product = CellLibrary(cell_name, corner, digest, {arc: int(count) for arc, count in counts.items()}, [], [])
+    try:
+        _, product.rows = cell_holdout(cell_name, corner, build, result)
+        product.drifts = drift.surrogate_drift(result, result.points)
+    except holdout.HoldoutError as error:
+        product.reason = f"hold-out check could not run: {error}"
+        return product
+    except drift.DriftError as error:
+        product.reason = f"drift check could not run: {error}"
+        return product
+    product.reason = cell_misses(result, product.rows, product.drifts)
+    if product.reason:
+        return product
+
+    # fresh tables, then the aged ones and their netlists at the mean shifts of each stress time
+    cell = kit.read_cell(cell_name, corner)
+    subckt = kit.read_subcircuit(cell_name)
+    product.capacitance = result.capacitance
+    product.devices = [device.name for device in subckt.devices]
+    product.tables[corner] = liberty.cell_tables(result, cell, (0.0,) * len(result.boxes[0].devices))
+    for aged_corner, (process, time) in ageing.AGED_CORNERS.items():
+        if process != corner:
+            continue
+        shifts = result.aged[time]
+        product.shifts[aged_corner] = shifts
+        product.tables[aged_corner] = liberty.cell_tables(result, cell, shifts)
+        product.netlists[aged_corner] = deck.aged_netlist(subckt, dict(zip(product.devices, shifts)))
+    return product
+
+
+def store_cell_library(cell_name, corner, build, result=None):
+    product = cell_library(cell_name, corner, build, result)
+    path = cell_library_path(cell_name, corner, build)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    # written under another name and moved, so that a killed worker leaves no half file
+    partial = path.with_suffix(".partial")
+    partial.write_bytes(pickle.dumps(product))
+    partial.replace(path)
+    return product
+
+
+def read_cell_library(cell_name, corner, build):
+    """The stored per-cell part of a cell, refused when missing, garbled or made from another model."""
+    path = cell_library_path(cell_name, corner, build)
+    if not path.is_file():
+        raise characterise.CharacterisationError(f"no library tables of {cell_name} at {corner} in {path}; "
+                                                 "run aldrift build first")
+    try:
+        product = pickle.loads(path.read_bytes())
+    except Exception as error:
+        raise characterise.CharacterisationError(f"library tables {path} cannot be read: {error!r}") from error
+    if not isinstance(product, CellLibrary) or (product.cell, product.corner) != (cell_name, corner):
+        raise characterise.CharacterisationError(f"{path} does not hold the library tables of {cell_name} at {corner}")
+    if product.model != model_digest(cell_name, corner, build):
+        raise characterise.CharacterisationError(f"library tables {path} were made from another model of {cell_name}")
+    libraries = {corner, *(name for name, (process, _) in ageing.AGED_CORNERS.items() if process == corner)}
+    if product.reason is None and (set(product.tables) != libraries or set(product.netlists) != libraries - {corner}):
+        raise characterise.CharacterisationError(f"library tables {path} hold {sorted(product.tables)}, "
+                                                 f"not {sorted(libraries)}")
+    return product
+
+
+def stored_entries(cells, products, library_corner):
+    """Entries of one library from the stored tables of the passing cells, in the order of cells."""
+    entries, left_out = [], {}
+    for cell in cells:
+        product = products[cell.name]
+        index_1, index_2, met, written = product.tables[library_corner]
+        if not met:
+            left_out[cell.name] = REFINE_MISS
+            continue
+        entries.append((cell, None, product.capacitance, index_1, index_2, written))
+    return entries, left_out
+
+
 def finish_corner(corner, cells, build, timings, total_seconds, jobs, command):
     build = Path(build)
-    fitted, left_out, rows = [], {}, []
-    for cell_name in cells:
-        try:
-            result, cell_rows = cell_holdout(cell_name, corner, build)
-            drifts = drift.surrogate_drift(result, result.points)
-        except holdout.HoldoutError as error:
-            left_out[cell_name] = f"hold-out check could not run: {error}"
-            continue
-        except drift.DriftError as error:
-            left_out[cell_name] = f"drift check could not run: {error}"
-            continue
-        rows.extend(cell_rows)
-        reason = cell_misses(result, cell_rows, drifts)
-        if reason:
-            left_out[cell_name] = reason
-            continue
-        fitted.append((kit.read_cell(cell_name, corner), result))
+    products = {name: read_cell_library(name, corner, build) for name in cells}
+    left_out = {name: products[name].reason for name in cells if products[name].reason}
+    fitted = [kit.read_cell(name, corner) for name in cells if name not in left_out]
 
     # fresh library
-    zero = {cell.name: (0.0,) * len(result.boxes[0].devices) for cell, result in fitted}
-    entries, refine_left_out = library_entries(fitted, zero)
+    entries, refine_left_out = stored_entries(fitted, products, corner)
     left_out.update(refine_left_out)
     path = library_path(corner, build)
     write_entries(path, f"aldrift_{corner}", corner, entries, f"aldrift build --corner {corner}")
 
-    # aged libraries and netlists at the mean shifts of their stress time
+    # aged libraries and netlists
     aged = {}
     for aged_corner, (process, time) in ageing.AGED_CORNERS.items():
         if process != corner:
             continue
-        shifts = {cell.name: result.aged[time] for cell, result in fitted}
-        aged_entries, aged_left_out = library_entries(fitted, shifts)
+        aged_entries, aged_left_out = stored_entries(fitted, products, aged_corner)
         aged_path = library_path(aged_corner, build)
         write_entries(aged_path, f"aldrift_{aged_corner}", corner, aged_entries, f"aldrift build --corner {corner}")
         devices = {}
-        for cell, result in fitted:
-            subckt = kit.read_subcircuit(cell.name)
-            values = dict(zip((device.name for device in subckt.devices), shifts[cell.name]))
+        for cell in fitted:
+            product = products[cell.name]
             netlist = build / "netlists" / aged_corner / f"{cell.name}.sp"
             netlist.parent.mkdir(parents=True, exist_ok=True)
-            netlist.write_text(deck.aged_netlist(subckt, values))
-            devices[cell.name] = {name: value * 1e3 for name, value in values.items()}
+            netlist.write_text(product.netlists[aged_corner])
+            devices[cell.name] = {name: value * 1e3
+                                  for name, value in zip(product.devices, product.shifts[aged_corner])}
         aged[aged_corner] = {"time_s": time, "written": [entry[0].name for entry in aged_entries],
                              "left_out": {**{name: left_out[name] for name in cells if name in left_out},
                                           **aged_left_out},
                              "shifts_mV": devices}
 
     held = {}
-    for cell_name in cells:
-        try:
-            frame = characterise.load_result(cell_name, corner, build).points
-        except characterise.CharacterisationError:
-            continue
-        counts = frame[frame.kind.isin(["holdout", "twin"])].groupby("arc").size()
-        held.update({arc: int(count) for arc, count in counts.items()})
+    for name in cells:
+        held.update(products[name].held)
     summary = {
         "corner": corner, "command": command, "jobs": jobs, "wall_s": total_seconds, "holdout_points": held,
         "cells": timings, "written": [entry[0].name for entry in entries], "left_out": left_out,
@@ -169,7 +276,7 @@ def aged_holdout(result, cell, corner, build):
             holdout.check_cell(result, frame, holdout.state_mask(frame, result.aged.values())))
 
 
-def verify_corner(corner, build, pending, reports=REPORTS, baseline=None, signoff=None):
+def verify_corner(corner, build, pending, reports=REPORTS, baseline=None, signoff=None, studies=()):
     build = Path(build)
     summary_path = build / "lib" / corner / "summary.json"
     if not summary_path.is_file():
@@ -182,7 +289,8 @@ def verify_corner(corner, build, pending, reports=REPORTS, baseline=None, signof
         if process == corner:
             in_library |= written_cells(library_path(aged_corner, build))
     keys = pending_keys(pending)
-    rows, problems, aged_rows, boxes, drifts, library_drifts, histories = [], [], {}, {}, {}, {}, {}
+    rows, aged_rows, boxes, drifts, library_drifts, histories = [], {}, {}, {}, {}, {}
+    problems = [f"study: {problem}" for problem in studies]
     for cell in summary["cells"]:
         try:
             result, cell_rows = cell_holdout(cell, corner, build)
@@ -359,8 +467,9 @@ def write_reports(corner, summary, rows, reports, baseline=None, signed=None, ag
         "(doc/method.rst names the earlier ones), and nothing was changed after this hold-out was read. The limit "
         "is 5 % or 2 ps, whichever is larger, at every point, against the magnitude of the measured value.",
         "",
-        "| cell | points | points per arc | sessions | ngspice s | longest session s | s per point | wall s | worker |",
-        "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+        "| cell | points | points per arc | sessions | ngspice s | longest session s | s per point | wall s | tables s | "
+        "worker |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
     ]
     workers = {}
     for cell, timing in summary["cells"].items():
@@ -371,10 +480,12 @@ def write_reports(corner, summary, rows, reports, baseline=None, signed=None, ag
         lines.append(f"| {cell} | {timing['points']} | {per_arc_count} | {timing.get('sessions', 'unknown')} | "
                      f"{timing['ngspice_s']:.1f}{' (cached)' if timing['cached'] else ''} | "
                      f"{timing.get('longest_s', float('nan')):.1f} | {per_point:.3f} | {timing['wall_s']:.1f} | "
-                     f"{worker} |")
+                     f"{timing.get('library_s', float('nan')):.1f} | {worker} |")
     lines += ["", f"The cells took {summary['wall_s']:.0f} s of wall time on {summary['jobs']} workers, each running "
-              "its cells one after another with their rounds in sequence. Writing the libraries afterwards is not in "
-              "that time. Every point runs one transient per output edge from its own operating point."]
+              "its cells one after another with their rounds in sequence. After a cell's training its worker "
+              "computes the hold-out, the drift and the Liberty tables of every library (tables s), which is in "
+              "that time, and writing the files afterwards is not. Every point runs one transient per output edge "
+              "from its own operating point."]
     if any(timing["cached"] for timing in summary["cells"].values()):
         lines.append("A cell marked cached reused the results of an earlier ngspice run of the same decks, so its "
                      "ngspice seconds are that run's and its wall time is this build's.")

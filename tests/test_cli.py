@@ -15,8 +15,8 @@ def corner(monkeypatch):
     def fit(arguments):
         cell = arguments[0]
         seen.fitted.append(cell)
-        return cell, {"wall_s": 1.0, "ngspice_s": 0.5, "cached": False, "points": 10, "sessions": 2,
-                      "longest_s": 0.3, "worker": 1}
+        return cell, {"wall_s": 1.0, "library_s": 0.2, "ngspice_s": 0.5, "cached": False, "points": 10,
+                      "sessions": 2, "longest_s": 0.3, "worker": 1}
 
     def finish_corner(corner, cells, build, timings, total_seconds, jobs, command):
         seen.calls.append({"corner": corner, "cells": list(cells), "timings": timings,
@@ -120,6 +120,7 @@ def reported(monkeypatch):
         return SimpleNamespace(library=build / f"aldrift_{corner}.lib", written=list(cells), left_out={}, aged={})
 
     monkeypatch.setattr(cli.characterise, "fit_cell", fit_cell)
+    monkeypatch.setattr(cli.report, "store_cell_library", lambda cell, corner, build, result: None)
     monkeypatch.setattr(cli.report, "finish_corner", finish_corner)
     return seen
 

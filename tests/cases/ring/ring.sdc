@@ -1,0 +1,1 @@
+set_load 0.002 [get_ports tap]

@@ -2,7 +2,7 @@
 
 aldrift predicts how the delays of IHP sg13g2 standard cells drift under bias-temperature stress. Each cell is characterised in ngspice with a threshold shift on every transistor, a surrogate of delay and slew is fitted over input slew, load and those shifts, and Liberty is written from the surrogate for OpenSTA and Yosys.
 
-This release holds sg13g2_nand3_1, sg13g2_a22oi_1, sg13g2_o21ai_1, sg13g2_xnor2_1 and sg13g2_mux2_1 at the typical corner (mos_tt, 1.20 V, 25 °C), fresh and aged by one, three and ten years of bias-temperature stress. The ageing engine reads the team's BTI parameters from tests/cases/ageing.toml and the stress profile of the libraries from tests/cases/library_profile.toml. The calculator times a gate-level design at tt, each instance at its own threshold shifts, and writes one SDF per stress time. The other cells and corners and the studies are not built yet. Each of them stands as a row in signoff/pending.
+This release holds sg13g2_nand3_1, sg13g2_a22oi_1, sg13g2_o21ai_1, sg13g2_xnor2_1 and sg13g2_mux2_1 at the typical corner (mos_tt, 1.20 V, 25 °C), fresh and aged by one, three and ten years of bias-temperature stress. The ageing engine reads the team's BTI parameters from tests/cases/ageing.toml and the stress profile of the libraries from tests/cases/library_profile.toml. The calculator times a gate-level design at tt, each instance at its own threshold shifts, and writes one SDF per stress time. `aldrift ring` gives the frequency of an eleven-stage ring of nand3_1 and a22oi_1 against stress time, with its Monte Carlo spread, and `aldrift verify` holds that ring and one of its stages to transistor-level ngspice. The other cells and corners, the path study and the other parts not built yet each stand as a row in signoff/pending.
 
 ## Commands
 
@@ -10,7 +10,7 @@ Both commands install what they need with pip and must be run from the checkout,
 
 | command | what it does |
 | --- | --- |
-| `make all` | characterises the cells at tt, writes the fresh and aged tt libraries and the aged netlists, and runs the hold-out and drift gates (`aldrift verify`), which write reports/accuracy.md and reports/misses.csv |
+| `make all` | characterises the cells at tt, writes the fresh and aged tt libraries and the aged netlists, and runs the hold-out and drift gates and the ring and spread studies (`aldrift verify`), which write reports/accuracy.md, reports/misses.csv and reports/studies.md |
 | `make test` | runs the tests (pytest), some of which run ngspice |
 
 `make test` builds first when no tt build is there, because the calculator's tests read the fitted models. `make all JOBS=N` runs N cells at once. Each cell is trained in rounds, one ngspice session per round, and the build prints one line per cell and round (a bar per cell on a terminal) with the points done, the round, the worst validation error and the time. Results are cached under build/cache, keyed by the SHA-256 of each deck, so a second build with the same decks simulates nothing. `make verify` after `signoff run` writes signoff's verdict and kit median into reports/accuracy.md as well.
@@ -23,6 +23,8 @@ aldrift sdf --verilog tests/cases/design/calc_demo.v --sdc tests/cases/design/ca
 ```
 
 tests/cases/two_stage/ holds a second design, with xnor2_1 and mux2_1 instances in each sense of their side states.
+
+`aldrift ring` runs the calculator on the ring of tests/cases/ring/ at every stress time of its profile, at the mean shifts and over 100 seeded Monte Carlo samples, and writes reports/ring.csv and build/reports/ring.png. Other rings can be given with --verilog, --sdc, --profile and --top.
 
 tcl/sdf_check.tcl reads such an SDF in OpenSTA, given ALDRIFT_LIBERTY, ALDRIFT_VERILOG, ALDRIFT_TOP, ALDRIFT_SDC and ALDRIFT_SDF in the environment (`sta -no_init -exit tcl/sdf_check.tcl`). tcl/arrivals.tcl takes the same variables and prints OpenSTA's latest rise and fall arrival at every output port.
 
@@ -37,6 +39,9 @@ tcl/sdf_check.tcl reads such an SDF in OpenSTA, given ALDRIFT_LIBERTY, ALDRIFT_V
 | build/sdf/DESIGN_Ts.sdf | SDF of a design after T seconds of stress, written by `aldrift sdf` |
 | reports/accuracy.md | point counts, rounds, seeds, run times, the worst hold-out error of every arc and table, and the worst drift error of every arc and timing group |
 | reports/misses.csv | arcs whose worst hold-out error is over the limit, with that error |
+| reports/ring.csv | ring frequency at the mean shifts, its drift in %, and the Monte Carlo mean and sigma with the number of samples held and the samples outside the fitted box, per stress time (`aldrift ring`) |
+| reports/studies.md | the ring against transistor-level ngspice at zero, one, three and ten years, stage by stage, the ring sigma against a transistor-level Monte Carlo, and the stage spread study (`aldrift verify`) |
+| build/reports/ring.png | ring frequency with its one-sigma band against stress time |
 | reports/baseline_tt.json | ngspice time of an earlier tt build, which reports/accuracy.md compares with the current one |
 | libraries/ | committed copies of the fresh and aged tt libraries, compared with the rebuilt ones by signoff |
 
