@@ -147,3 +147,18 @@ def test_every_draw_of_the_profile_lies_in_the_box():
     subject = eleven()
     for time in subject.profile.times:
         assert ring.box_misses(subject, ring.draws(subject, time)) == [], f"stress time {time:g} s"
+
+
+def test_ring_command_writes_csv_and_plot(tmp_path, capsys):
+    from aldrift import cli
+
+    table, figure = tmp_path / "ring.csv", tmp_path / "ring.png"
+    status = cli.main(["ring", "--profile", str(ring.RING_CASE["profile"].parent / "profile_short.toml"),
+                       "--ageing", str(AGEING), "--build", str(BUILD), "--csv", str(table), "--plot", str(figure)])
+    assert status == 0
+    comment, header, fresh, aged = table.read_text().splitlines()
+    assert "aldrift ring --profile" in comment
+    assert fresh.startswith("0,") and aged.startswith("3.15576e+08,")
+    assert float(aged.split(",")[2]) < 0 and aged.split(",")[5:7] == ["100", "100"]
+    assert figure.stat().st_size > 10000
+    assert "over 100 of 100 samples" in capsys.readouterr().out
