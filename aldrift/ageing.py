@@ -293,6 +293,51 @@ def draw_shifts(stresses, samples, seed):
     return part + rng.normal(0.0, 1.0, size=(samples, len(stresses))) * sigma
 
 
+def draw_history(stresses, samples, seed):
+    """(samples, devices) shifts at each stress time, the same chips at every time.
+
+    stresses maps each time to the DeviceStress list of the same devices. Every device has its
+    Poisson count of defects at the latest time, an exponential shift and a uniform arrival
+    quantile per defect. A defect is charged by an earlier time t when its quantile lies under
+    N_T(t)/N_T(latest), which thins the count to a Poisson count of mean N_T(t). So each time keeps
+    the law of draw_shifts, while a chip's defect part never falls with time. The time-zero
+    Gaussian is drawn once per chip and device from a stream of its own, so it does not depend on
+    the times asked for.
+    """
+    times = sorted(stresses)
+    if not times:
+        raise AgeingError("no stress time to draw")
+    last = stresses[times[-1]]
+    for time in times:
+        here = stresses[time]
+        if [stress.name for stress in here] != [stress.name for stress in last]:
+            raise AgeingError(f"stress time {time:g} s holds other devices than {times[-1]:g} s")
+        for stress, latest in zip(here, last):
+            if stress.eta != latest.eta or stress.sigma != latest.sigma:
+                raise AgeingError(f"device {stress.name} changes its area between stress times")
+            if stress.defects > latest.defects:
+                raise AgeingError(f"device {stress.name} holds fewer defects at {times[-1]:g} s than at {time:g} s")
+    zero, defect = np.random.default_rng(seed).spawn(2)
+    devices = len(last)
+    sigma = np.array([stress.sigma for stress in last])
+    eta = np.array([stress.eta for stress in last])
+    gaussian = zero.normal(0.0, 1.0, size=(samples, devices)) * sigma
+
+    counts = defect.poisson([stress.defects for stress in last], size=(samples, devices)).ravel()
+    owner = np.repeat(np.arange(samples * devices), counts)
+    column = owner % devices
+    amplitude = defect.exponential(1.0, size=owner.size) * eta[column]
+    arrival = defect.random(owner.size)
+    result = {}
+    for time in times:
+        share = np.array([stress.defects / latest.defects if latest.defects > 0 else 0.0
+                          for stress, latest in zip(stresses[time], last)])
+        charged = amplitude * (arrival < share[column])
+        part = np.bincount(owner, weights=charged, minlength=samples * devices).reshape(samples, devices)
+        result[time] = part + gaussian
+    return result
+
+
 def check_draws(draws, names, box):
     """Raise naming the first device whose draw lies outside its (low, high) range."""
     draws = np.atleast_2d(np.asarray(draws, dtype=float))

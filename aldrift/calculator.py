@@ -32,15 +32,12 @@ class CellTiming:
 
     models holds one object per arc whose predict(rows, targets) gives ns, as ArcSurrogate does.
     capacitance maps each input pin to its (rise, fall) capacitance in pF from our fresh Liberty.
-    pin_states holds each input pin's charge over swing in every side state, as characterised
-    ((side levels, rise pF, fall pF), ...); a cell known from a Liberty alone has none.
     """
     cell: kit.Cell
     subckt: kit.Subcircuit
     arcs: list
     models: list
     capacitance: dict
-    pin_states: dict = field(default_factory=dict)
 
     @property
     def outputs(self):
@@ -270,37 +267,13 @@ def instance_stresses(design, library, probabilities, pin_constants, model, prof
 
 # loads
 
-def pin_load(timing, instance, pin, pin_constants):
-    """(rise, fall) pF of an input pin of an instance.
-
-    A pin whose side inputs are free takes its Liberty capacitance, the mean over every side
-    state. Constant side inputs keep only the states they allow. Where they let the pin switch
-    the output, its charge holds the Miller charge of the output swing, which the mean dilutes
-    (nand3_1 A is 3.75 fF with B and C high against 2.63 fF over the four states).
-    """
-    if not timing.pin_states:
-        return timing.capacitance[pin]
-    states = timing.pin_states[pin]
-    allowed = [(rise, fall) for side, rise, fall in states
-               if all(pin_constants.get((instance.name, other), level) == level for other, level in side.items())]
-    if not allowed:
-        raise CalculatorError(f"instance {instance.name} pin {pin}: no characterised side state fits its constants")
-    if len(allowed) == len(states):
-        return timing.capacitance[pin]
-    rise, fall = np.mean(np.array(allowed), axis=0)
-    return float(rise), float(fall)
-
-
-def net_loads(design, constraints, library, pin_constants=None):
-    """Load of every net per edge (pF): its fanout pins and set_load on its output ports."""
-    pin_constants = pin_constants or {}
+def net_loads(design, constraints, library):
     loads = {}
     for name, net in design.nets.items():
         total = {"rise": 0.0, "fall": 0.0}
         for load in net.loads:
             if load[0] == "instance":
-                instance = design.instances[load[1]]
-                rise, fall = pin_load(library[instance.cell], instance, load[2], pin_constants)
+                rise, fall = library[design.instances[load[1]].cell].capacitance[load[2]]
                 total["rise"] += rise
                 total["fall"] += fall
             elif load[1] in constraints.loads:
@@ -367,7 +340,7 @@ def calculate(design, constraints, library, shifts, max_rounds=MAX_ROUNDS):
         if instance.cell not in library:
             raise CalculatorError(f"instance {name}: no timing model of {instance.cell}")
     constants, pin_constants = propagate_constants(design, constraints, library)
-    state = Timing(constants, pin_constants, net_loads(design, constraints, library, pin_constants), {}, {}, {}, {})
+    state = Timing(constants, pin_constants, net_loads(design, constraints, library), {}, {}, {}, {})
 
     for port, direction in design.ports.items():
         if direction != "input":
@@ -455,12 +428,8 @@ def load_library(cells, corner, build):
         missing = [arc.name for arc, model in zip(result.arcs, result.surrogates) if model is None]
         if missing:
             raise CalculatorError(f"{name} has arcs with no fitted model: {', '.join(missing)}")
-        states = getattr(result, "pin_states", {})
-        if sorted(states) != sorted(capacitance[name]):
-            raise CalculatorError(f"the fitted model of {name} holds no charge per side state of "
-                                  f"{sorted(set(capacitance[name]) - set(states))}; rebuild the corner")
         library[name] = CellTiming(kit.read_cell(name, corner), kit.read_subcircuit(name), result.arcs,
-                                   result.surrogates, capacitance[name], states)
+                                   result.surrogates, capacitance[name])
     return library
 
 

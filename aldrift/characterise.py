@@ -33,7 +33,7 @@ class CellResult:
     boxes: list
     surrogates: list
     points: pd.DataFrame
-    capacitance: dict      # pin -> (rise pF, fall pF), the mean over its side states
+    capacitance: dict      # pin -> (rise pF, fall pF)
     seconds: float
     cached: bool
     failed: list = field(default_factory=list)
@@ -42,7 +42,6 @@ class CellResult:
     capped: dict = field(default_factory=dict)   # arc -> worst validation share at the cap, over the limit
     sessions: int = 0
     longest: float = 0.0   # s of the longest ngspice session
-    pin_states: dict = field(default_factory=dict)   # pin -> ((side levels, rise pF, fall pF), ...)
 
 
 def capacitance_states(cell):
@@ -302,20 +301,17 @@ def fit_cell(cell_name, corner, build=BUILD, ageing_path=AGEING, profile_path=PR
     session.report("done", rounds=round_number)
 
     vdd = kit.CORNER_CONDITIONS[corner]["vdd"]
-    grouped, pin_states = {}, {}
-    for (pin, side), value in zip(pins, charges):
+    grouped = {}
+    for (pin, _), value in zip(pins, charges):
         if value is ngspice.FAILED:
             raise CharacterisationError(f"{cell_name} {corner}: capacitance run of {pin} failed")
-        rise, fall = abs(value[0]) / vdd * 1e12, abs(value[1]) / vdd * 1e12
-        grouped.setdefault(pin, []).append((rise, fall))
-        pin_states.setdefault(pin, []).append((dict(side), rise, fall))
+        grouped.setdefault(pin, []).append((abs(value[0]) / vdd * 1e12, abs(value[1]) / vdd * 1e12))
     capacitance = {pin: tuple(np.mean(np.array(list_), axis=0)) for pin, list_ in grouped.items()}
 
     failed = frame[frame.status != "ok"]
     result = CellResult(cell_name, corner, arcs, boxes, surrogates, frame, capacitance, session.seconds,
                         session.cached, failed=list(zip(failed.arc, failed.index)), aged=aged,
-                        history=history, capped=capped, sessions=session.sessions, longest=session.longest,
-                        pin_states={pin: tuple(states) for pin, states in pin_states.items()})
+                        history=history, capped=capped, sessions=session.sessions, longest=session.longest)
     out = build / "models" / corner
     out.mkdir(parents=True, exist_ok=True)
     frame.to_csv(out / f"{cell_name}.points.csv", index=False)

@@ -132,7 +132,8 @@ def ring_frequency(args):
     for point in points:
         samples = point.spread
         print(f"{point.time:10.6g} s  {point.frequency / 1e6:9.3f} MHz  drift {point.drift_pct:+7.3f} %  "
-              f"Monte Carlo {samples.mean / 1e6:9.3f} MHz sigma {samples.sigma / 1e6:7.4f} MHz "
+              f"Monte Carlo {samples.mean / 1e6:9.3f} MHz sigma {samples.sigma / 1e6:7.4f} MHz, "
+              f"drift {point.drift_mean:+7.3f} % sigma {point.drift_sigma:.4f} % "
               f"over {samples.count} of {samples.samples} samples"
               + (f", outside the box: {' '.join(map(str, samples.missed_samples))}" if samples.misses else ""))
     print(f"wrote {args.csv} and {args.plot} in {seconds:.1f} s")

@@ -13,10 +13,10 @@ from . import design as design_reader
 from . import sdc as sdc_reader
 from .calculator import CalculatorError
 
-CASE = Path(__file__).resolve().parents[1] / "tests" / "cases" / "ring"
+CASE = Path("tests/cases/ring")
 RING_CASE = {"verilog": CASE / "ring.v", "sdc": CASE / "ring.sdc", "profile": CASE / "profile.toml", "top": "ring"}
-CSV_COLUMNS = ("time_s", "frequency_MHz", "drift_pct", "mc_mean_MHz", "mc_sigma_MHz", "samples_held", "samples_drawn",
-               "outside_box")
+CSV_COLUMNS = ("time_s", "frequency_MHz", "drift_pct", "mc_mean_MHz", "mc_sigma_MHz", "mc_drift_mean_pct",
+               "mc_drift_sigma_pct", "samples_held", "samples_drawn", "outside_box")
 
 
 class RingError(CalculatorError):
@@ -188,21 +188,32 @@ def at_shifts(ring, shifts):
 
 # Monte Carlo
 
-def draws(ring, time, samples=None, seed=None):
-    """Shift draws of every device, (samples, devices) per instance.
+def histories(ring, samples=None, seed=None):
+    """Shift draws of every device at every profile time, the same chips at every time.
 
-    One draw over the devices of every instance in name order, each in netlist order.
+    Returns {time: {instance: (samples, devices)}}. One draw covers the devices of every instance
+    in name order, each in netlist order.
     """
     samples = ring.profile.samples if samples is None else samples
     seed = ring.profile.seed if seed is None else seed
-    stresses = [stress for name in ring.instances for stress in ring.stresses[time][name]]
-    table = ageing.draw_shifts(stresses, samples, seed)
-    result, start = {}, 0
-    for name in ring.instances:
-        count = len(ring.stresses[time][name])
-        result[name] = table[:, start:start + count]
-        start += count
+    stresses = {time: [stress for name in ring.instances for stress in ring.stresses[time][name]]
+                for time in ring.profile.times}
+    tables = ageing.draw_history(stresses, samples, seed)
+    result = {}
+    for time, table in tables.items():
+        result[time], start = {}, 0
+        for name in ring.instances:
+            count = len(ring.stresses[time][name])
+            result[time][name] = table[:, start:start + count]
+            start += count
     return result
+
+
+def draws(ring, time, samples=None, seed=None):
+    """Shift draws of every device at one profile time, (samples, devices) per instance."""
+    if time not in ring.stresses:
+        raise RingError(f"stress time {time:g} s is not a time of the ring's profile")
+    return histories(ring, samples, seed)[time]
 
 
 def cell_box(timing):
@@ -246,17 +257,39 @@ class RingPoint:
     frequency: float       # Hz at the mean shifts
     drift_pct: float
     spread: Spread
+    sample_drift: np.ndarray = None   # % per sample held here and fresh, the same chips
+
+    @property
+    def drift_mean(self):
+        return float(np.mean(self.sample_drift))
+
+    @property
+    def drift_sigma(self):
+        if len(self.sample_drift) < 2:
+            raise RingError(f"{len(self.sample_drift)} samples held both fresh and at {self.time:g} s; no spread")
+        return float(np.std(self.sample_drift, ddof=1))
+
+
+def sample_drift(fresh, aged):
+    """Frequency drift in % of every sample that both spreads hold, the same chip fresh and aged."""
+    both = sorted(set(fresh.held) & set(aged.held))
+    before = dict(zip(fresh.held, fresh.frequencies))
+    after = dict(zip(aged.held, aged.frequencies))
+    return np.array([(after[sample] / before[sample] - 1) * 100 for sample in both])
 
 
 def study(ring):
-    """Frequency at the mean shifts and its Monte Carlo spread at every profile time."""
+    """Frequency at the mean shifts, its Monte Carlo spread and each chip's drift at every profile time."""
     if 0.0 not in ring.profile.times:
         raise RingError("the ring profile needs stress time 0, the fresh reference of the drift")
+    chips = histories(ring)
     fresh = 1e9 / at_shifts(ring, mean_shifts(ring, 0.0))[1]
+    spreads = {time: spread(ring, time, chips[time]) for time in ring.profile.times}
     points = []
     for time in ring.profile.times:
         frequency = 1e9 / at_shifts(ring, mean_shifts(ring, time))[1]
-        points.append(RingPoint(time, frequency, (frequency / fresh - 1) * 100, spread(ring, time)))
+        points.append(RingPoint(time, frequency, (frequency / fresh - 1) * 100, spreads[time],
+                                sample_drift(spreads[0.0], spreads[time])))
     return points
 
 
@@ -267,16 +300,18 @@ def csv_text(points, command="aldrift ring"):
     writer.writerow(CSV_COLUMNS)
     for point in points:
         held = point.spread.count >= 2
+        paired = point.sample_drift is not None and len(point.sample_drift) >= 2
         writer.writerow([f"{point.time:.6g}", f"{point.frequency / 1e6:.3f}", f"{point.drift_pct:.4f}",
                          f"{point.spread.mean / 1e6:.3f}" if held else "",
                          f"{point.spread.sigma / 1e6:.4f}" if held else "",
+                         f"{point.drift_mean:.4f}" if paired else "", f"{point.drift_sigma:.4f}" if paired else "",
                          point.spread.count, point.spread.samples,
                          " ".join(str(sample) for sample in point.spread.missed_samples)])
     return buffer.getvalue()
 
 
 def plot(points, path):
-    """Frequency with its one-sigma band against stress time on a log axis; time 0 as a line."""
+    """Frequency and each chip's drift, with their one-sigma bands, against stress time on a log axis."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -286,16 +321,23 @@ def plot(points, path):
     times = np.array([point.time for point in aged])
     mean = np.array([point.spread.mean for point in aged]) / 1e6
     sigma = np.array([point.spread.sigma for point in aged]) / 1e6
-    figure, axes = pyplot.subplots(figsize=(6.4, 4.0))
-    axes.fill_between(times, mean - sigma, mean + sigma, alpha=0.3, label="Monte Carlo ±1 sigma")
-    axes.plot(times, mean, marker=".", label="Monte Carlo mean")
-    axes.plot(times, [point.frequency / 1e6 for point in aged], linestyle="--", label="at the mean shifts")
+    drift = np.array([point.drift_mean for point in aged])
+    drift_sigma = np.array([point.drift_sigma for point in aged])
+    figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(6.4, 6.4), sharex=True)
+    upper.fill_between(times, mean - sigma, mean + sigma, alpha=0.3, label="Monte Carlo ±1 sigma")
+    upper.plot(times, mean, marker=".", label="Monte Carlo mean")
+    upper.plot(times, [point.frequency / 1e6 for point in aged], linestyle="--", label="at the mean shifts")
     if fresh:
-        axes.axhline(fresh[0].frequency / 1e6, color="grey", linewidth=0.8, label="fresh")
-    axes.set_xscale("log")
-    axes.set_xlabel("stress time (s)")
-    axes.set_ylabel("ring frequency (MHz)")
-    axes.legend()
+        upper.axhline(fresh[0].frequency / 1e6, color="grey", linewidth=0.8, label="fresh")
+    upper.set_ylabel("ring frequency (MHz)")
+    upper.legend()
+    lower.fill_between(times, drift - drift_sigma, drift + drift_sigma, alpha=0.3, label="±1 sigma over the chips")
+    lower.plot(times, drift, marker=".", label="mean drift of a chip")
+    lower.plot(times, [point.drift_pct for point in aged], linestyle="--", label="at the mean shifts")
+    lower.set_xscale("log")
+    lower.set_xlabel("stress time (s)")
+    lower.set_ylabel("frequency drift (%)")
+    lower.legend()
     figure.tight_layout()
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=120)

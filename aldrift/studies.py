@@ -15,10 +15,16 @@ from .spread import Check
 CORNER = "tt"
 FREQUENCY_PCT = 10.0
 FREQUENCY_GOAL_PCT = 3.0
-# The ring sigma against the transistor-level Monte Carlo on the same draws. Both come from
-# per-device sensitivities of the same stages, so we hold them to the 30 % of the stage's
-# linearised check. A sigma of zero or of twice the reference misses it by 70 %.
-RING_SIGMA_PCT = 30.0
+# The ring's relative sigma (sigma over mean) against the transistor-level Monte Carlo's on the
+# same draws, within the 10 % the specification gives a stage sigma. The mean is judged by the
+# frequency check, and a mean 8 % high alone would put the sigma in MHz 16 % high. The same draws
+# cancel the 7 % sampling error of a sigma from 100 samples.
+RING_SIGMA_PCT = 10.0
+# The sigma of each chip's drift, fresh to ten years, against the transistor-level ring on the
+# same chips. The drift is the difference of two runs, and at the Monte Carlo's step each period
+# moves by up to 0.05 ps, 6 % of the drift sigma; the surrogate's own drift is held to a quarter
+# of the simulated drift. A sigma of zero or of twice the reference misses 30 % by 70 %.
+DRIFT_SIGMA_PCT = 30.0
 SPREAD_INSTANCE = "s4"
 MEAN_STEP_S = 2e-12
 MONTE_CARLO_STEP_S = 10e-12
@@ -44,14 +50,23 @@ def check_frequency(value, reference):
     return Check(value, reference, bound, abs(value - reference) <= bound)
 
 
-def check_ring_sigma(sigma, reference):
-    """The calculator's ring frequency sigma against the transistor-level Monte Carlo's, within 30 %."""
+def _sigma_check(name, sigma, reference, percent):
     sigma = float(sigma)
     if not math.isfinite(sigma) or sigma < 0:
-        raise StudyError(f"calculator sigma {sigma} is not a finite, non-negative number")
-    reference = _positive("ngspice sigma", reference)
-    bound = reference * RING_SIGMA_PCT / 100
+        raise StudyError(f"calculator {name} {sigma} is not a finite, non-negative number")
+    reference = _positive(f"ngspice {name}", reference)
+    bound = reference * percent / 100
     return Check(sigma, reference, bound, abs(sigma - reference) <= bound)
+
+
+def check_drift_sigma(sigma, reference):
+    """The sigma of each chip's drift against the transistor-level one, within 30 %."""
+    return _sigma_check("drift sigma", sigma, reference, DRIFT_SIGMA_PCT)
+
+
+def check_ring_sigma(sigma, reference):
+    """The calculator's relative ring frequency sigma against the transistor-level Monte Carlo's, within 10 %."""
+    return _sigma_check("sigma", sigma, reference, RING_SIGMA_PCT)
 
 
 @dataclass
@@ -69,20 +84,39 @@ class FrequencyRow:
 
 
 @dataclass
+class Sample:
+    """Frequencies (Hz) of the chips that both Monte Carlos hold, fresh and aged, in sample order."""
+    held: list
+    calculator_fresh: np.ndarray
+    calculator_aged: np.ndarray
+    ngspice_fresh: np.ndarray
+    ngspice_aged: np.ndarray
+
+    @staticmethod
+    def relative(values):
+        return float(np.std(values, ddof=1) / np.mean(values))
+
+    @staticmethod
+    def drift(fresh, aged):
+        return (aged / fresh - 1) * 100
+
+
+@dataclass
 class SigmaRow:
     time: float
     samples: int
-    held: list
-    misses: list
-    calculator_mean: float     # Hz
-    calculator_sigma: float
-    ngspice_mean: float
-    ngspice_sigma: float
-    check: Check
-    calculator_s: float        # seconds of the surrogate Monte Carlo
-    ngspice_s: float           # seconds of ngspice summed over its sessions
-    wall_s: float              # seconds of the transistor-level Monte Carlo on its jobs
+    misses: list                # ring.BoxMiss at either time
+    chips: Sample
+    check: Check                # relative sigma of the aged frequency
+    drift_check: Check          # sigma of each chip's drift in %
+    calculator_s: float         # seconds of the surrogate Monte Carlo at both times
+    ngspice_s: float            # seconds of ngspice summed over its sessions
+    wall_s: float               # seconds of the transistor-level Monte Carlo on its jobs
     jobs: int
+
+    @property
+    def held(self):
+        return self.chips.held
 
 
 def _samples(draws, held):
@@ -108,24 +142,38 @@ def frequency_rows(ring, corner, build, jobs):
 
 
 def sigma_row(ring, corner, build, jobs, time=TIMES["tt_aged_10y"]):
-    """Frequency sigma of the calculator's Monte Carlo against the transistor-level one, same draws."""
-    draws = ring_study.draws(ring, time)
+    """The calculator's Monte Carlo against the transistor-level one on the same chips, fresh and aged.
+
+    The relative sigma of the aged frequency is held to RING_SIGMA_PCT, and the sigma of each
+    chip's drift to DRIFT_SIGMA_PCT.
+    """
+    chips = ring_study.histories(ring)
     started = clock.monotonic()
-    calculated = ring_study.spread(ring, time, draws)
+    fresh = ring_study.spread(ring, 0.0, chips[0.0])
+    aged = ring_study.spread(ring, time, chips[time])
     calculator_s = clock.monotonic() - started
-    if calculated.count < 2:
-        raise StudyError(f"{calculated.count} of {calculated.samples} samples inside the fitted box")
+    held = sorted(set(fresh.held) & set(aged.held))
+    if len(held) < 2:
+        raise StudyError(f"{len(held)} of {aged.samples} chips inside the fitted box both fresh and aged")
+    calculated = {0.0: dict(zip(fresh.held, fresh.frequencies)), time: dict(zip(aged.held, aged.frequencies))}
 
     timing = []
     started = clock.monotonic()
-    stop = ring_bench.stop_time(1 / calculated.frequencies.min())
-    results = ring_bench.run_ring(ring, _samples(draws, calculated.held), corner, build, MONTE_CARLO_STEP_S, stop,
-                                  jobs, timing=timing)
+    measured = {}
+    for when in (0.0, time):
+        stop = ring_bench.stop_time(1 / min(calculated[when][sample] for sample in held))
+        results = ring_bench.run_ring(ring, _samples(chips[when], held), corner, build, MONTE_CARLO_STEP_S, stop,
+                                      jobs, timing=timing)
+        measured[when] = np.array([1 / result.period for result in results])
     wall = clock.monotonic() - started
-    reference = np.array([1 / result.period for result in results])
-    return SigmaRow(time, calculated.samples, calculated.held, calculated.misses, calculated.mean,
-                    calculated.sigma, float(np.mean(reference)), float(np.std(reference, ddof=1)),
-                    check_ring_sigma(calculated.sigma, float(np.std(reference, ddof=1))), calculator_s,
+
+    sample = Sample(held, np.array([calculated[0.0][chip] for chip in held]),
+                    np.array([calculated[time][chip] for chip in held]), measured[0.0], measured[time])
+    check = check_ring_sigma(Sample.relative(sample.calculator_aged), Sample.relative(sample.ngspice_aged))
+    drift_check = check_drift_sigma(np.std(Sample.drift(sample.calculator_fresh, sample.calculator_aged), ddof=1),
+                                    np.std(Sample.drift(sample.ngspice_fresh, sample.ngspice_aged), ddof=1))
+    misses = sorted(fresh.misses + aged.misses, key=lambda miss: (miss.sample, miss.instance, miss.device))
+    return SigmaRow(time, aged.samples, misses, sample, check, drift_check, calculator_s,
                     sum(seconds for _, seconds, _ in timing), wall, jobs)
 
 
@@ -141,8 +189,11 @@ class Studies:
         found = [f"ring frequency at {row.label}: {row.error_pct:+.2f} % against ngspice, limit {FREQUENCY_PCT:g} %"
                  for row in self.frequency if not row.check.passed]
         if not self.sigma.check.passed:
-            found.append(f"ring sigma at ten years: {self.sigma.calculator_sigma / 1e6:.4f} MHz against ngspice's "
-                         f"{self.sigma.ngspice_sigma / 1e6:.4f} MHz, bound {RING_SIGMA_PCT:g} %")
+            found.append(f"ring sigma at ten years: {self.sigma.check.value * 100:.4f} % of the mean against "
+                         f"ngspice's {self.sigma.check.reference * 100:.4f} %, bound {RING_SIGMA_PCT:g} %")
+        if not self.sigma.drift_check.passed:
+            found.append(f"ring drift sigma at ten years: {self.sigma.drift_check.value:.4f} % against ngspice's "
+                         f"{self.sigma.drift_check.reference:.4f} %, bound {DRIFT_SIGMA_PCT:g} %")
         for edge, figures in self.stage.edges.items():
             if not figures.against_ngspice.passed:
                 found.append(f"spread {self.stage.instance} {edge}: sigma {figures.against_ngspice.value:.4f} ps "
@@ -210,19 +261,32 @@ def report_text(studies, command):
                      f"{calculated_aged[1] * 1e3:.2f} | {measured_aged.fall_delay * 1e12:.2f} |")
 
     sigma = studies.sigma
+    chips = sigma.chips
     misses = ", ".join(f"sample {miss.sample} {miss.instance} {miss.device} {miss.shift * 1e3:.3f} mV"
                        for miss in sigma.misses) or "none"
+    calculator_drift = Sample.drift(chips.calculator_fresh, chips.calculator_aged)
+    ngspice_drift = Sample.drift(chips.ngspice_fresh, chips.ngspice_aged)
     lines += ["", "## Ring sigma", "",
-              f"The Monte Carlo at {sigma.time:.6g} s through the calculator and through the transistor-level ring, "
-              f"on the same draws. {len(sigma.held)} of {sigma.samples} samples lie inside the fitted box; outside: "
-              f"{misses}. The bound is {RING_SIGMA_PCT:g} % of the ngspice sigma.", "",
-              "| | mean MHz | sigma MHz |", "| --- | --- | --- |",
-              f"| calculator | {_mhz(sigma.calculator_mean)} | {sigma.calculator_sigma / 1e6:.4f} |",
-              f"| ngspice | {_mhz(sigma.ngspice_mean)} | {sigma.ngspice_sigma / 1e6:.4f} |", "",
-              f"Sigma ratio {sigma.calculator_sigma / sigma.ngspice_sigma:.3f}, {_verdict(sigma.check)}. "
-              f"The calculator's Monte Carlo took {sigma.calculator_s:.1f} s in one process. The transistor-level "
-              f"one took {sigma.ngspice_s:.0f} s of ngspice, {sigma.wall_s:.0f} s on {sigma.jobs} sessions side by "
-              f"side, {sigma.ngspice_s / sigma.calculator_s:.0f} times the calculator's time."]
+              f"The Monte Carlo through the calculator and through the transistor-level ring, on the same chips "
+              f"fresh and at {sigma.time:.6g} s. {len(sigma.held)} of {sigma.samples} chips lie inside the fitted "
+              f"box at both times; outside: {misses}. The relative sigma of the aged frequency is held to "
+              f"{RING_SIGMA_PCT:g} % of ngspice's, and the sigma of each chip's drift to {DRIFT_SIGMA_PCT:g} %. "
+              "The transistor-level means carry the 0.17 % bias of the Monte Carlo's step and are not judged.", "",
+              "| | fresh mean MHz | aged mean MHz | aged sigma MHz | aged sigma % of mean | chip drift mean % | "
+              "chip drift sigma % |",
+              "| --- | --- | --- | --- | --- | --- | --- |",
+              f"| calculator | {_mhz(np.mean(chips.calculator_fresh))} | {_mhz(np.mean(chips.calculator_aged))} | "
+              f"{np.std(chips.calculator_aged, ddof=1) / 1e6:.4f} | {sigma.check.value * 100:.4f} | "
+              f"{np.mean(calculator_drift):+.4f} | {sigma.drift_check.value:.4f} |",
+              f"| ngspice | {_mhz(np.mean(chips.ngspice_fresh))} | {_mhz(np.mean(chips.ngspice_aged))} | "
+              f"{np.std(chips.ngspice_aged, ddof=1) / 1e6:.4f} | {sigma.check.reference * 100:.4f} | "
+              f"{np.mean(ngspice_drift):+.4f} | {sigma.drift_check.reference:.4f} |", "",
+              f"Relative sigma ratio {sigma.check.value / sigma.check.reference:.3f}, {_verdict(sigma.check)}. "
+              f"Drift sigma ratio {sigma.drift_check.value / sigma.drift_check.reference:.3f}, "
+              f"{_verdict(sigma.drift_check)}. The calculator's two Monte Carlos took {sigma.calculator_s:.1f} s in "
+              f"one process. The transistor-level ones took {sigma.ngspice_s:.0f} s of ngspice, {sigma.wall_s:.0f} s "
+              f"on {sigma.jobs} sessions side by side, {sigma.ngspice_s / sigma.calculator_s:.0f} times the "
+              "calculator's time."]
 
     stage = studies.stage
     lines += ["", "## Stage spread", "",

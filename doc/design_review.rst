@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. Each finding below is a failing case that was shown against the kit files or a small run, with the change it made to the design and the test or run that covers it. Rows 12 to 15 come from a second reading of the plan and had not been simulated when they were entered. Rows 16 to 19 come from the review of the plan's changes after the first slice. Rows 20 to 23 come from a check of the first slice's library and surrogates against separate decks on points of new seeds (624 fresh table points and 120 aged points), and from a mutation score of the tests. Row 24 comes from the aged corners, whose drift is smaller than the limit that they are signed off to. Row 25 comes from the check of the ideal edge's ramp, and rows 26 to 30 from a review of the calculator as built by a reviewer who had no part in it, each shown on made-up cells or in OpenSTA. Rows 31 to 34 come from a review of the plan for training in rounds and the drift gate by a reviewer who had no part in it, who ran short ngspice cases with the project's deck and fit. Rows 35 to 37 come from the first builds with rounds, and rows 38 to 42 from a review of the rounds and the drift gate as built by a reviewer who had no part in them, each shown with a run of the project's code (a made-up simulator in place of ngspice for rows 40 and 42). Rows 43 to 46 come from the two-stage cells sg13g2_xnor2_1 and sg13g2_mux2_1: rows 43 to 45 from a review of their plan by a reviewer who had no part in it, who ran the project's arc bench in ngspice and OpenSTA on the kit's Liberty, and row 46 from the stack rule's own test. That reviewer found no fault in the stack rule on any arc (+50 mV on a stack device slowed its edge by at least 0.445 ps on xnor2_1 at nine points and moved it by −0.010 ps at worst on mux2_1), in the internal net probabilities, in the sense check, or in OpenSTA's reading of mux2_1's COND text. A row whose part is not built yet says so, and that part stands on signoff/pending.
+The plan was reviewed before any design work by reviewers who had no part in it. Each finding below is a failing case that was shown against the kit files or a small run, with the change it made to the design and the test or run that covers it. Rows 12 to 15 come from a second reading of the plan and had not been simulated when they were entered. Rows 16 to 19 come from the review of the plan's changes after the first slice. Rows 20 to 23 come from a check of the first slice's library and surrogates against separate decks on points of new seeds (624 fresh table points and 120 aged points), and from a mutation score of the tests. Row 24 comes from the aged corners, whose drift is smaller than the limit that they are signed off to. Row 25 comes from the check of the ideal edge's ramp, and rows 26 to 30 from a review of the calculator as built by a reviewer who had no part in it, each shown on made-up cells or in OpenSTA. Rows 31 to 34 come from a review of the plan for training in rounds and the drift gate by a reviewer who had no part in it, who ran short ngspice cases with the project's deck and fit. Rows 35 to 37 come from the first builds with rounds, and rows 38 to 42 from a review of the rounds and the drift gate as built by a reviewer who had no part in them, each shown with a run of the project's code (a made-up simulator in place of ngspice for rows 40 and 42). Rows 43 to 46 come from the two-stage cells sg13g2_xnor2_1 and sg13g2_mux2_1: rows 43 to 45 from a review of their plan by a reviewer who had no part in it, who ran the project's arc bench in ngspice and OpenSTA on the kit's Liberty, and row 46 from the stack rule's own test. That reviewer found no fault in the stack rule on any arc (+50 mV on a stack device slowed its edge by at least 0.445 ps on xnor2_1 at nine points and moved it by −0.010 ps at worst on mux2_1), in the internal net probabilities, in the sense check, or in OpenSTA's reading of mux2_1's COND text. Rows 47 to 52 come from a review of the ring and spread studies as built, by a reviewer who had no part in them, who ran the project's calculator and transistor-level ngspice of the ring, of its Monte Carlo and of two small gate-driven designs. That reviewer found no fault in the start-up kick and the three settling cycles (cycles 2 to 29 of the fresh ring within 0.005 ps), in the 10 ps step of the Monte Carlo (each draw's deviation within 0.048 ps of a 2 ps run), in the period rule on a four-stage ring with a positive unate mux2_1 stage (−2.52 %), in the fitted-box check or in the draw order. A row whose part is not built yet says so, and that part stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -242,3 +242,33 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - low
      - A chain from a stage net to its rail must not pass through the rail itself.
      - tests/test_conducting_stack.py, the direct xnor2_1 arc on both edges.
+   * - 47
+     - A pin load taken from the whole-run input charge of the receiving pin's switching state counted the receiver's Miller charge, most of which comes after the driver's 50 % crossing. nand3_1 A with B and C high drew 3.75 fF, where a capacitor that gives the driver the same delay is 2.62 fF. It brought the ring from 8 % fast to 2.1 % slow, but an a22oi_1 driving four such pins (tests/cases/fanout, fan4) came out 22.0 % slow on its own delay and 10.4 % slow on the two-stage path.
+     - high
+     - Withdrawn before it landed. Every fanout pin loads its net with its Liberty capacitance, with which the driver of fan4 is 2.05 % slow and the path 5.36 % fast.
+     - tests/test_gate_driven.py, the driver of fan4 within 5 % or 2 ps and its path within 10 % of transistor-level ngspice.
+   * - 48
+     - The arc bench drives each input with a linear ramp, and a gate-driven input is slower, because the receiver's own Miller charge bends the input back after its 50 % point. nand3_1 A with B and C high, driven by a22oi_1 into 3.6 fF (fan1), took 47.92 ps rising and 75.18 ps falling in ngspice, where the calculator gives 44.90 and 66.56 ps (−6.3 % and −11.5 %) at its slews, and a lone deck with a ramp of the same slew gives 45.54 and 66.86 ps. The hold-out cannot see this, because it shares the ramp, and the ring runs 8 % fast against its transistor-level run.
+     - high
+     - Not fixed. A bench with a driver cell in front of the input would need the slew index to be the driver's output slew and a new training of every cell. The ring stays inside the specification's 10 %, and our goal of 3 % stands on signoff/pending.
+     - tests/test_gate_driven.py: the fan1 stage within 5 % or 2 ps, a strict expected failure, and the size of its miss. The ring against its transistor-level run in ``aldrift verify``.
+   * - 49
+     - The Monte Carlo drew each stress time afresh, so its samples were not the same chips at different times. Draws at any time correlated with those at time zero at −0.018 to 0.014, the ring's Monte Carlo mean rose from 692.170 to 692.343 MHz between 3162 s and 1e4 s, and the spread of each chip's drift, which users need, could not be had.
+     - medium
+     - Each chip is followed through every time. A device holds the Poisson count of the latest time with an exponential shift and an arrival quantile per defect, and a defect is charged by time t when its quantile lies under N_T(t)/N_T(latest). The time-zero Gaussian comes from a stream of its own. reports/ring.csv gives each chip's drift, its mean and sigma.
+     - tests/test_draw_history.py, the law of each time, chips that never recover and the time-zero part per chip. tests/test_ring.py, no chip of the ring speeding up with stress time.
+   * - 50
+     - The ring sigma was held to 30 % of the transistor-level Monte Carlo's, with no measured reason and three times the 10 % that the specification gives a stage sigma. A calculator that held every PMOS at its mean shift gave 0.847 of the reference and passed.
+     - medium
+     - The relative sigma (sigma over mean) is held to 10 %, since the same draws cancel the sampling error and the mean has its own check. The calculator then uses 0.12 of that bound.
+     - tests/test_studies.py, the check at 0.847, just past 10 % on both sides, zero and double.
+   * - 51
+     - At ten years both sigma checks judged mostly the time-zero mismatch. The defect part is 3.8 % of a stressed PMOS's variance, and holding it at its mean moved the calculator's ring sigma by −2.4 %, so a wrong spread of the ageing went unseen.
+     - medium
+     - The same 100 chips run through the transistor-level ring fresh and at ten years, and the sigma of each chip's drift is held within 30 % of ngspice's.
+     - tests/test_studies.py, the drift sigma check at zero, double and just past 30 % on both sides. The check itself in ``aldrift verify``.
+   * - 52
+     - reports/studies.md gave the transistor-level Monte Carlo mean beside the calculator's with no caveat, though at the Monte Carlo's 10 ps step every period is about 2.3 ps long.
+     - low
+     - The report says that the transistor-level means carry the step's 0.17 % bias and are not judged.
+     - reports/studies.md.

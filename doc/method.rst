@@ -247,7 +247,7 @@ The calculator times a gate-level design instance by instance, each at its own t
    * - instance shifts
      - the mean shift of every device at the stress time, from its gate net's probability as in the ageing engine
    * - load
-     - the sum of the fanout pins' rise capacitance (for a rising output) or fall capacitance, plus set_load on an output port. A pin whose side inputs are free takes rise_capacitance or fall_capacitance from our fresh Liberty. A pin with constant side inputs takes the mean charge over swing of the side states that the constants allow. A bare output port with no set_load has 0 fF.
+     - the sum of the fanout pins' rise_capacitance (for a rising output) or fall_capacitance from our fresh Liberty, plus set_load on an output port. A bare output port with no set_load has 0 fF.
    * - input slew
      - set_input_transition, or an ideal edge (slew 0) where there is none, as OpenSTA assumes
    * - input arrival
@@ -259,8 +259,6 @@ The calculator times a gate-level design instance by instance, each at its own t
    * - loop
      - every net of the loop starts from an ideal edge. The loop's instances are evaluated in rounds until no slew moves by more than 0.01 ps, for at most 100 rounds, and a loop that has not settled is an error naming its nets. A net in or after a loop has no arrival.
 
-The Liberty capacitance is the mean over every side state, and in most of them the output does not move. Where constants leave only the states in which the pin switches the output, the pin also draws the Miller charge of the output swing. nand3_1 A with B and C tied high draws 3.75 fF, against 2.63 fF over its four states, and a22oi_1 A1 with A2 high and B1, B2 low draws 3.61 fF against 2.90 fF. With the Liberty values the ring of the studies ran 8 % fast against its transistor-level run, and with the state's charge it runs 2 % slow.
-
 The slew is carried apart from the arrival because the latest input need not be the slowest one. When a nand input with a 250 ps slew switches first and another with a 30 ps slew switches later, the output takes its arrival from the second and its slew from the first, and the next stage is timed at that slower slew, as OpenSTA does.
 
 The SDF is version 3.0 with TIMESCALE 1ps and one CELL per instance. For every pin pair it first gives a plain IOPATH (rise fall) with the slowest enabled side state, then one COND IOPATH for each kit timing group that has an ``sdf_cond``, with that text and the slowest enabled state that its ``when`` allows. A condition that a constant makes impossible takes the plain value, because OpenSTA cannot tell that the condition never holds and would otherwise time the arc at a state that never occurs. Instances of a hierarchical netlist are flattened with / between levels (sub/u1), as OpenSTA names them. OpenSTA matches COND against ``sdf_cond`` only, and a plain IOPATH read after a COND one overwrites it, so both the text and the order matter. Every file is computed before the first is written, so an error leaves no SDF behind. At zero stress time every shift is exactly zero and the SDF equals the fresh one.
@@ -270,7 +268,7 @@ tcl/sdf_check.tcl reads our Liberty, the netlist, the SDC and one SDF in OpenSTA
 Ring and spread studies
 -----------------------
 
-The ring of the studies (tests/cases/ring) has eleven stages, six sg13g2_nand3_1 with B and C tied high and five sg13g2_a22oi_1 with A2 tied high and B1, B2 tied low, in turn. Every ring net toggles, so its probability is 0.5, and the tied pins take their constant. ``aldrift ring`` writes reports/ring.csv and a plot of frequency with its one-sigma band against stress time (build/reports/ring.png). ``aldrift verify`` at tt holds the ring and one of its stages to transistor-level ngspice and writes reports/studies.md.
+The ring of the studies (tests/cases/ring) has eleven stages, six sg13g2_nand3_1 with B and C tied high and five sg13g2_a22oi_1 with A2 tied high and B1, B2 tied low, in turn. Every ring net toggles, so its probability is 0.5, and the tied pins take their constant. ``aldrift ring`` writes reports/ring.csv and a plot of the frequency and of each chip's drift, with their one-sigma bands, against stress time (build/reports/ring.png). ``aldrift verify`` at tt holds the ring and one of its stages to transistor-level ngspice and writes reports/studies.md.
 
 .. list-table::
    :header-rows: 1
@@ -284,7 +282,11 @@ The ring of the studies (tests/cases/ring) has eleven stages, six sg13g2_nand3_1
    * - stress times
      - 0, and twelve half-decade steps from 1e3 s whose last three are one, three and ten years (3.15576e7, 9.46728e7 and 3.15576e8 s)
    * - Monte Carlo
-     - per stress time 100 samples with the profile's seed (4242), the same seed at every time. One draw covers every device of every instance, instances in name order and devices in netlist order, so the same draws can be handed to ngspice.
+     - 100 chips with the profile's seed (4242), each followed through every stress time. One draw covers every device of every instance, instances in name order and devices in netlist order, so the same draws can be handed to ngspice.
+   * - a chip's history
+     - per device, the Poisson count of defects at the latest time, an exponential shift and a uniform arrival quantile per defect, and one time-zero Gaussian. A defect is charged by time t when its quantile lies under N_T(t)/N_T(latest), which thins the count to a Poisson count of mean N_T(t). Each time keeps the law of the ageing engine's draw, and a chip's shift never falls. The Gaussian comes from a stream of its own, so a chip's time-zero part does not depend on the times of the profile.
+   * - drift of a chip
+     - its frequency at a stress time over its fresh frequency, less one, in %. Its mean and sigma over the chips held at both times are reported beside the spread of the frequency, which at ten years is still mostly the time-zero mismatch.
    * - fitted box
      - a sample with a device outside the range that every arc of its cell was fitted over is left out of the statistics and listed by index in reports/ring.csv, which also gives how many samples the statistics hold
    * - sigma
@@ -294,6 +296,8 @@ The transistor-level ring is the kit subcircuits with the gate sources of the th
 
 A run stops at ten times the period that the calculator expects, and a ring that has not reached its ninth rising crossing by then is an error. The runs at mean shifts use a 2 ps step and the Monte Carlo a 10 ps step, each the maximum step of the transient. Against a 0.5 ps step, on the fresh ring, the ring at its ten-year mean shifts and twelve of the ten-year draws, 2 ps moved the period by 0.006 % and a stage delay by at most 0.026 %. At 10 ps every period was 2.4 ps (0.17 %) long, but each draw's deviation from the mean of the draws moved by at most 0.049 ps, 0.6 % of the 8.6 ps sigma of the period. The transistor-level Monte Carlo is therefore used for its sigma only, and its mean is not judged. A 0.25 ps step gave the fresh period within 0.005 ps of the 0.5 ps one.
 
-The calculator's frequency must lie within 10 % of ngspice's at zero, one, three and ten years (the specification's limit), and our own goal is 3 %. The ring's frequency sigma at ten years is compared with a 100-sample transistor-level Monte Carlo on the same draws and must lie within 30 % of it. Both sigmas come from the per-device sensitivities of the same stages, so we hold them to the bound of the stage's linearised check below, which a sigma of zero or of twice the reference misses by 70 %.
+The calculator's frequency must lie within 10 % of ngspice's at zero, one, three and ten years (the specification's limit), and our own goal is 3 %. The same 100 chips are run through the transistor-level ring fresh and at ten years. The relative sigma (sigma over mean) of the calculator's ten-year frequency must lie within 10 % of ngspice's. The mean is judged by the frequency check, and a mean 8 % high alone would put a sigma in MHz 16 % high, so the sigma is compared relative to its mean. The same chips cancel the 7 % sampling error of a sigma from 100 samples, so we hold it to the 10 % that the specification gives a stage sigma. At ten years that sigma is still mostly the time-zero mismatch, so the sigma of each chip's drift is held as well, within 30 % of ngspice's. A drift is the difference of two runs, each of whose periods moves by up to 0.05 ps at the Monte Carlo's step (6 % of that sigma), and the surrogate's own drift is held to a quarter of the simulated drift. A sigma of zero or of twice the reference misses either bound.
+
+The calculator's ring runs about 8 % fast against the transistor-level ring, and the stage table of reports/studies.md shows where. Every stage is faster on both edges, and the falling edges of the nand3_1 stages most (62.7 against 69.7 ps). In the two-stage case fan1 of tests/cases/fanout, nand3_1 A driven by a22oi_1 falls in 66.6 ps in the calculator against 75.2 ps in ngspice (tests/test_gate_driven.py). The arc bench drives each input with a linear ramp, while a gate drives it with a waveform that the receiving stage's own Miller charge bends back after its 50 % point. The receiver is then slower than at a ramp of the same 20 to 80 % slew. The hold-out cannot see this, because it uses the same ramps. A pin load that adds the receiver's whole Miller charge brings the ring to 2 % slow, but it makes a driver into four such pins 22 % slow (design review rows 47 and 48), so the loads stay the Liberty's. The 3 % goal is therefore missed and stands on signoff/pending.
 
 The spread study takes ring stage s4 (nand3_1, fed by a22oi_1 s3 and driving a22oi_1 s5) at ten years, at the input slew and load that the calculator's ring gives it at the mean shifts, each output edge apart. The surrogate's delay sigma over the ring's draws of s4 is compared with the same draws in the arc bench, so the conditions are those of the arc bench above. It must lie within 1 ps or 10 % of the ngspice sigma, whichever is larger (the specification's limit). The stage sigma is near 0.8 ps on the rising edge, under the 1 ps floor, so this check alone would pass a sigma of zero or of twice the true one. The second check holds the surrogate's sigma within 30 % of the linearised √Σ(∂d/∂ΔVth_i)²·Var(ΔVth_i), with each device's slope from two arc bench runs at its mean shift plus and minus the standard deviation of its draws, every other device at its mean, and the variance from the same draws. A sigma from 100 samples carries about 7 % sampling error of its own.

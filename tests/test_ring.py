@@ -71,10 +71,30 @@ def test_draws_repeat_with_the_seed_and_differ_with_another():
 
 def test_draw_columns_follow_instance_and_netlist_order():
     subject = eleven()
-    stresses = [stress for name in subject.instances for stress in subject.stresses[TEN_YEARS][name]]
-    table = ageing.draw_shifts(stresses, 4, subject.profile.seed)
+    stresses = {time: [stress for name in subject.instances for stress in subject.stresses[time][name]]
+                for time in subject.profile.times}
+    table = ageing.draw_history(stresses, 4, subject.profile.seed)[TEN_YEARS]
     draws = ring.draws(subject, TEN_YEARS, samples=4)
     assert np.array_equal(np.hstack([draws[name] for name in subject.instances]), table)
+
+
+def test_a_time_outside_the_profile_is_refused():
+    with pytest.raises(ring.RingError, match="not a time of the ring's profile"):
+        ring.draws(eleven(), 2e8)
+
+
+def test_no_chip_speeds_up_with_stress_time():
+    subject = eleven()
+    chips = ring.histories(subject)
+    frequencies = np.array([ring.spread(subject, time, chips[time]).frequencies for time in subject.profile.times])
+    assert np.all(np.diff(frequencies, axis=0) < 0)
+
+
+def test_chip_drift_pairs_the_same_samples():
+    fresh = ring.Spread(0.0, np.array([7.0e8, 7.2e8, 7.1e8]), [0, 2, 5], [], 6)
+    aged = ring.Spread(1.0, np.array([6.9e8, 7.05e8, 7.15e8]), [0, 3, 5], [], 6)
+    assert ring.sample_drift(fresh, aged) == pytest.approx([(6.9 / 7.0 - 1) * 100, (7.15 / 7.1 - 1) * 100])
+    assert ring.sample_drift(aged, fresh) == pytest.approx([(7.0 / 6.9 - 1) * 100, (7.1 / 7.15 - 1) * 100])
 
 
 def _outside(subject, sample, instance, device, side):
@@ -159,6 +179,6 @@ def test_ring_command_writes_csv_and_plot(tmp_path, capsys):
     comment, header, fresh, aged = table.read_text().splitlines()
     assert "aldrift ring --profile" in comment
     assert fresh.startswith("0,") and aged.startswith("3.15576e+08,")
-    assert float(aged.split(",")[2]) < 0 and aged.split(",")[5:7] == ["100", "100"]
+    assert float(aged.split(",")[2]) < 0 and float(aged.split(",")[5]) < 0 and aged.split(",")[7:9] == ["100", "100"]
     assert figure.stat().st_size > 10000
     assert "over 100 of 100 samples" in capsys.readouterr().out

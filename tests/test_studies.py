@@ -2,6 +2,7 @@
 
 import math
 
+import numpy as np
 import pytest
 
 from aldrift import ring, studies
@@ -24,36 +25,53 @@ def test_frequency_check_refuses_garbled_values(value, reference):
         studies.check_frequency(value, reference)
 
 
-# ring sigma, 30 % of the transistor-level Monte Carlo's
-@pytest.mark.parametrize("sigma, passed", [(0.0, False), (2 * 4.8e6, False), (4.8e6 * 1.3001, False),
-                                           (4.8e6 * 0.6999, False), (4.8e6 * 1.2999, True), (4.8e6 * 0.7001, True),
-                                           (4.8e6, True)])
+# ring sigma relative to its mean, 10 % of the transistor-level Monte Carlo's
+@pytest.mark.parametrize("sigma, passed", [(0.0, False), (2 * 0.0064, False), (0.0064 * 1.1001, False),
+                                           (0.0064 * 0.8999, False), (0.0064 * 0.847, False),
+                                           (0.0064 * 1.0999, True), (0.0064 * 0.9001, True), (0.0064, True)])
 def test_ring_sigma_check_bound(sigma, passed):
-    assert studies.check_ring_sigma(sigma, 4.8e6).passed is passed
+    assert studies.check_ring_sigma(sigma, 0.0064).passed is passed
 
 
-@pytest.mark.parametrize("sigma, reference", [(4.8e6, 0.0), (-1.0, 4.8e6), (math.nan, 4.8e6), (4.8e6, math.nan)])
-def test_ring_sigma_check_refuses_garbled_values(sigma, reference):
+@pytest.mark.parametrize("check", [studies.check_ring_sigma, studies.check_drift_sigma])
+@pytest.mark.parametrize("sigma, reference", [(0.0064, 0.0), (-1.0, 0.0064), (math.nan, 0.0064),
+                                              (0.0064, math.nan)])
+def test_sigma_checks_refuse_garbled_values(check, sigma, reference):
     with pytest.raises(studies.StudyError):
-        studies.check_ring_sigma(sigma, reference)
+        check(sigma, reference)
+
+
+# each chip's drift sigma, 30 % of the transistor-level one
+@pytest.mark.parametrize("sigma, passed", [(0.0, False), (2 * 0.078, False), (0.078 * 1.3001, False),
+                                           (0.078 * 0.6999, False), (0.078 * 1.2999, True), (0.078 * 0.7001, True)])
+def test_drift_sigma_check_bound(sigma, passed):
+    assert studies.check_drift_sigma(sigma, 0.078).passed is passed
+
+
+def test_relative_sigma_and_chip_drift_by_hand():
+    values = np.array([7.0e8, 7.2e8, 7.1e8])
+    assert studies.Sample.relative(values) == pytest.approx(1e7 / 7.1e8)
+    assert studies.Sample.drift(values, values * 0.99) == pytest.approx([-1.0, -1.0, -1.0])
 
 
 def test_problems_name_every_failed_check():
     passed = studies.check_frequency(1e9, 1e9)
     failed = studies.check_frequency(1.2e9, 1e9)
     rows = [studies.FrequencyRow("fresh", 0.0, 1e9, 1e9, passed), studies.FrequencyRow("tt_aged_10y", 1.0, 1.2e9, 1e9, failed)]
-    sigma = studies.SigmaRow(1.0, 100, list(range(100)), [], 1e9, 0.0, 1e9, 4.8e6, studies.check_ring_sigma(0.0, 4.8e6),
-                             1.0, 100.0, 50.0, 2)
+    chips = studies.Sample([0, 1], np.ones(2), np.ones(2), np.ones(2), np.ones(2))
+    sigma = studies.SigmaRow(1.0, 100, [], chips, studies.check_ring_sigma(0.0, 0.0064),
+                             studies.check_drift_sigma(0.2, 0.078), 1.0, 100.0, 50.0, 2)
     from types import SimpleNamespace
 
     from aldrift import spread
     edge = SimpleNamespace(against_ngspice=spread.check_ngspice(0.7, 0.7), against_linear=spread.check_linear(1.4, 0.7))
     stage = SimpleNamespace(instance="s4", edges={"rise": edge})
     problems = studies.Studies(rows, sigma, stage, 1.0).problems
-    assert len(problems) == 3
+    assert len(problems) == 4
     assert problems[0].startswith("ring frequency at tt_aged_10y: +20.00 %")
-    assert problems[1].startswith("ring sigma at ten years: 0.0000 MHz")
-    assert problems[2].startswith("spread s4 rise: sigma 1.4000 ps against the linearised 0.7000 ps")
+    assert problems[1].startswith("ring sigma at ten years: 0.0000 % of the mean against ngspice's 0.6400 %")
+    assert problems[2].startswith("ring drift sigma at ten years: 0.2000 % against ngspice's 0.0780 %")
+    assert problems[3].startswith("spread s4 rise: sigma 1.4000 ps against the linearised 0.7000 ps")
 
 
 # a three-stage ring of linear inverters

@@ -24,7 +24,7 @@ aldrift sdf --verilog tests/cases/design/calc_demo.v --sdc tests/cases/design/ca
 
 tests/cases/two_stage/ holds a second design, with xnor2_1 and mux2_1 instances in each sense of their side states.
 
-`aldrift ring` runs the calculator on the ring of tests/cases/ring/ at every stress time of its profile, at the mean shifts and over 100 seeded Monte Carlo samples, and writes reports/ring.csv and build/reports/ring.png. Other rings can be given with --verilog, --sdc, --profile and --top.
+`aldrift ring` runs the calculator on the ring of tests/cases/ring/ at every stress time of its profile, at the mean shifts and over 100 seeded Monte Carlo chips followed through every time, and writes reports/ring.csv and build/reports/ring.png. Other rings can be given with --verilog, --sdc, --profile and --top.
 
 tcl/sdf_check.tcl reads such an SDF in OpenSTA, given ALDRIFT_LIBERTY, ALDRIFT_VERILOG, ALDRIFT_TOP, ALDRIFT_SDC and ALDRIFT_SDF in the environment (`sta -no_init -exit tcl/sdf_check.tcl`). tcl/arrivals.tcl takes the same variables and prints OpenSTA's latest rise and fall arrival at every output port.
 
@@ -39,9 +39,9 @@ tcl/sdf_check.tcl reads such an SDF in OpenSTA, given ALDRIFT_LIBERTY, ALDRIFT_V
 | build/sdf/DESIGN_Ts.sdf | SDF of a design after T seconds of stress, written by `aldrift sdf` |
 | reports/accuracy.md | point counts, rounds, seeds, run times, the worst hold-out error of every arc and table, and the worst drift error of every arc and timing group |
 | reports/misses.csv | arcs whose worst hold-out error is over the limit, with that error |
-| reports/ring.csv | ring frequency at the mean shifts, its drift in %, and the Monte Carlo mean and sigma with the number of samples held and the samples outside the fitted box, per stress time (`aldrift ring`) |
-| reports/studies.md | the ring against transistor-level ngspice at zero, one, three and ten years, stage by stage, the ring sigma against a transistor-level Monte Carlo, and the stage spread study (`aldrift verify`) |
-| build/reports/ring.png | ring frequency with its one-sigma band against stress time |
+| reports/ring.csv | per stress time, the ring frequency at the mean shifts and its drift in %, the Monte Carlo mean and sigma of 100 chips, the mean and sigma of each chip's drift in %, the number of chips held and those outside the fitted box (`aldrift ring`) |
+| reports/studies.md | the ring against transistor-level ngspice at zero, one, three and ten years, stage by stage, the ring's sigma and each chip's drift against a transistor-level Monte Carlo of the same chips, and the stage spread study (`aldrift verify`) |
+| build/reports/ring.png | ring frequency and each chip's drift, with their one-sigma bands, against stress time |
 | reports/baseline_tt.json | ngspice time of an earlier tt build, which reports/accuracy.md compares with the current one |
 | libraries/ | committed copies of the fresh and aged tt libraries, compared with the rebuilt ones by signoff |
 
