@@ -248,7 +248,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - Withdrawn before it landed. Every fanout pin loads its net with its Liberty capacitance, with which the driver of fan4 is 2.05 % slow and the path 5.36 % fast.
      - tests/test_gate_driven.py, the driver of fan4 within 5 % or 2 ps and its path within 10 % of transistor-level ngspice.
    * - 48
-     - The arc bench drives each input with a linear ramp, and a gate-driven input is slower, because the receiver's own Miller charge bends the input back after its 50 % point. nand3_1 A with B and C high, driven by a22oi_1 into 3.6 fF (fan1), took 47.92 ps rising and 75.18 ps falling in ngspice, where the calculator gives 44.90 and 66.56 ps (−6.3 % and −11.5 %) at its slews, and a lone deck with a ramp of the same slew gives 45.54 and 66.86 ps. The hold-out cannot see this, because it shares the ramp, and the ring runs 8 % fast against its transistor-level run.
+     - The arc bench drives each input with a linear ramp, and a gate-driven input is slower, because the receiver's own Miller charge bends the input back after its 50 % point. nand3_1 A with B and C high, driven by a22oi_1 into 3.6 fF (fan1), took 47.92 ps rising and 75.18 ps falling in ngspice, where the calculator gives 44.90 and 66.56 ps (−6.3 % and −11.5 %) at its slews, and a lone deck with a ramp of the same slew gives 45.54 and 66.86 ps. The driver's output edge is fast as well, in fan4 by 11.7 % rising and 21.3 % falling at n, and no check holds the slew of a net. The hold-out cannot see this, because it shares the ramp, and the ring runs 8 % fast against its transistor-level run.
      - high
      - Not fixed. A bench with a driver cell in front of the input would need the slew index to be the driver's output slew and a new training of every cell. The ring stays inside the specification's 10 %, and our goal of 3 % stands on signoff/pending.
      - tests/test_gate_driven.py: the fan1 stage within 5 % or 2 ps, a strict expected failure, and the size of its miss. The ring against its transistor-level run in ``aldrift verify``.

@@ -300,4 +300,4 @@ The calculator's frequency must lie within 10 % of ngspice's at zero, one, three
 
 The calculator's ring runs about 8 % fast against the transistor-level ring, and the stage table of reports/studies.md shows where. Every stage is faster on both edges, and the falling edges of the nand3_1 stages most (62.7 against 69.7 ps). In the two-stage case fan1 of tests/cases/fanout, nand3_1 A driven by a22oi_1 falls in 66.6 ps in the calculator against 75.2 ps in ngspice (tests/test_gate_driven.py). The arc bench drives each input with a linear ramp, while a gate drives it with a waveform that the receiving stage's own Miller charge bends back after its 50 % point. The receiver is then slower than at a ramp of the same 20 to 80 % slew. The hold-out cannot see this, because it uses the same ramps. A pin load that adds the receiver's whole Miller charge brings the ring to 2 % slow, but it makes a driver into four such pins 22 % slow (design review rows 47 and 48), so the loads stay the Liberty's. The 3 % goal is therefore missed and stands on signoff/pending.
 
-The spread study takes ring stage s4 (nand3_1, fed by a22oi_1 s3 and driving a22oi_1 s5) at ten years, at the input slew and load that the calculator's ring gives it at the mean shifts, each output edge apart. The surrogate's delay sigma over the ring's draws of s4 is compared with the same draws in the arc bench, so the conditions are those of the arc bench above. It must lie within 1 ps or 10 % of the ngspice sigma, whichever is larger (the specification's limit). The stage sigma is near 0.8 ps on the rising edge, under the 1 ps floor, so this check alone would pass a sigma of zero or of twice the true one. The second check holds the surrogate's sigma within 30 % of the linearised √Σ(∂d/∂ΔVth_i)²·Var(ΔVth_i), with each device's slope from two arc bench runs at its mean shift plus and minus the standard deviation of its draws, every other device at its mean, and the variance from the same draws. A sigma from 100 samples carries about 7 % sampling error of its own.
+The spread study takes ring stage s4 (nand3_1, fed by a22oi_1 s3 and driving a22oi_1 s5) at ten years, at the input slew and load that the calculator's ring gives it at the mean shifts, each output edge apart. The surrogate's delay sigma over the ring's draws of s4 is compared with the same draws in the arc bench, so the conditions are those of the arc bench above. It must lie within 1 ps or 10 % of the ngspice sigma, whichever is larger (the specification's limit). In reports/studies.md the stage sigma is 0.97 ps on the rising edge and 1.48 ps on the falling one, so the 1 ps floor is the larger bound on both, and on the rising edge this check alone would pass a sigma of zero or of twice the true one. The second check holds the surrogate's sigma within 30 % of the linearised √Σ(∂d/∂ΔVth_i)²·Var(ΔVth_i), with each device's slope from two arc bench runs at its mean shift plus and minus the standard deviation of its draws, every other device at its mean, and the variance from the same draws. A sigma from 100 samples carries about 7 % sampling error of its own.

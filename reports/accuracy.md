@@ -6,26 +6,26 @@ Each arc was trained in rounds. Round 0 holds the kit grid at zero shift, the id
 
 The hold-out, which no round and no fit sees, is 40 hypercube points (seed 70919 plus the arc number), fresh points between the grid lines with the last interval of both axes, and 4 points of slew and load at each aged state (seed 88463), each with a fresh twin at the same slew and load, run in a session of its own after the last round. These seeds were picked after the counts and sets of the rounds had been chosen (doc/method.rst names the earlier ones), and nothing was changed after this hold-out was read. The limit is 5 % or 2 ps, whichever is larger, at every point, against the magnitude of the measured value.
 
-| cell | points | points per arc | sessions | ngspice s | longest session s | s per point | wall s | worker |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| sg13g2_a22oi_1 | 5836 | 486 | 5 | 1066.1 | 730.1 | 0.183 | 1290.2 | 1 |
-| sg13g2_mux2_1 | 3138 | 523 | 5 | 1185.4 | 742.3 | 0.378 | 1381.5 | 2 |
-| sg13g2_xnor2_1 | 1828 | 457 | 3 | 437.6 | 319.0 | 0.239 | 516.0 | 1 |
-| sg13g2_o21ai_1 | 2299 | 460 | 4 | 292.6 | 215.4 | 0.127 | 364.9 | 2 |
-| sg13g2_nand3_1 | 1429 | 476 | 4 | 162.6 | 111.9 | 0.114 | 203.1 | 2 |
+| cell | points | points per arc | sessions | ngspice s | longest session s | s per point | wall s | tables s | worker |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| sg13g2_a22oi_1 | 5836 | 486 | 5 | 1014.7 | 665.7 | 0.174 | 1232.1 | 85.1 | 1 |
+| sg13g2_mux2_1 | 3138 | 523 | 5 | 1056.2 | 633.2 | 0.337 | 1232.7 | 28.0 | 2 |
+| sg13g2_xnor2_1 | 1828 | 457 | 3 | 410.1 | 284.5 | 0.224 | 500.2 | 30.1 | 2 |
+| sg13g2_o21ai_1 | 2299 | 460 | 4 | 271.2 | 191.7 | 0.118 | 334.7 | 33.5 | 1 |
+| sg13g2_nand3_1 | 1429 | 476 | 4 | 178.3 | 124.4 | 0.125 | 223.2 | 16.9 | 1 |
 
-The cells took 1950 s of wall time on 2 workers, each running its cells one after another with their rounds in sequence. Writing the libraries afterwards is not in that time. Every point runs one transient per output edge from its own operating point.
+The cells took 1926 s of wall time on 2 workers, each running its cells one after another with their rounds in sequence. After a cell's training its worker computes the hold-out, the drift and the Liberty tables of every library (tables s), which is in that time, and writing the files afterwards is not. Every point runs one transient per output edge from its own operating point.
 
 The earlier build in the table below is the build of commit 12d82c1 (936 points per arc drawn at once, one session per cell), made by `aldrift build --corner tt --jobs 2` on the same machine. It ran on the same 8-core machine as the development builds of this change, beside one of them, each with 2 ngspice workers.
 
 | cell | points, earlier | points, this build | ngspice s, earlier | ngspice s, this build | s per point, earlier | s per point, this build | wall s, earlier | wall s, this build |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| sg13g2_a22oi_1 | 11232 | 5836 | 1758.9 | 1066.1 | 0.157 | 0.183 | 1929.8 | 1290.2 |
-| sg13g2_mux2_1 | not built | 3138 | not built | 1185.4 | not built | 0.378 | not built | 1381.5 |
-| sg13g2_xnor2_1 | not built | 1828 | not built | 437.6 | not built | 0.239 | not built | 516.0 |
-| sg13g2_o21ai_1 | not built | 2299 | not built | 292.6 | not built | 0.127 | not built | 364.9 |
-| sg13g2_nand3_1 | 2808 | 1429 | 360.1 | 162.6 | 0.128 | 0.114 | 402.3 | 203.1 |
-| corner | | | | | | | 1929.9 | 1949.6 |
+| sg13g2_a22oi_1 | 11232 | 5836 | 1758.9 | 1014.7 | 0.157 | 0.174 | 1929.8 | 1232.1 |
+| sg13g2_mux2_1 | not built | 3138 | not built | 1056.2 | not built | 0.337 | not built | 1232.7 |
+| sg13g2_xnor2_1 | not built | 1828 | not built | 410.1 | not built | 0.224 | not built | 500.2 |
+| sg13g2_o21ai_1 | not built | 2299 | not built | 271.2 | not built | 0.118 | not built | 334.7 |
+| sg13g2_nand3_1 | 2808 | 1429 | 360.1 | 178.3 | 0.128 | 0.125 | 402.3 | 223.2 |
+| corner | | | | | | | 1929.9 | 1925.6 |
 
 The shift box of each device runs from the 1e-6 quantile of its time-zero Gaussian to the 1 - 1e-6 quantile of defects plus Gaussian at stressed fraction 1, the longest stress time and the supply of the library profile (tests/cases/library_profile.toml), with the parameters of tests/cases/ageing.toml.
 
@@ -232,7 +232,7 @@ Drift of the written aged libraries against the fresh one, at every kit grid poi
 | sg13g2_nand3_1 | B->Y | tt_aged_10y | fall_transition value | 2.5074 | 0.001 | 270.945 | 270.974 | 0.029 | 0.300 | pass |
 | sg13g2_nand3_1 | C->Y | tt_aged_3y | cell_rise value | 2.5074 | 0.001 | 244.497 | 244.460 | 0.037 | 0.300 | pass |
 
-The last `signoff run signoff/aldrift.toml` on this build gave the verdict OPEN (only PASS is signed off), with kit_median_error_tt_plain_pct = 2.81 % (limit 25 %). `signoff run signoff/aldrift-aged.toml` gave OPEN on the aged corners, whose tables the kit has no counterpart for.
+signoff had not run on this build when this report was written.
 
 | arc | worst target | worst error % | worst error ps | limit ps | share of limit |
 | --- | --- | --- | --- | --- | --- |
