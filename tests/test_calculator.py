@@ -118,6 +118,19 @@ def test_constant_goes_through_logic():
     assert "y" not in constants
 
 
+@pytest.mark.parametrize("driver, load", [("u1", "u2"), ("u2", "u1")])
+def test_constant_reaches_a_load_named_before_its_driver(driver, load):
+    library = {"nand2": nand2()}
+    design = build_design("chain", {"a": "input", "y": "output"}, [
+        (driver, "nand2", {"A": "a", "B": "1'b0", "Y": "n1"}),
+        (load, "nand2", {"A": "n1", "B": "1'b1", "Y": "y"})], library)
+    constants, pins = propagate_constants(design, constraints(), library)
+    assert constants.get("n1") == 1
+    assert pins.get((load, "A")) == 1
+    # y = !(1·1)
+    assert constants.get("y") == 0
+
+
 # probabilities
 def probability_design():
     library = {"nand2": nand2()}

@@ -2,9 +2,10 @@ import json
 import os
 from types import SimpleNamespace
 
+import pandas as pd
 import pytest
 
-from aldrift import holdout, report
+from aldrift import ageing, drift, holdout, report
 
 
 def row(arc, target, error_ps, measured_ps=100.0):
@@ -133,3 +134,52 @@ def test_aged_verdict_reported_only_for_this_build(built, aged_age, shown):
     text = (reports / "accuracy.md").read_text()
     assert "verdict OPEN" in text
     assert ("gave FAIL on the aged corners" in text) == shown
+
+
+# aged libraries of the written-library drift check
+CELL = "sg13g2_nand3_1"
+
+
+def write_library(path, cells):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = [f"library ({path.stem}) {{", '  time_unit : "1ns";']
+    for cell in cells:
+        lines += [f"  cell ({cell}) {{", "  }"]
+    path.write_text("\n".join(lines + ["}"]) + "\n")
+
+
+@pytest.fixture
+def aged_build(tmp_path, monkeypatch):
+    # the cell is in the fresh and one-year libraries, refined out of the three-year one,
+    # and the ten-year library was never written
+    build = tmp_path / "build"
+    write_library(report.library_path("tt", build), [CELL])
+    write_library(report.library_path("tt_aged_1y", build), [CELL, "sg13g2_inv_1"])
+    write_library(report.library_path("tt_aged_3y", build), ["sg13g2_inv_1"])
+    monkeypatch.setattr(report.kit, "read_cell", lambda cell, corner: SimpleNamespace(name=cell))
+    states = {ageing.AGED_CORNERS[name][1]: (shift,)
+              for name, shift in (("tt_aged_1y", 0.001), ("tt_aged_3y", 0.003), ("tt_aged_10y", 0.01))}
+    return build, SimpleNamespace(aged=states, points=pd.DataFrame())
+
+
+def test_drift_check_takes_libraries_holding_the_cell_and_missing_ones(aged_build, monkeypatch):
+    build, result = aged_build
+    handed = []
+
+    def record(result, frame, cell, fresh_lib, aged_libs):
+        handed.append((fresh_lib, aged_libs))
+        return []
+
+    monkeypatch.setattr(report.drift, "library_drift", record)
+    assert report.written_drift(result, CELL, "tt", build) == []
+
+    [(fresh_lib, aged_libs)] = handed
+    assert fresh_lib == report.library_path("tt", build)
+    assert aged_libs == {"tt_aged_1y": (report.library_path("tt_aged_1y", build), (0.001,)),
+                         "tt_aged_10y": (report.library_path("tt_aged_10y", build), (0.01,))}
+
+
+def test_missing_aged_library_fails_the_drift_check(aged_build):
+    build, result = aged_build
+    with pytest.raises(drift.DriftError, match="aldrift_tt_aged_10y.lib is missing"):
+        report.written_drift(result, CELL, "tt", build)
