@@ -360,11 +360,16 @@ def cell_drift(result, cell, corner, build, written):
 
 def written_drift(result, cell, corner, build):
     """Drift of every written aged library of a corner that holds the cell, at the kit grid points
-    that training ran at its state, against training's runs. An aged library left out of the
-    build fails the check unless the cell was left out of it."""
-    aged_libs = {name: (library_path(name, build), result.aged[time])
-                 for name, (process, time) in ageing.AGED_CORNERS.items() if process == corner
-                 and (cell in written_cells(library_path(name, build)) or not library_path(name, build).exists())}
+    that training ran at its state, against training's runs. A library that holds other cells but
+    not this one was written without it and is passed over. A library that is missing, or that has
+    no cell group we can find, goes to the check and fails it (an empty library is never written)."""
+    aged_libs = {}
+    for name, (process, time) in ageing.AGED_CORNERS.items():
+        if process != corner:
+            continue
+        held = written_cells(library_path(name, build))
+        if cell in held or not held:
+            aged_libs[name] = (library_path(name, build), result.aged[time])
     return drift.library_drift(result, result.points, kit.read_cell(cell, corner), library_path(corner, build),
                                aged_libs)
 

@@ -183,3 +183,12 @@ def test_missing_aged_library_fails_the_drift_check(aged_build):
     build, result = aged_build
     with pytest.raises(drift.DriftError, match="aldrift_tt_aged_10y.lib is missing"):
         report.written_drift(result, CELL, "tt", build)
+
+
+def test_unreadable_aged_library_fails_the_drift_check(aged_build):
+    build, result = aged_build
+    ten_year = report.library_path("tt_aged_10y", build)
+    ten_year.parent.mkdir(parents=True)
+    ten_year.write_text('library (aldrift_tt_aged_10y) {\n  time_unit : "1n')
+    with pytest.raises(drift.DriftError, match="aldrift_tt_aged_10y.lib cannot be read"):
+        report.written_drift(result, CELL, "tt", build)
