@@ -10,8 +10,8 @@ from concurrent.futures import ProcessPoolExecutor
 from contextlib import ExitStack
 from pathlib import Path
 
-from . import (ageing, calculator, characterise, design, kit, liberty, ngspice, progress, report, ring, ring_bench, sdc,
-               sdf, spread, studies)
+from . import (ageing, calculator, characterise, design, driver_study, kit, liberty, ngspice, progress, report, ring,
+               ring_bench, sdc, sdf, spread, studies, waveform)
 
 SLICE_CELLS = ("sg13g2_nand3_1", "sg13g2_a22oi_1", "sg13g2_o21ai_1", "sg13g2_xnor2_1", "sg13g2_mux2_1")
 
@@ -140,6 +140,27 @@ def ring_frequency(args):
     return 0
 
 
+def driver_waveform(args):
+    command = "aldrift " + " ".join(args.argv)
+    records = waveform.record(args.corner, Path(args.build) / "waveform" / args.corner)
+    if args.study:
+        rows = driver_study.run(args.corner, records, args.study, Path(args.build), args.jobs)
+        path = Path(report.REPORTS) / f"driver_points_{args.corner}.md"
+        path.write_text(driver_study.report_text(rows, command))
+        print(path.read_text())
+    path = waveform.write_table(waveform.build_table(args.corner, records, args.points), command)
+    print(f"aldrift waveform: {path}")
+    return 0
+
+
+def _counts(text):
+    try:
+        counts = [int(word) for word in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a list of whole numbers") from None
+    return counts
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="aldrift")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -180,13 +201,21 @@ def main(argv=None):
     ring_parser.add_argument("--csv", default=str(Path(report.REPORTS) / "ring.csv"))
     ring_parser.add_argument("--plot", default="build/reports/ring.png")
     ring_parser.set_defaults(handler=ring_frequency)
+    waveform_parser = sub.add_parser("waveform", help="measure our driver waveform and write its table")
+    waveform_parser.add_argument("--corner", default="tt", choices=sorted(kit.CORNER_LIBERTY))
+    waveform_parser.add_argument("--build", default="build")
+    waveform_parser.add_argument("--points", type=_positive, default=waveform.POINTS, help="points per row")
+    waveform_parser.add_argument("--study", type=_counts,
+                                 help="point counts to time against a dense playback, for example 6,8,12")
+    waveform_parser.add_argument("--jobs", type=_positive, default=2)
+    waveform_parser.set_defaults(handler=driver_waveform)
     args = parser.parse_args(argv)
     args.argv = list(sys.argv[1:] if argv is None else argv)
     try:
         return args.handler(args)
     except (kit.KitError, characterise.CharacterisationError, liberty.LibertyError, ageing.AgeingError,
             calculator.CalculatorError, design.DesignError, sdc.SdcError, sdf.SdfError, ngspice.SimulationError,
-            ring_bench.RingBenchError, spread.SpreadError, studies.StudyError) as error:
+            ring_bench.RingBenchError, spread.SpreadError, studies.StudyError, waveform.WaveformError) as error:
         print(f"aldrift: {error}", file=sys.stderr)
         return 2
 

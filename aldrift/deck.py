@@ -6,7 +6,7 @@ from string import Template
 
 import numpy as np
 
-from . import kit
+from . import kit, waveform
 
 TEMPLATES = Path(__file__).parent / "decks"
 
@@ -22,9 +22,11 @@ TIGHT_OPTIONS = "option reltol=1e-5 chgtol=1e-20 trtol=0.5"
 DEFAULT_OPTIONS = "option reltol=0.001 chgtol=1e-14 trtol=7"
 # a run stops once the output is this far past its last measured threshold
 STOP_MARGIN = 0.05
-# An ideal input edge (slew 0) is simulated as this ramp. A 1 ps ramp was 0.26 ps slower than a
-# 0.25 ps one on nand3_1's rising output, so the ideal edge is the 0.25 ps ramp itself.
+# An ideal input edge (slew 0) is the fastest driver row scaled to last this long. A 1 ps ramp was
+# 0.26 ps slower than a 0.25 ps one on nand3_1's rising output.
 IDEAL_RAMP = 0.25e-12
+# input slew of the pin charge runs, ns
+CHARGE_SLEW = 0.1
 
 
 class DeckError(Exception):
@@ -111,15 +113,17 @@ def expected_edge(load_pf, resistance):
     return 2.2 * resistance * (load_pf * 1e-12 + SELF_LOAD)
 
 
-def edge_timing(slew_ns, load_pf, resistance, step_scale=1.0):
+def edge_timing(slew_ns, load_pf, resistance, step_scale=1.0, duration=0.0):
     """Ramp length, time limit and maximum step of one output edge, in seconds.
 
-    A run normally ends well before its time limit, at the stop condition after the last
-    measured crossing, so the limit only has to be generous.
+    The ramp is the straight ramp of the same 20 to 80 % time, which sets the step. duration is
+    the input edge's own length, whose tail can outlast that ramp. A run normally ends well
+    before its time limit, at the stop condition after the last measured crossing, so the
+    limit only has to be generous.
     """
     ramp = float(ramp_seconds(slew_ns))
     output_edge = expected_edge(load_pf, resistance)
-    limit = EDGE_START + ramp + 10 * output_edge + 0.5e-9
+    limit = EDGE_START + max(ramp, duration) + 10 * output_edge + 0.5e-9
     # A slow ramp into a small load gives an output edge near a tenth of the ramp, whose slew
     # a 250th of the ramp still missed by 0.18 % against a sixteenth of the step. The twelfth
     # of the ramp caps a fast ramp into a heavy load, whose edge term alone let a 52.8 ps
@@ -146,13 +150,35 @@ def buffered_edges(subckt, arcs):
             if len(kit.switching_stages(subckt, arc, edge)) > 1}
 
 
-def _edge(level_from, level_to, ramp):
-    """One input edge after EDGE_START, held at its final level to the end of the run."""
-    return f"[ {level_from:.6g} {level_to:.6g} {EDGE_START:.6g} {ramp:.6g} {ramp:.6g} 1 2 ]"
+@dataclass(frozen=True)
+class InputEdge:
+    """One input edge from EDGE_START, our driver waveform held at its final level to the end."""
+    times: np.ndarray   # s, from 0 at EDGE_START
+    volts: np.ndarray
+    crossing: float     # s, when the input passes its own threshold
+    duration: float     # s
 
 
-def _constant(level):
-    return f"[ {level:.6g} {level:.6g} 0 1e-12 1e-12 1 2 ]"
+def input_edge_of(table, level_from, level_to, slew_ns, threshold):
+    """The driver waveform's edge between two levels, scaled to a 20 to 80 % time of slew_ns."""
+    edge = "rise" if level_to > level_from else "fall"
+    times, shares = table.edge(edge, slew_ns)
+    share = threshold if edge == "rise" else 1 - threshold
+    crossing = float(waveform.time_at(times, shares, share)[0])
+    return InputEdge(times, level_from + (level_to - level_from) * shares, EDGE_START + crossing, float(times[-1]))
+
+
+def _pwl(times, volts):
+    return "[ " + " ".join(f"{time:.9g} {volt:.6g}" for time, volt in zip(times, volts)) + " ]"
+
+
+def _edge(edge):
+    return _pwl(EDGE_START + edge.times, edge.volts)
+
+
+def _constant(level, count):
+    """A level held for the whole run, with as many points as an edge, so that alter fits."""
+    return _pwl(np.arange(count) * 1e-12, np.full(count, level))
 
 
 def thresholds_of(header):
@@ -174,7 +200,7 @@ def input_edge(sense, output_edge):
     raise DeckError(f"an arc in one side state must be unate, not {sense}")
 
 
-def _edge_run(pin, output_edge, sense, vdd, thresholds, ramp, limit, step, tight=False):
+def _edge_run(pin, output_edge, sense, vdd, thresholds, edge, limit, step, tight=False):
     """Cards of one transient from the DC operating point of the initial input levels.
 
     It sets the control variables delay_<edge> and slew_<edge> to the measured values in
@@ -188,8 +214,7 @@ def _edge_run(pin, output_edge, sense, vdd, thresholds, ramp, limit, step, tight
     high = thresholds["slew_upper"] * vdd
     vin = thresholds["input"] * vdd
     vout = thresholds["output"] * vdd
-    start, end = (0.0, vdd) if rising_input else (vdd, 0.0)
-    input_crossing = EDGE_START + ramp * (thresholds["input"] if rising_input else 1 - thresholds["input"])
+    input_crossing = edge.crossing
     if output_edge == "rise":
         stop = f"stop when v(out) > {(thresholds['slew_upper'] + STOP_MARGIN) * vdd:.6g}"
         slew = f"meas tran slew_{output_edge} trig v(out) val={low:.6g} rise=last targ v(out) val={high:.6g} rise=last"
@@ -198,7 +223,7 @@ def _edge_run(pin, output_edge, sense, vdd, thresholds, ramp, limit, step, tight
         slew = f"meas tran slew_{output_edge} trig v(out) val={high:.6g} fall=last targ v(out) val={low:.6g} fall=last"
     lines = [TIGHT_OPTIONS] if tight else []
     lines += [
-        f"alter @v_{pin}[pulse] = {_edge(start, end, ramp)}",
+        f"alter @v_{pin}[pwl] = {_edge(edge)}",
         # the run must also have passed the input's own crossing, which a slow ramp into a
         # light load reaches after the output has switched
         f"{stop} when time > {input_crossing + step:.6g}",
@@ -216,11 +241,10 @@ def _edge_run(pin, output_edge, sense, vdd, thresholds, ramp, limit, step, tight
     return lines + ([DEFAULT_OPTIONS] if tight else [])
 
 
-def _charge_run(pin, rising, vdd, ramp, limit, step, name):
+def _charge_run(pin, edge, limit, step, name):
     """Cards of one transient that integrates the charge into a pin over its edge."""
-    start, end = (0.0, vdd) if rising else (vdd, 0.0)
     return [
-        f"alter @v_{pin}[pulse] = {_edge(start, end, ramp)}",
+        f"alter @v_{pin}[pwl] = {_edge(edge)}",
         f"tran {step:.6g} {limit:.6g} 0 {step:.6g}",
         f"let {name} = 0",
         f"meas tran {name} integ i(v_{pin}) from=0 to={limit:.6g}",
@@ -229,18 +253,24 @@ def _charge_run(pin, rising, vdd, ramp, limit, step, name):
     ]
 
 
-def arc_bench(subckt, cell, arcs, points, corner, header, drives=None, capacitance_pins=(), step_scale=1.0):
+def arc_bench(subckt, cell, arcs, points, corner, header, drives=None, capacitance_pins=(), step_scale=1.0,
+              driver=None):
     """One deck that visits every point of every arc of a cell with alter, printing one line each.
 
     A point prints `POINT k cell_rise cell_fall rise_transition fall_transition` in seconds,
     or -1 where a measurement failed. Each output edge is its own transient, started from the
     DC operating point of its initial input levels. A capacitance point prints the charge into
     the pin on its rising and falling edge. `drives` holds one Drive per arc and sizes the time
-    step; the probe of a cell's own drive runs with PROBE_DRIVE.
+    step; the probe of a cell's own drive runs with PROBE_DRIVE. Every input edge is our driver
+    waveform (driver, by default the corner's committed table), scaled to the point's slew.
     """
     conditions = kit.CORNER_CONDITIONS[corner]
     vdd = conditions["vdd"]
     thresholds = thresholds_of(header)
+    driver = driver or waveform.table(corner)
+    count = len(driver.shares["rise"])
+    if len(driver.shares["fall"]) != count:
+        raise DeckError("the rising and falling driver waveforms must have as many points, so that alter fits")
     inputs = [pin.name for pin in cell.inputs]
     outputs = [pin.name for pin in cell.outputs]
     if len(outputs) != 1:
@@ -259,7 +289,8 @@ def arc_bench(subckt, cell, arcs, points, corner, header, drives=None, capacitan
             port_nets.append("vss")
         else:
             raise DeckError(f"{cell.name}: port {port} is neither pin nor supply")
-    sources = "\n".join(f"v_{pin} in_{pin} 0 pulse(0 0 0 1e-12 1e-12 1 2)" for pin in inputs)
+    sources = "\n".join(f"v_{pin} in_{pin} 0 pwl{_constant(0.0, count).replace('[', '(').replace(']', ')')}"
+                         for pin in inputs)
 
     buffered = buffered_edges(subckt, arcs)
     lines = []
@@ -272,28 +303,34 @@ def arc_bench(subckt, cell, arcs, points, corner, header, drives=None, capacitan
         side = arc.side_map()
         for pin in inputs:
             if pin != arc.pin:
-                lines.append(f"alter @v_{pin}[pulse] = {_constant(vdd * side[pin])}")
+                lines.append(f"alter @v_{pin}[pwl] = {_constant(vdd * side[pin], count)}")
         for device, shift in zip(subckt.devices, point.dvth):
             lines.append(f"alter v.x1.{source_name(device).lower()} dc = {source_value(device, shift):.6g}")
         for edge in ("rise", "fall"):
             resistance = drives[point.arc].of(edge)
-            ramp, limit, step = edge_timing(point.slew, point.load, resistance, step_scale)
+            rising_input = input_edge(arc.sense, edge) == "rise"
+            levels = (0.0, vdd) if rising_input else (vdd, 0.0)
+            shape = input_edge_of(driver, *levels, point.slew, thresholds["input"])
+            ramp, limit, step = edge_timing(point.slew, point.load, resistance, step_scale, shape.duration)
             tight = tight_tolerance(point.slew, point.load, resistance, (point.arc, edge) in buffered)
-            lines.extend(_edge_run(arc.pin, edge, arc.sense, vdd, thresholds, ramp, limit, step, tight))
+            lines.extend(_edge_run(arc.pin, edge, arc.sense, vdd, thresholds, shape, limit, step, tight))
         lines.append(f"echo POINT {index} $delay_rise $delay_fall $slew_rise $slew_fall")
 
     for offset, (pin, side) in enumerate(capacitance_pins):
         index = len(points) + offset
-        ramp, limit, step = edge_timing(0.1, 0.001, PROBE_DRIVE_OHM, step_scale)
+        rising = input_edge_of(driver, 0.0, vdd, CHARGE_SLEW, thresholds["input"])
+        falling = input_edge_of(driver, vdd, 0.0, CHARGE_SLEW, thresholds["input"])
+        ramp, limit, step = edge_timing(CHARGE_SLEW, 0.001, PROBE_DRIVE_OHM, step_scale,
+                                        max(rising.duration, falling.duration))
         lines.append(f"* capacitance {index} {pin}")
         lines.append("alter cload = 1e-15")
         for other in inputs:
             if other != pin:
-                lines.append(f"alter @v_{other}[pulse] = {_constant(vdd * side[other])}")
+                lines.append(f"alter @v_{other}[pwl] = {_constant(vdd * side[other], count)}")
         for device in subckt.devices:
             lines.append(f"alter v.x1.{source_name(device).lower()} dc = 0")
-        lines.extend(_charge_run(pin, True, vdd, ramp, limit, step, "charge_rise"))
-        lines.extend(_charge_run(pin, False, vdd, ramp, limit, step, "charge_fall"))
+        lines.extend(_charge_run(pin, rising, limit, step, "charge_rise"))
+        lines.extend(_charge_run(pin, falling, limit, step, "charge_fall"))
         lines.append(f"echo POINT {index} $charge_rise $charge_fall 0 0")
 
     return template("arc_bench.sp").substitute(

@@ -72,6 +72,7 @@ def library_entries(fitted, shifts):
 def write_entries(path, name, corner, entries, generator):
     if entries:
         liberty.write_library(path, name, corner, entries, generator=generator)
+        liberty.check_driver_waveforms(path)
     elif path.exists():
         path.unlink()
 

@@ -8,8 +8,8 @@ from lone_deck import run_edge
 
 CELL = "sg13g2_xnor2_1"
 ARC = "sg13g2_xnor2_1:B->Y:A1"
-# the lone deck's ramp is slew / 0.6, so this gives the arc bench's 0.25 ps ideal ramp
-IDEAL_SLEW = 0.00015
+# an ideal edge, the fastest driver row scaled to last 0.25 ps as in the arc bench
+IDEAL_SLEW = 0.0
 
 
 @pytest.fixture(scope="module")

@@ -9,10 +9,10 @@ from design_runs import BUILD, TEN_YEARS, aged_netlist, run
 from lone_deck import run_edge
 
 CELL = "sg13g2_nand3_1"
-# the lone deck's ramp is slew / 0.6, so these slews give 0.25 ps and 0.0625 ps ramps
-IDEAL_SLEW, FINER_SLEW = 0.00015, 0.0000375
-# the 1 ps ramp that the ideal edge first used
-FIRST_IDEAL_SLEW = 0.0006
+# an ideal edge is the fastest driver row scaled to last 0.25 ps, checked against 0.0625 ps
+IDEAL_PS, FINER_PS = 0.25, 0.0625
+# the 1 ps edge that the ideal edge first used
+FIRST_IDEAL_PS = 1.0
 
 
 def iopath(text, instance, pin, output="Y"):
@@ -35,7 +35,7 @@ def against_ngspice(instance, pin, side, folder):
     rows = {}
     for edge in ("rise", "fall"):
         input_edge = deck.input_edge("negative_unate", edge)
-        slew = max(state.slews[net_in][input_edge], IDEAL_SLEW)
+        slew = state.slews[net_in][input_edge]
         load = state.loads[net_out][edge]
         simulated = run_edge(CELL, pin, side, input_edge, edge, slew, load, folder / edge, needs=("delay",),
                              netlist=netlist)["delay"] * 1e12
@@ -75,28 +75,28 @@ def test_ideal_edge_against_ngspice(tmp_path):
     assert_within_limit(against_ngspice("u1", "A", {"B": 1, "C": 1}, tmp_path), "u1 A->Y")
 
 
-def ramp_pair(coarse_slew, fine_slew, input_edge, output_edge, folder):
+def ramp_pair(coarse_ps, fine_ps, input_edge, output_edge, folder):
     side = {"B": 1, "C": 1}
-    coarse = run_edge(CELL, "A", side, input_edge, output_edge, coarse_slew, 0.0066, folder / "coarse",
-                      needs=("delay",))["delay"]
-    fine = run_edge(CELL, "A", side, input_edge, output_edge, fine_slew, 0.0066, folder / "fine",
-                    needs=("delay",))["delay"]
+    coarse = run_edge(CELL, "A", side, input_edge, output_edge, 0.0, 0.0066, folder / "coarse",
+                      needs=("delay",), shortest_ps=coarse_ps)["delay"]
+    fine = run_edge(CELL, "A", side, input_edge, output_edge, 0.0, 0.0066, folder / "fine",
+                    needs=("delay",), shortest_ps=fine_ps)["delay"]
     return coarse * 1e12, fine * 1e12
 
 
 @pytest.mark.parametrize("input_edge, output_edge", [("fall", "rise"), ("rise", "fall")])
 def test_ideal_ramp_against_finer(input_edge, output_edge, tmp_path):
-    assert deck.IDEAL_RAMP == pytest.approx(IDEAL_SLEW * 1e-9 / 0.6)
-    coarse, fine = ramp_pair(IDEAL_SLEW, FINER_SLEW, input_edge, output_edge, tmp_path)
-    assert abs(coarse - fine) <= 0.1, f"0.25 ps ramp {coarse:.3f} ps, 0.0625 ps ramp {fine:.3f} ps"
+    assert deck.IDEAL_RAMP == pytest.approx(IDEAL_PS * 1e-12)
+    coarse, fine = ramp_pair(IDEAL_PS, FINER_PS, input_edge, output_edge, tmp_path)
+    assert abs(coarse - fine) <= 0.1, f"0.25 ps edge {coarse:.3f} ps, 0.0625 ps edge {fine:.3f} ps"
 
 
 # Listed miss: the 1 ps ramp of the first plan was 0.26 ps slower than a 0.25 ps ramp on the rising
-# output, which is why the ideal edge moved to 0.25 ps.
-@pytest.mark.xfail(strict=True, reason="1 ps ideal ramp misses a 0.25 ps ramp by 0.26 ps on the rising output")
+# output, which is why the ideal edge moved to 0.25 ps. The driver row scaled to 1 ps still misses.
+@pytest.mark.xfail(strict=True, reason="a 1 ps ideal edge misses a 0.25 ps one on the rising output")
 def test_first_ideal_ramp_against_finer(tmp_path):
-    coarse, fine = ramp_pair(FIRST_IDEAL_SLEW, IDEAL_SLEW, "fall", "rise", tmp_path)
-    assert abs(coarse - fine) <= 0.1, f"1 ps ramp {coarse:.3f} ps, 0.25 ps ramp {fine:.3f} ps"
+    coarse, fine = ramp_pair(FIRST_IDEAL_PS, IDEAL_PS, "fall", "rise", tmp_path)
+    assert abs(coarse - fine) <= 0.1, f"1 ps edge {coarse:.3f} ps, 0.25 ps edge {fine:.3f} ps"
 
 
 def test_zero_stress_time_equals_fresh():

@@ -8,8 +8,6 @@ from lone_deck import run_edge
 from test_sdf_timing import iopath
 
 CELL = "sg13g2_xnor2_1"
-# the lone deck's ramp is slew / 0.6, so this gives the arc bench's 0.25 ps ideal ramp
-IDEAL_SLEW = 0.00015
 
 
 def against_ngspice(instance, pin, side, sense, folder):
@@ -28,7 +26,7 @@ def against_ngspice(instance, pin, side, sense, folder):
         simulated = []
         for state_side, state_sense, label in ((side, sense, "own"), (other_side, other_sense, "other")):
             input_edge = deck.input_edge(state_sense, edge)
-            slew = max(state.slews[net_in][input_edge], IDEAL_SLEW)
+            slew = state.slews[net_in][input_edge]
             simulated.append(run_edge(CELL, pin, state_side, input_edge, edge, slew, load, folder / edge / label,
                                       needs=("delay",), netlist=netlist)["delay"] * 1e12)
         rows[edge] = (written[edge], *simulated, load)

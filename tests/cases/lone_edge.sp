@@ -1,11 +1,11 @@
-* aldrift lone single-edge deck of @cell, the kit subcircuit or an aged one, one input edge from its operating point
+* aldrift lone single-edge deck of @cell, the kit subcircuit or an aged one, one input edge of our driver waveform from its operating point
 .lib cornerMOSlv.lib mos_tt
 .include @netlist
 .temp 25
 
 vdd vdd 0 1.2
 vss vss 0 0
-vin in 0 pwl(0 @start 20p @start @end_time @end)
+vin in 0 pwl(@points)
 @sides
 x1 @ports @cell
 cload out 0 @load
