@@ -20,6 +20,8 @@ SEARCH_ROUNDS = 12
 POINTS = 12
 # the dip below the start rail and the tail past 99.9 % of the swing are clipped
 TAIL = 1e-3
+# slew (ns) under which table rows are a quarter interval apart
+FINE_BELOW = 0.18
 # loads of the first search pass, pF
 SEARCH_LOADS = (0.0, 0.001, 0.003, 0.01, 0.03, 0.1, 0.3, 1.0, 3.0)
 # shares of swing that every table holds, so that the thresholds fall on points
@@ -35,9 +37,17 @@ class WaveformError(Exception):
 
 
 def table_slews(index_1):
-    """The kit's index_1 with every interval midpoint, which signoff simulates between points."""
+    """The kit's index_1 with every interval midpoint, which signoff simulates between points.
+
+    Below FINE_BELOW the chain's shape still changes with its slew, so those intervals are split
+    in quarters.
+    """
     index_1 = np.asarray(index_1, dtype=float)
-    return np.sort(np.concatenate([index_1, (index_1[:-1] + index_1[1:]) / 2]))
+    lower, upper = index_1[:-1], index_1[1:]
+    steps = np.where(upper <= FINE_BELOW, 4, 2)
+    inner = [low + (high - low) * part / count for low, high, count in zip(lower, upper, steps)
+             for part in range(1, count)]
+    return np.sort(np.concatenate([index_1, inner]))
 
 
 # bench

@@ -27,15 +27,16 @@ def driver_points(input_edge, slew_ns, start_ps=20.0, shortest_ps=0.25):
     slew_ns, and never to last less than shortest_ps.
     """
     rows = [row for row in csv.reader(WAVEFORM.read_text().splitlines()) if row and not row[0].startswith("#")]
-    heading = None
+    heading, shares = None, None
     slews, times = [], []
     for row in rows:
         if row[0] == "edge":
             heading = [float(value) for value in row[3:]]
         elif row[0] == input_edge:
+            # each edge has a heading of its own
+            shares = np.array(heading)
             slews.append(float(row[1]))
             times.append([float(value) for value in row[3:]])
-    shares = np.array(heading)
     row = np.array(times[int(np.argmin(np.abs(np.array(slews) - slew_ns)))])
     lower, upper = (0.2, 0.8) if input_edge == "rise" else (0.8, 0.2)
     span = abs(np.interp(upper, shares, row) - np.interp(lower, shares, row))
