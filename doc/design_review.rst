@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. Each finding below is a failing case that was shown against the kit files or a small run, with the change it made to the design and the test or run that covers it. Rows 12 to 15 come from a second reading of the plan and had not been simulated when they were entered. Rows 16 to 19 come from the review of the plan's changes after the first slice. Rows 20 to 23 come from a check of the first slice's library and surrogates against separate decks on points of new seeds (624 fresh table points and 120 aged points), and from a mutation score of the tests. Row 24 comes from the aged corners, whose drift is smaller than the limit that they are signed off to. Row 25 comes from the check of the ideal edge's ramp, and rows 26 to 30 from a review of the calculator as built by a reviewer who had no part in it, each shown on made-up cells or in OpenSTA. Rows 31 to 34 come from a review of the plan for training in rounds and the drift gate by a reviewer who had no part in it, who ran short ngspice cases with the project's deck and fit. Rows 35 to 37 come from the first builds with rounds, and rows 38 to 42 from a review of the rounds and the drift gate as built by a reviewer who had no part in them, each shown with a run of the project's code (a made-up simulator in place of ngspice for rows 40 and 42). Rows 43 to 46 come from the two-stage cells sg13g2_xnor2_1 and sg13g2_mux2_1: rows 43 to 45 from a review of their plan by a reviewer who had no part in it, who ran the project's arc bench in ngspice and OpenSTA on the kit's Liberty, and row 46 from the stack rule's own test. That reviewer found no fault in the stack rule on any arc (+50 mV on a stack device slowed its edge by at least 0.445 ps on xnor2_1 at nine points and moved it by −0.010 ps at worst on mux2_1), in the internal net probabilities, in the sense check, or in OpenSTA's reading of mux2_1's COND text. Rows 47 to 52 come from a review of the ring and spread studies as built, by a reviewer who had no part in them, who ran the project's calculator and transistor-level ngspice of the ring, of its Monte Carlo and of two small gate-driven designs. That reviewer found no fault in the start-up kick and the three settling cycles (cycles 2 to 29 of the fresh ring within 0.005 ps), in the 10 ps step of the Monte Carlo (each draw's deviation within 0.048 ps of a 2 ps run), in the period rule on a four-stage ring with a positive unate mux2_1 stage (−2.52 %), in the fitted-box check or in the draw order. A row whose part is not built yet says so, and that part stands on signoff/pending.
+The plan was reviewed before any design work by reviewers who had no part in it. Each finding below is a failing case that was shown against the kit files or a small run, with the change it made to the design and the test or run that covers it. Rows 12 to 15 come from a second reading of the plan and had not been simulated when they were entered. Rows 16 to 19 come from the review of the plan's changes after the first slice. Rows 20 to 23 come from a check of the first slice's library and surrogates against separate decks on points of new seeds (624 fresh table points and 120 aged points), and from a mutation score of the tests. Row 24 comes from the aged corners, whose drift is smaller than the limit that they are signed off to. Row 25 comes from the check of the ideal edge's ramp, and rows 26 to 30 from a review of the calculator as built by a reviewer who had no part in it, each shown on made-up cells or in OpenSTA. Rows 31 to 34 come from a review of the plan for training in rounds and the drift gate by a reviewer who had no part in it, who ran short ngspice cases with the project's deck and fit. Rows 35 to 37 come from the first builds with rounds, and rows 38 to 42 from a review of the rounds and the drift gate as built by a reviewer who had no part in them, each shown with a run of the project's code (a made-up simulator in place of ngspice for rows 40 and 42). Rows 43 to 46 come from the two-stage cells sg13g2_xnor2_1 and sg13g2_mux2_1: rows 43 to 45 from a review of their plan by a reviewer who had no part in it, who ran the project's arc bench in ngspice and OpenSTA on the kit's Liberty, and row 46 from the stack rule's own test. That reviewer found no fault in the stack rule on any arc (+50 mV on a stack device slowed its edge by at least 0.445 ps on xnor2_1 at nine points and moved it by −0.010 ps at worst on mux2_1), in the internal net probabilities, in the sense check, or in OpenSTA's reading of mux2_1's COND text. Rows 47 to 52 come from a review of the ring and spread studies as built, by a reviewer who had no part in them, who ran the project's calculator and transistor-level ngspice of the ring, of its Monte Carlo and of two small gate-driven designs. That reviewer found no fault in the start-up kick and the three settling cycles (cycles 2 to 29 of the fresh ring within 0.005 ps), in the 10 ps step of the Monte Carlo (each draw's deviation within 0.048 ps of a 2 ps run), in the period rule on a four-stage ring with a positive unate mux2_1 stage (−2.52 %), in the fitted-box check or in the draw order. Rows 53 to 57 come from a review of the plan for the driver waveform, the committed corners and the CI budget, by a reviewer who had no part in it, who read signoff's and OpenSTA's handling of driver waveforms and worked cases through them without running a simulation. That reviewer found no fault in leaving out signoff's ``[models] waveform`` key, in the ideal edge (signoff never simulates a slew of 0) or in the ring reference's hash. A row whose part is not built yet says so, and that part stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -272,3 +272,28 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - low
      - The report says that the transistor-level means carry the step's 0.17 % bias and are not judged.
      - reports/studies.md.
+   * - 53
+     - A falling row normalised to the supply holds V/VDD, so its times fall along normalized_voltage. signoff and OpenSTA both read the index as the share of the swing made, so the falling input would hold VDD and then drop at once. nand3_1 A cell_rise at 174 ps and 39 fF (216.3 ps in the kit's table) would meet an edge that gives at most 132.6 ps, and every arc with a falling input would fail signoff's arcs check.
+     - high
+     - Both rows hold the share of the swing made (V/VDD rising, 1 − V/VDD falling), with times rising along every row.
+     - tests/test_driver_waveform.py reads each written row back as a voltage (V = VDD·(1 − share) falling) and matches the measured pin at 20, 50 and 80 % within 1 % of the row's 20 to 80 % time. A row with falling times and a pin naming a missing group each fail. signoff's arcs items of nand3_1 on the library's waveform.
+   * - 54
+     - Committed ss_aged_10y could not be judged and could go stale. CI empties build/, where signoff takes the aged netlists from. A stamp of deck templates and kit files alone misses a doubled eta_mV or a changed ageing engine, and signoff's 5 % can't see it, since ten years move the tt ring by only 1.4 %.
+     - medium
+     - The aged netlists are committed beside the Liberty. The stamp hashes every input of the run, and CI re-runs the written-library drift check of ss_aged_10y at its four slew and load corners.
+     - Not built yet: the ss corner stands on signoff/pending. The stamp test (eta_mV changed in a copy must fail) comes with ``make corners``.
+   * - 55
+     - An LVF table held to 1 ps or 10 % passes zero or double at a ring stage (sigma 0.965 ps), asks 0.2 % in slope at a heavy load, and passes a table with no ageing spread, since the defect part is about 4 % of a stressed device's variance. The fresh library had no sigma at all, so the sigma would jump at the first aged library.
+     - medium
+     - Each sigma table is held at a light and a heavy grid point to the linearised calculation within 30 %, the drift's own spread is reported apart and held to the linearised defect term, and the fresh library carries the time-zero sigma.
+     - Not built yet: the LVF tables come once every part of the specification stands, with checks fed zero, double and no ageing spread.
+   * - 56
+     - ngspice places a breakpoint at every PWL point and cuts the step after each, so a 20-point edge could add 30 to 50 % to every run, 10 to 16 minutes of build, while the CI line counted the ramp's seconds per run. Two budget rows were stale (tt rebuild 20 min against 32 measured, three corners in 30 min against 47 of ngspice).
+     - medium
+     - Seconds per run and delay error were measured against the number of points before the rebuild, and 12 points were chosen from that table.
+     - The point count table in doc/method.rst (reports/driver_points_tt.md), and seconds per run of every cell in reports/accuracy.md.
+   * - 57
+     - Times in units of the 20 to 80 % time, centred on the 50 % crossing, are read by OpenSTA as ns from a PWL start, so each row would play back as a 1 ns edge with negative times. signoff rescales each row and is unaffected.
+     - low
+     - Times are in ns, from each row's first point.
+     - tests/test_waveform.py (every row starts at 0 and rises), tests/test_driver_waveform.py (a row's 20 to 80 % time read back from the written Liberty equals its slew within 0.1 %). OpenSTA reads the groups with no warning in signoff's liberty check. No test plays a row back through OpenSTA itself.

@@ -40,9 +40,9 @@ The characterisation conditions are these, and the hold-out and the no-speed-up 
    * - condition
      - value
    * - input edge
-     - a straight ramp from 0 to 100 % of the supply over slew/0.6, starting at 20 ps, since the kit's slews are measured from 20 to 80 %
+     - our driver waveform (below), the nearest row of its table scaled so that its 20 to 80 % time is the slew, starting at 20 ps, as a PWL source of 12 points
    * - ideal edge
-     - a slew of 0 (and any ramp under 0.25 ps) is simulated as a 0.25 ps ramp
+     - a slew of 0 (and any edge that would last under 0.25 ps) is the fastest row scaled to last 0.25 ps
    * - side inputs
      - held at 0 V or the supply for the whole run
    * - load
@@ -56,7 +56,7 @@ The characterisation conditions are these, and the hold-out and the no-speed-up 
    * - end of a run
      - the output 5 % of the supply past its last slew threshold (below 15 % or above 85 %) and the input past its own 50 % crossing
    * - maximum time step
-     - the larger of a 400th of the ramp and a 50th of the expected output edge, held to at most a twelfth of the ramp and 50 ps, with a floor of 0.5 ps
+     - the larger of a 400th of the ramp and a 50th of the expected output edge, held to at most a twelfth of the ramp and 50 ps, with a floor of 0.5 ps. The ramp here is slew/0.6, the straight ramp of the same 20 to 80 % time
    * - truncation error
      - ngspice's defaults (reltol 1e-3, chgtol 1e-14, trtol 7), except for an output edge behind an internal stage whose step the ramp term sets, which runs with reltol 1e-5, chgtol 1e-20 and trtol 0.5
    * - expected output edge
@@ -66,11 +66,11 @@ Each edge starts from the operating point because a Liberty table carries no his
 
 Every output crossing is the last one before the run ends. A fast edge into a two-stage cell couples a bump onto the output ahead of the real edge, through the input's own devices whose drains sit on the output. In sg13g2_xnor2_1, B rising from an ideal edge with A high lifts Y to 0.38 V at no load before net1 has fallen, and the first crossing of 20 % would have given a rise_transition of 63 ps where the edge itself takes 18 ps. The bump stays below 50 %, so the delay is not affected, and above about 4 ps of input slew it no longer reaches 20 %, far below the kit's first index of 18.6 ps. In a single-stage cell the coupling pushes the output beyond the rail that it starts from, so the first and the last crossing are the same.
 
-The run ends through an ngspice ``stop when`` breakpoint once both conditions hold, so nothing after the last measured crossing is simulated. The time limit of ``tran`` is only a bound (the ramp, ten expected output edges and 0.5 ns). An edge that has not crossed by then fails its measurement.
+The run ends through an ngspice ``stop when`` breakpoint once both conditions hold, so nothing after the last measured crossing is simulated. The time limit of ``tran`` is only a bound (the input edge, ten expected output edges and 0.5 ns). An edge that has not crossed by then fails its measurement.
 
 The output resistance R of each arc and edge comes from a probe session before the main one. It drives the fastest ramp of the kit's grid into the cell's largest load and takes R as the 20 to 80 % slew over ln(4) times that load. The probe itself runs with R = 20 kohm. R sizes the step and the time limit, never a table value. For nand3_1 it measured about 2.9 kohm rising and 5.7 kohm falling, where the first slice had assumed 8 kohm for every cell.
 
-The ideal edge was planned as a 1 ps ramp, but on nand3_1 A at 6.6 fF its rising output came out 0.26 ps slower than with a 0.25 ps ramp, where 0.1 ps was allowed. The 0.25 ps ramp agrees with a 0.0625 ps ramp within 0.07 ps on both edges (tests/test_sdf_timing.py), so it is the ideal edge. The ramp costs no extra steps, because ngspice places a time point at each corner of the input waveform and the 0.5 ps step floor holds either way.
+The ideal edge was planned as a 1 ps ramp, but on nand3_1 A at 6.6 fF its rising output came out 0.26 ps slower than with a 0.25 ps ramp, where 0.1 ps was allowed. The fastest driver row scaled to last 0.25 ps agrees with the same row scaled to 0.0625 ps within 0.1 ps on both edges (tests/test_sdf_timing.py), so it is the ideal edge.
 
 The step rule was set against runs at a sixteenth of the step. A fiftieth of the ramp measured slews 1.7 % long for a slow ramp into a light load, and a 250th still left 0.18 % at 2.5 ns into 1 fF. Without the twelfth of the ramp, a 52.8 ps ramp into 91 fF ran at 33.7 ps steps and cell_rise came out 0.72 % low. With the rule above, six points across the box agree with the finer step within 0.1 % (tests/test_time_step.py).
 
@@ -79,6 +79,115 @@ Behind an internal stage the output edge no longer follows the ramp. The first s
 One ngspice session serves one cell at one corner. Its ``.control`` block visits every point with ``alter`` on the load, the side inputs and every gate source, then runs the two transients, each with its own ``alter`` of the active input and its own breakpoint, and prints one line per point. A measurement that fails prints −1 and the point is recorded as failed. The fit refuses an arc with a failed training point, and the hold-out gate fails on a failed check point. Each session runs in its own folder under build/runs, with the kit's ``.spiceinit`` and one thread.
 
 Results are cached in build/cache by the SHA-256 of the deck text, the ngspice version and the names of the kit's model files. A cached result is used only under an equal key.
+
+Input edge
+----------
+
+A gate never drives a pin with a straight ramp. Its output approaches the rail slowly, so at the same 20 to 80 % time it holds the next stage's pull-down or pull-up weaker for longer than a ramp does. Every bench that drives a cell input therefore uses our own driver waveform: the arc bench with its training, validation, drift pairs and hold-out, the no-speed-up check, the pin charge runs, the spread study and the lone deck of the tests.
+
+The waveform is measured by ``aldrift waveform --corner tt``. A straight ramp drives sg13g2_inv_1, which drives a second sg13g2_inv_1 whose output is the pin, with a capacitor on the pin. For each slew of the table and each edge of the pin, the ramp's own 20 to 80 % time is the slew and the capacitor is searched until the pin's 20 to 80 % time equals the slew within 0.02 %. The pin is then recorded and each row holds the share of the swing already made (V/VDD for a rising pin, 1 − V/VDD for a falling one), clipped to 0 and 1 and made monotonic. The dip beyond the starting rail and the tail past 99.9 % are clipped, and the row's times are in ns from its first point. The table (aldrift/waveforms/tt.csv) is a generated file and is committed with its generator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - slews of the table
+     - the kit's index_1 and every interval midpoint, with the intervals below 0.18 ns split in quarters (17 rows from 18.6 ps to 2.5074 ns)
+   * - points per row
+     - 12, the shares 0, 0.2, 0.5, 0.8 and 1 of every row and seven more, placed one at a time where the piecewise-linear playback misses the recorded pin most, in share and between the shares 0.1 and 0.9 also in time
+   * - row of a slew
+     - the nearest row, the lower one on a tie, as signoff takes it
+   * - scaling
+     - the row's times are scaled so that its 20 to 80 % time is the slew, and the edge starts at 20 ps
+   * - ideal edge
+     - the fastest row scaled to last 0.25 ps
+
+The Liberty states the same waveform, so that every reader simulates the edge that we characterised with. The header holds one ``normalized_driver_waveform`` group per edge (``aldrift_rise`` and ``aldrift_fall``) on an ``lu_table_template`` whose variable_1 is input_net_transition and variable_2 normalized_voltage, and every input pin names them with ``driver_waveform_rise`` and ``driver_waveform_fall``. Each written library is read back after it is written, and a pin that names a missing group, or a row whose times do not rise, stops the build. signoff's ``[models] waveform`` key is left out, since it would replace both groups with one shape mirrored for both edges.
+
+Below 0.18 ns the shape of the chain still changes with its slew, which is why those rows are closer. At every between-point of the kit's grid (the mean of two neighbouring index_1 values, where signoff simulates between points) the table has a row, and taking the next row up or down instead moves no delay of sg13g2_nand3_1 A or sg13g2_mux2_1 A0 at 4.9 and 129.6 fF by more than 0.5 % (tests/test_waveform_rows.py). With rows only at the midpoints, the row at 38.1 ps moved a mux2_1 cell_fall by 0.61 %.
+
+The change from the straight ramp was measured at two points of sg13g2_nand3_1 A with B and C high (tests/test_edge_shape.py). The chain is the pin driven by two sg13g2_inv_1 with the nand3_1 attached and the chain's capacitor searched so that the pin's 20 to 80 % time is the slew. Playback is the chain's recorded pin driven from an ideal source. Values are in ps, with the error against the kit's shipped table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - input edge
+     - cell_rise
+     - cell_fall
+     - rise_transition
+     - fall_transition
+   * - 174 ps, 39 fF
+     - straight ramp
+     - 198.04 (−8.44 %)
+     - 326.24 (−6.19 %)
+     - 171.82 (−8.30 %)
+     - 334.99 (−1.87 %)
+   * -
+     - chain
+     - 216.60 (+0.14 %)
+     - 350.10 (+0.67 %)
+     - 188.83 (+0.78 %)
+     - 345.43 (+1.19 %)
+   * -
+     - playback of the chain
+     - 216.60 (+0.14 %)
+     - 350.10 (+0.67 %)
+     - 188.83 (+0.78 %)
+     - 345.43 (+1.19 %)
+   * -
+     - our table's row
+     - 216.89 (+0.27 %)
+     - 351.02 (+0.93 %)
+     - 188.74 (+0.73 %)
+     - 345.86 (+1.32 %)
+   * -
+     - kit
+     - 216.30
+     - 347.77
+     - 187.37
+     - 341.37
+   * - 329.4 ps, 64.8 fF
+     - straight ramp
+     - 336.99 (−8.55 %)
+     - 536.39 (−6.85 %)
+     - 282.34 (−10.38 %)
+     - 537.76 (−3.43 %)
+   * -
+     - chain
+     - 367.59 (−0.25 %)
+     - 579.35 (+0.61 %)
+     - 314.78 (−0.09 %)
+     - 561.66 (+0.86 %)
+   * -
+     - playback of the chain
+     - 367.59 (−0.25 %)
+     - 579.35 (+0.61 %)
+     - 314.78 (−0.09 %)
+     - 561.66 (+0.86 %)
+   * -
+     - our table's row
+     - 368.59 (+0.02 %)
+     - 580.97 (+0.89 %)
+     - 314.87 (−0.06 %)
+     - 563.52 (+1.19 %)
+   * -
+     - kit
+     - 368.50
+     - 575.86
+     - 315.05
+     - 556.89
+
+The playback gives the chain's own delay within 0.0004 ps, so the receiver's Miller charge is carried by the shape of the pin and nothing is lost by driving it from an ideal source. Our row was recorded on a capacitor alone, without a receiver, and still comes within 0.28 % of the chain on every delay. The kit's tables agree with the gate-shaped edge at both points and not with the ramp.
+
+Each PWL point is a breakpoint, and ngspice shortens the step after each one, so the number of points was chosen from the cost of a run against its error. The table below gives, for three cells at every arc, six slews (the kit's first, second and last, and three between) and three loads at zero shift, the seconds per run and the worst error of any of the four values against a playback of 201 points per row (reports/driver_points_tt.md, from ``aldrift waveform --corner tt --study 12,16,20,24 --jobs 2`` with the tt build running beside it).
+
+@COUNTS@
+
+The errors are largest for a slow edge into a light load, where the receiver switches at one input level and an error in the time that the input reaches it is an error in delay. We take 12 points. @COST@ More points bring the slowest corner closer to the dense playback, at about 25 % more per run for 20 points, which the CI budget does not allow today. Note that signoff plays back the same 12 points from the Liberty, so this error separates our edge from a denser record of the chain, never our tables from signoff's runs.
+
+With the new edge the step rule above still holds: six points of sg13g2_nand3_1 across the box agree with a sixteenth of the step within 0.1 % (tests/test_time_step.py).
 
 Sampling and fit
 ----------------
