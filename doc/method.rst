@@ -183,9 +183,91 @@ The playback gives the chain's own delay within 0.0004 ps, so the receiver's Mil
 
 Each PWL point is a breakpoint, and ngspice shortens the step after each one, so the number of points was chosen from the cost of a run against its error. The table below gives, for three cells at every arc, six slews (the kit's first, second and last, and three between) and three loads at zero shift, the seconds per run and the worst error of any of the four values against a playback of 201 points per row (reports/driver_points_tt.md, from ``aldrift waveform --corner tt --study 12,16,20,24 --jobs 2`` with the tt build running beside it).
 
-@COUNTS@
+.. list-table::
+   :header-rows: 1
 
-The errors are largest for a slow edge into a light load, where the receiver switches at one input level and an error in the time that the input reaches it is an error in delay. We take 12 points. @COST@ More points bring the slowest corner closer to the dense playback, at about 25 % more per run for 20 points, which the CI budget does not allow today. Note that signoff plays back the same 12 points from the Liberty, so this error separates our edge from a denser record of the chain, never our tables from signoff's runs.
+   * - cell
+     - points per row
+     - s per run
+     - worst error
+     - worst at slews to 330 ps
+   * - sg13g2_nand3_1
+     - dense (201)
+     - 0.7903
+     - 0.000 % (0.000 ps)
+     - 0.000 %
+   * - sg13g2_nand3_1
+     - 12
+     - 0.1644
+     - 3.739 % (12.490 ps)
+     - 1.147 %
+   * - sg13g2_nand3_1
+     - 16
+     - 0.1591
+     - 2.060 % (7.710 ps)
+     - 1.058 %
+   * - sg13g2_nand3_1
+     - 20
+     - 0.1861
+     - 1.214 % (4.590 ps)
+     - 0.335 %
+   * - sg13g2_nand3_1
+     - 24
+     - 0.1870
+     - 1.209 % (3.214 ps)
+     - 0.301 %
+   * - sg13g2_a22oi_1
+     - dense (201)
+     - 1.0026
+     - 0.000 % (0.000 ps)
+     - 0.000 %
+   * - sg13g2_a22oi_1
+     - 12
+     - 0.1964
+     - 3.878 % (11.810 ps)
+     - 1.330 %
+   * - sg13g2_a22oi_1
+     - 16
+     - 0.2121
+     - 2.072 % (8.370 ps)
+     - 0.825 %
+   * - sg13g2_a22oi_1
+     - 20
+     - 0.2186
+     - 1.479 % (4.460 ps)
+     - 0.355 %
+   * - sg13g2_a22oi_1
+     - 24
+     - 0.2143
+     - 1.350 % (3.123 ps)
+     - 0.311 %
+   * - sg13g2_mux2_1
+     - dense (201)
+     - 1.8030
+     - 0.000 % (0.000 ps)
+     - 0.000 %
+   * - sg13g2_mux2_1
+     - 12
+     - 0.3921
+     - 3.111 % (12.830 ps)
+     - 0.668 %
+   * - sg13g2_mux2_1
+     - 16
+     - 0.4135
+     - 1.795 % (8.200 ps)
+     - 0.329 %
+   * - sg13g2_mux2_1
+     - 20
+     - 0.4556
+     - 0.954 % (3.340 ps)
+     - 0.250 %
+   * - sg13g2_mux2_1
+     - 24
+     - 0.4602
+     - 0.860 % (3.200 ps)
+     - 0.151 %
+
+The errors are largest for a slow edge into a light load, where the receiver switches at one input level and an error in the time that the input reaches it is an error in delay. We take 12 points, about a fifth of the dense playback's cost. Twenty points would hold the slews up to 330 ps within 0.36 % of the dense playback, where 12 leave 1.33 %, at 11 to 16 % more seconds per run, and CI's build has no room for that today. Note that signoff plays back the same 12 points from the Liberty, so this error separates our edge from a denser record of the chain, never our tables from signoff's runs.
 
 With the new edge the step rule above still holds: six points of sg13g2_nand3_1 across the box agree with a sixteenth of the step within 0.1 % (tests/test_time_step.py).
 

@@ -14,6 +14,7 @@ from aldrift import calculator, kit, ngspice
 from aldrift import design as design_reader
 from aldrift import sdc as sdc_reader
 from design_runs import BUILD, CASES
+from lone_deck import driver_points
 
 FANOUT = CASES / "fanout"
 DECK = FANOUT / "fanout.sp"
@@ -87,17 +88,16 @@ def parse_measures(text, names):
 
 
 def deck_text(receivers, slew_ns, load_pf):
-    # a linear ramp whose 20-80 % part takes slew_ns
-    ramp_ps = slew_ns * 1e3 / 0.6
+    # our driver waveform, whose 20-80 % part takes slew_ns, as the arc bench drives its inputs
     fall_start = EDGE_START_PS + EDGE_SPACING_PS
+    points = [(0.0, 0.0)] + driver_points("rise", slew_ns, EDGE_START_PS) + driver_points("fall", slew_ns, fall_start)
     lines = []
     for number in range(1, receivers + 1):
         lines += [f"xu{number} y{number} n vdd vdd vdd vss sg13g2_nand3_1", f"cy{number} y{number} 0 {load_pf:.6g}p"]
     return _AtTemplate(DECK.read_text()).substitute(
-        netlist=kit.spice_netlist(), rise_start=f"{EDGE_START_PS:g}p", rise_end=f"{EDGE_START_PS + ramp_ps:.6g}p",
-        fall_start=f"{fall_start:g}p", fall_end=f"{fall_start + ramp_ps:.6g}p",
+        netlist=kit.spice_netlist(), input=" ".join(f"{time:.9g}p {volts:.6g}" for time, volts in points),
         receivers="* ports Y A B C VDD VSS, with B and C high\n" + "\n".join(lines),
-        step=f"{STEP_PS:g}p", stop=f"{fall_start + ramp_ps + SETTLE_PS:.6g}p")
+        step=f"{STEP_PS:g}p", stop=f"{points[-1][0] + SETTLE_PS:.6g}p")
 
 
 def simulate(name, folder):
@@ -230,9 +230,11 @@ def test_scored_refuses_missing_values(calculated_values, simulated_values):
         scored(calculated_values, simulated_values, 5, 2)
 
 
-def test_deck_ramp_and_receivers():
+def test_deck_edges_and_receivers():
     text = deck_text(4, 0.045, 0.0036)
-    assert "vin a 0 pwl(0 0 100p 0 175p 1.2 1500p 1.2 1575p 0)" in text
+    rise, fall = driver_points("rise", 0.045, EDGE_START_PS), driver_points("fall", 0.045, 1500.0)
+    assert text.count(f"{rise[0][0]:.9g}p 0 ") == 1 and f"{fall[0][0]:.9g}p 1.2 " in text
+    assert rise[-1][0] < fall[0][0] and fall[-1][1] == 0
     assert text.count("sg13g2_nand3_1\n") == 4 and "cy4 y4 0 0.0036p" in text and "@" not in text
 
 

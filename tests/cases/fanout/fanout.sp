@@ -1,11 +1,11 @@
-* aldrift fanout deck: a22oi_1 driving nand3_1 A pins at transistor level, one rising and one falling input edge
+* aldrift fanout deck: a22oi_1 driving nand3_1 A pins at transistor level, one rising and one falling edge of our driver waveform
 .lib cornerMOSlv.lib mos_tt
 .include @netlist
 .temp 25
 
 vdd vdd 0 1.2
 vss vss 0 0
-vin a 0 pwl(0 0 @rise_start 0 @rise_end 1.2 @fall_start 1.2 @fall_end 0)
+vin a 0 pwl(@input)
 
 * ports Y A1 A2 B1 B2 VDD VSS, with A2 high and B1, B2 low
 xu0 n a vdd vss vss vdd vss sg13g2_a22oi_1
