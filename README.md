@@ -24,6 +24,8 @@ aldrift sdf --verilog tests/cases/design/calc_demo.v --sdc tests/cases/design/ca
 
 tests/cases/two_stage/ holds a second design, with xnor2_1 and mux2_1 instances in each sense of their side states.
 
+Every bench drives cell inputs with our own driver waveform, a straight ramp through two sg13g2_inv_1 recorded at the second one's output, and each Liberty file states it in `normalized_driver_waveform` groups that every input pin names. `aldrift waveform --corner tt` measures it again and writes aldrift/waveforms/tt.csv, and with `--study 12,16,20,24` it also times the arc bench against the number of points per row (reports/driver_points_tt.md). doc/method.rst describes the edge and why it replaced a straight ramp.
+
 `aldrift ring` runs the calculator on the ring of tests/cases/ring/ at every stress time of its profile, at the mean shifts and over 100 seeded Monte Carlo chips followed through every time, and writes reports/ring.csv and build/reports/ring.png. Other rings can be given with --verilog, --sdc, --profile and --top.
 
 tcl/sdf_check.tcl reads such an SDF in OpenSTA, given ALDRIFT_LIBERTY, ALDRIFT_VERILOG, ALDRIFT_TOP, ALDRIFT_SDC and ALDRIFT_SDF in the environment (`sta -no_init -exit tcl/sdf_check.tcl`). tcl/arrivals.tcl takes the same variables and prints OpenSTA's latest rise and fall arrival at every output port.
@@ -42,6 +44,8 @@ tcl/sdf_check.tcl reads such an SDF in OpenSTA, given ALDRIFT_LIBERTY, ALDRIFT_V
 | reports/ring.csv | per stress time, the ring frequency at the mean shifts and its drift in %, the Monte Carlo mean and sigma of 100 chips, the mean and sigma of each chip's drift in %, the number of chips held and those outside the fitted box (`aldrift ring`) |
 | reports/studies.md | the ring against transistor-level ngspice at zero, one, three and ten years, stage by stage, the ring's sigma and each chip's drift against a transistor-level Monte Carlo of the same chips, and the stage spread study (`aldrift verify`) |
 | build/reports/ring.png | ring frequency and each chip's drift, with their one-sigma bands, against stress time |
+| aldrift/waveforms/tt.csv | our driver waveform at tt, per slew and edge the time at each share of the swing (`aldrift waveform`) |
+| reports/driver_points_tt.md | seconds per run and error of the arc bench against the number of driver waveform points (`aldrift waveform --study`) |
 | reports/baseline_tt.json | ngspice time of an earlier tt build, which reports/accuracy.md compares with the current one |
 | libraries/ | committed copies of the fresh and aged tt libraries, compared with the rebuilt ones by signoff |
 
