@@ -23,4 +23,4 @@ $(MODELS):
 	$(MAKE) build
 
 test: setup $(MODELS)
-	$(PYTHON) -m pytest -q -p no:cacheprovider
+	$(PYTHON) -m pytest -q -p no:cacheprovider -n $(JOBS)

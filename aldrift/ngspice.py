@@ -88,11 +88,11 @@ def run(deck_text, folder, count, width, cache_dir, timeout_per_point=60.0, on_p
     Returns (values, seconds, cached). A point whose line is missing, short or
     unparsable is FAILED; the caller decides what a negative measurement means.
     on_point, if given, is called with the number of result lines seen so far.
+    With cache_dir None the deck always runs and its result is not stored.
     """
     key = cache_key(deck_text)
-    cache_dir = Path(cache_dir)
-    cache_file = cache_dir / f"{key}.json"
-    if cache_file.is_file():
+    cache_file = None if cache_dir is None else Path(cache_dir) / f"{key}.json"
+    if cache_file is not None and cache_file.is_file():
         stored = json.loads(cache_file.read_text())
         if stored.get("key") == key and len(stored["values"]) == count:
             values = [tuple(value) if value is not None else FAILED for value in stored["values"]]
@@ -148,10 +148,11 @@ def run(deck_text, folder, count, width, cache_dir, timeout_per_point=60.0, on_p
     values = parse_points(stdout, count, width)
 
     # a session that stopped early is never cached, so that the next build runs it again
-    if returncode == 0 and printed == count:
-        cache_dir.mkdir(parents=True, exist_ok=True)
-        # two workers can run the same deck, so the file appears whole or not at all
-        partial = cache_file.with_suffix(f".{os.getpid()}.part")
+    if cache_file is not None and returncode == 0 and printed == count:
+        cache_file.parent.mkdir(parents=True, exist_ok=True)
+        # Two workers, or two threads of one, can run the same deck, so each writes a file of its
+        # own and moves it into place whole.
+        partial = cache_file.with_suffix(f".{os.getpid()}.{threading.get_ident()}.part")
         partial.write_text(json.dumps({"key": key, "seconds": seconds, "values": values}))
         os.replace(partial, cache_file)
     return values, seconds, False

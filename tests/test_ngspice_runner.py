@@ -1,4 +1,8 @@
+import json
+import os
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -30,6 +34,36 @@ def test_stopped_session_is_not_cached(tmp_path):
     ngspice.run(complete, tmp_path / "run", 2, 4, tmp_path / "cache")
     values, _, cached = ngspice.run(complete, tmp_path / "run", 2, 4, tmp_path / "cache")
     assert cached and values[1] == (5.0, 6.0, 7.0, 8.0)
+
+
+
+def test_without_a_cache_the_deck_always_runs(tmp_path):
+    deck = "* aldrift runner uncached test\n.control\necho POINT 0 1 2 3 4\nquit\n.endc\n.end\n"
+    ngspice.run(deck, tmp_path / "run", 1, 4, tmp_path / "cache")
+    for _ in range(2):
+        values, _, cached = ngspice.run(deck, tmp_path / "run", 1, 4, None)
+        assert not cached and values == [(1.0, 2.0, 3.0, 4.0)]
+    assert len(list((tmp_path / "cache").iterdir())) == 1
+
+
+def test_one_deck_run_at_once_leaves_one_whole_entry(tmp_path, monkeypatch):
+    # two threads of one process, each in its own folder, store the same key, and neither moves
+    # its file into place before both have written theirs
+    deck = "* aldrift runner shared cache test\n.control\necho POINT 0 1 2 3 4\nquit\n.endc\n.end\n"
+    both = threading.Barrier(2, timeout=60)
+    replace = os.replace
+
+    def held(source, target):
+        both.wait()
+        replace(source, target)
+
+    monkeypatch.setattr(os, "replace", held)
+    with ThreadPoolExecutor(2) as pool:
+        results = list(pool.map(lambda number: ngspice.run(deck, tmp_path / f"run{number}", 1, 4, tmp_path / "cache"),
+                                range(2)))
+    assert all(values == [(1.0, 2.0, 3.0, 4.0)] for values, _, _ in results)
+    (entry,) = (tmp_path / "cache").iterdir()
+    assert json.loads(entry.read_text())["values"] == [[1.0, 2.0, 3.0, 4.0]]
 
 
 # time-out

@@ -11,7 +11,7 @@ Both commands install what they need with pip and must be run from the checkout,
 | command | what it does |
 | --- | --- |
 | `make all` | characterises the cells at tt, writes the fresh and aged tt libraries and the aged netlists, and runs the hold-out and drift gates and the ring and spread studies (`aldrift verify`), which write reports/accuracy.md, reports/misses.csv and reports/studies.md |
-| `make test` | runs the tests (pytest), some of which run ngspice |
+| `make test` | runs the tests (pytest) in two processes (pytest-xdist), some of which run ngspice |
 
 `make test` builds first when no tt build is there, because the calculator's tests read the fitted models. `make all JOBS=N` runs N cells at once. Each cell is trained in rounds, one ngspice session per round, and the build prints one line per cell and round (a bar per cell on a terminal) with the points done, the round, the worst validation error and the time. Results are cached under build/cache, keyed by the SHA-256 of each deck, so a second build with the same decks simulates nothing. `make verify` after `signoff run` writes signoff's verdict and kit median into reports/accuracy.md as well.
 
@@ -53,4 +53,4 @@ The locked limits files under signoff/ are copies and must not be edited there.
 
 ## Packages
 
-Python 3.11 with numpy, scipy, scikit-learn, pandas, matplotlib, liberty-parser and pytest from PyPI, ngspice 45, OpenSTA and Yosys. All of them are served, so no substitute is used.
+Python 3.11 with numpy, scipy, scikit-learn, pandas, matplotlib, liberty-parser, pytest and pytest-xdist from PyPI, ngspice 45, OpenSTA and Yosys. All of them are served, so no substitute is used.
