@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 JOBS ?= 2
 
-.PHONY: all setup build verify test
+.PHONY: all setup build verify studies test
 
 all: build verify
 
@@ -21,6 +21,12 @@ MODELS = build/lib/$(CORNER)/summary.json
 
 $(MODELS):
 	$(MAKE) build
+
+# The transistor-level ring Monte Carlo, 100 chips fresh and at ten years, goes into
+# reports/ring_reference.csv, which is committed. aldrift verify runs every tenth chip again and
+# fails when the file is stale, so run this after any change to the ring bench, ageing or kit.
+studies: $(MODELS)
+	aldrift ring-reference --jobs $(JOBS)
 
 test: setup $(MODELS)
 	$(PYTHON) -m pytest -q -p no:cacheprovider -n $(JOBS)

@@ -10,8 +10,8 @@ from concurrent.futures import ProcessPoolExecutor
 from contextlib import ExitStack
 from pathlib import Path
 
-from . import (ageing, calculator, characterise, design, kit, liberty, ngspice, progress, report, ring, ring_bench, sdc,
-               sdf, spread, studies)
+from . import (ageing, calculator, characterise, design, kit, liberty, ngspice, progress, report, ring, ring_bench,
+               ring_reference, sdc, sdf, spread, studies)
 
 SLICE_CELLS = ("sg13g2_nand3_1", "sg13g2_a22oi_1", "sg13g2_o21ai_1", "sg13g2_xnor2_1", "sg13g2_mux2_1")
 
@@ -108,11 +108,20 @@ def verify(args):
     problems = []
     if args.corner == studies.CORNER:
         problems = studies.verify(args.corner, Path(args.build), args.jobs, report.REPORTS,
-                                  " ".join(["aldrift", *args.argv]))
+                                  " ".join(["aldrift", *args.argv]), Path(args.reference))
     else:
         print(f"aldrift verify: the ring and spread studies run at {studies.CORNER} only")
     return report.verify_corner(args.corner, Path(args.build), Path(args.pending), baseline=baseline,
                                 signoff=Path(args.build) / "signoff" / "aldrift" / "report.json", studies=problems)
+
+
+def write_ring_reference(args):
+    subject = studies.read_case(studies.CORNER, Path(args.build), ageing_path=args.ageing)
+    entries, seconds, wall = ring_reference.write(subject, studies.CORNER, Path(args.build), args.jobs, Path(args.out),
+                                                  command=" ".join(["aldrift", *args.argv]))
+    print(f"wrote {args.out}: {len(entries)} ring runs, {seconds:.1f} s of ngspice, {wall:.1f} s on {args.jobs} "
+          "sessions side by side")
+    return 0
 
 
 def write_sdf(args):
@@ -158,7 +167,16 @@ def main(argv=None):
     verify_parser.add_argument("--pending", default="signoff/pending")
     verify_parser.add_argument("--jobs", type=_positive, default=2, help="ngspice sessions side by side in the studies")
     verify_parser.add_argument("--baseline", help="timing of an earlier build, JSON (default reports/baseline_CORNER.json)")
+    verify_parser.add_argument("--reference", default=str(ring_reference.PATH),
+                               help="transistor-level ring Monte Carlo that the ring sigma is held to, CSV")
     verify_parser.set_defaults(handler=verify)
+    reference_parser = sub.add_parser("ring-reference",
+                                      help="the transistor-level ring Monte Carlo that aldrift verify re-runs a tenth of")
+    reference_parser.add_argument("--build", default="build")
+    reference_parser.add_argument("--jobs", type=_positive, default=2, help="ngspice sessions side by side")
+    reference_parser.add_argument("--ageing", default=str(characterise.AGEING), help="ageing file, TOML")
+    reference_parser.add_argument("--out", default=str(ring_reference.PATH))
+    reference_parser.set_defaults(handler=write_ring_reference)
     sdf_parser = sub.add_parser("sdf", help="per-instance aged delays of a design, one SDF per stress time")
     sdf_parser.add_argument("--verilog", required=True, help="gate-level netlist")
     sdf_parser.add_argument("--sdc", required=True)
@@ -186,7 +204,8 @@ def main(argv=None):
         return args.handler(args)
     except (kit.KitError, characterise.CharacterisationError, liberty.LibertyError, ageing.AgeingError,
             calculator.CalculatorError, design.DesignError, sdc.SdcError, sdf.SdfError, ngspice.SimulationError,
-            ring_bench.RingBenchError, spread.SpreadError, studies.StudyError) as error:
+            ring_bench.RingBenchError, ring_reference.RingReferenceError, spread.SpreadError,
+            studies.StudyError) as error:
         print(f"aldrift: {error}", file=sys.stderr)
         return 2
 

@@ -1,5 +1,6 @@
 """Transistor-level ngspice runs of a ring: period per shift sample, and stage figures from waveforms."""
 
+import hashlib
 import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -17,6 +18,13 @@ MEASURED = 5
 STOP_PERIODS = 10
 # allowance per ngspice session for one sample, in seconds per time step
 SECONDS_PER_STEP = 0.01
+# Monte Carlo chips
+CHIP_STEP_S = 10e-12
+# A chip's stop time comes from the ring's stage count alone, so that its deck never depends on the
+# fitted surrogate: STOP_PERIODS periods of a ring whose every edge takes 64 ps, the mean edge of the
+# fresh transistor-level ring (1409 ps over 22 edges). A chip can run 24 % slower than that before
+# its ninth rising crossing falls past the stop and the run fails.
+CHIP_EDGE_S = 64e-12
 # A period or stage sum from waveforms that misses the measured period by more than this means
 # stale or mispaired crossings. The stage delays add up to the period exactly where the input and
 # output thresholds are equal.
@@ -48,6 +56,10 @@ class RingResult:
 
 def stop_time(expected_period):
     return STOP_PERIODS * expected_period
+
+
+def chip_stop_time(ring):
+    return stop_time(2 * len(ring.stages) * CHIP_EDGE_S)
 
 
 # deck
@@ -288,11 +300,15 @@ def _window(values, index, stop_s):
 
 def _session(ring, samples, indices, corner, build, step_s, stop_s, waveforms):
     text = ring_deck(ring, [samples[index] for index in indices], corner, step_s, stop_s, waveforms)
+    return _run_deck(ring, text, indices, corner, build, step_s, stop_s, waveforms)
+
+
+def _run_deck(ring, text, indices, corner, build, step_s, stop_s, waveforms, cached=True):
     key = ngspice.cache_key(text)
     folder = Path(build) / "runs" / corner / f"ring_{key[:16]}"
     # Waveforms live in the run folder, so a waveform run keeps its cache beside them and runs
     # again when a cached result has lost its files.
-    cache = folder if waveforms else Path(build) / "cache"
+    cache = (folder if waveforms else Path(build) / "cache") if cached else None
     files = [folder / f"ring_{number}.data" for number in range(len(indices))]
     if waveforms and not all(path.is_file() for path in files):
         (folder / f"{key}.json").unlink(missing_ok=True)
@@ -343,3 +359,41 @@ def run_ring(ring, samples, corner, build, step_s, stop_s, jobs=1, waveforms=Fal
         if timing is not None:
             timing.append((len(group), seconds, cached))
     return results
+
+
+def chip_deck(ring, sample, corner):
+    """The deck of one Monte Carlo chip, at the chip step and stop time."""
+    return ring_deck(ring, [sample], corner, CHIP_STEP_S, chip_stop_time(ring))
+
+
+def deck_sha256(text):
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def run_chips(ring, samples, corner, build, jobs=1, timing=None):
+    """(deck SHA-256, RingResult) per sample in order, each chip in an ngspice session of its own.
+
+    No result is read from or written to the cache, so every period comes from a run made here.
+    timing, if a list, receives (1, seconds, False) for every chip.
+    """
+    if not samples:
+        raise RingBenchError("no samples to run")
+    subckts = {stage.cell: kit.read_subcircuit(stage.cell) for stage in ring.stages}
+    for index, sample in enumerate(samples):
+        _check_sample(ring, subckts, index, sample)
+    stop_s = chip_stop_time(ring)
+
+    def chip(index):
+        text = chip_deck(ring, samples[index], corner)
+        try:
+            (result,), seconds, _ = _run_deck(ring, text, [index], corner, build, CHIP_STEP_S, stop_s, False,
+                                              cached=False)
+        except ngspice.SimulationError as error:
+            raise RingBenchError(f"sample {index}: {error}") from error
+        return deck_sha256(text), result, seconds
+
+    with ThreadPoolExecutor(max(1, min(int(jobs), len(samples)))) as pool:
+        runs = list(pool.map(chip, range(len(samples))))
+    if timing is not None:
+        timing.extend((1, seconds, False) for _, _, seconds in runs)
+    return [(digest, result) for digest, result, _ in runs]

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ageing, ring_bench, spread
+from . import ageing, ring_bench, ring_reference, spread
 from . import ring as ring_study
 from .spread import Check
 
@@ -27,7 +27,6 @@ RING_SIGMA_PCT = 10.0
 DRIFT_SIGMA_PCT = 30.0
 SPREAD_INSTANCE = "s4"
 MEAN_STEP_S = 2e-12
-MONTE_CARLO_STEP_S = 10e-12
 TIMES = {"fresh": 0.0, **{name: time for name, (process, time) in ageing.AGED_CORNERS.items() if process == "tt"}}
 REPORT = "studies.md"
 
@@ -110,17 +109,11 @@ class SigmaRow:
     check: Check                # relative sigma of the aged frequency
     drift_check: Check          # sigma of each chip's drift in %
     calculator_s: float         # seconds of the surrogate Monte Carlo at both times
-    ngspice_s: float            # seconds of ngspice summed over its sessions
-    wall_s: float               # seconds of the transistor-level Monte Carlo on its jobs
-    jobs: int
+    reference: object           # ring_reference.Comparison, with the time of the sample run again
 
     @property
     def held(self):
         return self.chips.held
-
-
-def _samples(draws, held):
-    return [{name: tuple(values[sample]) for name, values in draws.items()} for sample in held]
 
 
 def frequency_rows(ring, corner, build, jobs):
@@ -141,40 +134,33 @@ def frequency_rows(ring, corner, build, jobs):
     return rows
 
 
-def sigma_row(ring, corner, build, jobs, time=TIMES["tt_aged_10y"]):
-    """The calculator's Monte Carlo against the transistor-level one on the same chips, fresh and aged.
+def sigma_row(ring, corner, build, jobs, reference=ring_reference.PATH):
+    """The calculator's Monte Carlo against the committed transistor-level one on the same chips, fresh and aged.
 
-    The relative sigma of the aged frequency is held to RING_SIGMA_PCT, and the sigma of each
-    chip's drift to DRIFT_SIGMA_PCT.
+    Every chip's deck must still hash to the reference's, and the fixed sample run again here must
+    match its periods. The relative sigma of the aged frequency is then held to RING_SIGMA_PCT, and
+    the sigma of each chip's drift to DRIFT_SIGMA_PCT.
     """
+    comparison = ring_reference.check(ring, corner, build, jobs, reference)
+    fresh_time, time = ring_reference.TIMES
     chips = ring_study.histories(ring)
     started = clock.monotonic()
-    fresh = ring_study.spread(ring, 0.0, chips[0.0])
+    fresh = ring_study.spread(ring, fresh_time, chips[fresh_time])
     aged = ring_study.spread(ring, time, chips[time])
     calculator_s = clock.monotonic() - started
     held = sorted(set(fresh.held) & set(aged.held))
     if len(held) < 2:
         raise StudyError(f"{len(held)} of {aged.samples} chips inside the fitted box both fresh and aged")
-    calculated = {0.0: dict(zip(fresh.held, fresh.frequencies)), time: dict(zip(aged.held, aged.frequencies))}
+    calculated = {fresh_time: dict(zip(fresh.held, fresh.frequencies)), time: dict(zip(aged.held, aged.frequencies))}
+    measured = {when: np.array([1 / comparison.periods[(when, chip)] for chip in held]) for when in (fresh_time, time)}
 
-    timing = []
-    started = clock.monotonic()
-    measured = {}
-    for when in (0.0, time):
-        stop = ring_bench.stop_time(1 / min(calculated[when][sample] for sample in held))
-        results = ring_bench.run_ring(ring, _samples(chips[when], held), corner, build, MONTE_CARLO_STEP_S, stop,
-                                      jobs, timing=timing)
-        measured[when] = np.array([1 / result.period for result in results])
-    wall = clock.monotonic() - started
-
-    sample = Sample(held, np.array([calculated[0.0][chip] for chip in held]),
-                    np.array([calculated[time][chip] for chip in held]), measured[0.0], measured[time])
+    sample = Sample(held, np.array([calculated[fresh_time][chip] for chip in held]),
+                    np.array([calculated[time][chip] for chip in held]), measured[fresh_time], measured[time])
     check = check_ring_sigma(Sample.relative(sample.calculator_aged), Sample.relative(sample.ngspice_aged))
     drift_check = check_drift_sigma(np.std(Sample.drift(sample.calculator_fresh, sample.calculator_aged), ddof=1),
                                     np.std(Sample.drift(sample.ngspice_fresh, sample.ngspice_aged), ddof=1))
     misses = sorted(fresh.misses + aged.misses, key=lambda miss: (miss.sample, miss.instance, miss.device))
-    return SigmaRow(time, aged.samples, misses, sample, check, drift_check, calculator_s,
-                    sum(seconds for _, seconds, _ in timing), wall, jobs)
+    return SigmaRow(time, aged.samples, misses, sample, check, drift_check, calculator_s, comparison)
 
 
 @dataclass
@@ -194,6 +180,7 @@ class Studies:
         if not self.sigma.drift_check.passed:
             found.append(f"ring drift sigma at ten years: {self.sigma.drift_check.value:.4f} % against ngspice's "
                          f"{self.sigma.drift_check.reference:.4f} %, bound {DRIFT_SIGMA_PCT:g} %")
+        found += self.sigma.reference.problems
         for edge, figures in self.stage.edges.items():
             if not figures.against_ngspice.passed:
                 found.append(f"spread {self.stage.instance} {edge}: sigma {figures.against_ngspice.value:.4f} ps "
@@ -204,19 +191,25 @@ class Studies:
         return found
 
 
-def run(corner, build, jobs, case=ring_study.RING_CASE, ageing_path=None):
-    """Every study of a corner: ring frequency, ring sigma and the stage spread."""
+def read_case(corner, build, case=ring_study.RING_CASE, ageing_path=None):
+    """The ring of the studies, refused when its profile lacks a time of the studies."""
     from . import characterise
 
-    started = clock.monotonic()
-    build = Path(build)
     subject = ring_study.read_ring(case["verilog"], case["sdc"], case["profile"], ageing_path or characterise.AGEING,
-                                   corner, build, case.get("top"))
+                                   corner, Path(build), case.get("top"))
     missing = [time for time in TIMES.values() if time not in subject.profile.times]
     if missing:
         raise StudyError(f"the ring profile lacks the stress times {missing}")
+    return subject
+
+
+def run(corner, build, jobs, case=ring_study.RING_CASE, ageing_path=None, reference=ring_reference.PATH):
+    """Every study of a corner: ring frequency, ring sigma and the stage spread."""
+    started = clock.monotonic()
+    build = Path(build)
+    subject = read_case(corner, build, case, ageing_path)
     rows = frequency_rows(subject, corner, build, jobs)
-    sigma = sigma_row(subject, corner, build, jobs)
+    sigma = sigma_row(subject, corner, build, jobs, reference)
     stage = spread.study(subject, SPREAD_INSTANCE, TIMES["tt_aged_10y"], corner, build)
     return Studies(rows, sigma, stage, clock.monotonic() - started)
 
@@ -267,7 +260,8 @@ def report_text(studies, command):
     calculator_drift = Sample.drift(chips.calculator_fresh, chips.calculator_aged)
     ngspice_drift = Sample.drift(chips.ngspice_fresh, chips.ngspice_aged)
     lines += ["", "## Ring sigma", "",
-              f"The Monte Carlo through the calculator and through the transistor-level ring, on the same chips "
+              f"The Monte Carlo through the calculator against the transistor-level ring Monte Carlo of "
+              f"{sigma.reference.path} (written by `make studies`), on the same chips "
               f"fresh and at {sigma.time:.6g} s. {len(sigma.held)} of {sigma.samples} chips lie inside the fitted "
               f"box at both times; outside: {misses}. The relative sigma of the aged frequency is held to "
               f"{RING_SIGMA_PCT:g} % of ngspice's, and the sigma of each chip's drift to {DRIFT_SIGMA_PCT:g} %. "
@@ -284,9 +278,17 @@ def report_text(studies, command):
               f"Relative sigma ratio {sigma.check.value / sigma.check.reference:.3f}, {_verdict(sigma.check)}. "
               f"Drift sigma ratio {sigma.drift_check.value / sigma.drift_check.reference:.3f}, "
               f"{_verdict(sigma.drift_check)}. The calculator's two Monte Carlos took {sigma.calculator_s:.1f} s in "
-              f"one process. The transistor-level ones took {sigma.ngspice_s:.0f} s of ngspice, {sigma.wall_s:.0f} s "
-              f"on {sigma.jobs} sessions side by side, {sigma.ngspice_s / sigma.calculator_s:.0f} times the "
-              "calculator's time."]
+              "one process."]
+    comparison = sigma.reference
+    worst = comparison.worst
+    sampled = sorted({row.reference.chip for row in comparison.rows})
+    lines += ["", f"{comparison.decks - len(comparison.stale)} of {comparison.decks} chip decks hash as in the "
+              f"reference. The chips {', '.join(map(str, sampled))} were run again at both times "
+              f"({len(comparison.rows)} runs, {comparison.ngspice_s:.0f} s of ngspice, {comparison.wall_s:.0f} s on "
+              f"{comparison.jobs} sessions side by side). Their periods differ from the reference by at most "
+              f"{abs(worst.difference) * 1e12:.4f} ps (chip {worst.reference.chip} at {worst.reference.time:.6g} s) "
+              f"against a limit of {ring_reference.PERIOD_TOLERANCE_S * 1e12:g} ps, "
+              f"{'pass' if comparison.passed else 'FAIL'}."]
 
     stage = studies.stage
     lines += ["", "## Stage spread", "",
@@ -314,9 +316,9 @@ def report_text(studies, command):
     return "\n".join(lines)
 
 
-def verify(corner, build, jobs, reports, command):
+def verify(corner, build, jobs, reports, command, reference=ring_reference.PATH):
     """Run the studies of a corner, write their report and return the problems found."""
-    studies = run(corner, build, jobs)
+    studies = run(corner, build, jobs, reference=reference)
     Path(reports).mkdir(parents=True, exist_ok=True)
     (Path(reports) / REPORT).write_text(report_text(studies, command))
     return studies.problems

@@ -294,7 +294,9 @@ The ring of the studies (tests/cases/ring) has eleven stages, six sg13g2_nand3_1
 
 The transistor-level ring is the kit subcircuits with the gate sources of the threshold shift, one instance per stage, the tied pins on the supply nets and the set_load of the tap port as a capacitor. Each instance takes its own shifts, its mean shifts for the frequency check and a sample's draws in the Monte Carlo, changed with ``alter`` between the transients of one ngspice session. The ring is kicked by its initial conditions: every ring net starts from ``.ic`` at the level its driver would hold, except the first stage's input, which starts low whatever the last stage drives. Exactly one stage then starts against its input, and the nets are released at time zero. The period is taken at the first stage's input at the input threshold (50 % of VDD), rising, averaged over five cycles after three settling ones, (t₉ − t₄)/5. The stage delays of a run at mean shifts are read from its waveforms, from each input crossing at 50 % to the output crossing at 50 % that it causes, averaged over the same five cycles. Their sum must equal the period within 0.01 ps, which catches a mispaired crossing.
 
-A run stops at ten times the period that the calculator expects, and a ring that has not reached its ninth rising crossing by then is an error. The runs at mean shifts use a 2 ps step and the Monte Carlo a 10 ps step, each the maximum step of the transient. Against a 0.5 ps step, on the fresh ring, the ring at its ten-year mean shifts and twelve of the ten-year draws, 2 ps moved the period by 0.006 % and a stage delay by at most 0.026 %. At 10 ps every period was 2.4 ps (0.17 %) long, but each draw's deviation from the mean of the draws moved by at most 0.049 ps, 0.6 % of the 8.6 ps sigma of the period. The transistor-level Monte Carlo is therefore used for its sigma only, and its mean is not judged. A 0.25 ps step gave the fresh period within 0.005 ps of the 0.5 ps one.
+A run at the mean shifts stops at ten times the period that the calculator expects. A Monte Carlo chip stops at ten periods of a ring whose every edge takes 64 ps (14.08 ns for the eleven stages), the mean edge of the fresh transistor-level ring, so that its deck depends on the bench, the kit, the ageing file, the profile and its own draws, and never on the fitted surrogate. A ring that has not reached its ninth rising crossing by its stop time is an error. The runs at mean shifts use a 2 ps step and the Monte Carlo a 10 ps step, each the maximum step of the transient. Against a 0.5 ps step, on the fresh ring, the ring at its ten-year mean shifts and twelve of the ten-year draws, 2 ps moved the period by 0.006 % and a stage delay by at most 0.026 %. At 10 ps every period was 2.4 ps (0.17 %) long, but each draw's deviation from the mean of the draws moved by at most 0.049 ps, 0.6 % of the 8.6 ps sigma of the period. The transistor-level Monte Carlo is therefore used for its sigma only, and its mean is not judged. A 0.25 ps step gave the fresh period within 0.005 ps of the 0.5 ps one.
+
+The transistor-level Monte Carlo takes about 7 minutes on 2 cores, so CI does not run it whole. ``make studies`` runs each chip, fresh and at ten years, in an ngspice session of its own, and writes the chip's period with the SHA-256 of its deck to reports/ring_reference.csv, which is committed. ``aldrift verify`` builds all 200 decks again, which needs no simulation, and fails when a hash differs from the file. It then runs chips 0, 10, ..., 90 at both times and fails when a period differs from the file by more than 0.01 ps. The same deck on the same ngspice gives the same period, so the tolerance only covers another machine's rounding. The gate below takes its transistor-level periods from the file.
 
 The calculator's frequency must lie within 10 % of ngspice's at zero, one, three and ten years (the specification's limit), and our own goal is 3 %. The same 100 chips are run through the transistor-level ring fresh and at ten years. The relative sigma (sigma over mean) of the calculator's ten-year frequency must lie within 10 % of ngspice's. The mean is judged by the frequency check, and a mean 8 % high alone would put a sigma in MHz 16 % high, so the sigma is compared relative to its mean. The same chips cancel the 7 % sampling error of a sigma from 100 samples, so we hold it to the 10 % that the specification gives a stage sigma. At ten years that sigma is still mostly the time-zero mismatch, so the sigma of each chip's drift is held as well, within 30 % of ngspice's. A drift is the difference of two runs, each of whose periods moves by up to 0.05 ps at the Monte Carlo's step (6 % of that sigma), and the surrogate's own drift is held to a quarter of the simulated drift. A sigma of zero or of twice the reference misses either bound.
 

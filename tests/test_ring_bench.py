@@ -70,6 +70,16 @@ def test_a_malformed_sample_is_refused(ring_case, change, tmp_path):
         ring_bench.run_ring(ring_case, [fresh(ring_case)] * 2 + [sample], "tt", tmp_path, COARSE_STEP, 14e-9, jobs=3)
 
 
+def test_chips_refuse_an_empty_or_malformed_list(ring_case, tmp_path):
+    with pytest.raises(RingBenchError, match="no samples"):
+        ring_bench.run_chips(ring_case, [], "tt", tmp_path)
+    sample = dict(fresh(ring_case))
+    del sample["s7"]
+    with pytest.raises(RingBenchError, match="sample 1"):
+        ring_bench.run_chips(ring_case, [fresh(ring_case), sample], "tt", tmp_path, jobs=2)
+    assert not (tmp_path / "runs").exists()
+
+
 def test_a_net_name_that_is_not_a_node_is_refused():
     with pytest.raises(RingBenchError, match="not a plain SPICE node"):
         ring_bench._net("bus[3]")

@@ -1,11 +1,12 @@
 """Checks of the ring study, and a ring period by hand on made-up linear cells."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from aldrift import ring, studies
+from aldrift import ring, ring_reference, studies
 from aldrift.calculator import propagate_constants
 from synthetic_cells import LinearModel, build_design, cell_timing, constraints
 
@@ -59,19 +60,24 @@ def test_problems_name_every_failed_check():
     failed = studies.check_frequency(1.2e9, 1e9)
     rows = [studies.FrequencyRow("fresh", 0.0, 1e9, 1e9, passed), studies.FrequencyRow("tt_aged_10y", 1.0, 1.2e9, 1e9, failed)]
     chips = studies.Sample([0, 1], np.ones(2), np.ones(2), np.ones(2), np.ones(2))
+    entry = ring_reference.Entry(3.15576e8, 10, "a" * 64, 1430.0e-12)
+    comparison = ring_reference.Comparison(Path("ring_reference.csv"), 200, [(0.0, 3)],
+                                           [ring_reference.ChipCheck(entry, "a" * 64, 1430.02e-12)])
     sigma = studies.SigmaRow(1.0, 100, [], chips, studies.check_ring_sigma(0.0, 0.0064),
-                             studies.check_drift_sigma(0.2, 0.078), 1.0, 100.0, 50.0, 2)
+                             studies.check_drift_sigma(0.2, 0.078), 1.0, comparison)
     from types import SimpleNamespace
 
     from aldrift import spread
     edge = SimpleNamespace(against_ngspice=spread.check_ngspice(0.7, 0.7), against_linear=spread.check_linear(1.4, 0.7))
     stage = SimpleNamespace(instance="s4", edges={"rise": edge})
     problems = studies.Studies(rows, sigma, stage, 1.0).problems
-    assert len(problems) == 4
+    assert len(problems) == 6
     assert problems[0].startswith("ring frequency at tt_aged_10y: +20.00 %")
     assert problems[1].startswith("ring sigma at ten years: 0.0000 % of the mean against ngspice's 0.6400 %")
     assert problems[2].startswith("ring drift sigma at ten years: 0.2000 % against ngspice's 0.0780 %")
-    assert problems[3].startswith("spread s4 rise: sigma 1.4000 ps against the linearised 0.7000 ps")
+    assert problems[3].startswith("1 of 200 ring chip decks differ from ring_reference.csv (the first is chip 3 at 0 s)")
+    assert problems[4].startswith("ring chip 10 at 3.15576e+08 s ran at 1430.020 ps against 1430.000 ps")
+    assert problems[5].startswith("spread s4 rise: sigma 1.4000 ps against the linearised 0.7000 ps")
 
 
 # a three-stage ring of linear inverters

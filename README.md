@@ -6,14 +6,17 @@ This release holds sg13g2_nand3_1, sg13g2_a22oi_1, sg13g2_o21ai_1, sg13g2_xnor2_
 
 ## Commands
 
-Both commands install what they need with pip and must be run from the checkout, with `PDK_ROOT` pointing at the installed kits.
+The commands must be run from the checkout, with `PDK_ROOT` pointing at the installed kits. `make all` and `make test` install what they need with pip.
 
 | command | what it does |
 | --- | --- |
 | `make all` | characterises the cells at tt, writes the fresh and aged tt libraries and the aged netlists, and runs the hold-out and drift gates and the ring and spread studies (`aldrift verify`), which write reports/accuracy.md, reports/misses.csv and reports/studies.md |
 | `make test` | runs the tests (pytest) in two processes (pytest-xdist), some of which run ngspice |
+| `make studies` | runs the transistor-level ring Monte Carlo, 100 chips fresh and at ten years, and writes reports/ring_reference.csv (`aldrift ring-reference`) |
 
-`make test` builds first when no tt build is there, because the calculator's tests read the fitted models. `make all JOBS=N` runs N cells at once. Each cell is trained in rounds, one ngspice session per round, and the build prints one line per cell and round (a bar per cell on a terminal) with the points done, the round, the worst validation error and the time. Results are cached under build/cache, keyed by the SHA-256 of each deck, so a second build with the same decks simulates nothing. `make verify` after `signoff run` writes signoff's verdict and kit median into reports/accuracy.md as well.
+`make test` and `make studies` build first when no tt build is there, because they read the fitted library. `make all JOBS=N` runs N cells at once. Each cell is trained in rounds, one ngspice session per round, and the build prints one line per cell and round (a bar per cell on a terminal) with the points done, the round, the worst validation error and the time. Results are cached under build/cache, keyed by the SHA-256 of each deck, so a second build with the same decks simulates nothing. `make verify` after `signoff run` writes signoff's verdict and kit median into reports/accuracy.md as well.
+
+The ring sigma gate of `aldrift verify` compares the calculator's 100 Monte Carlo chips with reports/ring_reference.csv rather than running all 200 transistor-level rings, which take about 7 minutes on 2 cores. `make studies` writes that file and is run by hand whenever the ring bench, the ageing file, the ring's profile or the kit changes, and the file is committed with that change. `aldrift verify` builds every chip's deck again and fails when a deck's SHA-256 differs from the file. It then runs chips 0, 10, ..., 90 at both times (20 runs, under a minute on 2 cores) and fails when a period moves by more than 0.01 ps, so a stale reference fails CI and is never judged against.
 
 After a build, `aldrift sdf --verilog V --sdc S --profile P` writes one SDF per stress time of the profile under build/sdf/, for example with the test design of tests/cases/design/:
 
@@ -40,7 +43,8 @@ tcl/sdf_check.tcl reads such an SDF in OpenSTA, given ALDRIFT_LIBERTY, ALDRIFT_V
 | reports/accuracy.md | point counts, rounds, seeds, run times, the worst hold-out error of every arc and table, and the worst drift error of every arc and timing group |
 | reports/misses.csv | arcs whose worst hold-out error is over the limit, with that error |
 | reports/ring.csv | per stress time, the ring frequency at the mean shifts and its drift in %, the Monte Carlo mean and sigma of 100 chips, the mean and sigma of each chip's drift in %, the number of chips held and those outside the fitted box (`aldrift ring`) |
-| reports/studies.md | the ring against transistor-level ngspice at zero, one, three and ten years, stage by stage, the ring's sigma and each chip's drift against a transistor-level Monte Carlo of the same chips, and the stage spread study (`aldrift verify`) |
+| reports/studies.md | the ring against transistor-level ngspice at zero, one, three and ten years, stage by stage, the ring's sigma and each chip's drift against reports/ring_reference.csv, the re-run sample of that file, and the stage spread study (`aldrift verify`) |
+| reports/ring_reference.csv | per chip and time (0 and 3.15576e8 s), the SHA-256 of the chip's own ring deck and its transistor-level period, written by `make studies` |
 | build/reports/ring.png | ring frequency and each chip's drift, with their one-sigma bands, against stress time |
 | reports/baseline_tt.json | ngspice time of an earlier tt build, which reports/accuracy.md compares with the current one |
 | libraries/ | committed copies of the fresh and aged tt libraries, compared with the rebuilt ones by signoff |
