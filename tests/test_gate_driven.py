@@ -28,8 +28,6 @@ MEASURES = ("u0_rise", "u0_fall", "n_slew_rise", "n_slew_fall", "path_rise", "pa
 
 STAGE_PCT, STAGE_FLOOR_PS = 5.0, 2.0
 PATH_PCT = 10.0
-# the size of the row 48 miss as measured on fan1, with room either side
-MISS_BAND_PCT = {"rise": (-12.0, -3.0), "fall": (-20.0, -5.0)}
 
 
 class _AtTemplate(Template):
@@ -59,11 +57,6 @@ def worst_edge(rows):
 def describe(rows):
     return "; ".join(f"{edge} {value:.2f} ps against {reference:.2f} ps ({error:+.2f} %)"
                      for edge, (value, reference, error, _) in rows.items())
-
-
-def in_band(error_pct, band):
-    low, high = band
-    return low <= error_pct <= high
 
 
 # ngspice
@@ -167,28 +160,45 @@ def test_fan4_driver_and_path(figures):
     assert path[worst_edge(path)][3] <= 1, f"fan4 a->y1: {describe(path)}"
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "design review row 48: the arc bench drives nand3_1 A with a linear ramp, and the gate-driven "
-    "stage in fan1 is slower, 44.90 and 66.56 ps against ngspice's 47.91 and 75.18 ps (-6.3 % rise, -11.5 % fall)"))
 def test_fan1_gate_driven_stage(figures):
+    # design review row 48: on the straight ramp this stage was -6.3 % rising and -11.5 % falling
     calc, spice = figures["fan1"]
     stage = scored(pair(calc, "u1"), pair(spice, "u1"), STAGE_PCT, STAGE_FLOOR_PS)
     assert stage[worst_edge(stage)][3] <= 1, f"fan1 u1: {describe(stage)}"
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "u0 of fan1 into one nand3_1 A pin with Liberty loads: rise 67.34 ps against ngspice's 63.90 ps (+5.4 %)"))
+    "u0 of fan1 into one nand3_1 A pin with Liberty loads: rise 71.15 ps against ngspice's 67.35 ps (+5.6 %)"))
 def test_fan1_driver(figures):
     calc, spice = figures["fan1"]
     driver = scored(pair(calc, "u0"), pair(spice, "u0"), STAGE_PCT, STAGE_FLOOR_PS)
     assert driver[worst_edge(driver)][3] <= 1, f"fan1 u0: {describe(driver)}"
 
 
-def test_fan1_miss_keeps_its_size(figures):
-    calc, spice = figures["fan1"]
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "u1 of fan4 behind a net whose slew the calculator takes 11 to 20 % short: 64.03 and 90.29 ps against "
+    "ngspice's 68.62 and 95.82 ps (-6.7 % rise, -5.8 % fall)"))
+def test_fan4_gate_driven_stage(figures):
+    calc, spice = figures["fan4"]
     stage = scored(pair(calc, "u1"), pair(spice, "u1"), STAGE_PCT, STAGE_FLOOR_PS)
-    for edge, band in MISS_BAND_PCT.items():
-        assert in_band(stage[edge][2], band), f"fan1 u1 {edge} error left {band} %: {describe(stage)}"
+    assert stage[worst_edge(stage)][3] <= 1, f"fan4 u1: {describe(stage)}"
+
+
+# net slews, held to a stage's own limit
+def test_fan1_net_slew(figures):
+    calc, spice = figures["fan1"]
+    slew = scored(pair(calc, "n_slew"), pair(spice, "n_slew"), STAGE_PCT, STAGE_FLOOR_PS)
+    assert slew[worst_edge(slew)][3] <= 1, f"fan1 n: {describe(slew)}"
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "the net n of fan4 into four nand3_1 A pins: the calculator's slew is 90.72 and 95.45 ps against "
+    "ngspice's 102.47 and 119.66 ps (-11.5 % rise, -20.2 % fall), since a lumped Liberty load carries "
+    "none of the receivers' Miller charge"))
+def test_fan4_net_slew(figures):
+    calc, spice = figures["fan4"]
+    slew = scored(pair(calc, "n_slew"), pair(spice, "n_slew"), STAGE_PCT, STAGE_FLOOR_PS)
+    assert slew[worst_edge(slew)][3] <= 1, f"fan4 n: {describe(slew)}"
 
 
 # scoring checks
@@ -210,12 +220,6 @@ def test_worst_edge_in_both_orders():
     reference = {"rise": 100.0, "fall": 100.0}
     assert worst_edge(scored({"rise": 104.0, "fall": 92.0}, reference, 5, 2)) == "fall"
     assert worst_edge(scored({"rise": 92.0, "fall": 104.0}, reference, 5, 2)) == "rise"
-
-
-def test_miss_band_edges():
-    assert in_band(-5.0, (-20.0, -5.0)) and in_band(-20.0, (-20.0, -5.0))
-    assert not in_band(-4.99, (-20.0, -5.0))
-    assert not in_band(-20.01, (-20.0, -5.0))
 
 
 @pytest.mark.parametrize("calculated_values, simulated_values", [
