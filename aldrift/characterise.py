@@ -18,7 +18,7 @@ PROFILE = Path("tests/cases/library_profile.toml")
 # An arc stops training once its worst validation score (a point against its limit, a pair's
 # drift against its bound) is at most half, or at the cap of training and validation points.
 STOP_SHARE = 0.5
-CAP_POINTS = 600
+CAP_POINTS = 700
 
 
 class CharacterisationError(Exception):

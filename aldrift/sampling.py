@@ -13,8 +13,8 @@ VALID_SEED = 57119
 NEAR_SEED = 83621
 # The hold-out seeds were drawn after the counts and sets below had been chosen. Those choices
 # were made while reading the misses of an earlier hold-out (seeds 61843 and 74219).
-HOLDOUT_SEED = 70919
-AGED_SEED = 88463
+HOLDOUT_SEED = 40127
+AGED_SEED = 93241
 SEED_COUNT = 60
 FACE_SEED = 36607
 FACE_COUNT = 30
@@ -23,7 +23,7 @@ SLOW_COUNT = 40
 VALID_COUNT = 40
 VALID_SLOW_COUNT = 15
 # validation pairs: points at each written aged state, each with a fresh twin
-VALID_PAIRS = 2
+VALID_PAIRS = 3
 HOLDOUT_COUNT = 40
 AGED_HOLDOUT_COUNT = 4
 # the validation points whose error uses most of its limit, each with a few points near it

@@ -76,6 +76,7 @@ class FrequencyRow:
     ngspice: float             # Hz
     check: Check
     stages: list = field(default_factory=list)   # (stage, calculator (rise, fall) ns, ngspice StageFigures)
+    slews: list = field(default_factory=list)    # calculator (rise, fall) ns on each stage's output net
 
     @property
     def error_pct(self):
@@ -130,7 +131,9 @@ def frequency_rows(ring, corner, build, jobs):
     for (label, (time, state, period)), result in zip(calculated.items(), results):
         frequency, reference = 1e9 / period, 1 / result.period
         stages = list(zip(ring.stages, ring_study.stage_delays(ring, state), result.stages))
-        rows.append(FrequencyRow(label, time, frequency, reference, check_frequency(frequency, reference), stages))
+        slews = [(state.slews[stage.output]["rise"], state.slews[stage.output]["fall"]) for stage in ring.stages]
+        rows.append(FrequencyRow(label, time, frequency, reference, check_frequency(frequency, reference), stages,
+                                 slews))
     return rows
 
 
@@ -252,6 +255,16 @@ def report_text(studies, command):
                      f"{calculated[1] * 1e3:.2f} | {measured.fall_delay * 1e12:.2f} | "
                      f"{calculated_aged[0] * 1e3:.2f} | {measured_aged.rise_delay * 1e12:.2f} | "
                      f"{calculated_aged[1] * 1e3:.2f} | {measured_aged.fall_delay * 1e12:.2f} |")
+
+    lines += ["", "Fresh net slews in ps, 20 to 80 %, on each stage's output net, the calculator's against ngspice's "
+              "(not judged):", "",
+              "| net | rise calculator | rise ngspice | error % | fall calculator | fall ngspice | error % |",
+              "| --- | --- | --- | --- | --- | --- | --- |"]
+    for (stage, _, measured), (rise, fall) in zip(fresh.stages, fresh.slews):
+        errors = [(value * 1e-9 / reference - 1) * 100
+                  for value, reference in ((rise, measured.rise_slew), (fall, measured.fall_slew))]
+        lines.append(f"| {stage.output} | {rise * 1e3:.2f} | {measured.rise_slew * 1e12:.2f} | {errors[0]:+.2f} | "
+                     f"{fall * 1e3:.2f} | {measured.fall_slew * 1e12:.2f} | {errors[1]:+.2f} |")
 
     sigma = studies.sigma
     chips = sigma.chips

@@ -301,9 +301,11 @@ Each arc is trained in rounds, and all arcs of a cell that are still training sh
      - 40
      - seed
 
-Every round fits each arc that is still training and scores a validation set of its own seed (a new seed for every arc and round): 25 hypercube points over the box, 15 in the slow box, and 2 points of slew and load at each aged state, each with a fresh twin at the same slew and load. The score of a point is its worst error over the four targets as a share of its limit, 5 % of the magnitude of the measured value or 2 ps, whichever is larger. The score of a pair is its worst drift error (aged minus fresh) as a share of the drift bound below. An arc stops when the worst score of a round is at most half its limit. Otherwise 4 points are drawn around each of its 5 worst validation points, from a normal distribution of 0.1 in the unit cube, 4 more pairs around the pair with the worst drift where that is over half its bound, and the validation set joins training for the next round. Without the pairs no round ever aimed at the drift, and sg13g2_o21ai_1 B1 (A1=1, A2=1) stopped in round 1 at 0.38 of its limit with a drift 0.37 ps off at a point where ngspice drifted 0.014 ps (design review row 39). The predictive spread of the model plays no part, because with the kernel held it does not depend on the measured values (design review row 17).
+Every round fits each arc that is still training and scores a validation set of its own seed (a new seed for every arc and round): 25 hypercube points over the box, 15 in the slow box, and 3 points of slew and load at each aged state, each with a fresh twin at the same slew and load. The score of a point is its worst error over the four targets as a share of its limit, 5 % of the magnitude of the measured value or 2 ps, whichever is larger. The score of a pair is its worst drift error (aged minus fresh) as a share of the drift bound below. An arc stops when the worst score of a round is at most half its limit. Otherwise 4 points are drawn around each of its 5 worst validation points, from a normal distribution of 0.1 in the unit cube, 4 more pairs around the pair with the worst drift where that is over half its bound, and the validation set joins training for the next round. Without the pairs no round ever aimed at the drift, and sg13g2_o21ai_1 B1 (A1=1, A2=1) stopped in round 1 at 0.38 of its limit with a drift 0.37 ps off at a point where ngspice drifted 0.014 ps (design review row 39). The predictive spread of the model plays no part, because with the kernel held it does not depend on the measured values (design review row 17).
 
-An arc also stops when its next round would take it past 600 training and validation points, which allows it four rounds. An arc that stops there with its worst validation point over the limit is left out of the library and stands on signoff/pending with that error. The cap bounds the build time. At 0.147 s a point, an arc of sg13g2_a22oi_1 at the cap with its 72 hold-out points costs about 100 s of ngspice, so its 12 arcs would hold one of two workers for 20 minutes, where the goal for the whole tt build is 15.
+An arc also stops when its next round would take it past 700 training and validation points, which allows it five rounds. An arc that stops there with its worst validation point over the limit is left out of the library and stands on signoff/pending with that error. The cap bounds the build time. At 0.2 s a point, an arc of sg13g2_a22oi_1 at the cap with its 72 hold-out points costs about 150 s of ngspice, so its 12 arcs would hold one of two workers for 30 minutes, where the goal for the whole tt build is 15.
+
+The cap was 600 points, with 2 validation pairs at each aged state, until the rebuild on the driver waveform. With those, sg13g2_mux2_1 A0 with A1 low and S low stopped at the cap at 1.03 of its limit, and A0 with A1 high and S low met its rounds but missed the drift bound at a hold-out pair (cell_rise drift 0.492 ps off against 0.445 ps). Both were read on the hold-out of seeds 70919 and 88463, so that hold-out has now informed a choice, and the hold-out moved to new seeds (below).
 
 The aged corners share a direction in the shift space (every PMOS at one shift and every NMOS at another, growing with time), so the full grid at ten years and the sparser grids at one and three years hold the drift between grid lines. With only the four slew and load corners at each aged state, the surrogate's drift missed the simulated one by up to 5.8 ps at 2.34 ns and 197 fF on sg13g2_nand3_1 A, where a quarter of the drift or 0.1 % of the value allowed 1.1 ps (design review row 35).
 
@@ -313,7 +315,7 @@ Each of the four targets (cell_rise, cell_fall, rise_transition, fall_transition
 
 The face of zero load has points of its own because a bare output gives the smallest values beside the tightest limit, and a Gaussian process is weakest at the edge of its box. Added to the training of a finished build, 30 such points took sg13g2_nand3_1 A fall_transition from 1.06 to 0.81 of its limit on the hold-out, and sg13g2_a22oi_1 B2 cell_fall (A1=1, A2=0, B1=1) from 1.09 to 0.59. The slow box has points of its own in round 0 and in every validation set because that corner needs the finest fit. There the delay is a few per cent of the crossing time, so a 5 % error in delay is a fraction of a per cent of what the model fits. On sg13g2_a22oi_1 B2 with A1=1, A2=0 and B1=1, at 1.47 ns into 0.04 fF and shifts near the box edges, cell_fall is 39.3 ps against a crossing time of 1.26 ns, and a run with 20 seed and 10 validation points there per round missed it by 7.4 ps.
 
-The hold-out of each arc is drawn apart and never reaches a round or a fit: 40 hypercube points, 8 fresh points between grid lines (the diagonal of interval midpoints and the far corners, so the last interval of both axes is included), and 4 points of slew and load at each aged state, each with a fresh twin at the same slew and load. It runs in a session of its own after the last round, so that its seeds do not change the training decks. The counts and sets above were chosen while reading the misses of an earlier hold-out (seeds 61843 and 74219), and the design review table names the points that decided them. The hold-out of the build is therefore drawn from seeds that were picked after those choices (70919 plus the arc number, and 88463 for the aged points), and nothing was changed after its results were read.
+The hold-out of each arc is drawn apart and never reaches a round or a fit: 40 hypercube points, 8 fresh points between grid lines (the diagonal of interval midpoints and the far corners, so the last interval of both axes is included), and 4 points of slew and load at each aged state, each with a fresh twin at the same slew and load. It runs in a session of its own after the last round, so that its seeds do not change the training decks. The counts and sets above were chosen while reading the misses of an earlier hold-out (seeds 61843 and 74219), and the design review table names the points that decided them. The hold-out was then drawn from seeds 70919 (plus the arc number) and 88463 (the aged points), until their results decided the cap and the validation pairs above. The hold-out of the build is now drawn from seeds picked after that (40127 plus the arc number, and 93241 for the aged points), and nothing has been changed after its results were read.
 
 Ageing
 ------
