@@ -44,6 +44,7 @@ class RingResult:
     period: float            # s
     window: tuple            # s, the 4th and 9th rising crossings that bound the measured cycles
     stages: tuple = ()       # StageFigures in ring order, from a waveform run only
+    waveforms: Path = None   # the ring nets' wrdata file, from a waveform run only
 
 
 def stop_time(expected_period):
@@ -306,8 +307,9 @@ def _session(ring, samples, indices, corner, build, step_s, stop_s, waveforms):
     for number, index in enumerate(indices):
         window = _window(values[number], index, stop_s)
         period = (window[1] - window[0]) / MEASURED
-        stages = ()
+        stages, recorded = (), None
         if waveforms:
+            recorded = files[number]
             name = f"sample {index}"
             time, waves = read_waveforms(files[number], nets)
             tap = crossings(time, waves[ring.stages[0].input], levels["input"], True)
@@ -319,7 +321,7 @@ def _session(ring, samples, indices, corner, build, step_s, stop_s, waveforms):
             if levels["input"] == levels["output"] and abs(total - period) > CONSISTENCY:
                 raise RingBenchError(f"{name}: the stage delays add up to {total:.6g} s, "
                                      f"not the period {period:.6g} s")
-        results.append(RingResult(period, window, stages))
+        results.append(RingResult(period, window, stages, recorded))
     return results, seconds, cached
 
 

@@ -407,6 +407,53 @@ A run stops at ten times the period that the calculator expects, and a ring that
 
 The calculator's frequency must lie within 10 % of ngspice's at zero, one, three and ten years (the specification's limit), and our own goal is 3 %. The same 100 chips are run through the transistor-level ring fresh and at ten years. The relative sigma (sigma over mean) of the calculator's ten-year frequency must lie within 10 % of ngspice's. The mean is judged by the frequency check, and a mean 8 % high alone would put a sigma in MHz 16 % high, so the sigma is compared relative to its mean. The same chips cancel the 7 % sampling error of a sigma from 100 samples, so we hold it to the 10 % that the specification gives a stage sigma. At ten years that sigma is still mostly the time-zero mismatch, so the sigma of each chip's drift is held as well, within 30 % of ngspice's. A drift is the difference of two runs, each of whose periods moves by up to 0.05 ps at the Monte Carlo's step (6 % of that sigma), and the surrogate's own drift is held to a quarter of the simulated drift. A sigma of zero or of twice the reference misses either bound.
 
-The calculator's ring runs about 8 % fast against the transistor-level ring, and the stage table of reports/studies.md shows where. Every stage is faster on both edges, and the falling edges of the nand3_1 stages most (62.7 against 69.7 ps). In the two-stage case fan1 of tests/cases/fanout, nand3_1 A driven by a22oi_1 falls in 66.6 ps in the calculator against 75.2 ps in ngspice (tests/test_gate_driven.py). The arc bench drives each input with a linear ramp, while a gate drives it with a waveform that the receiving stage's own Miller charge bends back after its 50 % point. The receiver is then slower than at a ramp of the same 20 to 80 % slew. The hold-out cannot see this, because it uses the same ramps. A pin load that adds the receiver's whole Miller charge brings the ring to 2 % slow, but it makes a driver into four such pins 22 % slow (design review rows 47 and 48), so the loads stay the Liberty's. The 3 % goal is therefore missed and stands on signoff/pending.
+With the straight ramp the calculator's ring ran about 8 % fast against the transistor-level ring. With our driver waveform its fresh period is 1429.25 ps against the ring's 1409.36 ps, 1.41 % slow. ``aldrift.ring_split`` takes that remainder apart for every stage and output edge of the fresh ring at tt, with every shift at zero. Each column below is one stage delay from 50 % to 50 %, and each part is the difference of two neighbouring columns, so the parts add up to D − A exactly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - stage delay
+   * - A
+     - the calculator at its own settled slews
+   * - S
+     - the surrogate at the ring's input slew (the previous stage's 20 to 80 % slew in the ring) and the calculator's load
+   * - B
+     - the arc bench, the deck that the build runs, at that slew and load
+   * - C1
+     - a lone deck of the stage from its operating point, driven from an ideal source by the ring's own recorded input edge, into the calculator's load
+   * - C2
+     - the same into the ring's next stage, whose side inputs are tied as in the ring and whose output carries the calculator's load of that net, with the tap's 2 fF where the ring has it
+   * - D
+     - the transistor-level ring over its five measured cycles
+
+The parts are slew (S − A), fit (B − S), edge shape (C1 − B), load (C2 − C1) and history (D − C2). The recorded edge is the middle measured cycle of a ring run at the 2 ps step, from halfway between the input's previous opposite crossing and this one to halfway towards the next, resampled every 0.5 ps. A ring at 0.5 ps played back every 0.25 ps moved no column by more than 0.02 ps. The lone deck driven by our driver waveform meets the arc bench within 0.009 ps in delay and 0.026 ps in slew at two slews on each edge of s1, s4 and s10, so the edge shape part holds no difference between the two decks, and tests/test_ring_split.py holds s4 to 0.02 ps. C2 with the input's previous cycle played first comes within 0.015 ps of D at every stage and edge, which shows that D − C2 is the charge left by the previous cycle and nothing else.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - summed over the ring, ps
+     - share of the ring's period
+   * - slew
+     - +29.09
+     - +2.06 %
+   * - fit
+     - +1.03
+     - +0.07 %
+   * - edge shape
+     - −2.19
+     - −0.16 %
+   * - load
+     - −23.99
+     - −1.70 %
+   * - history
+     - −23.83
+     - −1.69 %
+   * - D − A
+     - −19.88
+     - −1.41 %
+
+The 1.41 % is the small difference of larger parts. The calculator's net slews are 2.6 to 11.6 % shorter than the ring's (tap falling is the worst), which makes its stages 29 ps fast in all. The Liberty pin capacitance and the operating-point start each make them about 24 ps slow. The real next stage gives less delay than a capacitor of its pin capacitance on most edges (up to 2.8 ps on the falling nand3_1 stages into a22oi_1 A1), and about the same on the rising a22oi_1 stages into nand3_1 A. On 17 of the 22 edges it also gives a longer output slew, because most of the receiver's Miller charge arrives after the driver's 50 % point. A pin load that counts the whole Miller charge is therefore no cure (design review rows 47 and 48). The history part lies in the rising a22oi_1 stages alone, 4.7 to 4.9 ps each. The PMOS mid node net3 of such a stage sits at 0.45 V 100 ps before A1 falls in the ring, where the operating point leaves it at 0.19 V, so XP0 has less charge to supply. The nand3_1 stages are driven on A, whose device sits next to Y, while B and C hold the rest of the NMOS stack at VSS, so their history part is at most 0.07 ps. The edge shape moves a single edge by up to 2.2 ps (s1 falling), with opposite signs on the two edges of each cell, and sums to −2.19 ps over the ring. The surrogate meets the arc bench within 0.2 ps everywhere.
 
 The spread study takes ring stage s4 (nand3_1, fed by a22oi_1 s3 and driving a22oi_1 s5) at ten years, at the input slew and load that the calculator's ring gives it at the mean shifts, each output edge apart. The surrogate's delay sigma over the ring's draws of s4 is compared with the same draws in the arc bench, so the conditions are those of the arc bench above. It must lie within 1 ps or 10 % of the ngspice sigma, whichever is larger (the specification's limit). In reports/studies.md the stage sigma is 0.97 ps on the rising edge and 1.48 ps on the falling one, so the 1 ps floor is the larger bound on both, and on the rising edge this check alone would pass a sigma of zero or of twice the true one. The second check holds the surrogate's sigma within 30 % of the linearised √Σ(∂d/∂ΔVth_i)²·Var(ΔVth_i), with each device's slope from two arc bench runs at its mean shift plus and minus the standard deviation of its draws, every other device at its mean, and the variance from the same draws. A sigma from 100 samples carries about 7 % sampling error of its own.

@@ -171,6 +171,7 @@ def test_fresh_and_aged_rings_at_a_coarse_step(ring_case, tmp_path):
     assert 1.005 < aged_result.period / fresh_result.period < 1.05
     total = sum(figure.rise_delay + figure.fall_delay for figure in fresh_result.stages)
     assert total == pytest.approx(fresh_result.period, abs=0.01e-12)
+    assert fresh_result.waveforms.is_file() and fresh_result.waveforms != aged_result.waveforms
 
     # the stop time a little past and a little short of the 9th rising crossing
     last = fresh_result.window[1]
