@@ -25,8 +25,10 @@ $(MODELS):
 # The transistor-level ring Monte Carlo, 100 chips fresh and at ten years, goes into
 # reports/ring_reference.csv, which is committed. aldrift verify runs every tenth chip again and
 # fails when the file is stale, so run this after any change to the ring bench, ageing or kit.
+# The fresh ring's error split by stage goes into reports/ring_split.md, a report only.
 studies: $(MODELS)
 	aldrift ring-reference --jobs $(JOBS)
+	aldrift ring-split --jobs $(JOBS)
 
 test: setup $(MODELS)
 	$(PYTHON) -m pytest -q -p no:cacheprovider -n $(JOBS)

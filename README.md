@@ -12,7 +12,7 @@ The commands must be run from the checkout, with `PDK_ROOT` pointing at the inst
 | --- | --- |
 | `make all` | characterises the cells at tt, writes the fresh and aged tt libraries and the aged netlists, and runs the hold-out and drift gates and the ring and spread studies (`aldrift verify`), which write reports/accuracy.md, reports/misses.csv and reports/studies.md |
 | `make test` | runs the tests (pytest) in two processes (pytest-xdist), some of which run ngspice |
-| `make studies` | runs the transistor-level ring Monte Carlo, 100 chips fresh and at ten years, and writes reports/ring_reference.csv (`aldrift ring-reference`) |
+| `make studies` | runs the transistor-level ring Monte Carlo, 100 chips fresh and at ten years, and writes reports/ring_reference.csv (`aldrift ring-reference`), then splits the fresh ring's error against ngspice stage by stage into reports/ring_split.md (`aldrift ring-split`) |
 
 `make test` and `make studies` build first when no tt build is there, because they read the fitted library. `make all JOBS=N` runs N cells at once. Each cell is trained in rounds, one ngspice session per round, and the build prints one line per cell and round (a bar per cell on a terminal) with the points done, the round, the worst validation error and the time. Results are cached under build/cache, keyed by the SHA-256 of each deck, so a second build with the same decks simulates nothing. `make verify` after `signoff run` writes signoff's verdict and kit median into reports/accuracy.md as well.
 
@@ -50,6 +50,7 @@ tcl/sdf_check.tcl reads such an SDF in OpenSTA, given ALDRIFT_LIBERTY, ALDRIFT_V
 | build/reports/ring.png | ring frequency and each chip's drift, with their one-sigma bands, against stress time |
 | aldrift/waveforms/tt.csv | our driver waveform at tt, per slew and edge the time at each share of the swing (`aldrift waveform`) |
 | reports/driver_points_tt.md | seconds per run and error of the arc bench against the number of driver waveform points (`aldrift waveform --study`) |
+| reports/ring_split.md | the fresh ring's stage delays from the calculator, the surrogate, the arc bench, the ring's own edge played back into a capacitor and into the next stage, and the ring itself, with the parts (slew, fit, edge shape, load, history) that add up to the ring's error (`aldrift ring-split`) |
 | reports/baseline_tt.json | ngspice time of an earlier tt build, which reports/accuracy.md compares with the current one |
 | libraries/ | committed copies of the fresh and aged tt libraries, compared with the rebuilt ones by signoff |
 
