@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. Each finding below is a failing case that was shown against the kit files or a small run, with the change it made to the design and the test or run that covers it. Rows 12 to 15 come from a second reading of the plan and had not been simulated when they were entered. Rows 16 to 19 come from the review of the plan's changes after the first slice. Rows 20 to 23 come from a check of the first slice's library and surrogates against separate decks on points of new seeds (624 fresh table points and 120 aged points), and from a mutation score of the tests. Row 24 comes from the aged corners, whose drift is smaller than the limit that they are signed off to. Row 25 comes from the check of the ideal edge's ramp, and rows 26 to 30 from a review of the calculator as built by a reviewer who had no part in it, each shown on made-up cells or in OpenSTA. Rows 31 to 34 come from a review of the plan for training in rounds and the drift gate by a reviewer who had no part in it, who ran short ngspice cases with the project's deck and fit. Rows 35 to 37 come from the first builds with rounds, and rows 38 to 42 from a review of the rounds and the drift gate as built by a reviewer who had no part in them, each shown with a run of the project's code (a made-up simulator in place of ngspice for rows 40 and 42). Rows 43 to 46 come from the two-stage cells sg13g2_xnor2_1 and sg13g2_mux2_1: rows 43 to 45 from a review of their plan by a reviewer who had no part in it, who ran the project's arc bench in ngspice and OpenSTA on the kit's Liberty, and row 46 from the stack rule's own test. That reviewer found no fault in the stack rule on any arc (+50 mV on a stack device slowed its edge by at least 0.445 ps on xnor2_1 at nine points and moved it by −0.010 ps at worst on mux2_1), in the internal net probabilities, in the sense check, or in OpenSTA's reading of mux2_1's COND text. Rows 47 to 52 come from a review of the ring and spread studies as built, by a reviewer who had no part in them, who ran the project's calculator and transistor-level ngspice of the ring, of its Monte Carlo and of two small gate-driven designs. That reviewer found no fault in the start-up kick and the three settling cycles (cycles 2 to 29 of the fresh ring within 0.005 ps), in the 10 ps step of the Monte Carlo (each draw's deviation within 0.048 ps of a 2 ps run), in the period rule on a four-stage ring with a positive unate mux2_1 stage (−2.52 %), in the fitted-box check or in the draw order. Rows 53 to 57 come from a review of the plan for the driver waveform, the committed corners and the CI budget, by a reviewer who had no part in it, who read signoff's and OpenSTA's handling of driver waveforms and worked cases through them without running a simulation. That reviewer found no fault in leaving out signoff's ``[models] waveform`` key, in the ideal edge (signoff never simulates a slew of 0) or in the ring reference's hash. A row whose part is not built yet says so, and that part stands on signoff/pending.
+The plan was reviewed before any design work by reviewers who had no part in it. Each finding below is a failing case that was shown against the kit files or a small run, with the change it made to the design and the test or run that covers it. Rows 12 to 15 come from a second reading of the plan and had not been simulated when they were entered. Rows 16 to 19 come from the review of the plan's changes after the first slice. Rows 20 to 23 come from a check of the first slice's library and surrogates against separate decks on points of new seeds (624 fresh table points and 120 aged points), and from a mutation score of the tests. Row 24 comes from the aged corners, whose drift is smaller than the limit that they are signed off to. Row 25 comes from the check of the ideal edge's ramp, and rows 26 to 30 from a review of the calculator as built by a reviewer who had no part in it, each shown on made-up cells or in OpenSTA. Rows 31 to 34 come from a review of the plan for training in rounds and the drift gate by a reviewer who had no part in it, who ran short ngspice cases with the project's deck and fit. Rows 35 to 37 come from the first builds with rounds, and rows 38 to 42 from a review of the rounds and the drift gate as built by a reviewer who had no part in them, each shown with a run of the project's code (a made-up simulator in place of ngspice for rows 40 and 42). Rows 43 to 46 come from the two-stage cells sg13g2_xnor2_1 and sg13g2_mux2_1: rows 43 to 45 from a review of their plan by a reviewer who had no part in it, who ran the project's arc bench in ngspice and OpenSTA on the kit's Liberty, and row 46 from the stack rule's own test. That reviewer found no fault in the stack rule on any arc (+50 mV on a stack device slowed its edge by at least 0.445 ps on xnor2_1 at nine points and moved it by −0.010 ps at worst on mux2_1), in the internal net probabilities, in the sense check, or in OpenSTA's reading of mux2_1's COND text. Rows 47 to 52 come from a review of the ring and spread studies as built, by a reviewer who had no part in them, who ran the project's calculator and transistor-level ngspice of the ring, of its Monte Carlo and of two small gate-driven designs. That reviewer found no fault in the start-up kick and the three settling cycles (cycles 2 to 29 of the fresh ring within 0.005 ps), in the 10 ps step of the Monte Carlo (each draw's deviation within 0.048 ps of a 2 ps run), in the period rule on a four-stage ring with a positive unate mux2_1 stage (−2.52 %), in the fitted-box check or in the draw order. Rows 53 to 57 come from a review of the plan for the driver waveform, the committed corners and the CI budget, by a reviewer who had no part in it, who read signoff's and OpenSTA's handling of driver waveforms and worked cases through them without running a simulation. That reviewer found no fault in leaving out signoff's ``[models] waveform`` key, in the ideal edge (signoff never simulates a slew of 0) or in the ring reference's hash. Row 58 comes from the rebuild on the driver waveform. A row whose part is not built yet says so, and that part stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -297,3 +297,8 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - low
      - Times are in ns, from each row's first point.
      - tests/test_waveform.py (every row starts at 0 and rises), tests/test_driver_waveform.py (a row's 20 to 80 % time read back from the written Liberty equals its slew within 0.1 %). OpenSTA reads the groups with no warning in signoff's liberty check. No test plays a row back through OpenSTA itself.
+   * - 58
+     - On the driver waveform sg13g2_mux2_1 left the library. A0 with A1 low and S low stopped at the training cap of 600 points at 1.03 of its limit, and A0 with A1 high and S low met its rounds but missed the drift bound at a hold-out pair of an aged state (cell_rise drift 0.492 ps off against a bound of 0.445 ps). With 2 validation pairs at each aged state no round had seen that drift.
+     - high
+     - The cap is 700 points, which allows a fifth round, and each round scores 3 validation pairs at each aged state. Both were chosen on the hold-out of seeds 70919 and 88463, so the hold-out moved to seeds 40127 and 93241. mux2_1 then met its rounds in five, with its worst hold-out at 0.56 of the limit and its worst drift at 0.44 of the bound.
+     - reports/accuracy.md of the rebuild, and signoff's arcs check of mux2_1 at every tt corner.

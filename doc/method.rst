@@ -493,7 +493,7 @@ The transistor-level Monte Carlo takes about 7 minutes on 2 cores, so CI does no
 
 The calculator's frequency must lie within 10 % of ngspice's at zero, one, three and ten years (the specification's limit), and our own goal is 3 %. The same 100 chips are run through the transistor-level ring fresh and at ten years. The relative sigma (sigma over mean) of the calculator's ten-year frequency must lie within 10 % of ngspice's. The mean is judged by the frequency check, and a mean 8 % high alone would put a sigma in MHz 16 % high, so the sigma is compared relative to its mean. The same chips cancel the 7 % sampling error of a sigma from 100 samples, so we hold it to the 10 % that the specification gives a stage sigma. At ten years that sigma is still mostly the time-zero mismatch, so the sigma of each chip's drift is held as well, within 30 % of ngspice's. A drift is the difference of two runs, each of whose periods moves by up to 0.05 ps at the Monte Carlo's step (6 % of that sigma), and the surrogate's own drift is held to a quarter of the simulated drift. A sigma of zero or of twice the reference misses either bound.
 
-With the straight ramp the calculator's ring ran about 8 % fast against the transistor-level ring. With our driver waveform its fresh period is 1429.25 ps against the ring's 1409.36 ps, 1.41 % slow. ``aldrift.ring_split`` takes that remainder apart for every stage and output edge of the fresh ring at tt, with every shift at zero. Each column below is one stage delay from 50 % to 50 %, and each part is the difference of two neighbouring columns, so the parts add up to D − A exactly.
+With the straight ramp the calculator's ring ran about 8 % fast against the transistor-level ring. With our driver waveform its fresh period is 1429.07 ps against the ring's 1409.36 ps, 1.40 % slow (reports/ring_split.md, from ``aldrift ring-split`` on the tt build of reports/accuracy.md). ``aldrift.ring_split`` takes that remainder apart for every stage and output edge of the fresh ring at tt, with every shift at zero. Each column below is one stage delay from 50 % to 50 %, and each part is the difference of two neighbouring columns, so the parts add up to D − A exactly.
 
 .. list-table::
    :header-rows: 1
@@ -522,11 +522,11 @@ The parts are slew (S − A), fit (B − S), edge shape (C1 − B), load (C2 −
      - summed over the ring, ps
      - share of the ring's period
    * - slew
-     - +29.09
-     - +2.06 %
+     - +29.13
+     - +2.07 %
    * - fit
-     - +1.03
-     - +0.07 %
+     - +1.16
+     - +0.08 %
    * - edge shape
      - −2.19
      - −0.16 %
@@ -537,9 +537,9 @@ The parts are slew (S − A), fit (B − S), edge shape (C1 − B), load (C2 −
      - −23.83
      - −1.69 %
    * - D − A
-     - −19.88
-     - −1.41 %
+     - −19.71
+     - −1.40 %
 
-The 1.41 % is the small difference of larger parts. The calculator's net slews are 2.6 to 11.6 % shorter than the ring's (tap falling is the worst), which makes its stages 29 ps fast in all. The Liberty pin capacitance and the operating-point start each make them about 24 ps slow. The real next stage gives less delay than a capacitor of its pin capacitance on most edges (up to 2.8 ps on the falling nand3_1 stages into a22oi_1 A1), and about the same on the rising a22oi_1 stages into nand3_1 A. On 17 of the 22 edges it also gives a longer output slew, because most of the receiver's Miller charge arrives after the driver's 50 % point. A pin load that counts the whole Miller charge is therefore no cure (design review rows 47 and 48). The history part lies in the rising a22oi_1 stages alone, 4.7 to 4.9 ps each. The PMOS mid node net3 of such a stage sits at 0.45 V 100 ps before A1 falls in the ring, where the operating point leaves it at 0.19 V, so XP0 has less charge to supply. The nand3_1 stages are driven on A, whose device sits next to Y, while B and C hold the rest of the NMOS stack at VSS, so their history part is at most 0.07 ps. The edge shape moves a single edge by up to 2.2 ps (s1 falling), with opposite signs on the two edges of each cell, and sums to −2.19 ps over the ring. The surrogate meets the arc bench within 0.2 ps everywhere.
+The 1.40 % is the small difference of larger parts. The calculator's net slews are 2.6 to 11.6 % shorter than the ring's (tap falling is the worst), which makes its stages 29 ps fast in all. The Liberty pin capacitance and the operating-point start each make them about 24 ps slow. The real next stage gives less delay than a capacitor of its pin capacitance on most edges (up to 2.8 ps on the falling nand3_1 stages into a22oi_1 A1), and about the same on the rising a22oi_1 stages into nand3_1 A. On 17 of the 22 edges it also gives a longer output slew, because most of the receiver's Miller charge arrives after the driver's 50 % point. A pin load that counts the whole Miller charge is therefore no cure (design review rows 47 and 48). The history part lies in the rising a22oi_1 stages alone, 4.7 to 4.9 ps each. The PMOS mid node net3 of such a stage sits at 0.45 V 100 ps before A1 falls in the ring, where the operating point leaves it at 0.19 V, so XP0 has less charge to supply. The nand3_1 stages are driven on A, whose device sits next to Y, while B and C hold the rest of the NMOS stack at VSS, so their history part is at most 0.07 ps. The edge shape moves a single edge by up to 2.2 ps (s1 falling), with opposite signs on the two edges of each cell, and sums to −2.19 ps over the ring. The surrogate meets the arc bench within 0.2 ps everywhere.
 
-The spread study takes ring stage s4 (nand3_1, fed by a22oi_1 s3 and driving a22oi_1 s5) at ten years, at the input slew and load that the calculator's ring gives it at the mean shifts, each output edge apart. The surrogate's delay sigma over the ring's draws of s4 is compared with the same draws in the arc bench, so the conditions are those of the arc bench above. It must lie within 1 ps or 10 % of the ngspice sigma, whichever is larger (the specification's limit). In reports/studies.md the stage sigma is 0.97 ps on the rising edge and 1.48 ps on the falling one, so the 1 ps floor is the larger bound on both, and on the rising edge this check alone would pass a sigma of zero or of twice the true one. The second check holds the surrogate's sigma within 30 % of the linearised √Σ(∂d/∂ΔVth_i)²·Var(ΔVth_i), with each device's slope from two arc bench runs at its mean shift plus and minus the standard deviation of its draws, every other device at its mean, and the variance from the same draws. A sigma from 100 samples carries about 7 % sampling error of its own.
+The spread study takes ring stage s4 (nand3_1, fed by a22oi_1 s3 and driving a22oi_1 s5) at ten years, at the input slew and load that the calculator's ring gives it at the mean shifts, each output edge apart. The surrogate's delay sigma over the ring's draws of s4 is compared with the same draws in the arc bench, so the conditions are those of the arc bench above. It must lie within 1 ps or 10 % of the ngspice sigma, whichever is larger (the specification's limit). In reports/studies.md the stage sigma is 1.32 ps on the rising edge and 1.76 ps on the falling one, so the 1 ps floor is the larger bound on both, and on the rising edge a sigma of zero or of twice the true one would miss this check by only 0.32 ps. On the straight ramp the rising sigma was 0.97 ps, where this check alone would have passed both. The second check holds the surrogate's sigma within 30 % of the linearised √Σ(∂d/∂ΔVth_i)²·Var(ΔVth_i), with each device's slope from two arc bench runs at its mean shift plus and minus the standard deviation of its draws, every other device at its mean, and the variance from the same draws. A sigma from 100 samples carries about 7 % sampling error of its own.

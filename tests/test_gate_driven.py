@@ -168,7 +168,7 @@ def test_fan1_gate_driven_stage(figures):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "u0 of fan1 into one nand3_1 A pin with Liberty loads: rise 71.15 ps against ngspice's 67.35 ps (+5.6 %)"))
+    "u0 of fan1 into one nand3_1 A pin with Liberty loads: rise 71.16 ps against ngspice's 67.35 ps (+5.7 %)"))
 def test_fan1_driver(figures):
     calc, spice = figures["fan1"]
     driver = scored(pair(calc, "u0"), pair(spice, "u0"), STAGE_PCT, STAGE_FLOOR_PS)
@@ -176,8 +176,8 @@ def test_fan1_driver(figures):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "u1 of fan4 behind a net whose slew the calculator takes 11 to 20 % short: 64.03 and 90.29 ps against "
-    "ngspice's 68.62 and 95.82 ps (-6.7 % rise, -5.8 % fall)"))
+    "u1 of fan4 behind a net whose slew the calculator takes 11 to 20 % short: 64.01 and 90.32 ps against "
+    "ngspice's 68.62 and 95.82 ps (-6.7 % rise, -5.7 % fall)"))
 def test_fan4_gate_driven_stage(figures):
     calc, spice = figures["fan4"]
     stage = scored(pair(calc, "u1"), pair(spice, "u1"), STAGE_PCT, STAGE_FLOOR_PS)
@@ -192,8 +192,8 @@ def test_fan1_net_slew(figures):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "the net n of fan4 into four nand3_1 A pins: the calculator's slew is 90.72 and 95.45 ps against "
-    "ngspice's 102.47 and 119.66 ps (-11.5 % rise, -20.2 % fall), since a lumped Liberty load carries "
+    "the net n of fan4 into four nand3_1 A pins: the calculator's slew is 90.82 and 95.40 ps against "
+    "ngspice's 102.47 and 119.66 ps (-11.4 % rise, -20.3 % fall), since a lumped Liberty load carries "
     "none of the receivers' Miller charge"))
 def test_fan4_net_slew(figures):
     calc, spice = figures["fan4"]

@@ -1,6 +1,6 @@
 # Ring and spread studies
 
-Written by `aldrift verify --corner tt --jobs 2` from the fitted models of this build, in 463 s. The transistor-level runs use the kit subcircuits with a source of each device's shift on its gate.
+Written by `aldrift verify --corner tt --jobs 6` from the fitted models of this build, in 69 s. The transistor-level runs use the kit subcircuits with a source of each device's shift on its gate.
 
 ## Ring frequency
 
@@ -8,39 +8,57 @@ The calculator's ring at each instance's mean shifts against the transistor-leve
 
 | corner | stress time s | calculator MHz | ngspice MHz | error % | limit |
 | --- | --- | --- | --- | --- | --- |
-| fresh | 0 | 766.635 | 709.540 | +8.05 | pass |
-| tt_aged_1y | 3.15576e+07 | 759.213 | 702.341 | +8.10 | pass |
-| tt_aged_3y | 9.46728e+07 | 757.780 | 700.954 | +8.11 | pass |
-| tt_aged_10y | 3.15576e+08 | 755.888 | 699.124 | +8.12 | pass |
+| fresh | 0 | 699.754 | 709.540 | -1.38 | pass |
+| tt_aged_1y | 3.15576e+07 | 692.008 | 702.341 | -1.47 | pass |
+| tt_aged_3y | 9.46728e+07 | 690.508 | 700.954 | -1.49 | pass |
+| tt_aged_10y | 3.15576e+08 | 688.525 | 699.124 | -1.52 | pass |
 
-From fresh to tt_aged_10y the calculator's frequency drifts by -1.402 % and ngspice's by -1.468 %.
+From fresh to tt_aged_10y the calculator's frequency drifts by -1.605 % and ngspice's by -1.468 %.
 
 Stage delays in ps, the calculator's at its settled slews and ngspice's averaged over the five measured cycles (rise and fall name the output edge):
 
 | stage | cell | rise calculator | rise ngspice | fall calculator | fall ngspice | tt_aged_10y rise calculator | tt_aged_10y rise ngspice | tt_aged_10y fall calculator | tt_aged_10y fall ngspice |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| s0 | sg13g2_nand3_1 | 49.24 | 54.30 | 59.90 | 64.15 | 50.43 | 55.96 | 60.30 | 64.60 |
-| s1 | sg13g2_a22oi_1 | 69.88 | 72.32 | 61.66 | 68.05 | 71.80 | 74.36 | 61.73 | 68.20 |
-| s2 | sg13g2_nand3_1 | 42.82 | 45.16 | 62.66 | 69.67 | 43.62 | 46.24 | 63.23 | 70.11 |
-| s3 | sg13g2_a22oi_1 | 69.81 | 73.01 | 60.26 | 65.99 | 71.73 | 75.10 | 60.34 | 66.14 |
-| s4 | sg13g2_nand3_1 | 42.82 | 45.11 | 62.66 | 69.72 | 43.62 | 46.19 | 63.23 | 70.15 |
-| s5 | sg13g2_a22oi_1 | 69.81 | 73.07 | 60.26 | 65.99 | 71.73 | 75.15 | 60.34 | 66.13 |
-| s6 | sg13g2_nand3_1 | 42.82 | 45.11 | 62.66 | 69.72 | 43.62 | 46.19 | 63.23 | 70.15 |
-| s7 | sg13g2_a22oi_1 | 69.81 | 73.11 | 60.26 | 65.99 | 71.73 | 75.20 | 60.34 | 66.13 |
-| s8 | sg13g2_nand3_1 | 42.82 | 45.11 | 62.66 | 69.72 | 43.62 | 46.19 | 63.23 | 70.15 |
-| s9 | sg13g2_a22oi_1 | 69.81 | 73.22 | 60.26 | 66.03 | 71.73 | 75.31 | 60.34 | 66.18 |
-| s10 | sg13g2_nand3_1 | 47.93 | 51.99 | 73.59 | 82.85 | 48.84 | 53.20 | 74.19 | 83.32 |
+| s0 | sg13g2_nand3_1 | 52.67 | 54.30 | 66.76 | 64.15 | 54.27 | 55.96 | 67.28 | 64.60 |
+| s1 | sg13g2_a22oi_1 | 75.00 | 72.32 | 69.31 | 68.05 | 77.26 | 74.36 | 69.56 | 68.20 |
+| s2 | sg13g2_nand3_1 | 46.45 | 45.16 | 69.21 | 69.67 | 47.58 | 46.24 | 69.80 | 70.11 |
+| s3 | sg13g2_a22oi_1 | 75.37 | 73.01 | 67.21 | 65.99 | 77.66 | 75.10 | 67.41 | 66.14 |
+| s4 | sg13g2_nand3_1 | 46.25 | 45.11 | 69.25 | 69.72 | 47.37 | 46.19 | 69.84 | 70.15 |
+| s5 | sg13g2_a22oi_1 | 75.38 | 73.07 | 67.14 | 65.99 | 77.67 | 75.15 | 67.35 | 66.13 |
+| s6 | sg13g2_nand3_1 | 46.24 | 45.11 | 69.25 | 69.72 | 47.36 | 46.19 | 69.84 | 70.15 |
+| s7 | sg13g2_a22oi_1 | 75.38 | 73.11 | 67.14 | 65.99 | 77.67 | 75.20 | 67.35 | 66.13 |
+| s8 | sg13g2_nand3_1 | 46.24 | 45.11 | 69.25 | 69.72 | 47.36 | 46.19 | 69.84 | 70.15 |
+| s9 | sg13g2_a22oi_1 | 75.38 | 73.22 | 67.14 | 66.03 | 77.67 | 75.31 | 67.35 | 66.18 |
+| s10 | sg13g2_nand3_1 | 52.27 | 51.99 | 80.74 | 82.85 | 53.50 | 53.20 | 81.38 | 83.32 |
+
+Fresh net slews in ps, 20 to 80 %, on each stage's output net, the calculator's against ngspice's (not judged):
+
+| net | rise calculator | rise ngspice | error % | fall calculator | fall ngspice | error % |
+| --- | --- | --- | --- | --- | --- | --- |
+| n0 | 36.35 | 39.96 | -9.01 | 54.04 | 55.75 | -3.08 |
+| n1 | 44.36 | 48.73 | -8.96 | 50.36 | 53.44 | -5.76 |
+| n2 | 32.14 | 33.01 | -2.61 | 54.95 | 59.10 | -7.02 |
+| n3 | 44.46 | 48.94 | -9.16 | 49.83 | 53.00 | -5.99 |
+| n4 | 32.02 | 32.97 | -2.90 | 54.97 | 59.13 | -7.04 |
+| n5 | 44.46 | 48.94 | -9.14 | 49.81 | 53.00 | -6.01 |
+| n6 | 32.02 | 32.97 | -2.90 | 54.97 | 59.14 | -7.05 |
+| n7 | 44.46 | 48.93 | -9.12 | 49.81 | 53.00 | -6.01 |
+| n8 | 32.02 | 32.97 | -2.90 | 54.97 | 59.14 | -7.05 |
+| n9 | 44.46 | 48.50 | -8.32 | 49.81 | 52.30 | -4.75 |
+| tap | 38.19 | 40.37 | -5.39 | 68.14 | 77.08 | -11.61 |
 
 ## Ring sigma
 
-The Monte Carlo through the calculator and through the transistor-level ring, on the same chips fresh and at 3.15576e+08 s. 100 of 100 chips lie inside the fitted box at both times; outside: none. The relative sigma of the aged frequency is held to 10 % of ngspice's, and the sigma of each chip's drift to 30 %. The transistor-level means carry the 0.17 % bias of the Monte Carlo's step and are not judged.
+The Monte Carlo through the calculator against the transistor-level ring Monte Carlo of reports/ring_reference.csv (written by `make studies`), on the same chips fresh and at 3.15576e+08 s. 100 of 100 chips lie inside the fitted box at both times; outside: none. The relative sigma of the aged frequency is held to 10 % of ngspice's, and the sigma of each chip's drift to 30 %. The transistor-level means carry the 0.17 % bias of the Monte Carlo's step and are not judged.
 
 | | fresh mean MHz | aged mean MHz | aged sigma MHz | aged sigma % of mean | chip drift mean % | chip drift sigma % |
 | --- | --- | --- | --- | --- | --- | --- |
-| calculator | 766.047 | 755.330 | 4.4423 | 0.5881 | -1.3991 | 0.0775 |
+| calculator | 699.146 | 687.959 | 4.3086 | 0.6263 | -1.6002 | 0.0901 |
 | ngspice | 707.788 | 697.469 | 4.1534 | 0.5955 | -1.4579 | 0.0837 |
 
-Relative sigma ratio 0.988, pass. Drift sigma ratio 0.926, pass. The calculator's two Monte Carlos took 5.4 s in one process. The transistor-level ones took 793 s of ngspice, 402 s on 2 sessions side by side, 146 times the calculator's time.
+Relative sigma ratio 1.052, pass. Drift sigma ratio 1.077, pass. The calculator's two Monte Carlos took 6.5 s in one process.
+
+200 of 200 chip decks hash as in the reference. The chips 0, 10, 20, 30, 40, 50, 60, 70, 80, 90 were run again at both times (20 runs, 98 s of ngspice, 19 s on 6 sessions side by side). Their periods differ from the reference by at most 0.0000 ps (chip 70 at 0 s) against a limit of 0.01 ps, pass.
 
 ## Stage spread
 
@@ -48,19 +66,19 @@ Stage s4 (sg13g2_nand3_1:A->Y:B1C1) at 3.15576e+08 s, at its input slew and load
 
 | edge | slew ps | load fF | sigma surrogate ps | sigma ngspice ps | limit ps | sigma linearised ps | bound ps | verdict |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| cell_rise | 47.99 | 2.895 | 0.9597 | 0.9651 | 1.000 | 0.9663 | 0.2899 | pass |
-| cell_fall | 42.82 | 2.974 | 1.5131 | 1.4828 | 1.000 | 1.4848 | 0.4454 | pass |
+| cell_rise | 49.63 | 2.896 | 1.2768 | 1.3151 | 1.000 | 1.3176 | 0.3953 | pass |
+| cell_fall | 45.23 | 2.975 | 1.7609 | 1.7558 | 1.000 | 1.7585 | 0.5276 | pass |
 
 Per-device slopes from ngspice at plus and minus one sigma, ps/mV:
 
 | device | sigma mV | cell_rise slope | cell_fall slope |
 | --- | --- | --- | --- |
-| XP0 | 13.916 | 0.06943 | 0.00458 |
-| XP1 | 12.515 | -0.00026 | -0.00060 |
-| XP2 | 11.357 | -0.00026 | -0.00059 |
-| XN1 | 14.543 | 0.00034 | 0.03052 |
-| XN2 | 15.760 | 0.00033 | 0.01928 |
-| XN0 | 14.497 | 0.00071 | 0.09536 |
+| XP0 | 13.916 | 0.09467 | 0.00504 |
+| XP1 | 12.515 | -0.00032 | -0.00063 |
+| XP2 | 11.357 | -0.00032 | -0.00063 |
+| XN1 | 14.543 | 0.00043 | 0.02770 |
+| XN2 | 15.760 | 0.00041 | 0.01883 |
+| XN0 | 14.497 | 0.00094 | 0.11619 |
 
 ## Verdict
 
