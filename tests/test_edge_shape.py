@@ -13,6 +13,7 @@ import pytest
 
 from aldrift import kit, ngspice, waveform
 from lone_deck import run_edge
+from test_gate_driven import parse_measures
 
 CELL = "sg13g2_nand3_1"
 PIN = "A"
@@ -46,25 +47,6 @@ class _AtTemplate(Template):
 
 
 # ngspice
-
-def parse_measures(text, names):
-    """Named .meas results (s) from ngspice's output; a missing, repeated or unreadable one fails."""
-    found = {}
-    for name, value in re.findall(r"^\s*(\w+)\s*=\s*(\S+)", text, re.M):
-        if name in names:
-            found.setdefault(name, []).append(value)
-    values = {}
-    for name in names:
-        if len(found.get(name, [])) != 1:
-            raise ngspice.SimulationError(f"measure {name}: expected one result, found {found.get(name, [])}")
-        try:
-            values[name] = float(found[name][0])
-        except ValueError:
-            raise ngspice.SimulationError(f"measure {name}: unreadable value {found[name][0]!r}") from None
-        if not math.isfinite(values[name]):
-            raise ngspice.SimulationError(f"measure {name}: value {found[name][0]!r}")
-    return values
-
 
 def control(input_edge, output_edge, step_ps, bound_ps, record):
     """The control block: the run, delay, output transition and A's own 20 to 80 % time."""

@@ -117,8 +117,8 @@ DELAYS = ((50.0, 70.0), (40.0, 90.0), (60.0, 55.0))
 RAMPS = ((30.0, 45.0), (25.0, 50.0), (35.0, 40.0))
 
 
-def synthetic_ring(cycles=24, skip=None):
-    """Piecewise-linear nets of an inverting three-stage ring; skip drops one pulse of b."""
+def synthetic_ring(cycles=24, skip=None, skip_net="b"):
+    """Piecewise-linear nets of an inverting three-stage ring; skip drops one pulse of skip_net."""
     nets = ("b", "c", "a")
     edges = {net: [] for net in nets}
     time, rising = 0.0, True
@@ -132,7 +132,7 @@ def synthetic_ring(cycles=24, skip=None):
     for net, ramps in zip(nets, RAMPS):
         points = [(-100.0, 0.0 if edges[net][0][1] else 1.2)]
         for number, (middle, up) in enumerate(edges[net]):
-            if net == "b" and skip is not None and number in (skip, skip + 1):
+            if net == skip_net and skip is not None and number in (skip, skip + 1):
                 continue
             ramp = ramps[0] if up else ramps[1]
             points += [(middle - ramp / 2, 0.0 if up else 1.2), (middle + ramp / 2, 1.2 if up else 0.0)]

@@ -10,39 +10,15 @@ from aldrift import calculator, deck, ngspice, ring_split, waveform
 from aldrift.ring_bench import RingBenchError
 from aldrift.ring_split import NetSlew, PlayedEdge, Split, SplitError, StageRow
 from design_runs import BUILD
+import test_ring_bench as ring_bench_cases
+from test_ring_bench import DELAYS, LEVELS, RAMPS
 
-LEVELS = {"input": 0.6, "output": 0.6, "slew_lower": 0.24, "slew_upper": 0.96}
-# (output rise delay, output fall delay) of stages a->b, b->c, c->a, and (rise, fall) ramps of b, c, a
-DELAYS = ((50.0, 70.0), (40.0, 90.0), (60.0, 55.0))
-RAMPS = ((30.0, 45.0), (25.0, 50.0), (35.0, 40.0))
 SPACING = 0.5
 
 
 def synthetic_ring(cycles=24, skip=None):
-    """Piecewise-linear nets of an inverting three-stage ring, in ps; skip drops one pulse of c."""
-    nets = ("b", "c", "a")
-    edges = {net: [] for net in nets}
-    time, rising = 0.0, True
-    edges["a"].append((time, True))
-    for _ in range(cycles):
-        for stage in range(3):
-            rising = not rising
-            time += DELAYS[stage][0 if rising else 1]
-            edges[nets[stage]].append((time, rising))
-    waves = {}
-    for net, ramps in zip(nets, RAMPS):
-        points = [(-100.0, 0.0 if edges[net][0][1] else 1.2)]
-        for number, (middle, up) in enumerate(edges[net]):
-            if net == "c" and skip is not None and number in (skip, skip + 1):
-                continue
-            ramp = ramps[0] if up else ramps[1]
-            points += [(middle - ramp / 2, 0.0 if up else 1.2), (middle + ramp / 2, 1.2 if up else 0.0)]
-        waves[net] = points
-    time = np.unique([point[0] for points in waves.values() for point in points])
-    sampled = {net: np.interp(time, *zip(*points)) for net, points in waves.items()}
-    stages = [SimpleNamespace(instance=name, input=source, output=target, inverting=True)
-              for name, source, target in (("u0", "a", "b"), ("u1", "b", "c"), ("u2", "c", "a"))]
-    return SimpleNamespace(stages=stages), time, sampled
+    """The three-stage ring of test_ring_bench, in ps; skip drops one pulse of c."""
+    return ring_bench_cases.synthetic_ring(cycles, skip, skip_net="c")
 
 
 def write_waves(path, time, waves, nets=("b", "c", "a")):
