@@ -105,7 +105,7 @@ The waveform is measured by ``aldrift waveform --corner tt``. A straight ramp dr
 
 The Liberty states the same waveform, so that every reader simulates the edge that we characterised with. The header holds one ``normalized_driver_waveform`` group per edge (``aldrift_rise`` and ``aldrift_fall``) on an ``lu_table_template`` whose variable_1 is input_net_transition and variable_2 normalized_voltage, and every input pin names them with ``driver_waveform_rise`` and ``driver_waveform_fall``. Each written library is read back after it is written, and a pin that names a missing group, or a row whose times do not rise, stops the build. signoff's ``[models] waveform`` key is left out, since it would replace both groups with one shape mirrored for both edges.
 
-Below 0.18 ns the shape of the chain still changes with its slew, which is why those rows are closer. At every between-point of the kit's grid (the mean of two neighbouring index_1 values, where signoff simulates between points) the table has a row, and taking the next row up or down instead moves no delay of sg13g2_nand3_1 A or sg13g2_mux2_1 A0 at 4.9 and 129.6 fF by more than 0.5 % (tests/test_waveform_rows.py). With rows only at the midpoints, the row at 38.1 ps moved a mux2_1 cell_fall by 0.61 %.
+Below 0.18 ns the shape of the chain still changes with its slew, which is why those rows are closer. At every between-point of the kit's grid (the mean of two neighbouring index_1 values, where signoff simulates between points) the table has a row, and taking the next row up or down instead moves no delay of sg13g2_nand3_1 A or sg13g2_mux2_1 A0 at 4.9 and 129.6 fF by more than 0.5 % (tests/test_waveform_rows.py). The largest move is 0.46 %, nand3_1 cell_rise at 57.6 ps and 4.9 fF on the row at 38.1 ps. With rows only at the midpoints, the row at 38.1 ps moved a mux2_1 cell_fall by 0.61 %.
 
 The change from the straight ramp was measured at two points of sg13g2_nand3_1 A with B and C high (tests/test_edge_shape.py). The chain is the pin driven by two sg13g2_inv_1 with the nand3_1 attached and the chain's capacitor searched so that the pin's 20 to 80 % time is the slew. Playback is the chain's recorded pin driven from an ideal source. Values are in ps, with the error against the kit's shipped table.
 
