@@ -68,7 +68,7 @@ Every output crossing is the last one before the run ends. A fast edge into a tw
 
 The run ends through an ngspice ``stop when`` breakpoint once both conditions hold, so nothing after the last measured crossing is simulated. The time limit of ``tran`` is only a bound (the input edge, ten expected output edges and 0.5 ns). An edge that has not crossed by then fails its measurement.
 
-The output resistance R of each arc and edge comes from a probe session before the main one. It drives the fastest ramp of the kit's grid into the cell's largest load and takes R as the 20 to 80 % slew over ln(4) times that load. The probe itself runs with R = 20 kohm. R sizes the step and the time limit, never a table value. For nand3_1 it measured about 2.9 kohm rising and 5.7 kohm falling, where the first slice had assumed 8 kohm for every cell.
+The output resistance R of each arc and edge comes from a probe session before the main one. It drives the kit's fastest slew, on our driver waveform, into the cell's largest load and takes R as the 20 to 80 % slew over ln(4) times that load. The probe itself runs with R = 20 kohm. R sizes the step and the time limit, never a table value. For nand3_1 it measured about 2.9 kohm rising and 5.7 kohm falling, where the first slice had assumed 8 kohm for every cell.
 
 The ideal edge was planned as a 1 ps ramp, but on nand3_1 A at 6.6 fF its rising output came out 0.26 ps slower than with a 0.25 ps ramp, where 0.1 ps was allowed. The fastest driver row scaled to last 0.25 ps agrees with the same row scaled to 0.0625 ps within 0.1 ps on both edges (tests/test_sdf_timing.py), so it is the ideal edge.
 
@@ -311,7 +311,7 @@ The aged corners share a direction in the shift space (every PMOS at one shift a
 
 Slew is sampled on log(slew + 5 ps) and load on log(load + 1 fF), each from zero to the kit's last index, so the box holds an ideal edge and a bare output port. Both occur in a design whose SDC sets no input transition or no load. The kit's first index (18.6 ps and 1 fF) lies at 25 % of the slew axis and 12 % of the load axis. The shift of each device is sampled linearly over its own range in the box of the ageing engine (below). A call of the surrogate outside its box raises an error that names the coordinate and, for a shift, the device.
 
-Each of the four targets (cell_rise, cell_fall, rise_transition, fall_transition) is fitted by a Gaussian process with an anisotropic Matérn kernel (ν = 2.5) in the unit cube. Slews are fitted in logarithm. A delay is fitted as the logarithm of delay plus half the ramp, which is the output crossing time measured from the start of the input ramp. The delay itself nears zero and can go negative for a slow ramp into a light load, where its logarithm could not be fitted. The kernel of each target is tuned once, in the first round, on a seeded subset of at most 300 points, and then held while later rounds only condition the model on more points. The final model is conditioned on every training point and the last validation set. BLAS runs on one thread per worker.
+Each of the four targets (cell_rise, cell_fall, rise_transition, fall_transition) is fitted by a Gaussian process with an anisotropic Matérn kernel (ν = 2.5) in the unit cube. Slews are fitted in logarithm. A delay is fitted as the logarithm of delay plus half the straight ramp of the same slew (slew/1.2), which is close to the output crossing time measured from the start of the input edge and stays positive. The delay itself nears zero and can go negative for a slow edge into a light load, where its logarithm could not be fitted. The kernel of each target is tuned once, in the first round, on a seeded subset of at most 300 points, and then held while later rounds only condition the model on more points. The final model is conditioned on every training point and the last validation set. BLAS runs on one thread per worker.
 
 The face of zero load has points of its own because a bare output gives the smallest values beside the tightest limit, and a Gaussian process is weakest at the edge of its box. Added to the training of a finished build, 30 such points took sg13g2_nand3_1 A fall_transition from 1.06 to 0.81 of its limit on the hold-out, and sg13g2_a22oi_1 B2 cell_fall (A1=1, A2=0, B1=1) from 1.09 to 0.59. The slow box has points of its own in round 0 and in every validation set because that corner needs the finest fit. There the delay is a few per cent of the crossing time, so a 5 % error in delay is a fraction of a per cent of what the model fits. On sg13g2_a22oi_1 B2 with A1=1, A2=0 and B1=1, at 1.47 ns into 0.04 fF and shifts near the box edges, cell_fall is 39.3 ps against a crossing time of 1.26 ns, and a run with 20 seed and 10 validation points there per round missed it by 7.4 ps.
 
@@ -417,7 +417,7 @@ Each kit timing group is written from the side states that its ``when`` allows. 
 
 The grid starts as the kit's and gains interval midpoints wherever bilinear interpolation misses the surrogate by more than 0.5 % (or 0.1 ps for small values) on any side state's table. The refinement runs on each state's own tables because the slowest-state table has a crease where two states cross, which no grid resolves. Between points an interpolated crease lies above the true slowest delay.
 
-Input capacitance is charge over swing, measured by ngspice in every side state of the pin and averaged over the states. The input ramps over a 0.1 ns slew into a 1 fF output load, each edge from its operating point, and the charge is integrated over the whole run. The rising and falling edge give rise_capacitance and fall_capacitance, and capacitance is their mean.
+Input capacitance is charge over swing, measured by ngspice in every side state of the pin and averaged over the states. The input is our driver waveform at a 0.1 ns slew, into a 1 fF output load, each edge from its operating point, and the charge is integrated over the whole run. The rising and falling edge give rise_capacitance and fall_capacitance, and capacitance is their mean.
 
 Calculator
 ----------
