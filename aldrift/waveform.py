@@ -422,13 +422,9 @@ def dense_table(corner, records):
     return Table(corner, slews, shares, times, loads).check()
 
 
-def write_table(table, command, path=None):
-    path = Path(path or table_path(table.corner))
+def write_table(measured, command, path=None):
+    path = Path(path or table_path(measured.corner))
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(table_text(table, command))
-    table_cache_clear()
-    return path
-
-
-def table_cache_clear():
+    path.write_text(table_text(measured, command))
     table.cache_clear()
+    return path
