@@ -10,8 +10,9 @@ from concurrent.futures import ProcessPoolExecutor
 from contextlib import ExitStack
 from pathlib import Path
 
-from . import (ageing, calculator, characterise, design, driver_study, kit, liberty, ngspice, progress, report, ring,
-               ring_bench, ring_reference, ring_split, sdc, sdf, spread, studies, waveform)
+from . import (ageing, calculator, characterise, design, driver_study, kit, liberty, ngspice, progress, report, sdc,
+               sdf, waveform)
+from .studies import gates, ring, ring_bench, ring_reference, ring_split, spread
 
 SLICE_CELLS = ("sg13g2_nand3_1", "sg13g2_a22oi_1", "sg13g2_o21ai_1", "sg13g2_xnor2_1", "sg13g2_mux2_1")
 
@@ -106,18 +107,18 @@ def verify(args):
         return 2
     baseline = args.baseline or Path(report.REPORTS) / f"baseline_{args.corner}.json"
     problems = []
-    if args.corner == studies.CORNER:
-        problems = studies.verify(args.corner, Path(args.build), args.jobs, report.REPORTS,
+    if args.corner == gates.CORNER:
+        problems = gates.verify(args.corner, Path(args.build), args.jobs, report.REPORTS,
                                   " ".join(["aldrift", *args.argv]), Path(args.reference))
     else:
-        print(f"aldrift verify: the ring and spread studies run at {studies.CORNER} only")
+        print(f"aldrift verify: the ring and spread studies run at {gates.CORNER} only")
     return report.verify_corner(args.corner, Path(args.build), Path(args.pending), baseline=baseline,
                                 signoff=Path(args.build) / "signoff" / "aldrift" / "report.json", studies=problems)
 
 
 def write_ring_reference(args):
-    subject = studies.read_case(studies.CORNER, Path(args.build), ageing_path=args.ageing)
-    entries, seconds, wall = ring_reference.write(subject, studies.CORNER, Path(args.build), args.jobs, Path(args.out),
+    subject = gates.read_case(gates.CORNER, Path(args.build), ageing_path=args.ageing)
+    entries, seconds, wall = ring_reference.write(subject, gates.CORNER, Path(args.build), args.jobs, Path(args.out),
                                                   command=" ".join(["aldrift", *args.argv]))
     print(f"wrote {args.out}: {len(entries)} ring runs, {seconds:.1f} s of ngspice, {wall:.1f} s on {args.jobs} "
           "sessions side by side")
@@ -248,7 +249,7 @@ def main(argv=None):
     except (kit.KitError, characterise.CharacterisationError, liberty.LibertyError, ageing.AgeingError,
             calculator.CalculatorError, design.DesignError, sdc.SdcError, sdf.SdfError, ngspice.SimulationError,
             ring_bench.RingBenchError, ring_reference.RingReferenceError, ring_split.SplitError, spread.SpreadError,
-            studies.StudyError, waveform.WaveformError) as error:
+            gates.StudyError, waveform.WaveformError) as error:
         print(f"aldrift: {error}", file=sys.stderr)
         return 2
 

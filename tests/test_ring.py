@@ -5,7 +5,8 @@ from functools import lru_cache
 import numpy as np
 import pytest
 
-from aldrift import ageing, calculator, deck, ring
+from aldrift import ageing, calculator, deck
+from aldrift.studies import ring
 from design_runs import AGEING, BUILD, CASES, TEN_YEARS
 
 FAULTS = CASES / "ring_faults"

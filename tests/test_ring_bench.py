@@ -5,8 +5,9 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from aldrift import ngspice, ring, ring_bench
-from aldrift.ring_bench import RingBenchError
+from aldrift import ngspice
+from aldrift.studies import ring, ring_bench
+from aldrift.studies.ring_bench import RingBenchError
 from design_runs import AGEING, BUILD, CASES
 
 # fresh ring period at a 0.5 ps step, measured with this bench

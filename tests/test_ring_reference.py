@@ -5,8 +5,8 @@ import hashlib
 
 import pytest
 
-from aldrift import ring, ring_bench, ring_reference
-from aldrift.ring_reference import Entry, RingReferenceError
+from aldrift.studies import ring, ring_bench, ring_reference
+from aldrift.studies.ring_reference import Entry, RingReferenceError
 from design_runs import AGEING, BUILD, CASES, ROOT
 
 FRESH, AGED = ring_reference.TIMES

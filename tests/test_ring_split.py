@@ -6,9 +6,10 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from aldrift import calculator, deck, ngspice, ring_split, waveform
-from aldrift.ring_bench import RingBenchError
-from aldrift.ring_split import NetSlew, PlayedEdge, Split, SplitError, StageRow
+from aldrift import calculator, deck, ngspice, waveform
+from aldrift.studies import ring_split
+from aldrift.studies.ring_bench import RingBenchError
+from aldrift.studies.ring_split import NetSlew, PlayedEdge, Split, SplitError, StageRow
 from design_runs import BUILD
 import test_ring_bench as ring_bench_cases
 from test_ring_bench import DELAYS, LEVELS, RAMPS

@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from aldrift import ring as ring_study
-from aldrift.spread import (Condition, SpreadError, check_draws, check_linear, check_ngspice, linear_sigma,
+from aldrift.studies import ring as ring_study
+from aldrift.studies.spread import (Condition, SpreadError, check_draws, check_linear, check_ngspice, linear_sigma,
                             sample_sigma, sampling_error, spread_points, study)
 
 ROOT = Path(__file__).resolve().parents[1]

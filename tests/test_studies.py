@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from aldrift import ring, ring_reference, studies
+from aldrift.studies import ring, ring_reference, gates
 from aldrift.calculator import propagate_constants
 from synthetic_cells import LinearModel, build_design, cell_timing, constraints
 
@@ -15,15 +15,15 @@ from synthetic_cells import LinearModel, build_design, cell_timing, constraints
 @pytest.mark.parametrize("value, passed", [(1.10e9, True), (0.90e9, True), (1.1001e9, False), (0.8999e9, False),
                                            (2.0e9, False)])
 def test_frequency_check_bound(value, passed):
-    check = studies.check_frequency(value, 1.0e9)
+    check = gates.check_frequency(value, 1.0e9)
     assert check.passed is passed
     assert check.bound == pytest.approx(1e8)
 
 
 @pytest.mark.parametrize("value, reference", [(0.0, 1e9), (1e9, 0.0), (math.nan, 1e9), (1e9, math.inf), (-1e9, 1e9)])
 def test_frequency_check_refuses_garbled_values(value, reference):
-    with pytest.raises(studies.StudyError):
-        studies.check_frequency(value, reference)
+    with pytest.raises(gates.StudyError):
+        gates.check_frequency(value, reference)
 
 
 # ring sigma relative to its mean, 10 % of the transistor-level Monte Carlo's
@@ -31,14 +31,14 @@ def test_frequency_check_refuses_garbled_values(value, reference):
                                            (0.0064 * 0.8999, False), (0.0064 * 0.847, False),
                                            (0.0064 * 1.0999, True), (0.0064 * 0.9001, True), (0.0064, True)])
 def test_ring_sigma_check_bound(sigma, passed):
-    assert studies.check_ring_sigma(sigma, 0.0064).passed is passed
+    assert gates.check_ring_sigma(sigma, 0.0064).passed is passed
 
 
-@pytest.mark.parametrize("check", [studies.check_ring_sigma, studies.check_drift_sigma])
+@pytest.mark.parametrize("check", [gates.check_ring_sigma, gates.check_drift_sigma])
 @pytest.mark.parametrize("sigma, reference", [(0.0064, 0.0), (-1.0, 0.0064), (math.nan, 0.0064),
                                               (0.0064, math.nan)])
 def test_sigma_checks_refuse_garbled_values(check, sigma, reference):
-    with pytest.raises(studies.StudyError):
+    with pytest.raises(gates.StudyError):
         check(sigma, reference)
 
 
@@ -46,31 +46,31 @@ def test_sigma_checks_refuse_garbled_values(check, sigma, reference):
 @pytest.mark.parametrize("sigma, passed", [(0.0, False), (2 * 0.078, False), (0.078 * 1.3001, False),
                                            (0.078 * 0.6999, False), (0.078 * 1.2999, True), (0.078 * 0.7001, True)])
 def test_drift_sigma_check_bound(sigma, passed):
-    assert studies.check_drift_sigma(sigma, 0.078).passed is passed
+    assert gates.check_drift_sigma(sigma, 0.078).passed is passed
 
 
 def test_relative_sigma_and_chip_drift_by_hand():
     values = np.array([7.0e8, 7.2e8, 7.1e8])
-    assert studies.Sample.relative(values) == pytest.approx(1e7 / 7.1e8)
-    assert studies.Sample.drift(values, values * 0.99) == pytest.approx([-1.0, -1.0, -1.0])
+    assert gates.Sample.relative(values) == pytest.approx(1e7 / 7.1e8)
+    assert gates.Sample.drift(values, values * 0.99) == pytest.approx([-1.0, -1.0, -1.0])
 
 
 def test_problems_name_every_failed_check():
-    passed = studies.check_frequency(1e9, 1e9)
-    failed = studies.check_frequency(1.2e9, 1e9)
-    rows = [studies.FrequencyRow("fresh", 0.0, 1e9, 1e9, passed), studies.FrequencyRow("tt_aged_10y", 1.0, 1.2e9, 1e9, failed)]
-    chips = studies.Sample([0, 1], np.ones(2), np.ones(2), np.ones(2), np.ones(2))
+    passed = gates.check_frequency(1e9, 1e9)
+    failed = gates.check_frequency(1.2e9, 1e9)
+    rows = [gates.FrequencyRow("fresh", 0.0, 1e9, 1e9, passed), gates.FrequencyRow("tt_aged_10y", 1.0, 1.2e9, 1e9, failed)]
+    chips = gates.Sample([0, 1], np.ones(2), np.ones(2), np.ones(2), np.ones(2))
     entry = ring_reference.Entry(3.15576e8, 10, "a" * 64, 1430.0e-12)
     comparison = ring_reference.Comparison(Path("ring_reference.csv"), 200, [(0.0, 3)],
                                            [ring_reference.ChipCheck(entry, "a" * 64, 1430.02e-12)])
-    sigma = studies.SigmaRow(1.0, 100, [], chips, studies.check_ring_sigma(0.0, 0.0064),
-                             studies.check_drift_sigma(0.2, 0.078), 1.0, comparison)
+    sigma = gates.SigmaRow(1.0, 100, [], chips, gates.check_ring_sigma(0.0, 0.0064),
+                             gates.check_drift_sigma(0.2, 0.078), 1.0, comparison)
     from types import SimpleNamespace
 
-    from aldrift import spread
+    from aldrift.studies import spread
     edge = SimpleNamespace(against_ngspice=spread.check_ngspice(0.7, 0.7), against_linear=spread.check_linear(1.4, 0.7))
     stage = SimpleNamespace(instance="s4", edges={"rise": edge})
-    problems = studies.Studies(rows, sigma, stage, 1.0).problems
+    problems = gates.Studies(rows, sigma, stage, 1.0).problems
     assert len(problems) == 6
     assert problems[0].startswith("ring frequency at tt_aged_10y: +20.00 %")
     assert problems[1].startswith("ring sigma at ten years: 0.0000 % of the mean against ngspice's 0.6400 %")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, deck, kit, ngspice
+from .. import characterise, deck, kit, ngspice
 from . import ring as ring_study
 
 EDGES = ("rise", "fall")

@@ -8,10 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ageing, calculator
-from . import design as design_reader
-from . import sdc as sdc_reader
-from .calculator import CalculatorError
+from .. import ageing, calculator
+from .. import design as design_reader
+from .. import sdc as sdc_reader
+from ..calculator import CalculatorError
 
 CASE = Path("tests/cases/ring")
 RING_CASE = {"verilog": CASE / "ring.v", "sdc": CASE / "ring.sdc", "profile": CASE / "profile.toml", "top": "ring"}

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ageing, ring_bench, ring_reference, spread
+from .. import ageing
+from . import ring_bench, ring_reference, spread
 from . import ring as ring_study
 from .spread import Check
 
@@ -196,7 +197,7 @@ class Studies:
 
 def read_case(corner, build, case=ring_study.RING_CASE, ageing_path=None):
     """The ring of the studies, refused when its profile lacks a time of the studies."""
-    from . import characterise
+    from .. import characterise
 
     subject = ring_study.read_ring(case["verilog"], case["sdc"], case["profile"], ageing_path or characterise.AGEING,
                                    corner, Path(build), case.get("top"))

@@ -7,10 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import calculator, characterise, deck, kit, ngspice, ring_bench
-from . import design as design_reader
+from .. import calculator, characterise, deck, kit, ngspice
+from . import ring_bench
+from .. import design as design_reader
 from . import ring as ring_study
-from . import sdc as sdc_reader
+from .. import sdc as sdc_reader
 
 CORNER = "tt"
 EDGES = ("rise", "fall")

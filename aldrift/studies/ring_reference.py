@@ -7,7 +7,8 @@ import time as clock
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import ageing, ring_bench
+from .. import ageing
+from . import ring_bench
 from . import ring as ring_study
 
 PATH = Path("reports") / "ring_reference.csv"

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import deck, kit, ngspice
+from .. import deck, kit, ngspice
 
 SETTLING = 3
 MEASURED = 5

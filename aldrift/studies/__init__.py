@@ -1,0 +1,1 @@
+"""Studies of whole designs against transistor-level ngspice, and their gates."""
