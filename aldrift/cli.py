@@ -14,7 +14,9 @@ from . import (ageing, calculator, characterise, design, driver_study, kit, libe
                sdf, waveform)
 from .studies import gates, ring, ring_bench, ring_reference, ring_split, spread
 
-SLICE_CELLS = ("sg13g2_nand3_1", "sg13g2_a22oi_1", "sg13g2_o21ai_1", "sg13g2_xnor2_1", "sg13g2_mux2_1")
+# the cells of the specification, then the two that Yosys needs to map a design
+CELLS = ("sg13g2_nand3_1", "sg13g2_a22oi_1", "sg13g2_o21ai_1", "sg13g2_xnor2_1", "sg13g2_mux2_1", "sg13g2_buf_8",
+         "sg13g2_inv_1", "sg13g2_nand2_1")
 
 
 def _fit(arguments):
@@ -62,7 +64,7 @@ def _positive(text):
 
 def build(args):
     build_dir = Path(args.build)
-    cells = args.cells or list(SLICE_CELLS)
+    cells = args.cells or list(CELLS)
     for cell in cells:
         kit.read_subcircuit(cell)
         kit.read_cell(cell, args.corner)

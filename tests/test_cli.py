@@ -29,18 +29,19 @@ def corner(monkeypatch):
 
 
 # cell list
-def test_slice_cells():
-    assert cli.SLICE_CELLS == ("sg13g2_nand3_1", "sg13g2_a22oi_1", "sg13g2_o21ai_1", "sg13g2_xnor2_1", "sg13g2_mux2_1")
+def test_cells():
+    assert cli.CELLS == ("sg13g2_nand3_1", "sg13g2_a22oi_1", "sg13g2_o21ai_1", "sg13g2_xnor2_1", "sg13g2_mux2_1",
+                         "sg13g2_buf_8", "sg13g2_inv_1", "sg13g2_nand2_1")
 
 
 def test_default_cells_reach_finish_corner(corner, tmp_path):
     assert cli.main(["build", "--jobs", "1", "--build", str(tmp_path)]) == 0
 
     [call] = corner.calls
-    assert call["cells"] == list(cli.SLICE_CELLS)
+    assert call["cells"] == list(cli.CELLS)
     assert call["corner"] == "tt"
     assert call["jobs"] == 1
-    assert sorted(call["timings"]) == sorted(cli.SLICE_CELLS)
+    assert sorted(call["timings"]) == sorted(cli.CELLS)
 
     # arcs times devices: a22oi_1 12 x 8, mux2_1 6 x 12, xnor2_1 4 x 10, o21ai_1 5 x 6, nand3_1 3 x 6
     assert corner.fitted == ["sg13g2_a22oi_1", "sg13g2_mux2_1", "sg13g2_xnor2_1", "sg13g2_o21ai_1", "sg13g2_nand3_1"]

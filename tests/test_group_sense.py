@@ -7,7 +7,7 @@ import pytest
 
 from aldrift import kit, liberty
 
-CELLS = ("sg13g2_nand3_1", "sg13g2_a22oi_1", "sg13g2_o21ai_1", "sg13g2_xnor2_1", "sg13g2_mux2_1")
+from aldrift.cli import CELLS
 
 
 def groups_of(cell):
