@@ -43,8 +43,10 @@ def test_default_cells_reach_finish_corner(corner, tmp_path):
     assert call["jobs"] == 1
     assert sorted(call["timings"]) == sorted(cli.CELLS)
 
-    # arcs times devices: a22oi_1 12 x 8, mux2_1 6 x 12, xnor2_1 4 x 10, o21ai_1 5 x 6, nand3_1 3 x 6
-    assert corner.fitted == ["sg13g2_a22oi_1", "sg13g2_mux2_1", "sg13g2_xnor2_1", "sg13g2_o21ai_1", "sg13g2_nand3_1"]
+    # arcs times devices: a22oi_1 12 x 8, mux2_1 6 x 12, xnor2_1 4 x 10, o21ai_1 5 x 6, nand3_1 3 x 6,
+    # nand2_1 2 x 4, buf_8 1 x 4, inv_1 1 x 2
+    assert corner.fitted == ["sg13g2_a22oi_1", "sg13g2_mux2_1", "sg13g2_xnor2_1", "sg13g2_o21ai_1", "sg13g2_nand3_1",
+                             "sg13g2_nand2_1", "sg13g2_buf_8", "sg13g2_inv_1"]
 
 
 def test_command_is_the_one_given(corner, tmp_path):
