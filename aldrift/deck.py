@@ -17,6 +17,7 @@ SELF_LOAD = 5e-15
 EDGE_START = 20e-12
 MAX_STEP = 50e-12
 MIN_STEP = 0.5e-12
+OUTPUT_CAP = 200
 # ngspice's truncation error control: tight for a fast edge behind an internal stage, and its defaults
 TIGHT_OPTIONS = "option reltol=1e-5 chgtol=1e-20 trtol=0.5"
 DEFAULT_OPTIONS = "option reltol=0.001 chgtol=1e-14 trtol=7"
@@ -127,8 +128,10 @@ def edge_timing(slew_ns, load_pf, resistance, step_scale=1.0, duration=0.0):
     # A slow ramp into a small load gives an output edge near a tenth of the ramp, whose slew
     # a 250th of the ramp still missed by 0.18 % against a sixteenth of the step. The twelfth
     # of the ramp caps a fast ramp into a heavy load, whose edge term alone let a 52.8 ps
-    # ramp run at 33.7 ps steps.
-    step = min(MAX_STEP, ramp / 12, max(ramp / 400, output_edge / 50))
+    # ramp run at 33.7 ps steps. That cap gives way to a 200th of the output edge, because the
+    # driver waveform's breakpoints already hold ngspice to short steps along the input edge,
+    # and a fast edge into a heavy load took 0.43 s a run under the twelfth against 0.10 to 0.17 s.
+    step = min(MAX_STEP, max(ramp / 400, output_edge / 50), max(ramp / 12, output_edge / OUTPUT_CAP))
     step = max(MIN_STEP, step) * step_scale
     return ramp, limit, step
 

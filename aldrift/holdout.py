@@ -127,20 +127,30 @@ SPEEDUP_ALLOWED_PS = 0.1
 
 
 def speedups(result, subckt):
-    """Arcs that the surrogate makes faster when one conducting device is weakened by 50 mV."""
+    """Arcs that the surrogate makes faster when one conducting device is weakened by 50 mV.
+
+    A device whose fitted box ends below 50 mV (buf_8's wide devices, at 42 mV) is weakened to
+    the top of its box instead, since the surrogate is never asked outside it.
+    """
     from . import kit
 
     names = [device.name for device in subckt.devices]
+    if len(result.boxes) != len(result.arcs):
+        raise HoldoutError(f"{result.cell}: {len(result.boxes)} fitted boxes for {len(result.arcs)} arcs")
     found = []
-    for arc, surrogate in zip(result.arcs, result.surrogates):
+    for arc, surrogate, box in zip(result.arcs, result.surrogates, result.boxes):
         if surrogate is None:
             raise HoldoutError(f"{arc.name}: no surrogate")
         fresh = surrogate.predict([[SPEEDUP_SLEW, SPEEDUP_LOAD, *([0.0] * len(names))]])[0]
         for edge, column in (("rise", 0), ("fall", 1)):
             for device in kit.conducting_devices(subckt, arc, edge):
-                shifts = [SPEEDUP_SHIFT if name == device.name else 0.0 for name in names]
+                shift = min(SPEEDUP_SHIFT, box.dvth[names.index(device.name)][1])
+                if shift <= 0:
+                    raise HoldoutError(f"{arc.name}: the fitted box of {device.name} holds no positive shift")
+                shifts = [shift if name == device.name else 0.0 for name in names]
                 aged = surrogate.predict([[SPEEDUP_SLEW, SPEEDUP_LOAD, *shifts]])[0]
                 change_ps = (aged[column] - fresh[column]) * 1e3
                 if change_ps < -SPEEDUP_ALLOWED_PS:
-                    found.append(f"{arc.name} {edge}: +50 mV on {device.name} speeds it up by {-change_ps:.3f} ps")
+                    found.append(f"{arc.name} {edge}: +{shift * 1e3:.1f} mV on {device.name} speeds it up by "
+                                 f"{-change_ps:.3f} ps")
     return found

@@ -3,6 +3,7 @@ import pytest
 
 from aldrift import holdout, kit
 from aldrift.characterise import CellResult
+from aldrift.sampling import Box
 
 
 class StubSurrogate:
@@ -20,12 +21,13 @@ class StubSurrogate:
         return values
 
 
-def nand3_result(drop_ps, device="XN1"):
+def nand3_result(drop_ps, device="XN1", top=0.1):
     subckt = kit.read_subcircuit("sg13g2_nand3_1")
     arcs = kit.arcs_of(kit.read_cell("sg13g2_nand3_1"))
-    index = [d.name for d in subckt.devices].index(device)
-    surrogates = [StubSurrogate(index, drop_ps) for _ in arcs]
-    return CellResult("sg13g2_nand3_1", "tt", arcs, [], surrogates, None, {}, 0.0, False), subckt
+    names = [d.name for d in subckt.devices]
+    surrogates = [StubSurrogate(names.index(device), drop_ps) for _ in arcs]
+    boxes = [Box((0.0, 2.5), (0.0, 0.3), tuple(names), ((-0.02, top),) * len(names)) for _ in arcs]
+    return CellResult("sg13g2_nand3_1", "tt", arcs, boxes, surrogates, None, {}, 0.0, False), subckt
 
 
 @pytest.mark.parametrize("drop_ps, flagged", [(0.11, True), (0.09, False), (-0.5, False)])
@@ -48,4 +50,25 @@ def test_speedup_without_surrogate_fails():
     result, subckt = nand3_result(0.0)
     result.surrogates[1] = None
     with pytest.raises(holdout.HoldoutError):
+        holdout.speedups(result, subckt)
+
+
+def test_speedup_shift_held_inside_a_narrow_box():
+    # a box ending at 42 mV, as buf_8's does: the shift is the box top, and the check still runs
+    result, subckt = nand3_result(0.11, top=0.042)
+    found = holdout.speedups(result, subckt)
+    assert found and all("+42.0 mV on XN1" in line for line in found)
+
+
+@pytest.mark.parametrize("top", [0.0, -0.01])
+def test_speedup_box_without_positive_shift_fails(top):
+    result, subckt = nand3_result(0.11, top=top)
+    with pytest.raises(holdout.HoldoutError, match="no positive shift"):
+        holdout.speedups(result, subckt)
+
+
+def test_speedup_without_boxes_fails():
+    result, subckt = nand3_result(0.0)
+    result.boxes = []
+    with pytest.raises(holdout.HoldoutError, match="fitted boxes"):
         holdout.speedups(result, subckt)

@@ -30,6 +30,17 @@ def test_fast_ramp_into_heavy_load_is_held_to_a_twelfth():
     assert step == pytest.approx(ramp / 12)
 
 
+def test_fast_edge_into_heavy_load_follows_the_output_edge():
+    # an ideal edge into 300 fF: the output edge's 200th, not the 0.5 ps floor
+    ramp, _, step = deck.edge_timing(0.0, 0.3, 3.7e3)
+    output_edge = deck.expected_edge(0.3, 3.7e3)
+    assert step == pytest.approx(output_edge / deck.OUTPUT_CAP)
+    assert step > 10 * deck.MIN_STEP
+    # the fastest grid slew into the same load, where the twelfth would be 2.6 ps
+    ramp, _, step = deck.edge_timing(0.0186, 0.3, 3.7e3)
+    assert ramp / 12 < step == pytest.approx(output_edge / deck.OUTPUT_CAP)
+
+
 def test_ideal_edge_ramp():
     ramp, _, step = deck.edge_timing(0.0, 0.0, 3.7e3)
     assert ramp == pytest.approx(deck.IDEAL_RAMP)
