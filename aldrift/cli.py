@@ -113,7 +113,7 @@ def verify(args):
         problems = gates.verify(args.corner, Path(args.build), args.jobs, report.REPORTS,
                                   " ".join(["aldrift", *args.argv]), Path(args.reference))
     else:
-        print(f"aldrift verify: the ring and spread studies run at {gates.CORNER} only")
+        print(f"aldrift verify: the ring, path and spread studies run at {gates.CORNER} only")
     return report.verify_corner(args.corner, Path(args.build), Path(args.pending), baseline=baseline,
                                 signoff=Path(args.build) / "signoff" / "aldrift" / "report.json", studies=problems)
 

@@ -1,4 +1,4 @@
-"""The ring and spread studies against transistor-level ngspice, judged by aldrift verify."""
+"""The ring, path and spread studies against transistor-level ngspice, judged by aldrift verify."""
 
 import math
 import time as clock
@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import ageing
+from . import path as path_study
 from . import ring_bench, ring_reference, spread
 from . import ring as ring_study
 from .spread import Check
@@ -218,6 +219,14 @@ def run(corner, build, jobs, case=ring_study.RING_CASE, ageing_path=None, refere
     return Studies(rows, sigma, stage, clock.monotonic() - started)
 
 
+def run_path(corner, build, jobs):
+    """The six-cell path study, whose failures to run are study errors."""
+    try:
+        return path_study.study(corner, Path(build), jobs)
+    except path_study.PathError as error:
+        raise StudyError(f"path study: {error}") from error
+
+
 def _mhz(value):
     return f"{value / 1e6:.3f}"
 
@@ -226,10 +235,11 @@ def _verdict(check):
     return "pass" if check.passed else "FAIL"
 
 
-def report_text(studies, command):
-    """reports/studies.md: the ring against transistor-level ngspice and the stage spread."""
-    lines = ["# Ring and spread studies", "",
-             f"Written by `{command}` from the fitted models of this build, in {studies.seconds:.0f} s. "
+def report_text(studies, path, command):
+    """reports/studies.md: the ring and the path against transistor-level ngspice, and the stage spread."""
+    lines = ["# Ring, path and spread studies", "",
+             f"Written by `{command}` from the fitted models of this build, the ring and spread studies in "
+             f"{studies.seconds:.0f} s and the path in {path.seconds['total']:.0f} s. "
              "The transistor-level runs use the kit subcircuits with a source of each device's shift on its gate.",
              "", "## Ring frequency", "",
              f"The calculator's ring at each instance's mean shifts against the transistor-level ring, with the "
@@ -325,7 +335,8 @@ def report_text(studies, command):
     for index, name in enumerate(stage.devices):
         lines.append(f"| {name} | {math.sqrt(first.variances[index]):.3f} | "
                      + " | ".join(f"{edge.slopes[index]:.5f}" for edge in stage.edges.values()) + " |")
-    problems = studies.problems
+    lines += [""] + path_study.report_lines(path)
+    problems = studies.problems + path.problems
     lines += ["", "## Verdict", "", "PASS" if not problems else "FAIL: " + "; ".join(problems), ""]
     return "\n".join(lines)
 
@@ -333,6 +344,7 @@ def report_text(studies, command):
 def verify(corner, build, jobs, reports, command, reference=ring_reference.PATH):
     """Run the studies of a corner, write their report and return the problems found."""
     studies = run(corner, build, jobs, reference=reference)
+    path = run_path(corner, build, jobs)
     Path(reports).mkdir(parents=True, exist_ok=True)
-    (Path(reports) / REPORT).write_text(report_text(studies, command))
-    return studies.problems
+    (Path(reports) / REPORT).write_text(report_text(studies, path, command))
+    return studies.problems + path.problems
