@@ -1,6 +1,6 @@
-# Ring and spread studies
+# Ring, path and spread studies
 
-Written by `aldrift verify --corner tt --jobs 6` from the fitted models of this build, in 69 s. The transistor-level runs use the kit subcircuits with a source of each device's shift on its gate.
+Written by `aldrift verify --corner tt --jobs 2` from the fitted models of this build, the ring and spread studies in 144 s and the path in 6 s. The transistor-level runs use the kit subcircuits with a source of each device's shift on its gate.
 
 ## Ring frequency
 
@@ -56,9 +56,9 @@ The Monte Carlo through the calculator against the transistor-level ring Monte C
 | calculator | 699.146 | 687.959 | 4.3086 | 0.6263 | -1.6002 | 0.0901 |
 | ngspice | 707.788 | 697.469 | 4.1534 | 0.5955 | -1.4579 | 0.0837 |
 
-Relative sigma ratio 1.052, pass. Drift sigma ratio 1.077, pass. The calculator's two Monte Carlos took 6.5 s in one process.
+Relative sigma ratio 1.052, pass. Drift sigma ratio 1.077, pass. The calculator's two Monte Carlos took 8.6 s in one process.
 
-200 of 200 chip decks hash as in the reference. The chips 0, 10, 20, 30, 40, 50, 60, 70, 80, 90 were run again at both times (20 runs, 98 s of ngspice, 19 s on 6 sessions side by side). Their periods differ from the reference by at most 0.0000 ps (chip 70 at 0 s) against a limit of 0.01 ps, pass.
+200 of 200 chip decks hash as in the reference. The chips 0, 10, 20, 30, 40, 50, 60, 70, 80, 90 were run again at both times (20 runs, 114 s of ngspice, 59 s on 2 sessions side by side). Their periods differ from the reference by at most 0.0000 ps (chip 70 at 0 s) against a limit of 0.01 ps, pass.
 
 ## Stage spread
 
@@ -79,6 +79,53 @@ Per-device slopes from ngspice at plus and minus one sigma, ps/mV:
 | XN1 | 14.543 | 0.00043 | 0.02770 |
 | XN2 | 15.760 | 0.00041 | 0.01883 |
 | XN0 | 14.497 | 0.00094 | 0.11619 |
+
+## Six-cell path
+
+The chain u1 sg13g2_nand3_1 A, u2 sg13g2_a22oi_1 A1, u3 sg13g2_o21ai_1 A1, u4 sg13g2_xnor2_1 A, u5 sg13g2_mux2_1 A0, u6 sg13g2_buf_8 A drives 50 fF, its side inputs held by set_case_analysis. OpenSTA times it on the fresh Liberty with the SDF that the calculator writes at each stress time (report_checks from the input port to the output port). The transistor-level chain has its side inputs on the rails, each instance at its own mean shifts, and our driver waveform at the input (100 ps rise and 100 ps fall from 20 to 80 %), each edge from the DC operating point of its first level, at a maximum step of 2 ps. Delays are taken at 50 %. The limit is the specification's 10 % and our goal 3 %.
+
+| corner | stress time s | path input | OpenSTA ps | ngspice ps | error % | goal | limit |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| fresh | 0 | rise | 589.00 | 572.88 | +2.81 | met | pass |
+| fresh | 0 | fall | 574.52 | 550.74 | +4.32 | missed | pass |
+| tt_aged_1y | 3.15576e+07 | rise | 595.80 | 579.11 | +2.88 | met | pass |
+| tt_aged_1y | 3.15576e+07 | fall | 582.58 | 558.10 | +4.39 | missed | pass |
+| tt_aged_3y | 9.46728e+07 | rise | 597.13 | 580.33 | +2.90 | met | pass |
+| tt_aged_3y | 9.46728e+07 | fall | 584.16 | 559.54 | +4.40 | missed | pass |
+| tt_aged_10y | 3.15576e+08 | rise | 598.90 | 581.94 | +2.91 | met | pass |
+| tt_aged_10y | 3.15576e+08 | fall | 586.26 | 561.45 | +4.42 | missed | pass |
+
+The largest error is +4.42 % at tt_aged_10y with a fall input.
+
+Stage errors in %, OpenSTA's stage delay (the SDF entry it took) against ngspice's, from the stage input's crossing to the stage output's:
+
+| stage | cell | arc | fresh rise | fresh fall | tt_aged_1y rise | tt_aged_1y fall | tt_aged_3y rise | tt_aged_3y fall | tt_aged_10y rise | tt_aged_10y fall |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| u1 | sg13g2_nand3_1 | A->Y:B1C1 | +3.33 | +1.77 | +3.42 | +1.76 | +3.43 | +1.76 | +3.46 | +1.76 |
+| u2 | sg13g2_a22oi_1 | A1->Y:A21B10B20 | +1.67 | +9.13 | +1.75 | +9.31 | +1.77 | +9.34 | +1.80 | +9.38 |
+| u3 | sg13g2_o21ai_1 | A1->Y:A20B11 | +1.76 | +5.88 | +1.91 | +5.95 | +1.93 | +5.96 | +1.97 | +5.98 |
+| u4 | sg13g2_xnor2_1 | A->Y:B1 | +1.93 | +1.66 | +1.97 | +1.77 | +1.98 | +1.79 | +1.99 | +1.82 |
+| u5 | sg13g2_mux2_1 | A0->X:A11S0 | +5.52 | +7.81 | +5.53 | +7.88 | +5.53 | +7.89 | +5.53 | +7.91 |
+| u6 | sg13g2_buf_8 | A->X:none | +1.26 | -0.49 | +1.35 | -0.46 | +1.37 | -0.45 | +1.39 | -0.44 |
+
+Fresh stage delays and output slews in ps (rise and fall name the path input's edge; slews are 20 to 80 % and not judged):
+
+| stage | input edge | OpenSTA delay | ngspice delay | error % | calculator slew | ngspice slew | slew error % |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| u1 | rise (rise to fall) | 88.61 | 85.76 | +3.33 | 65.40 | 67.85 | -3.61 |
+| u2 | rise (fall to rise) | 83.01 | 81.64 | +1.67 | 49.78 | 53.89 | -7.62 |
+| u3 | rise (rise to fall) | 84.20 | 82.74 | +1.76 | 57.60 | 57.06 | +0.95 |
+| u4 | rise (fall to fall) | 101.31 | 99.40 | +1.93 | 34.20 | 32.69 | +4.62 |
+| u5 | rise (fall to fall) | 141.36 | 133.97 | +5.52 | 48.15 | 44.14 | +9.08 |
+| u6 | rise (fall to fall) | 90.50 | 89.37 | +1.26 | 30.92 | 31.44 | -1.64 |
+| u1 | fall (fall to rise) | 61.90 | 60.82 | +1.77 | 43.70 | 43.07 | +1.47 |
+| u2 | fall (rise to fall) | 75.83 | 69.49 | +9.13 | 54.86 | 55.80 | -1.69 |
+| u3 | fall (fall to rise) | 122.15 | 115.36 | +5.88 | 98.29 | 99.20 | -0.91 |
+| u4 | fall (rise to rise) | 113.87 | 112.01 | +1.66 | 29.56 | 29.34 | +0.77 |
+| u5 | fall (rise to rise) | 112.45 | 104.30 | +7.81 | 53.61 | 50.34 | +6.50 |
+| u6 | fall (rise to rise) | 88.32 | 88.75 | -0.49 | 34.61 | 35.29 | -1.94 |
+
+Every stage delay that OpenSTA reports is held to the calculator's own within 0.01 ps; 0 of 48 differ. The study took 6.4 s: 2.3 s for the calculator and its SDF, 0.5 s for OpenSTA and 3.6 s for the transistor-level runs (7.0 s of ngspice in 2 sessions side by side).
 
 ## Verdict
 
