@@ -6,6 +6,7 @@ JOBS ?= 2
 .PHONY: all setup build verify studies test
 
 all: build verify
+	aldrift map
 
 setup:
 	$(PYTHON) -m pip install --quiet ".[test]"

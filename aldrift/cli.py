@@ -12,6 +12,7 @@ from pathlib import Path
 
 from . import (ageing, calculator, characterise, design, driver_study, kit, liberty, ngspice, progress, report, sdc,
                sdf, waveform)
+from . import mapping
 from .studies import gates, ring, ring_bench, ring_reference, ring_split, spread
 
 # the cells of the specification, then the two that Yosys needs to map a design
@@ -174,6 +175,22 @@ def driver_waveform(args):
     return 0
 
 
+def map_libraries(args):
+    try:
+        libraries = [Path(path) for path in args.liberty] if args.liberty else mapping.built_libraries(args.build)
+    except mapping.MappingError as error:
+        print(f"aldrift map: {error}", file=sys.stderr)
+        return 2
+    results = mapping.map_all(libraries, Path(args.build) / "mapping")
+    text = mapping.report_text(results, " ".join(["aldrift", *args.argv]))
+    Path(args.out).write_text(text)
+    print(text)
+    failed = [result for result in results if result.error]
+    for result in failed:
+        print(f"aldrift map: {result.error}", file=sys.stderr)
+    return 1 if failed else 0
+
+
 def _counts(text):
     try:
         counts = [int(word) for word in text.split(",")]
@@ -244,6 +261,11 @@ def main(argv=None):
                                  help="point counts to time against a dense playback, for example 6,8,12")
     waveform_parser.add_argument("--jobs", type=_positive, default=2)
     waveform_parser.set_defaults(handler=driver_waveform)
+    map_parser = sub.add_parser("map", help="map a small design with every built Liberty, prove it and time it")
+    map_parser.add_argument("--liberty", action="append", help="a Liberty to map with (default: all under build/lib)")
+    map_parser.add_argument("--build", default="build")
+    map_parser.add_argument("--out", default=str(Path(report.REPORTS) / "mapping.md"))
+    map_parser.set_defaults(handler=map_libraries)
     args = parser.parse_args(argv)
     args.argv = list(sys.argv[1:] if argv is None else argv)
     try:
