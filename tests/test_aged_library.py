@@ -5,7 +5,7 @@ from types import SimpleNamespace
 
 import numpy as np
 
-from aldrift import ageing, kit, report
+from aldrift import ageing, cli, kit, report
 from aldrift.liberty import write_library
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -36,14 +36,14 @@ def fitted(cell_name):
 
 
 def text_at(shifts, tmp_path, name):
-    pairs = [fitted(cell) for cell in ("sg13g2_nand3_1", "sg13g2_a22oi_1")]
+    pairs = [fitted(cell) for cell in cli.CELLS]
     entries, left_out = report.library_entries(pairs, shifts)
     assert not left_out
     return write_library(tmp_path / f"{name}.lib", "aldrift_check", "tt", entries, generator="test").read_text()
 
 
 def test_zero_stress_time_writes_the_fresh_library(tmp_path):
-    cells = ("sg13g2_nand3_1", "sg13g2_a22oi_1")
+    cells = cli.CELLS
     zero = {cell: (0.0,) * len(kit.read_subcircuit(cell).devices) for cell in cells}
     aged_zero = {cell: ageing.library_shifts(MODEL, PROFILE.supply, kit.read_subcircuit(cell), 0.0, "tt", tmp_path)
                  for cell in cells}

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from aldrift import ageing, kit
+from aldrift import ageing, cli, kit
 
 CASES = Path(__file__).resolve().parent / "cases"
 MODEL = ageing.read_ageing(CASES / "ageing.toml")
@@ -80,23 +80,28 @@ def test_buf8_output_device_by_hand():
     # XN1: w = 5.92 um is the total over ng = 8 fingers, so the area is 5.92 * 0.13 = 0.7696 um2
     # sigma_VT = 6.5 / sqrt(2 * 0.7696) = 5.2392 mV
     # N_T (gate always high) = 0.508 * 0.74^3 * (1e8)^0.16 * 7.696 = 30.187, eta = 0.3 * 0.1 / 0.7696 = 0.038981 mV
+    # mean shift = 30.187 * 0.038981 = 1.1767 mV
     xn1 = device("sg13g2_buf_8", "XN1")
     assert xn1.fingers == 8
     stress = ageing.device_stress(MODEL, xn1, 1.0, 1e8, SUPPLY, 0.46)
     assert math.isclose(stress.sigma * 1e3, 5.2392, rel_tol=1e-4), f"sigma_VT {stress.sigma * 1e3:.6g} mV, expected 5.2392"
     assert math.isclose(stress.defects, 30.187, rel_tol=1e-4), f"N_T {stress.defects:.6g}, expected 30.187"
     assert math.isclose(stress.eta * 1e3, 0.038981, rel_tol=1e-4)
+    assert math.isclose(stress.mean * 1e3, 1.1767, rel_tol=1e-4), f"mean shift {stress.mean * 1e3:.6g} mV, expected 1.1767"
 
 
 # zero stress time
-def test_zero_time_gives_no_shift_and_no_defects(tmp_path):
-    for cell in ("sg13g2_nand3_1", "sg13g2_a22oi_1"):
-        subckt = kit.read_subcircuit(cell)
-        pins = {port: 0.5 for port in subckt.ports if port.upper() not in ("VDD", "VSS", "Y")}
-        stresses = ageing.cell_stress(MODEL, subckt, pins, 0.0, SUPPLY, "tt", tmp_path)
-        assert all(stress.defects == 0.0 for stress in stresses)
-        assert ageing.mean_shifts(stresses) == (0.0,) * len(subckt.devices)
-        assert ageing.library_shifts(MODEL, SUPPLY, subckt, 0.0, "tt", tmp_path) == (0.0,) * len(subckt.devices)
+@pytest.mark.parametrize("cell", cli.CELLS)
+def test_zero_time_gives_no_shift_and_no_defects(cell, tmp_path):
+    subckt = kit.read_subcircuit(cell)
+    pins = {pin.name: 0.5 for pin in kit.read_cell(cell).inputs}
+    stresses = ageing.cell_stress(MODEL, subckt, pins, 0.0, SUPPLY, "tt", tmp_path)
+    assert all(stress.defects == 0.0 for stress in stresses)
+    assert ageing.mean_shifts(stresses) == (0.0,) * len(subckt.devices)
+    assert ageing.library_shifts(MODEL, SUPPLY, subckt, 0.0, "tt", tmp_path) == (0.0,) * len(subckt.devices)
+
+
+def test_no_defects_draw_no_shift():
     assert np.all(ageing.defect_shifts(np.random.default_rng(1), 0.0, 1e-3, 1000) == 0.0)
 
 

@@ -70,8 +70,8 @@ def test_ring3_loop_and_tap_alias(tmp_path):
 
 BAD_NETLISTS = {
     "unknown cell": (
-        "  sg13g2_nand3_1 u1 (.A(a), .B(b), .C(b), .Y(n));\n  sg13g2_inv_1 u3 (.A(n), .Y(y));\n",
-        ["u3", "sg13g2_inv_1"]),
+        "  sg13g2_nand3_1 u1 (.A(a), .B(b), .C(b), .Y(n));\n  sg13g2_inv_2 u3 (.A(n), .Y(y));\n",
+        ["u3", "sg13g2_inv_2"]),
     "two drivers": (
         "  sg13g2_nand3_1 u1 (.A(a), .B(b), .C(b), .Y(y));\n  sg13g2_nand3_1 u2 (.A(b), .B(a), .C(a), .Y(y));\n",
         ["net y", "u1/Y", "u2/Y"]),

@@ -1,4 +1,4 @@
-"""The committed library carries the kit's header and arc strings unchanged."""
+"""The committed and the built library carry the kit's header and arc strings unchanged."""
 
 from pathlib import Path
 
@@ -6,18 +6,21 @@ import pytest
 from liberty.parser import parse_liberty
 
 from aldrift import kit
+from design_runs import BUILD
 
-LIBRARY = Path(__file__).resolve().parents[1] / "libraries" / "tt" / "aldrift_tt.lib"
+LIBRARIES = {"committed": Path(__file__).resolve().parents[1] / "libraries" / "tt" / "aldrift_tt.lib",
+             "built": BUILD / "lib" / "tt" / "aldrift_tt.lib"}
 
 
 def text(value):
     return None if value is None else str(value).strip().strip('"')
 
 
-@pytest.fixture(scope="module")
-def library():
-    assert LIBRARY.is_file(), f"committed library {LIBRARY.name} is missing"
-    return parse_liberty(LIBRARY.read_text())
+@pytest.fixture(scope="module", params=sorted(LIBRARIES))
+def library(request):
+    path = LIBRARIES[request.param]
+    assert path.is_file(), f"{request.param} library {path} is missing"
+    return parse_liberty(path.read_text())
 
 
 def test_header_matches_kit(library):
@@ -30,6 +33,7 @@ def test_header_matches_kit(library):
 
 
 def test_arc_strings_match_kit(library):
+    assert library.get_groups("cell")
     for group in library.get_groups("cell"):
         name = text(group.args[0])
         cell = kit.read_cell(name)

@@ -2,14 +2,13 @@
 
 import pytest
 
-from aldrift import deck, kit, ngspice
+from aldrift import cli, deck, kit, ngspice
 from bench_inputs import bench_inputs
 
 SLEW = 0.0966
 LOAD = 0.0234
 SHIFT = 0.050
 ALLOWED_PS = 0.1
-CELLS = ("sg13g2_nand3_1", "sg13g2_a22oi_1", "sg13g2_xnor2_1", "sg13g2_mux2_1")
 
 
 def stack_points(subckt, arcs):
@@ -28,7 +27,7 @@ def stack_points(subckt, arcs):
     return points, checks
 
 
-@pytest.mark.parametrize("cell_name", CELLS)
+@pytest.mark.parametrize("cell_name", cli.CELLS)
 def test_no_speedup_in_ngspice(cell_name, tmp_path):
     subckt, cell, arcs, header, drives = bench_inputs(cell_name, tmp_path)
     points, checks = stack_points(subckt, arcs)

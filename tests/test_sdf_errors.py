@@ -23,9 +23,11 @@ def case_file(tmp_path, name, text):
 
 
 def test_unknown_cell_names_instance(tmp_path):
+    # a kit cell that no build characterises
+    assert "sg13g2_inv_2" not in cli.CELLS
     verilog = case_file(tmp_path, "inv.v", DEMO["verilog"].read_text().replace(
-        "sg13g2_nand3_1 u3 (.A(e), .B(n1), .C(c), .Y(n3));", "sg13g2_inv_1 u3 (.A(e), .Y(n3));"))
-    with pytest.raises(DesignError, match=r"u3.*sg13g2_inv_1|sg13g2_inv_1.*u3"):
+        "sg13g2_nand3_1 u3 (.A(e), .B(n1), .C(c), .Y(n3));", "sg13g2_inv_2 u3 (.A(e), .Y(n3));"))
+    with pytest.raises(DesignError, match=r"u3.*sg13g2_inv_2|sg13g2_inv_2.*u3"):
         write(tmp_path, DEMO, verilog=verilog)
     assert not (tmp_path / "sdf").exists()
 

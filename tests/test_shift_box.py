@@ -6,12 +6,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from aldrift import ageing, kit
+from aldrift import ageing, cli, kit
 
 CASES = Path(__file__).resolve().parent / "cases"
 MODEL = ageing.read_ageing(CASES / "ageing.toml")
 PROFILE = ageing.read_profile(CASES / "library_profile.toml")
-CELLS = ("sg13g2_nand3_1", "sg13g2_a22oi_1")
 
 
 @pytest.fixture(scope="module")
@@ -46,18 +45,19 @@ def test_box_widens_with_time(build):
         assert high_long > high_short
 
 
-@pytest.mark.parametrize("cell", CELLS)
-@pytest.mark.parametrize("probability", [0.0, 0.5, 1.0])
-def test_ci_draws_inside_box(cell, probability, build):
+# the box takes about 0.8 s a device, so each cell's box serves all three probabilities
+@pytest.mark.parametrize("cell", cli.CELLS)
+def test_ci_draws_inside_box(cell, build):
     subckt = kit.read_subcircuit(cell)
     box = ageing.shift_box(MODEL, subckt.devices, PROFILE.supply, max(PROFILE.times), "tt", build)
-    pins = {port: probability for port in subckt.ports if port.upper() not in ("VDD", "VSS", "Y")}
     names = [device.name for device in subckt.devices]
-    for time in PROFILE.times:
-        stresses = ageing.cell_stress(MODEL, subckt, pins, time, PROFILE.supply, "tt", build)
-        draws = ageing.draw_shifts(stresses, PROFILE.samples, PROFILE.seed)
-        assert draws.shape == (PROFILE.samples, len(names))
-        ageing.check_draws(draws, names, box)
+    for probability in (0.0, 0.5, 1.0):
+        pins = {pin.name: probability for pin in kit.read_cell(cell).inputs}
+        for time in PROFILE.times:
+            stresses = ageing.cell_stress(MODEL, subckt, pins, time, PROFILE.supply, "tt", build)
+            draws = ageing.draw_shifts(stresses, PROFILE.samples, PROFILE.seed)
+            assert draws.shape == (PROFILE.samples, len(names))
+            ageing.check_draws(draws, names, box)
 
 
 @pytest.mark.parametrize("edge", [0, 1])

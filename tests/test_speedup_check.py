@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from aldrift import holdout, kit
+from aldrift import characterise, cli, holdout, kit
 from aldrift.characterise import CellResult
+from design_runs import BUILD
 
 
 class StubSurrogate:
@@ -49,3 +50,10 @@ def test_speedup_without_surrogate_fails():
     result.surrogates[1] = None
     with pytest.raises(holdout.HoldoutError):
         holdout.speedups(result, subckt)
+
+
+# the built surrogates, as aldrift verify runs them
+@pytest.mark.parametrize("cell", cli.CELLS)
+def test_built_surrogate_does_not_speed_up(cell):
+    result = characterise.load_result(cell, "tt", BUILD)
+    assert holdout.speedups(result, kit.read_subcircuit(cell)) == []

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from aldrift import deck, kit, ngspice
+from aldrift import cli, deck, kit, ngspice
 from bench_inputs import bench_inputs
 
 CELL = "sg13g2_nand3_1"
@@ -20,6 +20,23 @@ POINTS = (
     (0.088, 0.091, 0.0),
     (0.3294, 0.0234, 0.1),
 )
+
+# buf_8 from an ideal edge to the slowest ramp, into no load, the middle of its index_2 and 2.4 pF.
+# The shift of 20 mV lies inside the fitted box of all four devices.
+BUF8 = "sg13g2_buf_8"
+BUF8_POINTS = (
+    (0.0, 0.0, 0.0),
+    (0.0, 2.4, 0.02),
+    (0.0186, 0.5184, 0.0),
+    (0.0186, 2.4, 0.02),
+    (0.3294, 0.0, 0.02),
+    (0.3294, 0.5184, 0.0),
+    (2.5074, 0.0, 0.0),
+    (2.5074, 2.4, 0.02),
+)
+# Its output stage sits behind net1, so the ramp term sets the step only into no load from the
+# middle and slow ramps, and only those edges run with the tight tolerance.
+BUF8_TIGHT = (False, False, False, False, True, False, True, False)
 
 
 # step rule
@@ -55,34 +72,60 @@ def test_slow_ramp_into_light_load_follows_the_ramp():
 
 
 # against a finer step
-def test_values_hold_at_a_sixteenth_of_the_step(tmp_path):
-    subckt, cell, arcs, header, drives = bench_inputs(CELL, tmp_path)
-    points = [deck.Point(0, slew, load, (shift,) * len(subckt.devices), "check") for slew, load, shift in POINTS]
-
+def step_errors(inputs, rows, folder):
+    """Worst relative difference between the rule's step and a sixteenth of it, and where it lies."""
+    subckt, cell, arcs, header, drives = inputs
+    points = [deck.Point(0, slew, load, (shift,) * len(subckt.devices), "check") for slew, load, shift in rows]
     runs = {}
     for scale in (1.0, FINER):
         text = deck.arc_bench(subckt, cell, arcs, points, "tt", header, drives=drives, step_scale=scale)
-        values, _, _ = ngspice.run(text, tmp_path / f"run{scale:g}", len(points), 4, tmp_path / "cache")
+        values, _, _ = ngspice.run(text, folder / f"run{scale:g}", len(points), 4, folder / "cache")
         assert all(value is not ngspice.FAILED for value in values), f"a point failed at step scale {scale:g}"
         runs[scale] = np.array(values)
 
     errors = np.abs(runs[1.0] - runs[FINER]) / np.abs(runs[FINER])
     worst = np.unravel_index(np.argmax(errors), errors.shape)
-    assert errors.max() <= TOLERANCE, (
-        f"point {POINTS[worst[0]]} value {worst[1]}: {runs[1.0][worst] * 1e12:.3f} ps against "
+    return errors.max(), (
+        f"point {rows[worst[0]]} value {worst[1]}: {runs[1.0][worst] * 1e12:.3f} ps against "
         f"{runs[FINER][worst] * 1e12:.3f} ps at a sixteenth of the step, {errors.max() * 100:.3f} %")
 
 
+def test_values_hold_at_a_sixteenth_of_the_step(tmp_path):
+    worst, where = step_errors(bench_inputs(CELL, tmp_path), POINTS, tmp_path)
+    assert worst <= TOLERANCE, where
+
+
+def test_buf8_values_hold_at_a_sixteenth_of_the_step(tmp_path):
+    inputs = bench_inputs(BUF8, tmp_path)
+    subckt, cell, arcs, header, drives = inputs
+    assert deck.buffered_edges(subckt, arcs) == {(0, "rise"), (0, "fall")}
+    for (slew, load, _), tight in zip(BUF8_POINTS, BUF8_TIGHT):
+        for edge in ("rise", "fall"):
+            assert deck.tight_tolerance(slew, load, drives[0].of(edge), True) == tight, (slew, load, edge)
+    points = [deck.Point(0, slew, load, (shift,) * len(subckt.devices), "check") for slew, load, shift in BUF8_POINTS]
+    text = deck.arc_bench(subckt, cell, arcs, points, "tt", header, drives=drives)
+    assert text.count(deck.TIGHT_OPTIONS) == 2 * sum(BUF8_TIGHT)
+
+    worst, where = step_errors(inputs, BUF8_POINTS, tmp_path)
+    assert worst <= TOLERANCE, where
+
+
 # behind an internal stage the output edge stays fast however slow the ramp
-def test_buffered_edges_follow_the_internal_stage():
-    for name, expected in (("sg13g2_nand3_1", set()), ("sg13g2_xnor2_1", {"A->Y:B1", "B->Y:A1"}),
-                           ("sg13g2_mux2_1", None)):
-        subckt, arcs = kit.read_subcircuit(name), kit.arcs_of(kit.read_cell(name))
-        found = deck.buffered_edges(subckt, arcs)
-        names = {arcs[number].name.split(":", 1)[1] for number, _ in found}
-        assert names == (expected if expected is not None else {arc.name.split(":", 1)[1] for arc in arcs})
-        # both edges of a buffered arc
-        assert all((number, "rise") in found and (number, "fall") in found for number, _ in found)
+# every arc of mux2_1 and buf_8 is buffered, written here as None
+BUFFERED = {"sg13g2_nand3_1": set(), "sg13g2_a22oi_1": set(), "sg13g2_o21ai_1": set(),
+            "sg13g2_xnor2_1": {"A->Y:B1", "B->Y:A1"}, "sg13g2_mux2_1": None, "sg13g2_buf_8": None,
+            "sg13g2_inv_1": set(), "sg13g2_nand2_1": set()}
+
+
+@pytest.mark.parametrize("name", cli.CELLS)
+def test_buffered_edges_follow_the_internal_stage(name):
+    expected = BUFFERED[name]
+    subckt, arcs = kit.read_subcircuit(name), kit.arcs_of(kit.read_cell(name))
+    found = deck.buffered_edges(subckt, arcs)
+    names = {arcs[number].name.split(":", 1)[1] for number, _ in found}
+    assert names == (expected if expected is not None else {arc.name.split(":", 1)[1] for arc in arcs})
+    # both edges of a buffered arc
+    assert all((number, "rise") in found and (number, "fall") in found for number, _ in found)
 
 
 @pytest.mark.parametrize("slew, load, buffered, tight", [
