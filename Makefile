@@ -1,4 +1,4 @@
-# aldrift: `make all` builds and checks the tt slice, `make test` runs the tests
+# aldrift: `make all` builds, checks and maps the tt corner of every cell, `make test` runs the tests
 PYTHON ?= python3
 CORNER ?= tt
 JOBS ?= 2

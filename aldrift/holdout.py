@@ -129,8 +129,8 @@ SPEEDUP_ALLOWED_PS = 0.1
 def speedups(result, subckt):
     """Arcs that the surrogate makes faster when one conducting device is weakened by 50 mV.
 
-    A device whose fitted box ends below 50 mV (buf_8's wide devices, at 42 mV) is weakened to
-    the top of its box instead, since the surrogate is never asked outside it.
+    A device whose fitted box ends below 50 mV (every device of buf_8, at 26 to 48 mV) is weakened
+    to the top of its box instead, since the surrogate is never asked outside it.
     """
     from . import kit
 

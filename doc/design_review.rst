@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. Each finding below is a failing case that was shown against the kit files or a small run, with the change it made to the design and the test or run that covers it. Rows 12 to 15 come from a second reading of the plan and had not been simulated when they were entered. Rows 16 to 19 come from the review of the plan's changes after the first slice. Rows 20 to 23 come from a check of the first slice's library and surrogates against separate decks on points of new seeds (624 fresh table points and 120 aged points), and from a mutation score of the tests. Row 24 comes from the aged corners, whose drift is smaller than the limit that they are signed off to. Row 25 comes from the check of the ideal edge's ramp, and rows 26 to 30 from a review of the calculator as built by a reviewer who had no part in it, each shown on made-up cells or in OpenSTA. Rows 31 to 34 come from a review of the plan for training in rounds and the drift gate by a reviewer who had no part in it, who ran short ngspice cases with the project's deck and fit. Rows 35 to 37 come from the first builds with rounds, and rows 38 to 42 from a review of the rounds and the drift gate as built by a reviewer who had no part in them, each shown with a run of the project's code (a made-up simulator in place of ngspice for rows 40 and 42). Rows 43 to 46 come from the two-stage cells sg13g2_xnor2_1 and sg13g2_mux2_1: rows 43 to 45 from a review of their plan by a reviewer who had no part in it, who ran the project's arc bench in ngspice and OpenSTA on the kit's Liberty, and row 46 from the stack rule's own test. That reviewer found no fault in the stack rule on any arc (+50 mV on a stack device slowed its edge by at least 0.445 ps on xnor2_1 at nine points and moved it by −0.010 ps at worst on mux2_1), in the internal net probabilities, in the sense check, or in OpenSTA's reading of mux2_1's COND text. Rows 47 to 52 come from a review of the ring and spread studies as built, by a reviewer who had no part in them, who ran the project's calculator and transistor-level ngspice of the ring, of its Monte Carlo and of two small gate-driven designs. That reviewer found no fault in the start-up kick and the three settling cycles (cycles 2 to 29 of the fresh ring within 0.005 ps), in the 10 ps step of the Monte Carlo (each draw's deviation within 0.048 ps of a 2 ps run), in the period rule on a four-stage ring with a positive unate mux2_1 stage (−2.52 %), in the fitted-box check or in the draw order. Rows 53 to 57 come from a review of the plan for the driver waveform, the committed corners and the CI budget, by a reviewer who had no part in it, who read signoff's and OpenSTA's handling of driver waveforms and worked cases through them without running a simulation. That reviewer found no fault in leaving out signoff's ``[models] waveform`` key, in the ideal edge (signoff never simulates a slew of 0) or in the ring reference's hash. Row 58 comes from the rebuild on the driver waveform. A row whose part is not built yet says so, and that part stands on signoff/pending.
+The plan was reviewed before any design work by reviewers who had no part in it. Each finding below is a failing case that was shown against the kit files or a small run, with the change it made to the design and the test or run that covers it. Rows 12 to 15 come from a second reading of the plan and had not been simulated when they were entered. Rows 16 to 19 come from the review of the plan's changes after the first slice. Rows 20 to 23 come from a check of the first slice's library and surrogates against separate decks on points of new seeds (624 fresh table points and 120 aged points), and from a mutation score of the tests. Row 24 comes from the aged corners, whose drift is smaller than the limit that they are signed off to. Row 25 comes from the check of the ideal edge's ramp, and rows 26 to 30 from a review of the calculator as built by a reviewer who had no part in it, each shown on made-up cells or in OpenSTA. Rows 31 to 34 come from a review of the plan for training in rounds and the drift gate by a reviewer who had no part in it, who ran short ngspice cases with the project's deck and fit. Rows 35 to 37 come from the first builds with rounds, and rows 38 to 42 from a review of the rounds and the drift gate as built by a reviewer who had no part in them, each shown with a run of the project's code (a made-up simulator in place of ngspice for rows 40 and 42). Rows 43 to 46 come from the two-stage cells sg13g2_xnor2_1 and sg13g2_mux2_1: rows 43 to 45 from a review of their plan by a reviewer who had no part in it, who ran the project's arc bench in ngspice and OpenSTA on the kit's Liberty, and row 46 from the stack rule's own test. That reviewer found no fault in the stack rule on any arc (+50 mV on a stack device slowed its edge by at least 0.445 ps on xnor2_1 at nine points and moved it by −0.010 ps at worst on mux2_1), in the internal net probabilities, in the sense check, or in OpenSTA's reading of mux2_1's COND text. Rows 47 to 52 come from a review of the ring and spread studies as built, by a reviewer who had no part in them, who ran the project's calculator and transistor-level ngspice of the ring, of its Monte Carlo and of two small gate-driven designs. That reviewer found no fault in the start-up kick and the three settling cycles (cycles 2 to 29 of the fresh ring within 0.005 ps), in the 10 ps step of the Monte Carlo (each draw's deviation within 0.048 ps of a 2 ps run), in the period rule on a four-stage ring with a positive unate mux2_1 stage (−2.52 %), in the fitted-box check or in the draw order. Rows 53 to 57 come from a review of the plan for the driver waveform, the committed corners and the CI budget, by a reviewer who had no part in it, who read signoff's and OpenSTA's handling of driver waveforms and worked cases through them without running a simulation. That reviewer found no fault in leaving out signoff's ``[models] waveform`` key, in the ideal edge (signoff never simulates a slew of 0) or in the ring reference's hash. Row 58 comes from the rebuild on the driver waveform. Row 59 comes from the first ``aldrift verify`` with sg13g2_buf_8, and row 60 from a probe of the fitted box's corners at a slow edge into no load. Row 61 comes from the build's cost on the driver waveform, and its change was reviewed by a reviewer who had no part in it, who ran about 1,340 points of all eight cells against a sixteenth of the step and read ngspice's breakpoint handling. That reviewer found no point over 0.1 %, and found the drive probe moved by the change, which the row now states. A row whose part is not built yet says so, and that part stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -302,3 +302,18 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - high
      - The cap is 700 points, which allows a fifth round, and each round scores 3 validation pairs at each aged state. Both were chosen on the hold-out of seeds 70919 and 88463, so the hold-out moved to seeds 40127 and 93241. mux2_1 then met its rounds in five, with its worst hold-out at 0.56 of the limit and its worst drift at 0.44 of the bound.
      - reports/accuracy.md of the rebuild, and signoff's arcs check of mux2_1 at every tt corner.
+   * - 59
+     - The no-speed-up check weakened each stack device by a fixed 50 mV, but every device of sg13g2_buf_8 has a fitted box that ends below that (26.4 mV for XN1, 35.4 mV for XP1, 42.2 mV for XN0, 48.5 mV for XP0), because its wide devices have small time-zero and defect spreads. The surrogate refused the call and ``aldrift verify`` ended in a traceback.
+     - high
+     - The shift is 50 mV or the top of that device's box, whichever is lower. A box that holds no positive shift fails the check.
+     - tests/test_speedup_check.py: a box ending at 42 mV, a box ending at or below zero, a result with no boxes, and the built surrogates of all eight cells.
+   * - 60
+     - The hold-out's hypercube seldom reaches the corners of the shift box. At a 2.5074 ns edge into no load, with every device at 85 % of its range towards one end or the other, the surrogate of the build before row 61 missed ngspice on six of the eight cells, by up to 7.1 times the limit (sg13g2_a22oi_1), while every hold-out gate passed. Such shifts lie far outside any draw of the ageing engine, but the surrogate claims the whole box.
+     - medium
+     - None in this release. Each cell's worst case found stands as a listed miss, and narrowing the box to where draws can reach, or training on its faces, is left for later work.
+     - tests/test_slow_edge.py, strict expected failures with their figures.
+   * - 61
+     - The twelfth of the ramp held the step through the whole run, so a fast edge into a heavy load spent thousands of steps on an output edge a hundred times longer than its ramp (an ideal edge into 300 fF at the 0.5 ps floor for several nanoseconds). That cost about 0.43 s a run, where the rest of the box cost 0.1 to 0.2 s, and the CI build had no room for three more cells.
+     - medium
+     - The cap is the larger of a twelfth of the ramp and a 200th of the expected output edge. The driver waveform's 12 points are breakpoints, at which ngspice cuts its step, so the input edge still gets four to six time points per segment. The drive probe runs on the same rule, and its resistances moved by at most 0.04 %.
+     - tests/test_time_step.py: six sg13g2_nand3_1 points and eight sg13g2_buf_8 points at a sixteenth of the step, and an ideal edge into 300 fF behind the internal stage of sg13g2_mux2_1 at zero and −20 mV, where a 100th of the output edge missed by 0.142 %.

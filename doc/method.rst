@@ -56,7 +56,7 @@ The characterisation conditions are these, and the hold-out and the no-speed-up 
    * - end of a run
      - the output 5 % of the supply past its last slew threshold (below 15 % or above 85 %) and the input past its own 50 % crossing
    * - maximum time step
-     - the larger of a 400th of the ramp and a 50th of the expected output edge, held to at most a twelfth of the ramp and 50 ps, with a floor of 0.5 ps. The ramp here is slew/0.6, the straight ramp of the same 20 to 80 % time
+     - the larger of a 400th of the ramp and a 50th of the expected output edge, held to at most 50 ps and to the larger of a twelfth of the ramp and a 200th of the expected output edge, with a floor of 0.5 ps. The ramp here is slew/0.6, the straight ramp of the same 20 to 80 % time
    * - truncation error
      - ngspice's defaults (reltol 1e-3, chgtol 1e-14, trtol 7), except for an output edge behind an internal stage whose step the ramp term sets, which runs with reltol 1e-5, chgtol 1e-20 and trtol 0.5
    * - expected output edge
@@ -73,6 +73,8 @@ The output resistance R of each arc and edge comes from a probe session before t
 The ideal edge was planned as a 1 ps ramp, but on nand3_1 A at 6.6 fF its rising output came out 0.26 ps slower than with a 0.25 ps ramp, where 0.1 ps was allowed. The fastest driver row scaled to last 0.25 ps agrees with the same row scaled to 0.0625 ps within 0.1 ps on both edges (tests/test_sdf_timing.py), so it is the ideal edge.
 
 The step rule was set against runs at a sixteenth of the step. A fiftieth of the ramp measured slews 1.7 % long for a slow ramp into a light load, and a 250th still left 0.18 % at 2.5 ns into 1 fF. Without the twelfth of the ramp, a 52.8 ps ramp into 91 fF ran at 33.7 ps steps and cell_rise came out 0.72 % low. With the rule above, six points across the box agree with the finer step within 0.1 % (tests/test_time_step.py).
+
+On the straight ramp the twelfth of the ramp held for the whole run. Our driver waveform is a PWL of 12 points, and at each of them ngspice drops to first order and cuts its next step to a tenth of the smaller of the last step and the gap to the next point, then lets it at most double per point. Each segment of the edge therefore gets four to six time points whatever the maximum step, and the largest step inside the 20 to 80 % part of an 18.6 ps edge is 3.4 to 4.1 ps under the new cap against the old 2.58 ps. A fast edge into a heavy load had spent most of its steps on an output edge a hundred times longer than its ramp (an ideal edge into 300 fF took 3,562 to 6,975 time points at the 0.5 ps floor, against about 300 now). The cap is therefore the larger of the ramp's twelfth and a 200th of the expected output edge. On 12 points of fast slews into loads above 20 fF, drawn from the training sets of sg13g2_nand3_1, sg13g2_a22oi_1 and sg13g2_mux2_1, a run took 0.43 s under the old cap and 0.10 to 0.17 s under the new one. At 14 points per arc over every arc of those three cells (the six of the test above, the 52.8 ps case, and ideal and fast edges into 39 to 300 fF), the new step agrees with a sixteenth of itself within 0.087 % on every value (sg13g2_a22oi_1 B1 with A1 high, A2 low and B2 high), and each arc's worst figure is the old rule's, because it lies at a slow ramp into 1 fF, where the change leaves the step alone. The 21 arcs took 122 s under the old rule and 56 s under the new one. A second set of about 1,340 points over all eight cells, at slews up to 155 ps (above about 168 ps the rule no longer changes the step), loads around the crossover and the top, bottom and corners of the shift box, gave at most 0.033 % against a sixteenth of the new step (sg13g2_mux2_1 S with A0 low and A1 high, an ideal edge into 300 fF at the lowest shifts of the box), where the old rule gave at most 0.003 % on the same points, and 0.151 s a run against 0.608 s. A 100th of the output edge would miss at that point (0.142 %), and with no cap on the output edge's side it moves by 0.46 %. The drive probe runs on the same rule, so its step grew from 2.58 ps to the 50 ps maximum and every measured output resistance moved by at most 1.3 ohm (0.04 %). The pin charge runs keep their 5.28 ps step.
 
 Behind an internal stage the output edge no longer follows the ramp. The first stage turns slowly, but the output stage still switches in about 20 ps, so a 400th of a 2.5 ns ramp (10.4 ps) is far too coarse for it. sg13g2_mux2_1 S with A0 high and A1 low, at 2.5074 ns into no load, gave a rise_transition of 22.42 ps against 19.92 ps at a sixteenth of the step, and 25.65 against 23.81 ps at the kit's grid corner of 1 fF. ngspice's default truncation error control did not shorten the step at that edge. Lowering chgtol alone changed nothing, while reltol 1e-5, chgtol 1e-20 and trtol 0.5 together brought the error down to 0.07 %. A step that followed the output edge alone was accurate but doubled the cost of a mux2_1 point (0.53 s against 0.26 s). The tight tolerance of the table above puts the fine steps at the output edge only, at 0.29 s a point. The edges that take it are those where an internal stage switches on the way to the output (every arc of sg13g2_mux2_1, and sg13g2_xnor2_1 A with B high and B with A high) and the ramp term sets the step, and the deck restores the defaults after each of them. Over eight points per arc across the box at 30 mV shifts, both cells then agree with a sixteenth of the step within 0.071 %.
 
@@ -269,7 +271,7 @@ Each PWL point is a breakpoint, and ngspice shortens the step after each one, so
 
 The errors are largest for a slow edge into a light load, where the receiver switches at one input level and an error in the time that the input reaches it is an error in delay. We take 12 points, about a fifth of the dense playback's cost. Twenty points would hold the slews up to 330 ps within 0.36 % of the dense playback, where 12 leave 1.33 %, at 11 to 16 % more seconds per run, and CI's build has no room for that today. Note that signoff plays back the same 12 points from the Liberty, so this error separates our edge from a denser record of the chain, never our tables from signoff's runs.
 
-With the new edge the step rule above still holds: six points of sg13g2_nand3_1 across the box agree with a sixteenth of the step within 0.1 % (tests/test_time_step.py).
+With the new edge the step rule above still holds: six points of sg13g2_nand3_1 across the box agree with a sixteenth of the step within 0.1 %, and so do eight points of sg13g2_buf_8 from an ideal edge to 2.5074 ns and from no load to 2.4 pF, with 20 mV on every device (worst 0.082 %, rise_transition from an ideal edge into no load). Its output stage sits behind net1, but only its two no-load points at 0.33 and 2.5 ns take the tight tolerance, since into 0.52 pF and more a fiftieth of its output edge already sets the step (tests/test_time_step.py).
 
 Sampling and fit
 ----------------
@@ -379,6 +381,13 @@ The second check reads the written Liberty files, so an aged library written at 
 
 A cell that misses the hold-out gate or the surrogate's drift, one of whose arcs stopped at the training cap over its limit, or one of whose training points failed in ngspice, is left out of the written libraries, and the gate fails the build unless it stands on signoff/pending at the fresh corner and at every aged corner. A miss of the libraries' drift fails the build. The worst errors are in reports/accuracy.md and the hold-out misses in reports/misses.csv.
 
+Slow edge into no load
+~~~~~~~~~~~~~~~~~~~~~~
+
+A slow input into no load is where a delay can change sign, so tests/test_slow_edge.py also runs the arc bench there directly, at 2.5074 ns into no output capacitor, and scores the build's surrogate against it with the hold-out's own limit. On our driver waveform a fresh sg13g2_inv_1 does not go negative. Its cell_rise there is +68.65 ps, where a straight ramp had given about −156 ps (design review row 34). A shift that moves the switching point does make it negative: with XN0 at +60 mV and XP0 at −50 mV, cell_rise is −105.93 ps and the surrogate gives −104.79 ps, inside the limit on the magnitude.
+
+With every device near the end of its range at once the surrogate misses, because the hold-out's hypercube seldom lands there (design review row 60). The worst case found for each cell stands in the test as a listed miss. sg13g2_a22oi_1 B2 cell_fall, for example, is 16.41 ps in ngspice against 2.25 ps from the surrogate, where 2 ps is allowed. Such shifts lie far outside the draws of the ageing engine, and the written tables evaluate the surrogate at zero shift and at the mean shifts only.
+
 No speed-up
 -----------
 
@@ -406,7 +415,7 @@ A positive shift weakens a device, so it must not make an arc faster when that d
 
 In the direct sg13g2_xnor2_1 arc, when A falls with B low, the pull-up of net1 (XP0 and XP1) also conducts, but it reaches Y only through VDD, so it is not on the stack of Y.
 
-The check adds 50 mV to one stack device at a time, at a 96.6 ps slew and 23.4 fF with every other shift at zero, and the output edge must not come out faster by more than 0.1 ps. ``aldrift verify`` runs it on the surrogate of every arc, and a test runs it on direct ngspice decks of sg13g2_nand3_1, sg13g2_a22oi_1, sg13g2_xnor2_1 and sg13g2_mux2_1. In ngspice the Sb stage of the positive sg13g2_mux2_1 S arc (A0 low, A1 high) moves the output edge by only 0.001 ps (XN0) and 0.002 ps (XP0), because net6 is pulled through the S devices while Sb switches a branch that is already off. Every other stack device of these two cells slows its edge by at least 1.7 ps.
+The check adds 50 mV to one stack device at a time, or the top of that device's fitted box where it is lower (26 to 48 mV on the four devices of sg13g2_buf_8), at a 96.6 ps slew and 23.4 fF with every other shift at zero, and the output edge must not come out faster by more than 0.1 ps. ``aldrift verify`` runs it on the surrogate of every arc, and a test runs it on direct ngspice decks of sg13g2_nand3_1, sg13g2_a22oi_1, sg13g2_xnor2_1 and sg13g2_mux2_1. In ngspice the Sb stage of the positive sg13g2_mux2_1 S arc (A0 low, A1 high) moves the output edge by only 0.001 ps (XN0) and 0.002 ps (XP0), because net6 is pulled through the S devices while Sb switches a branch that is already off. Every other stack device of these two cells slows its edge by at least 1.7 ps.
 
 Liberty
 -------
@@ -543,3 +552,74 @@ The parts are slew (S − A), fit (B − S), edge shape (C1 − B), load (C2 −
 The 1.40 % is the small difference of larger parts. The calculator's net slews are 2.6 to 11.6 % shorter than the ring's (tap falling is the worst), which makes its stages 29 ps fast in all. The Liberty pin capacitance and the operating-point start each make them about 24 ps slow. The real next stage gives less delay than a capacitor of its pin capacitance on most edges (up to 2.8 ps on the falling nand3_1 stages into a22oi_1 A1), and about the same on the rising a22oi_1 stages into nand3_1 A. On 17 of the 22 edges it also gives a longer output slew, because most of the receiver's Miller charge arrives after the driver's 50 % point. A pin load that counts the whole Miller charge is therefore no cure (design review rows 47 and 48). The history part lies in the rising a22oi_1 stages alone, 4.7 to 4.9 ps each. The PMOS mid node net3 of such a stage sits at 0.45 V 100 ps before A1 falls in the ring, where the operating point leaves it at 0.19 V, so XP0 has less charge to supply. The nand3_1 stages are driven on A, whose device sits next to Y, while B and C hold the rest of the NMOS stack at VSS, so their history part is at most 0.07 ps. The edge shape moves a single edge by up to 2.2 ps (s1 falling), with opposite signs on the two edges of each cell, and sums to −2.19 ps over the ring. The surrogate meets the arc bench within 0.2 ps everywhere.
 
 The spread study takes ring stage s4 (nand3_1, fed by a22oi_1 s3 and driving a22oi_1 s5) at ten years, at the input slew and load that the calculator's ring gives it at the mean shifts, each output edge apart. The surrogate's delay sigma over the ring's draws of s4 is compared with the same draws in the arc bench, so the conditions are those of the arc bench above. It must lie within 1 ps or 10 % of the ngspice sigma, whichever is larger (the specification's limit). In reports/studies.md the stage sigma is 1.32 ps on the rising edge and 1.76 ps on the falling one, so the 1 ps floor is the larger bound on both, and on the rising edge a sigma of zero or of twice the true one would miss this check by only 0.32 ps. On the straight ramp the rising sigma was 0.97 ps, where this check alone would have passed both. The second check holds the surrogate's sigma within 30 % of the linearised √Σ(∂d/∂ΔVth_i)²·Var(ΔVth_i), with each device's slope from two arc bench runs at its mean shift plus and minus the standard deviation of its draws, every other device at its mean, and the variance from the same draws. A sigma from 100 samples carries about 7 % sampling error of its own.
+
+Six-cell path
+-------------
+
+The path of tests/cases/path/ runs from the input port ``in`` through six cells to the output port ``out``, which carries 50 fF (set_load 0.05). Every side input is a port of its own, held by set_case_analysis, so each stage has exactly one sensitised state.
+
+======  ==============  ====  =====================  ========
+stage   cell            pin   side inputs            sense
+======  ==============  ====  =====================  ========
+u1      sg13g2_nand3_1  A     B = C = 1              negative
+u2      sg13g2_a22oi_1  A1    A2 = 1, B1 = B2 = 0    negative
+u3      sg13g2_o21ai_1  A1    A2 = 0, B1 = 1         negative
+u4      sg13g2_xnor2_1  A     B = 1                  positive
+u5      sg13g2_mux2_1   A0    S = 0, A1 = 1          positive
+u6      sg13g2_buf_8    A     none                   positive
+======  ==============  ====  =====================  ========
+
+The calculator runs the path at the mean shifts of 0, 1, 3 and 10 years (supply 1.2 V, probability 0.5 on the path nets, 0 or 1 on the held ports) and writes one SDF per time. OpenSTA reads our fresh tt Liberty, the netlist, the SDC and one SDF, with no warning and every cell arc annotated, and report_checks gives the path delay from a rising and from a falling ``in``. Under the case analysis OpenSTA takes the plain IOPATH of u1, u2, u3, u5 and u6, because the COND entry of u2 A1 needs B1 high and is disabled, and for u4 A it takes ``COND (B == 1'b1)``. The calculator writes every entry with the state that the constants fix, so the plain entry of u2 A1 holds its case state. Had it held the slowest state, the path from a rising input would have gained 18.7 ps (from the calculator's delays, not simulated). Each stage delay in the report must equal the calculator's own within 0.01 ps, and the path delay is then the sum of the IOPATH values along the path (tests/test_path.py).
+
+The reference is one ngspice deck of the same chain. Each cell is the kit subcircuit with a DC source on every transistor gate, the side inputs are tied to vdd or vss, and 50 fF is placed on ``out``. It runs eight transients, one per time and input edge. The fresh runs hold every gate source at 0 V, and the aged runs give each instance the mean shifts of its own stresses, as the calculator does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - value
+   * - input edge
+     - our driver waveform, the nearest row scaled to the SDC's 0.1 ns from 20 to 80 %, starting at 20 ps
+   * - start state
+     - each transient starts from the DC operating point of the edge's first level
+   * - delay
+     - 50 % of VDD at a stage input to 50 % at its output (the Liberty's thresholds), slews from 20 to 80 %
+   * - maximum time step
+     - 2 ps. Against 0.0625 ps it moved the path delay by 0.04 ps, where 4 ps moved it by 0.17 ps, and a test holds 2 ps to 0.5 ps within 0.1 ps on the path and on every stage
+   * - end of a run
+     - ``out`` past 85 % of VDD rising or 15 % falling, after the input's own crossing; a run whose output never gets there ends 5 ns after the edge and fails
+   * - net check
+     - every path net crosses 50 % exactly once, in its expected direction, and the path delay from the written waveforms agrees with ngspice's own measurement within 0.01 ps
+
+OpenSTA's path delay must lie within the specification's 10 % of ngspice's at every time and input edge, or ``aldrift verify`` fails. Our goal is 3 %. Stage errors are reported and not judged. In reports/studies.md the path comes out 2.82 to 2.92 % slow from a rising input and 4.32 to 4.43 % slow from a falling one, the more the longer the stress, so the falling input misses our goal. The worst stages are u2 on its falling output (9.1 to 9.4 %) and u5 (5.5 to 7.9 %). A run of each stage's own recorded input edge into a capacitor of the next stage's Liberty pin capacitance came out 1 to 8.5 ps slower than the stage in the chain, the most at u5 into buf_8, while the surrogate met a lone ngspice run at the slew seen in the chain within 0.2 ps and the calculator's slews moved a stage by at most 1.7 ps. So most of the error comes from taking the receiving pin as a capacitor, as in the ring (that run was made once and is not committed).
+
+Mapping
+-------
+
+The mapping case (tests/cases/mapping/alu4.v) is a 4-bit adder (a, b, cin to sum and cout) whose four sum bits pass through a 4-to-1 multiplexer that selects, by sel, the sum, a & b, a | b or a ^ b. It holds no register and no constant output, because our libraries have no sequential cell and no tie cell. ``aldrift map``, which ``make all`` runs after ``aldrift verify``, takes the fresh library of every build summary under build/lib with its aged libraries, and any other Liberty found there. Each library must pass every step below. A library that fails is listed in reports/mapping.md with its cause, and the command fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - rule
+   * - reading
+     - OpenSTA reads the Liberty alone, and no line of its output may contain warning or error. This comes first because Yosys accepts a cell group that has lost its opening brace.
+   * - mapping cells
+     - the Liberty must hold sg13g2_inv_1 and sg13g2_nand2_1. Without the inverter ABC crashes (status B), and without nand2_1 it stops on an assertion (status 6). Neither message names the cell, so the check comes first and names it.
+   * - mapping
+     - Yosys runs read_liberty -lib, read_verilog, synth -top alu4, abc -liberty and opt_clean, each run with a TMPDIR of its own, because Yosys keeps ABC's converted copy of a Liberty by its path and date. Any warning fails, except ABC's note that the network is combinational.
+   * - cells
+     - every instance is a cell of the Liberty. A Yosys internal cell, a submodule or a constant on a pin or output fails.
+   * - area
+     - the sum of the Liberty area of every instance, in µm²
+   * - equivalence
+     - a miter of the RTL and the mapped Verilog (miter -equiv -flatten -make_assert), with the cells' logic read from the function attributes of the same Liberty, proven by sat -verify -prove-asserts over all 2048 input combinations. A proof that does not end in SUCCESS fails. Note that a wrong function string in the Liberty would pass here, since both sides read it; signoff's logic check judges the functions.
+   * - timing
+     - OpenSTA reads the Liberty, the mapped Verilog and tests/cases/mapping/alu4.sdc, then runs check_setup -verbose and report_checks -path_delay max -digits 4. Any line containing warning or error fails, so an unconstrained output or an unknown port fails. The path's arrival and slack are read, and the slack must equal required minus arrival within 0.2 ps.
+   * - run limit
+     - a Yosys or OpenSTA run that has not ended after 300 s fails
+
+The SDC has a virtual clock vclk of 2.0 ns, an input delay of 0.2 ns and set_input_transition 0.05 ns on every input, and an output delay of 0.2 ns and set_load 0.01 pF on every output, all inside our tables. No circuit is simulated here, since OpenSTA reads the tables.
+
+The arrival of the mapped design comes from the Liberty alone, and OpenSTA times an xnor2_1 stage on its worst path pessimistically. When A rises and Y falls, the kit's timing group without ``when`` carries the slowest fall of both senses, where the negative-unate group (``when !B``) gives the fall of that edge alone. With the calculator's SDF the stage takes its own state, as the calculator does.

@@ -129,7 +129,9 @@ def garble(text, how):
     if how == "junk":
         return text.replace("  delay_model : table_lookup;\n", "  delay_model : table_lookup;\n  junk ((( ;\n", 1)
     if how == "truncated":
-        return text[:len(text) * 9 // 10]
+        # cut inside the last table row, so the file ends in an open string
+        opening = text.index('"', text.rindex("values ("))
+        return text[:opening + 4]
     # Yosys reads past this missing brace without a word, OpenSTA does not
     return text.replace("  cell (sg13g2_a22oi_1) {", "  cell (sg13g2_a22oi_1)", 1)
 

@@ -51,7 +51,7 @@ NEGATIVE = [
         "inv_1 cell_fall -76.40 ps, surrogate -80.29 ps, 3.89 ps against a limit of 3.82 ps")),
     pytest.param("sg13g2_nand2_1", "A->Y:B1", {"XP1": 0.060, "XP0": 0.060, "XN1": -0.060, "XN0": -0.060},
                  "cell_fall", marks=miss(
-        "nand2_1 A cell_fall -14.58 ps, surrogate -25.28 ps, 10.70 ps against a limit of 2 ps")),
+        "nand2_1 A cell_fall -14.58 ps, surrogate -25.29 ps, 10.71 ps against a limit of 2 ps")),
 ]
 
 
@@ -70,7 +70,7 @@ FACE = [
     pytest.param("sg13g2_nand3_1", "C->Y:A1B1",
                  {"XP0": 0.060, "XP1": 0.060, "XP2": 0.060, "XN1": 0.060, "XN2": -0.060, "XN0": -0.060},
                  "cell_fall", marks=miss(
-        "nand3_1 C cell_fall 51.24 ps, surrogate 41.65 ps, 9.58 ps against a limit of 2.56 ps")),
+        "nand3_1 C cell_fall 51.24 ps, surrogate 41.66 ps, 9.58 ps against a limit of 2.56 ps")),
     pytest.param("sg13g2_o21ai_1", "A1->Y:A20B11",
                  {"XP0": 0.055, "XP1": 0.055, "XP2": -0.045, "XN0": -0.055, "XN2": -0.055, "XN1": 0.055},
                  "cell_fall", marks=miss(
@@ -84,7 +84,7 @@ FACE = [
                  {"XP1": 0.060, "XP5": -0.045, "XP4": 0.060, "XP0": 0.065, "XP3": 0.060, "XP2": -0.050,
                   "XN4": 0.060, "XN2": 0.060, "XN5": 0.060, "XN0": -0.065, "XN3": -0.055, "XN1": 0.060},
                  "cell_rise", marks=miss(
-        "mux2_1 A1 cell_rise 110.40 ps, surrogate 101.06 ps, 9.34 ps against a limit of 5.52 ps")),
+        "mux2_1 A1 cell_rise 110.40 ps, surrogate 102.69 ps, 7.71 ps against a limit of 5.52 ps")),
     pytest.param("sg13g2_a22oi_1", "B2->Y:A11A20B11",
                  {"XN1": -0.060, "XN0": -0.060, "XN3": 0.060, "XN2": -0.060,
                   "XP1": 0.060, "XP3": 0.060, "XP2": 0.060, "XP0": 0.060},

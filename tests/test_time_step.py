@@ -179,3 +179,20 @@ def test_buffered_values_hold_at_a_quarter_of_the_step(cell_name, arc_name, tmp_
     errors = np.abs(runs[1.0] - runs[QUARTER]) / np.abs(runs[QUARTER])
     assert errors.max() <= TOLERANCE, (
         f"{arc_name}: {runs[1.0] * 1e12} ps against {runs[QUARTER] * 1e12} ps at a quarter of the step")
+
+
+# An ideal edge into the heaviest load behind an internal stage, where the output edge's 200th
+# sets the step. A 100th missed a sixteenth of it by 0.142 % at the box's lowest shifts.
+@pytest.mark.parametrize("shift", [0.0, -0.02])
+def test_ideal_edge_into_heavy_load_behind_a_stage(shift, tmp_path):
+    subckt, cell, arcs, header, drives = bench_inputs("sg13g2_mux2_1", tmp_path)
+    number = [arc.name for arc in arcs].index("sg13g2_mux2_1:S->X:A01A10")
+    points = [deck.Point(number, 0.0, 0.3, (shift,) * len(subckt.devices), "check")]
+    runs = {}
+    for scale in (1.0, FINER):
+        text = deck.arc_bench(subckt, cell, arcs, points, "tt", header, drives=drives, step_scale=scale)
+        values, _, _ = ngspice.run(text, tmp_path / f"run{scale:g}", 1, 4, tmp_path / "cache")
+        assert values[0] is not ngspice.FAILED
+        runs[scale] = np.array(values[0])
+    errors = np.abs(runs[1.0] - runs[FINER]) / np.abs(runs[FINER])
+    assert errors.max() <= TOLERANCE, f"{runs[1.0] * 1e12} ps against {runs[FINER] * 1e12} ps at a sixteenth of the step"

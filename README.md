@@ -2,7 +2,7 @@
 
 aldrift predicts how the delays of IHP sg13g2 standard cells drift under bias-temperature stress. Each cell is characterised in ngspice with a threshold shift on every transistor, a surrogate of delay and slew is fitted over input slew, load and those shifts, and Liberty is written from the surrogate for OpenSTA and Yosys.
 
-This release holds sg13g2_nand3_1, sg13g2_a22oi_1, sg13g2_o21ai_1, sg13g2_xnor2_1 and sg13g2_mux2_1 at the typical corner (mos_tt, 1.20 V, 25 °C), fresh and aged by one, three and ten years of bias-temperature stress. The ageing engine reads the team's BTI parameters from tests/cases/ageing.toml and the stress profile of the libraries from tests/cases/library_profile.toml. The calculator times a gate-level design at tt, each instance at its own threshold shifts, and writes one SDF per stress time. `aldrift ring` gives the frequency of an eleven-stage ring of nand3_1 and a22oi_1 against stress time, with its Monte Carlo spread, and `aldrift verify` holds that ring and one of its stages to transistor-level ngspice. The other cells and corners, the path study and the other parts not built yet each stand as a row in signoff/pending.
+This release holds the six cells of the specification, sg13g2_nand3_1, sg13g2_a22oi_1, sg13g2_o21ai_1, sg13g2_xnor2_1, sg13g2_mux2_1 and sg13g2_buf_8, and the two cells that Yosys needs to map a design, sg13g2_inv_1 and sg13g2_nand2_1. All are built at the typical corner (mos_tt, 1.20 V, 25 °C), fresh and aged by one, three and ten years of bias-temperature stress. The ageing engine reads the team's BTI parameters from tests/cases/ageing.toml and the stress profile of the libraries from tests/cases/library_profile.toml. The calculator times a gate-level design at tt, each instance at its own threshold shifts, and writes one SDF per stress time. `aldrift ring` gives the frequency of an eleven-stage ring of nand3_1 and a22oi_1 against stress time, with its Monte Carlo spread. `aldrift verify` holds that ring, one of its stages and a six-cell path timed by OpenSTA to transistor-level ngspice. The ss and ff corners and the other parts not built yet each stand as a row in signoff/pending.
 
 ## Commands
 
@@ -10,7 +10,7 @@ The commands must be run from the checkout, with `PDK_ROOT` pointing at the inst
 
 | command | what it does |
 | --- | --- |
-| `make all` | characterises the cells at tt, writes the fresh and aged tt libraries and the aged netlists, and runs the hold-out and drift gates and the ring and spread studies (`aldrift verify`), which write reports/accuracy.md, reports/misses.csv and reports/studies.md |
+| `make all` | characterises the cells at tt, writes the fresh and aged tt libraries and the aged netlists, and runs the hold-out and drift gates and the ring, path and spread studies (`aldrift verify`), which write reports/accuracy.md, reports/misses.csv and reports/studies.md, and maps tests/cases/mapping/alu4.v with every Liberty under build/lib (`aldrift map`), which writes reports/mapping.md |
 | `make test` | runs the tests (pytest) in two processes (pytest-xdist), some of which run ngspice |
 | `make studies` | runs the transistor-level ring Monte Carlo, 100 chips fresh and at ten years, and writes reports/ring_reference.csv (`aldrift ring-reference`), then splits the fresh ring's error against ngspice stage by stage into reports/ring_split.md (`aldrift ring-split`) |
 
@@ -29,6 +29,10 @@ tests/cases/two_stage/ holds a second design, with xnor2_1 and mux2_1 instances 
 
 Every bench drives cell inputs with our own driver waveform, a straight ramp through two sg13g2_inv_1 recorded at the second one's output, and each Liberty file states it in `normalized_driver_waveform` groups that every input pin names. `aldrift waveform --corner tt` measures it again and writes aldrift/waveforms/tt.csv, and with `--study 12,16,20,24` it also times the arc bench against the number of points per row (reports/driver_points_tt.md). doc/method.rst describes the edge and why it replaced a straight ramp.
 
+`aldrift verify` also times the six-cell path of tests/cases/path/, where sg13g2_nand3_1, a22oi_1, o21ai_1, xnor2_1, mux2_1 and buf_8 drive 50 fF with their side inputs held by set_case_analysis. The calculator writes the path's SDF at zero, one, three and ten years under build/path/sdf/. OpenSTA times the path on each SDF with tcl/path_checks.tcl, and ngspice runs the same chain at transistor level. The path delay must lie within 10 % of ngspice's at every time and input edge, or verify fails.
+
+`aldrift map` maps a small design of our own, a 4-bit adder whose outputs a 4-to-1 multiplexer switches between the sum and the AND, OR and XOR of its operands, onto every Liberty that the build must have written and onto any other found under build/lib (or onto the files given with --liberty). Each mapping must use cells of that library only, be proven equivalent to the RTL, and be timed by OpenSTA with no warning. A library that fails is listed in reports/mapping.md with its cause, and the command fails. The mapping needs sg13g2_inv_1 and sg13g2_nand2_1, because ABC crashes on a library without either of them.
+
 `aldrift ring` runs the calculator on the ring of tests/cases/ring/ at every stress time of its profile, at the mean shifts and over 100 seeded Monte Carlo chips followed through every time, and writes reports/ring.csv and build/reports/ring.png. Other rings can be given with --verilog, --sdc, --profile and --top.
 
 tcl/sdf_check.tcl reads such an SDF in OpenSTA, given ALDRIFT_LIBERTY, ALDRIFT_VERILOG, ALDRIFT_TOP, ALDRIFT_SDC and ALDRIFT_SDF in the environment (`sta -no_init -exit tcl/sdf_check.tcl`). tcl/arrivals.tcl takes the same variables and prints OpenSTA's latest rise and fall arrival at every output port.
@@ -45,7 +49,9 @@ tcl/sdf_check.tcl reads such an SDF in OpenSTA, given ALDRIFT_LIBERTY, ALDRIFT_V
 | reports/accuracy.md | point counts, rounds, seeds, run times, the worst hold-out error of every arc and table, and the worst drift error of every arc and timing group |
 | reports/misses.csv | arcs whose worst hold-out error is over the limit, with that error |
 | reports/ring.csv | per stress time, the ring frequency at the mean shifts and its drift in %, the Monte Carlo mean and sigma of 100 chips, the mean and sigma of each chip's drift in %, the number of chips held and those outside the fitted box (`aldrift ring`) |
-| reports/studies.md | the ring against transistor-level ngspice at zero, one, three and ten years, stage by stage, the ring's sigma and each chip's drift against reports/ring_reference.csv, the re-run sample of that file, and the stage spread study (`aldrift verify`) |
+| reports/studies.md | the ring against transistor-level ngspice at zero, one, three and ten years, stage by stage, the ring's sigma and each chip's drift against reports/ring_reference.csv, the re-run sample of that file, the stage spread study, and the six-cell path against transistor-level ngspice at the same times, whole and stage by stage (`aldrift verify`) |
+| reports/mapping.md | per Liberty, the cells that Yosys and ABC used for tests/cases/mapping/alu4.v with their area, the equivalence proof, OpenSTA's worst arrival and slack, and the seconds of each tool (`aldrift map`) |
+| build/path/sdf/path_Ts.sdf | SDF of the path study after T seconds of stress (`aldrift verify`) |
 | reports/ring_reference.csv | per chip and time (0 and 3.15576e8 s), the SHA-256 of the chip's own ring deck and its transistor-level period, written by `make studies` |
 | build/reports/ring.png | ring frequency and each chip's drift, with their one-sigma bands, against stress time |
 | aldrift/waveforms/tt.csv | our driver waveform at tt, per slew and edge the time at each share of the swing (`aldrift waveform`) |

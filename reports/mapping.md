@@ -6,7 +6,7 @@ Yosys maps tests/cases/mapping/alu4.v (top alu4) onto each Liberty with `synth` 
 
 | library | cells used | area (µm²) | equivalence | worst path | arrival | slack | Yosys map (s) | Yosys proof (s) | OpenSTA (s) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| build/lib/tt/aldrift_tt.lib | inv_1 9, mux2_1 2, nand2_1 6, nand3_1 4, o21ai_1 15, xnor2_1 8 | 417.312 | proven | a[0] to y[3] | 1.0534 | 0.7466 | 0.32 | 0.07 | 0.18 |
-| build/lib/tt_aged_1y/aldrift_tt_aged_1y.lib | inv_1 9, mux2_1 2, nand2_1 6, nand3_1 4, o21ai_1 15, xnor2_1 8 | 417.312 | proven | a[0] to y[3] | 1.0677 | 0.7323 | 0.29 | 0.07 | 0.17 |
-| build/lib/tt_aged_3y/aldrift_tt_aged_3y.lib | inv_1 9, mux2_1 2, nand2_1 6, nand3_1 4, o21ai_1 15, xnor2_1 8 | 417.312 | proven | a[0] to y[3] | 1.0706 | 0.7294 | 0.32 | 0.07 | 0.23 |
-| build/lib/tt_aged_10y/aldrift_tt_aged_10y.lib | inv_1 9, mux2_1 2, nand2_1 6, nand3_1 4, o21ai_1 15, xnor2_1 8 | 417.312 | proven | a[0] to y[3] | 1.0743 | 0.7257 | 0.37 | 0.09 | 0.18 |
+| build/lib/tt/aldrift_tt.lib | inv_1 9, mux2_1 2, nand2_1 6, nand3_1 4, o21ai_1 15, xnor2_1 8 | 417.312 | proven | a[0] to y[3] | 1.0534 | 0.7466 | 0.36 | 0.09 | 0.17 |
+| build/lib/tt_aged_1y/aldrift_tt_aged_1y.lib | inv_1 9, mux2_1 2, nand2_1 6, nand3_1 4, o21ai_1 15, xnor2_1 8 | 417.312 | proven | a[0] to y[3] | 1.0677 | 0.7323 | 0.48 | 0.09 | 0.16 |
+| build/lib/tt_aged_3y/aldrift_tt_aged_3y.lib | inv_1 9, mux2_1 2, nand2_1 6, nand3_1 4, o21ai_1 15, xnor2_1 8 | 417.312 | proven | a[0] to y[3] | 1.0706 | 0.7294 | 0.44 | 0.06 | 0.22 |
+| build/lib/tt_aged_10y/aldrift_tt_aged_10y.lib | inv_1 9, mux2_1 2, nand2_1 6, nand3_1 4, o21ai_1 15, xnor2_1 8 | 417.312 | proven | a[0] to y[3] | 1.0743 | 0.7257 | 0.51 | 0.09 | 0.20 |
