@@ -38,17 +38,13 @@ class StudyError(Exception):
 
 
 def _positive(name, value):
-    value = float(value)
-    if not math.isfinite(value) or value <= 0:
-        raise StudyError(f"{name} {value} is not a finite number above zero")
-    return value
+    return spread.positive(name, value, StudyError)
 
 
 def check_frequency(value, reference):
     """The calculator's ring frequency against ngspice's, within 10 %."""
     value, reference = _positive("calculator frequency", value), _positive("ngspice frequency", reference)
-    bound = reference * FREQUENCY_PCT / 100
-    return Check(value, reference, bound, abs(value - reference) <= bound)
+    return spread.within(value, reference, FREQUENCY_PCT)
 
 
 def _sigma_check(name, sigma, reference, percent):
@@ -56,8 +52,7 @@ def _sigma_check(name, sigma, reference, percent):
     if not math.isfinite(sigma) or sigma < 0:
         raise StudyError(f"calculator {name} {sigma} is not a finite, non-negative number")
     reference = _positive(f"ngspice {name}", reference)
-    bound = reference * percent / 100
-    return Check(sigma, reference, bound, abs(sigma - reference) <= bound)
+    return spread.within(sigma, reference, percent)
 
 
 def check_drift_sigma(sigma, reference):

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import ageing, calculator, deck, kit, ngspice, sdf, waveform
-from . import ring_bench
+from . import ring_bench, spread
 from .spread import Check
 
 CORNER = "tt"
@@ -491,18 +491,11 @@ def run_bench(subject, runs, build, jobs=1, step_s=STEP_S, driver=None):
 
 # checks
 
-def _positive(name, value):
-    value = float(value)
-    if not math.isfinite(value) or value <= 0:
-        raise PathError(f"{name} {value} is not a finite number above zero")
-    return value
-
-
 def check_path(value, reference):
     """OpenSTA's path delay against ngspice's, within 10 % of ngspice's."""
-    value, reference = _positive("OpenSTA path delay", value), _positive("ngspice path delay", reference)
-    bound = reference * LIMIT_PCT / 100
-    return Check(value, reference, bound, abs(value - reference) <= bound)
+    value = spread.positive("OpenSTA path delay", value, PathError)
+    reference = spread.positive("ngspice path delay", reference, PathError)
+    return spread.within(value, reference, LIMIT_PCT)
 
 
 def check_annotation(reported, calculated):

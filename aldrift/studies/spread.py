@@ -34,6 +34,20 @@ class Check:
         return self.bound - abs(self.value - self.reference)
 
 
+def within(value, reference, percent):
+    """A value against its reference, within percent of the reference."""
+    bound = reference * percent / 100
+    return Check(value, reference, bound, abs(value - reference) <= bound)
+
+
+def positive(name, value, error):
+    """value as a float, or error naming it when it is not finite and above zero."""
+    value = float(value)
+    if not math.isfinite(value) or value <= 0:
+        raise error(f"{name} {value} is not a finite number above zero")
+    return value
+
+
 def _sigma(name, value):
     value = float(value)
     if not math.isfinite(value) or value < 0:
@@ -54,8 +68,7 @@ def check_linear(sigma, linear):
     # a zero reference leaves a zero bound, which no sigma can be judged against
     if linear == 0:
         raise SpreadError("linearised sigma is zero, so the check has no bound")
-    bound = linear * LINEAR_PCT / 100
-    return Check(sigma, linear, bound, abs(sigma - linear) <= bound)
+    return within(sigma, linear, LINEAR_PCT)
 
 
 # statistics
