@@ -13,7 +13,7 @@ from pathlib import Path
 from . import (ageing, calculator, characterise, design, driver_study, kit, liberty, ngspice, progress, report, sdc,
                sdf, waveform)
 from . import mapping
-from .studies import gates, ring, ring_bench, ring_reference, ring_split, spread
+from .studies import derate, gates, ring, ring_bench, ring_reference, ring_split, spread
 
 # the cells of the specification, then the two that Yosys needs to map a design
 CELLS = ("sg13g2_nand3_1", "sg13g2_a22oi_1", "sg13g2_o21ai_1", "sg13g2_xnor2_1", "sg13g2_mux2_1", "sg13g2_buf_8",
@@ -111,12 +111,48 @@ def verify(args):
     baseline = args.baseline or Path(report.REPORTS) / f"baseline_{args.corner}.json"
     problems = []
     if args.corner == gates.CORNER:
-        problems = gates.verify(args.corner, Path(args.build), args.jobs, report.REPORTS,
-                                  " ".join(["aldrift", *args.argv]), Path(args.reference))
+        command = " ".join(["aldrift", *args.argv])
+        problems = gates.verify(args.corner, Path(args.build), args.jobs, report.REPORTS, command,
+                                Path(args.reference))
+        problems += derate_tables(args.corner, Path(args.build), command)
     else:
-        print(f"aldrift verify: the ring, path and spread studies run at {gates.CORNER} only")
+        print(f"aldrift verify: the ring, path and spread studies and the derate tables run at {gates.CORNER} only")
     return report.verify_corner(args.corner, Path(args.build), Path(args.pending), baseline=baseline,
                                 signoff=Path(args.build) / "signoff" / "aldrift" / "report.json", studies=problems)
+
+
+def derate_tables(corner, build, command):
+    """Write the derate table of every cell and return its problems."""
+    started = time.monotonic()
+    tables = derate.verify(list(CELLS), corner, build, command, characterise.AGEING, characterise.PROFILE)
+    failed = len(tables.problems)
+    print(f"aldrift verify: {len(tables.paths)} derate tables under {derate.FOLDER}, {len(tables.checks)} factors "
+          f"checked, {failed} failed, in {time.monotonic() - started:.1f} s")
+    return tables.problems
+
+
+def write_derate(args):
+    started = time.monotonic()
+    command = " ".join(["aldrift", *args.argv])
+    liberty = Path(args.build) / "lib" / args.corner / f"aldrift_{args.corner}.lib"
+    if args.cells:
+        profile = ageing.read_profile(args.profile or characterise.PROFILE)
+        paths = derate.write_cells(list(CELLS), profile, command, Path(args.out), Path(args.tables))
+        outputs = [derate.sta_read(liberty, path) for path in paths]
+    else:
+        missing = [name for name in ("verilog", "sdc", "profile") if not getattr(args, name)]
+        if missing:
+            print(f"aldrift derate: --{', --'.join(missing)} needed, or --cells", file=sys.stderr)
+            return 2
+        found = derate.design_factors(args.verilog, args.sdc, args.profile, args.ageing, args.corner,
+                                      Path(args.build), top=args.top)
+        paths = derate.write_design(found, command, Path(args.out))
+        outputs = [derate.sta_read(liberty, path, args.verilog, found.design.name) for path in paths]
+    for path in paths:
+        print(f"wrote {path}")
+    print(f"{len(paths)} derate files, {len(outputs)} read by OpenSTA with no warning, in "
+          f"{time.monotonic() - started:.1f} s")
+    return 0
 
 
 def write_ring_reference(args):
@@ -242,6 +278,20 @@ def main(argv=None):
     sdf_parser.add_argument("--build", default="build")
     sdf_parser.add_argument("--out", default="build/sdf")
     sdf_parser.set_defaults(handler=write_sdf)
+    derate_parser = sub.add_parser("derate", help="set_timing_derate lines per instance of a design, or per cell, "
+                                   "one file per stress time")
+    derate_parser.add_argument("--cells", action="store_true",
+                               help="one line per cell at the library's probability, from the derate tables")
+    derate_parser.add_argument("--verilog", help="gate-level netlist")
+    derate_parser.add_argument("--sdc")
+    derate_parser.add_argument("--profile", help="stress profile, TOML (with --cells, default the library's)")
+    derate_parser.add_argument("--ageing", default=str(characterise.AGEING), help="ageing file, TOML")
+    derate_parser.add_argument("--top", help="top module (default: the one Yosys finds)")
+    derate_parser.add_argument("--corner", default="tt", choices=sorted(kit.CORNER_LIBERTY))
+    derate_parser.add_argument("--build", default="build")
+    derate_parser.add_argument("--tables", default=str(derate.FOLDER), help="folder of the derate tables, CSV")
+    derate_parser.add_argument("--out", default="build/derate")
+    derate_parser.set_defaults(handler=write_derate)
     ring_parser = sub.add_parser("ring", help="ring frequency and its Monte Carlo spread against stress time")
     ring_parser.add_argument("--verilog", default=str(ring.RING_CASE["verilog"]))
     ring_parser.add_argument("--sdc", default=str(ring.RING_CASE["sdc"]))
@@ -273,7 +323,7 @@ def main(argv=None):
     except (kit.KitError, characterise.CharacterisationError, liberty.LibertyError, ageing.AgeingError,
             calculator.CalculatorError, design.DesignError, sdc.SdcError, sdf.SdfError, ngspice.SimulationError,
             ring_bench.RingBenchError, ring_reference.RingReferenceError, ring_split.SplitError, spread.SpreadError,
-            gates.StudyError, waveform.WaveformError) as error:
+            gates.StudyError, waveform.WaveformError, derate.DerateError) as error:
         print(f"aldrift: {error}", file=sys.stderr)
         return 2
 

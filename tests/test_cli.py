@@ -100,6 +100,17 @@ def test_named_baseline_must_exist(tmp_path, capsys):
     assert "nokit.json" in capsys.readouterr().err
 
 
+def test_verify_appends_the_derate_problems(monkeypatch, tmp_path):
+    seen = {}
+    failed = cli.derate.Check("sg13g2_nand3_1", "factor at 0 s, p 0.5 (arc rise)", 1.1, 1.0, False)
+    monkeypatch.setattr(cli.gates, "verify", lambda *args: ["ring frequency"])
+    monkeypatch.setattr(cli.derate, "verify", lambda *args, **kwargs: cli.derate.Tables([], [failed], []))
+    monkeypatch.setattr(cli.report, "verify_corner", lambda *args, **kwargs: seen.update(kwargs) or 0)
+    assert cli.main(["verify", "--build", str(tmp_path)]) == 0
+    assert seen["studies"] == ["ring frequency", "derate sg13g2_nand3_1 factor at 0 s, p 0.5 (arc rise): 1.100000 "
+                               "must be exactly 1.000000"]
+
+
 # progress
 @pytest.fixture
 def reported(monkeypatch):

@@ -182,6 +182,56 @@ def test_sdf_without_an_instance_fails(sdfs, tmp_path):
         path.run_sta(subject(), LIBERTY, short)
 
 
+# the ten-year derate file on the fresh Liberty
+@pytest.fixture(scope="module")
+def derated(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("derate")
+    derate_path, factors = path.write_derate(subject(), TEN_YEARS, folder)
+    output = path.sta_output(subject(), LIBERTY, derate_path, path.DERATE_SCRIPT, "ALDRIFT_DERATE", "derate file")
+    return output, factors
+
+
+def test_derate_scales_each_stage_by_its_own_factor(derated):
+    output, factors = derated
+    plain, scaled = path.read_derated(subject(), output)
+    assert set(factors) == {stage.instance for stage in subject().stages}
+    for edge in path.EDGES:
+        for before, after in zip(plain[edge].stages, scaled[edge].stages):
+            # both delays are printed to 1e-6 ns and the factor to 1e-6
+            expected = before.delay * factors[before.instance].value
+            assert abs(after.delay - expected) <= 2e-6, f"{edge} {before.instance}: {after.delay} against {expected}"
+        assert scaled[edge].delay > plain[edge].delay
+
+
+@pytest.mark.parametrize("old, new", [("== derated path fall", "== derated fall"), ("== path rise", "== rise"),
+                                      ("u4/Y", "u9/Y")])
+def test_garbled_derate_report_fails(derated, old, new):
+    output, _ = derated
+    assert old in output
+    with pytest.raises(path.PathError):
+        path.read_derated(subject(), output.replace(old, new, 1))
+
+
+def test_missing_derate_file_fails(tmp_path):
+    with pytest.raises(path.PathError, match="not found"):
+        path.run_derated(subject(), LIBERTY, tmp_path / "none.tcl")
+
+
+def test_derate_file_that_opensta_warns_on_fails(tmp_path):
+    broken = tmp_path / "broken.tcl"
+    broken.write_text("set_timing_derate -cell_delay -late 1.02 [get_cells {u9}]\n")
+    with pytest.raises(path.PathError):
+        path.run_derated(subject(), LIBERTY, broken)
+
+
+def test_derate_rows_need_both_edges_at_the_time():
+    check = path.check_path(100.0, 100.0)
+    rows = [path.PathRow("tt_aged_10y", TEN_YEARS, "rise", 100.0, 100.0, check)]
+    sta = {edge: SimpleNamespace(delay=0.1) for edge in path.EDGES}
+    with pytest.raises(path.PathError, match="one per input edge"):
+        path.derate_rows(rows, sta, sta, TEN_YEARS)
+
+
 # which entry OpenSTA takes, and a sum by hand
 def iopath_entries(text):
     """{instance: [(condition or None, source, (rise, fall) ps)]} in file order."""

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import ageing, calculator, deck, kit, ngspice, sdf, waveform
-from . import ring_bench, spread
+from . import derate, ring_bench, spread
 from .spread import Check
 
 CORNER = "tt"
@@ -20,6 +20,8 @@ CASE = Path("tests/cases/path")
 PATH_CASE = {"verilog": CASE / "path.v", "sdc": CASE / "path.sdc", "profile": CASE / "profile.toml", "top": "path",
              "start": "in", "end": "out"}
 SCRIPT = Path("tcl/path_checks.tcl")
+DERATE_SCRIPT = Path("tcl/path_derate.tcl")
+DERATE_LABEL = "tt_aged_10y"
 TIMES = {"fresh": 0.0, **{name: time for name, (process, time) in ageing.AGED_CORNERS.items() if process == CORNER}}
 EDGES = ("rise", "fall")
 LIMIT_PCT = 10.0
@@ -242,18 +244,21 @@ def parse_output(text, start, end):
     return paths, annotation
 
 
-def sta_output(subject, liberty, sdf_path):
-    """What path_checks.tcl prints for one SDF; a failed run, a warning or an error raises."""
-    liberty, sdf_path = Path(liberty), Path(sdf_path)
-    for label, path in (("Liberty", liberty), ("SDF", sdf_path), ("OpenSTA script", SCRIPT)):
+def sta_output(subject, liberty, sdf_path, script=SCRIPT, variable="ALDRIFT_SDF", label="SDF"):
+    """What path_checks.tcl prints for one SDF; a failed run, a warning or an error raises.
+
+    path_derate.tcl takes a derate file in place of the SDF.
+    """
+    liberty, sdf_path, script = Path(liberty), Path(sdf_path), Path(script)
+    for name, path in (("Liberty", liberty), (label, sdf_path), ("OpenSTA script", script)):
         if not path.is_file():
-            raise PathError(f"{label} {path} not found")
+            raise PathError(f"{name} {path} not found")
     case = subject.case
     environment = dict(os.environ, ALDRIFT_LIBERTY=str(liberty), ALDRIFT_VERILOG=str(case["verilog"]),
-                       ALDRIFT_TOP=case["top"], ALDRIFT_SDC=str(case["sdc"]), ALDRIFT_SDF=str(sdf_path),
-                       ALDRIFT_FROM=subject.start, ALDRIFT_TO=subject.end)
+                       ALDRIFT_TOP=case["top"], ALDRIFT_SDC=str(case["sdc"]), ALDRIFT_FROM=subject.start,
+                       ALDRIFT_TO=subject.end, **{variable: str(sdf_path)})
     try:
-        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPT)], capture_output=True,
+        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
                                 text=True, timeout=STA_TIMEOUT_S, env=environment)
     except FileNotFoundError:
         raise PathError("sta (OpenSTA) is not on PATH") from None
@@ -285,6 +290,44 @@ def read_sta(subject, output, name="OpenSTA"):
 def run_sta(subject, liberty, sdf_path):
     """OpenSTA's path from the start port to the end port on one SDF, read with no warning."""
     return read_sta(subject, sta_output(subject, liberty, sdf_path), str(sdf_path))
+
+
+def write_derate(subject, time, folder):
+    """The derate file of the path at one stress time, each instance at its own mean shifts."""
+    run = subject.run
+    factors = derate.stress_factors(run.design, run.library, run.stresses[time])
+    lines = [derate.instance_line(name, found.value) for name, found in sorted(factors.items())]
+    path = Path(folder) / derate.tcl_name(run.design.name, time)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(derate.tcl_text(lines, "aldrift verify (the path study)"))
+    return path, factors
+
+
+def read_derated(subject, output, name="OpenSTA"):
+    """({edge: StaPath} on the Liberty alone, {edge: StaPath} with the derate file) from path_derate.tcl."""
+    sections = {}
+    for block in re.split(r"^== ", output, flags=re.M)[1:]:
+        title, _, body = block.partition("\n")
+        sections[title.strip()] = body
+    found = {}
+    for title in ("path", "derated path"):
+        paths = {}
+        for edge in EDGES:
+            if f"{title} {edge}" not in sections:
+                raise PathError(f"{name} printed no {title} for a {edge} input")
+            paths[edge] = parse_path(sections[f"{title} {edge}"], subject.start, subject.end, edge)
+            expected = [(stage.instance, stage.output, edge_out)
+                        for stage, edge_out in zip(subject.stages, subject.edges(edge)[1:])]
+            reported = [(stage.instance, stage.pin, stage.edge) for stage in paths[edge].stages]
+            if reported != expected:
+                raise PathError(f"{name} {title} {edge}: OpenSTA times the path through {reported}, not {expected}")
+        found[title] = paths
+    return found["path"], found["derated path"]
+
+
+def run_derated(subject, liberty, derate_path):
+    output = sta_output(subject, liberty, derate_path, DERATE_SCRIPT, "ALDRIFT_DERATE", "derate file")
+    return read_derated(subject, output, str(derate_path))
 
 
 # transistor-level bench
@@ -546,6 +589,29 @@ class PathRow:
 
 
 @dataclass
+class DerateRow:
+    """The path at one stress time, OpenSTA on the fresh Liberty with the derate file, beside the SDF and ngspice."""
+    time: float
+    edge: str                      # at the input port
+    liberty: float                 # ps, the fresh Liberty alone
+    derated: float                 # ps, the fresh Liberty with the derate file
+    sdf: float                     # ps, the fresh Liberty with the SDF of that time
+    ngspice: float                 # ps
+
+
+def derate_rows(rows, plain, derated, time):
+    """A DerateRow per input edge, from the path rows of that time and OpenSTA's paths without and with derate."""
+    found = []
+    for row in rows:
+        if row.time == time:
+            found.append(DerateRow(time, row.edge, plain[row.edge].delay * 1e3, derated[row.edge].delay * 1e3,
+                                   row.opensta, row.ngspice))
+    if len(found) != len(EDGES):
+        raise PathError(f"{len(found)} path rows at {time:.6g} s, one per input edge expected")
+    return found
+
+
+@dataclass
 class PathStudy:
     rows: list
     stages: list
@@ -556,6 +622,8 @@ class PathStudy:
     sessions: int                  # ngspice sessions side by side
     cached: bool                   # the transistor-level results came from the run folders' cache
     seconds: dict = field(default_factory=dict)
+    derate: list = field(default_factory=list)     # DerateRow per input edge, a report figure only
+    factors: dict = field(default_factory=dict)    # instance -> derate.Factor of the derate file
 
     @property
     def problems(self):
@@ -600,6 +668,8 @@ def study(corner=CORNER, build=Path("build"), jobs=1, case=PATH_CASE, ageing_pat
 
     liberty = build / "lib" / corner / f"aldrift_{corner}.lib"
     paths = {time: run_sta(subject, liberty, path) for time, path in sdfs.items()}
+    derate_path, factors = write_derate(subject, TIMES[DERATE_LABEL], build / "path" / "derate")
+    plain, derated = run_derated(subject, liberty, derate_path)
     timed = clock.monotonic()
 
     figures, ngspice_s, sessions, cached = run_bench(subject, bench_runs(), build, jobs, step_s)
@@ -610,7 +680,8 @@ def study(corner=CORNER, build=Path("build"), jobs=1, case=PATH_CASE, ageing_pat
     seconds = {"calculator": calculated - started, "opensta": timed - calculated, "bench": simulated - timed,
                "ngspice": ngspice_s, "total": clock.monotonic() - started}
     return PathStudy(rows, subject.stages, step_s, constraints.input_transitions.get(subject.start, {}),
-                     constraints.loads.get(subject.end, 0.0), sdfs, sessions, cached, seconds)
+                     constraints.loads.get(subject.end, 0.0), sdfs, sessions, cached, seconds,
+                     derate_rows(rows, plain, derated, TIMES[DERATE_LABEL]), factors)
 
 
 # report
@@ -663,6 +734,17 @@ def report_lines(result):
                          f"{stage.opensta:.2f} | {stage.ngspice:.2f} | {stage.error_pct:+.2f} | "
                          f"{stage.calculator_slew:.2f} | {stage.ngspice_slew:.2f} | "
                          f"{(stage.calculator_slew / stage.ngspice_slew - 1) * 100:+.2f} |")
+    if result.derate:
+        factors = ", ".join(f"{name} {found.value:.4f}" for name, found in sorted(result.factors.items()))
+        lines += ["", f"The derate file at {result.derate[0].time:.6g} s gives each instance the factor of its "
+                  f"own pin probabilities ({factors}). OpenSTA on the fresh Liberty with that file, without the "
+                  "SDF, times the path as follows (a report figure, not judged):", "",
+                  "| path input | Liberty alone ps | Liberty with derate ps | SDF ps | ngspice ps | "
+                  "derate against SDF % | derate against ngspice % |",
+                  "| --- | --- | --- | --- | --- | --- | --- |"]
+        for row in result.derate:
+            lines.append(f"| {row.edge} | {row.liberty:.2f} | {row.derated:.2f} | {row.sdf:.2f} | {row.ngspice:.2f} "
+                         f"| {(row.derated / row.sdf - 1) * 100:+.2f} | {(row.derated / row.ngspice - 1) * 100:+.2f} |")
     mismatches = sum(not stage.annotation.passed for row in result.rows for stage in row.stages)
     lines += ["", f"Every stage delay that OpenSTA reports is held to the calculator's own within "
               f"{ANNOTATION_PS:g} ps; {mismatches} of {sum(len(row.stages) for row in result.rows)} differ. "

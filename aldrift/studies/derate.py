@@ -1,0 +1,368 @@
+"""Derate factors: the greatest aged over fresh surrogate delay of a cell at the centre of its kit grid."""
+
+import csv
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import ageing, calculator, holdout, kit, report
+from .. import design as design_reader
+from .. import sdc as sdc_reader
+
+EDGES = ("rise", "fall")
+PROBABILITIES = tuple(step / 10 for step in range(11))
+# every half decade from 1e3 to 1e7 s; the profile's one, three and ten years carry on from there
+HALF_DECADES = tuple(float(f"{10 ** (exponent / 2):.6g}") for exponent in range(6, 15))
+# the no-speed-up check's allowance, taken here as a share of the fresh delay at the centre
+ALLOWED_PS = holdout.SPEEDUP_ALLOWED_PS
+FOLDER = Path(report.REPORTS) / "derate"
+DIGITS = 6
+STA_TIMEOUT_S = 120
+
+
+class DerateError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Factor:
+    """Aged over fresh delay of the arc and output edge that is slowed the most."""
+    value: float
+    arc: str
+    edge: str
+    fresh: float      # ns
+    aged: float       # ns
+
+
+@dataclass(frozen=True)
+class Check:
+    cell: str
+    what: str
+    measured: float
+    limit: float
+    passed: bool
+
+
+@dataclass
+class Table:
+    cell: str
+    corner: str
+    times: tuple
+    probabilities: tuple
+    factors: dict     # (time, probability) -> Factor
+
+
+# centre of the kit grid
+
+def centre(values):
+    """The middle entry, the lower of the two middle ones for an even count."""
+    values = list(values)
+    if not values:
+        raise DerateError("an empty index has no centre")
+    return float(values[(len(values) - 1) // 2])
+
+
+def arc_centre(cell, arc):
+    """(slew ns, load pF) at the centre of the kit tables that hold an arc."""
+    grids = set()
+    for group in cell.pins[arc.output].timing:
+        if group.related_pin == arc.pin and kit.states_allowed([arc], group.when):
+            grids.add((tuple(group.index_1), tuple(group.index_2)))
+    if len(grids) != 1:
+        raise DerateError(f"{arc.name}: {len(grids)} kit grids hold this arc, one expected")
+    index_1, index_2 = grids.pop()
+    return centre(index_1), centre(index_2)
+
+
+def centres(timing):
+    return [arc_centre(timing.cell, arc) for arc in timing.arcs]
+
+
+# factor
+
+def factor(timing, shifts, points):
+    """The greatest aged over fresh delay over every arc and output edge, the first of equals.
+
+    Each row is predicted on its own, so that the same shifts always give the same figure and
+    zero shifts give exactly 1.
+    """
+    shifts = [float(shift) for shift in shifts]
+    zero = [0.0] * len(shifts)
+    targets = tuple(f"cell_{edge}" for edge in EDGES)
+    best = None
+    for index, (arc, (slew, load)) in enumerate(zip(timing.arcs, points)):
+        model = timing.models[index]
+        fresh = model.predict([[slew, load, *zero]], targets=targets)[0]
+        aged = model.predict([[slew, load, *shifts]], targets=targets)[0]
+        for edge, fresh_ns, aged_ns in zip(EDGES, fresh, aged):
+            if not fresh_ns > 0:
+                raise DerateError(f"{arc.name} {edge}: fresh delay {fresh_ns * 1e3:.4g} ps at the centre "
+                                  f"({slew:g} ns, {load:g} pF) is not positive")
+            ratio = float(aged_ns / fresh_ns)
+            if not math.isfinite(ratio):
+                raise DerateError(f"{arc.name} {edge}: aged delay {aged_ns} ns is not finite")
+            if best is None or ratio > best.value:
+                best = Factor(ratio, arc.name, edge, float(fresh_ns), float(aged_ns))
+    if best is None:
+        raise DerateError(f"{timing.cell.name}: no arcs")
+    return best
+
+
+def table_times(profile):
+    return tuple(sorted({0.0, *profile.times, *HALF_DECADES}))
+
+
+def cell_table(timing, model, profile, corner, build):
+    """Factors of one cell over stress time and probability, every input pin at that probability."""
+    points = centres(timing)
+    times = table_times(profile)
+    factors = {}
+    for time in times:
+        for probability in PROBABILITIES:
+            pins = dict.fromkeys(timing.inputs, probability)
+            stresses = ageing.cell_stress(model, timing.subckt, pins, time, profile.supply, corner, build)
+            factors[(time, probability)] = factor(timing, ageing.mean_shifts(stresses), points)
+    return Table(timing.cell.name, corner, times, PROBABILITIES, factors)
+
+
+# checks
+
+def floor(found):
+    """The least factor that the no-speed-up allowance lets pass."""
+    return 1 - ALLOWED_PS * 1e-3 / found.fresh
+
+
+def check_factor(cell, time, probability, found):
+    """Exactly 1 at zero stress time, else no lower than the floor."""
+    what = f"factor at {time:.6g} s, p {probability:.1f} ({found.arc} {found.edge})"
+    if time == 0:
+        return Check(cell, what, found.value, 1.0, found.value == 1.0)
+    limit = floor(found)
+    return Check(cell, what, found.value, limit, found.value >= limit)
+
+
+def check_table(table):
+    return [check_factor(table.cell, time, probability, table.factors[(time, probability)])
+            for time in table.times for probability in table.probabilities]
+
+
+def describe(check):
+    relation = "must be exactly" if check.what.startswith("factor at 0 s") else "below the floor"
+    return f"derate {check.cell} {check.what}: {check.measured:.6f} {relation} {check.limit:.6f}"
+
+
+# CSV
+
+def table_text(table, command):
+    lines = [f"# generated by `{command}` from the {table.corner} models; {table.cell} aged over fresh cell delay, "
+             "the greatest over its arcs and output edges at the centre of the kit grid; do not edit",
+             ",".join(["stress_time_s", *(f"{probability:.1f}" for probability in table.probabilities)])]
+    for time in table.times:
+        lines.append(",".join([f"{time:.6g}", *(f"{table.factors[(time, probability)].value:.{DIGITS}f}"
+                                                for probability in table.probabilities)]))
+    return "\n".join(lines) + "\n"
+
+
+def table_path(cell, folder=FOLDER):
+    return Path(folder) / f"{cell}.csv"
+
+
+def read_table(path):
+    """{(time, probability): factor} of a written table; a missing, unmarked or garbled file raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise DerateError(f"derate table {path} not found")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("# generated by") or "do not edit" not in lines[0]:
+        raise DerateError(f"{path}: the first line must say how the table was generated")
+    rows = list(csv.reader(lines[1:]))
+    expected = ["stress_time_s", *(f"{probability:.1f}" for probability in PROBABILITIES)]
+    if not rows or rows[0] != expected:
+        raise DerateError(f"{path}: the header must be {','.join(expected)}")
+    values = {}
+    times = []
+    for number, row in enumerate(rows[1:], start=3):
+        if len(row) != len(expected):
+            raise DerateError(f"{path} line {number}: {len(row)} fields, {len(expected)} expected")
+        try:
+            numbers = [float(field) for field in row]
+        except ValueError:
+            raise DerateError(f"{path} line {number}: not a row of numbers: {','.join(row)}") from None
+        time = numbers[0]
+        if not math.isfinite(time) or time < 0 or (times and time <= times[-1]):
+            raise DerateError(f"{path} line {number}: stress time {row[0]} must be finite, non-negative and rising")
+        times.append(time)
+        for probability, value in zip(PROBABILITIES, numbers[1:]):
+            if not math.isfinite(value) or value <= 0:
+                raise DerateError(f"{path} line {number}: factor {value} at p {probability:.1f} "
+                                  "is not a positive number")
+            values[(time, probability)] = value
+    if not times:
+        raise DerateError(f"{path}: no rows")
+    return values
+
+
+def write_tables(tables, command, folder=FOLDER):
+    """Write each table and read it back, so that a file that does not read as written fails here."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for table in tables:
+        path = table_path(table.cell, folder)
+        path.write_text(table_text(table, command))
+        found = read_table(path)
+        for (time, probability), value in table.factors.items():
+            key = (float(f"{time:.6g}"), probability)
+            if found.get(key) != float(f"{value.value:.{DIGITS}f}"):
+                raise DerateError(f"{path}: the factor at {time:.6g} s, p {probability:.1f} reads back as "
+                                  f"{found.get(key)}, not {value.value:.{DIGITS}f}")
+        paths.append(path)
+    return paths
+
+
+# OpenSTA lines
+
+def tcl_name(name, time):
+    return f"{name}_{time:.6g}s.derate.tcl"
+
+
+def instance_line(instance, value):
+    return f"set_timing_derate -cell_delay -late {value:.{DIGITS}f} [get_cells {{{instance}}}]"
+
+
+def cell_line(cell, value):
+    # */ matches the cell in whichever library of ours is read
+    return f"set_timing_derate -cell_delay -late {value:.{DIGITS}f} [get_lib_cells {{*/{cell}}}]"
+
+
+def tcl_text(lines, command):
+    return "\n".join([f"# generated by `{command}`; do not edit", *lines]) + "\n"
+
+
+def instance_factors(design, library, probabilities, pin_constants, model, profile, time, corner, build):
+    """{instance: Factor} at each instance's own pin probabilities, a held pin at its constant."""
+    stresses = calculator.instance_stresses(design, library, probabilities, pin_constants, model, profile, time,
+                                            corner, build)
+    return stress_factors(design, library, stresses)
+
+
+def stress_factors(design, library, stresses):
+    """{instance: Factor} at the mean shifts of each instance's DeviceStress list."""
+    points = {cell: centres(timing) for cell, timing in library.items()}
+    return {name: factor(library[instance.cell], ageing.mean_shifts(stresses[name]), points[instance.cell])
+            for name, instance in design.instances.items()}
+
+
+@dataclass
+class DesignDerate:
+    design: object
+    factors: dict     # stress time -> {instance: Factor}
+
+
+def design_factors(verilog, sdc, profile_path, ageing_path, corner, build, top=None):
+    """Per-instance factors at every stress time of a profile, with the calculator's net probabilities."""
+    profile = ageing.read_profile(profile_path)
+    model = ageing.read_ageing(ageing_path)
+    build = Path(build)
+    design = design_reader.read_design(verilog, build / "lib" / corner / f"aldrift_{corner}.lib", top=top)
+    constraints = sdc_reader.read_sdc(sdc, design.ports, design.pins())
+    library = calculator.load_library([instance.cell for instance in design.instances.values()], corner, build)
+    constants, pin_constants = calculator.propagate_constants(design, constraints, library)
+    probabilities = calculator.net_probabilities(design, constants, pin_constants, profile, library)
+    factors = {time: instance_factors(design, library, probabilities, pin_constants, model, profile, time, corner,
+                                      build)
+               for time in profile.times}
+    return DesignDerate(design, factors)
+
+
+def write_design(derate, command, out):
+    """One Tcl file per stress time; every file is made before the first is written."""
+    texts = {Path(out) / tcl_name(derate.design.name, time):
+             tcl_text([instance_line(name, found.value) for name, found in sorted(factors.items())], command)
+             for time, factors in derate.factors.items()}
+    Path(out).mkdir(parents=True, exist_ok=True)
+    for path, text in texts.items():
+        path.write_text(text)
+    return list(texts)
+
+
+def write_cells(cells, profile, command, out, tables=FOLDER):
+    """One Tcl file per stress time of a profile, each cell at the library's probability, from the CSV tables."""
+    found = {cell: read_table(table_path(cell, tables)) for cell in cells}
+    texts = {}
+    for time in profile.times:
+        lines = []
+        for cell in cells:
+            key = (float(f"{time:.6g}"), ageing.LIBRARY_PROBABILITY)
+            if key not in found[cell]:
+                raise DerateError(f"{table_path(cell, tables)} holds no factor at {time:.6g} s, "
+                                  f"p {ageing.LIBRARY_PROBABILITY:.1f}")
+            lines.append(cell_line(cell, found[cell][key]))
+        texts[Path(out) / tcl_name("cells", time)] = tcl_text(lines, command)
+    Path(out).mkdir(parents=True, exist_ok=True)
+    for path, text in texts.items():
+        path.write_text(text)
+    return list(texts)
+
+
+def sta_read(liberty, tcl, verilog=None, top=None):
+    """Source a derate file in OpenSTA after the Liberty (and the design); a warning or error raises."""
+    paths = [Path(liberty), Path(tcl)] + ([Path(verilog)] if verilog else [])
+    for path in paths:
+        if not path.is_file():
+            raise DerateError(f"{path} not found")
+    lines = [f"read_liberty {{{Path(liberty).resolve()}}}"]
+    if verilog:
+        lines += [f"read_verilog {{{Path(verilog).resolve()}}}", f"link_design {top}"]
+    lines += [f"source {{{Path(tcl).resolve()}}}", "puts derate-read"]
+    script = Path(tcl).with_suffix(".check.tcl")
+    script.write_text("\n".join(lines) + "\n")
+    try:
+        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
+                                text=True, timeout=STA_TIMEOUT_S, env=dict(os.environ))
+    except FileNotFoundError:
+        raise DerateError("sta (OpenSTA) is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise DerateError(f"OpenSTA on {tcl} ran past {STA_TIMEOUT_S} s") from None
+    finally:
+        script.unlink(missing_ok=True)
+    output = result.stdout + result.stderr
+    if result.returncode != 0:
+        raise DerateError(f"OpenSTA on {tcl} exited with {result.returncode}: {output.strip()[-500:]}")
+    complaint = re.search(r"^.*(warning|error).*$", output, re.I | re.M)
+    if complaint:
+        raise DerateError(f"OpenSTA on {tcl}: {complaint.group(0).strip()}")
+    if "derate-read" not in output.splitlines():
+        raise DerateError(f"OpenSTA on {tcl} stopped before the end of the file")
+    return output
+
+
+# aldrift verify
+
+@dataclass
+class Tables:
+    tables: list
+    checks: list
+    paths: list
+
+    @property
+    def problems(self):
+        return [describe(check) for check in self.checks if not check.passed]
+
+
+def run(cells, corner, build, ageing_path, profile_path):
+    model = ageing.read_ageing(ageing_path)
+    profile = ageing.read_profile(profile_path)
+    library = calculator.load_library(cells, corner, Path(build))
+    return [cell_table(library[cell], model, profile, corner, Path(build)) for cell in cells]
+
+
+def verify(cells, corner, build, command, ageing_path, profile_path, folder=FOLDER):
+    """Write every cell's table, check it and return the problems found; a table that can't be made raises."""
+    tables = run(cells, corner, build, ageing_path, profile_path)
+    checks = [check for table in tables for check in check_table(table)]
+    paths = write_tables(tables, command, folder)
+    return Tables(tables, checks, paths)

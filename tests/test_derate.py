@@ -1,0 +1,291 @@
+"""Derate factors: the centre, the greatest over arcs, the table checks, the CSV, OpenSTA's lines and ngspice."""
+
+import shutil
+from functools import lru_cache
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from aldrift import ageing, calculator, cli, deck, kit, ngspice
+from aldrift.studies import derate
+from bench_inputs import bench_inputs
+from design_runs import AGEING, BUILD, CASES, ROOT, TEN_YEARS
+
+PROFILE = CASES / "library_profile.toml"
+PATH_CASE = CASES / "path"
+LIBERTY = BUILD / "lib" / "tt" / "aldrift_tt.lib"
+TABLES = ROOT / "reports" / "derate"
+CELL = "sg13g2_nand3_1"
+# A factor against the ratio of two arc bench runs. The grid centre at the library's ten-year
+# state is a training point of the fit, so the other two cases sit at states that were not trained.
+RATIO_CASES = [(CELL, TEN_YEARS, 0.5), (CELL, TEN_YEARS, 0.0), ("sg13g2_a22oi_1", 1e6, 0.8)]
+RATIO_PCT = 0.2
+
+
+@lru_cache(maxsize=None)
+def library(cell):
+    return calculator.load_library([cell], "tt", BUILD)[cell]
+
+
+@lru_cache(maxsize=None)
+def table(cell):
+    return derate.cell_table(library(cell), ageing.read_ageing(AGEING), ageing.read_profile(PROFILE), "tt", BUILD)
+
+
+# centre of the kit grid
+@pytest.mark.parametrize("values, middle", [((1.0, 2.0, 3.0), 2.0), ((1.0, 2.0, 3.0, 4.0), 2.0), ((5.0,), 5.0)])
+def test_centre_takes_the_middle_entry(values, middle):
+    assert derate.centre(values) == middle
+
+
+def test_centre_of_nothing_fails():
+    with pytest.raises(derate.DerateError):
+        derate.centre([])
+
+
+def test_centre_of_the_kit_grid():
+    # seven entries, so the fourth
+    timing = library(CELL)
+    assert derate.centres(timing) == [(0.3294, 0.0648)] * len(timing.arcs)
+
+
+# greatest over arcs and edges
+class Model:
+    """A surrogate stand-in: fixed (rise, fall) delays in ns, fresh at zero shifts and aged otherwise."""
+
+    def __init__(self, fresh, aged):
+        self.fresh, self.aged = fresh, aged
+
+    def predict(self, rows, targets):
+        assert targets == ("cell_rise", "cell_fall")
+        return np.array([self.aged if any(rows[0][2:]) else self.fresh])
+
+
+def stand_in(*models):
+    arcs = [kit.Arc("cell", f"A{number}", "Y", (), "negative_unate") for number in range(len(models))]
+    return SimpleNamespace(arcs=arcs, models=list(models), cell=SimpleNamespace(name="cell"))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_greatest_over_arcs_in_either_order(order):
+    models = [Model((0.1, 0.1), (0.102, 0.101)), Model((0.1, 0.1), (0.101, 0.103))]
+    timing = stand_in(*(models[index] for index in order))
+    found = derate.factor(timing, (0.01,), [(0.1, 0.01)] * 2)
+    assert found.value == pytest.approx(1.03)
+    assert found.edge == "fall"
+    assert found.arc == timing.arcs[order.index(1)].name
+
+
+@pytest.mark.parametrize("rise, fall, edge", [((0.2, 0.21), (0.2, 0.202), "rise"), ((0.2, 0.202), (0.2, 0.21), "fall")])
+def test_greatest_over_edges_in_either_order(rise, fall, edge):
+    timing = stand_in(Model((rise[0], fall[0]), (rise[1], fall[1])))
+    found = derate.factor(timing, (0.01,), [(0.1, 0.01)])
+    assert found.edge == edge
+    assert found.value == pytest.approx(1.05)
+
+
+def test_zero_shifts_give_exactly_one():
+    timing = library(CELL)
+    points = derate.centres(timing)
+    assert derate.factor(timing, (0.0,) * len(timing.subckt.devices), points).value == 1.0
+
+
+@pytest.mark.parametrize("fresh", [0.0, -0.01, float("nan")])
+def test_fresh_delay_not_positive_fails(fresh):
+    timing = stand_in(Model((0.1, 0.1), (0.101, 0.101)), Model((0.1, fresh), (0.101, 0.101)))
+    with pytest.raises(derate.DerateError, match="not positive"):
+        derate.factor(timing, (0.01,), [(0.1, 0.01)] * 2)
+
+
+# checks
+def test_floor_is_the_allowance_over_the_fresh_delay():
+    found = derate.Factor(1.0, "arc", "rise", 0.1, 0.1)
+    assert derate.floor(found) == pytest.approx(0.999)
+
+
+@pytest.mark.parametrize("value, passed", [(0.99901, True), (0.99899, False), (1.02, True)])
+def test_factor_against_its_floor(value, passed):
+    check = derate.check_factor("cell", TEN_YEARS, 0.5, derate.Factor(value, "arc", "rise", 0.1, 0.1 * value))
+    assert check.passed is passed
+    assert check.limit == pytest.approx(0.999)
+    assert check.measured == value
+
+
+@pytest.mark.parametrize("value, passed", [(1.0, True), (1.0 + 1e-12, False), (1.0 - 1e-12, False)])
+def test_factor_at_zero_time_is_exactly_one(value, passed):
+    check = derate.check_factor("cell", 0.0, 0.5, derate.Factor(value, "arc", "rise", 0.1, 0.1 * value))
+    assert check.passed is passed
+    assert check.limit == 1.0
+
+
+def test_table_of_a_cell_passes_its_checks():
+    found = table(CELL)
+    assert len(found.times) >= 13
+    assert found.probabilities == tuple(step / 10 for step in range(11))
+    checks = derate.check_table(found)
+    assert len(checks) == len(found.times) * 11
+    assert [derate.describe(check) for check in checks if not check.passed] == []
+    # ten years do slow the cell, so the zero-time check can fail
+    assert found.factors[(TEN_YEARS, 0.5)].value > 1.01
+
+
+def test_problems_name_every_failed_check():
+    checks = [derate.Check("cell", "factor at 0 s, p 0.5 (arc rise)", 1.1, 1.0, False),
+              derate.Check("cell", "factor at 1000 s, p 0.5 (arc rise)", 1.0, 0.999, True)]
+    assert derate.Tables([], checks, []).problems == [
+        "derate cell factor at 0 s, p 0.5 (arc rise): 1.100000 must be exactly 1.000000"]
+
+
+# CSV
+def small_table():
+    factors = {(time, probability): derate.Factor(1 + time * 1e-9 + probability * 1e-3, "arc", "rise", 0.1, 0.1)
+               for time in (0.0, 1e3, TEN_YEARS) for probability in derate.PROBABILITIES}
+    return derate.Table("sg13g2_nand3_1", "tt", (0.0, 1e3, TEN_YEARS), derate.PROBABILITIES, factors)
+
+
+def test_table_written_and_read_back(tmp_path):
+    [path] = derate.write_tables([small_table()], "aldrift verify", tmp_path)
+    assert path.read_text().splitlines()[0].startswith("# generated by `aldrift verify`")
+    found = derate.read_table(path)
+    assert found[(TEN_YEARS, 0.5)] == pytest.approx(1 + TEN_YEARS * 1e-9 + 0.5e-3, abs=1e-6)
+    assert len(found) == 33
+
+
+GARBLES = [("stress_time_s,", "time,"), ("1.315576", "1.3x5576"), (",1.000500", ""), ("# generated by", "#"),
+           ("\n1000,", "\n1e9,"), ("1.000000", "-1.000000"), ("1.000000", "nan")]
+
+
+@pytest.mark.parametrize("old, new", GARBLES)
+def test_garbled_table_fails(old, new, tmp_path):
+    [path] = derate.write_tables([small_table()], "aldrift verify", tmp_path)
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(derate.DerateError):
+        derate.read_table(path)
+
+
+def test_missing_or_empty_table_fails(tmp_path):
+    with pytest.raises(derate.DerateError, match="not found"):
+        derate.read_table(tmp_path / "sg13g2_nand3_1.csv")
+    (tmp_path / "empty.csv").write_text("")
+    with pytest.raises(derate.DerateError):
+        derate.read_table(tmp_path / "empty.csv")
+
+
+# OpenSTA lines
+def copy_tables(folder):
+    for cell in cli.CELLS:
+        shutil.copy(TABLES / f"{cell}.csv", folder / f"{cell}.csv")
+
+
+def test_cell_lines_from_the_tables_read_by_opensta(tmp_path):
+    copy_tables(tmp_path)
+    profile = ageing.read_profile(PROFILE)
+    paths = derate.write_cells(list(cli.CELLS), profile, "aldrift derate --cells", tmp_path / "out", tmp_path)
+    assert len(paths) == len(profile.times)
+    lines = paths[-1].read_text().splitlines()
+    expected = derate.read_table(tmp_path / f"{CELL}.csv")[(TEN_YEARS, 0.5)]
+    assert lines[1] == f"set_timing_derate -cell_delay -late {expected:.6f} [get_lib_cells {{*/{CELL}}}]"
+    for path in paths:
+        derate.sta_read(LIBERTY, path)
+
+
+def test_cell_lines_fail_on_a_garbled_table(tmp_path):
+    copy_tables(tmp_path)
+    victim = tmp_path / "sg13g2_mux2_1.csv"
+    victim.write_text(victim.read_text().replace(",", ";", 3))
+    with pytest.raises(derate.DerateError, match="mux2_1"):
+        derate.write_cells(list(cli.CELLS), ageing.read_profile(PROFILE), "aldrift derate --cells", tmp_path / "out",
+                           tmp_path)
+
+
+def test_cell_lines_fail_on_a_missing_table(tmp_path):
+    copy_tables(tmp_path)
+    (tmp_path / "sg13g2_buf_8.csv").unlink()
+    with pytest.raises(derate.DerateError, match="not found"):
+        derate.write_cells(list(cli.CELLS), ageing.read_profile(PROFILE), "aldrift derate --cells", tmp_path / "out",
+                           tmp_path)
+
+
+def test_opensta_warning_on_an_unknown_cell_fails(tmp_path):
+    path = tmp_path / "unknown.tcl"
+    path.write_text(derate.tcl_text([derate.cell_line("sg13g2_nokit_1", 1.01)], "test"))
+    with pytest.raises(derate.DerateError, match="not found"):
+        derate.sta_read(LIBERTY, path)
+
+
+def design_factors(profile):
+    return derate.design_factors(PATH_CASE / "path.v", PATH_CASE / "path.sdc", profile, AGEING, "tt", BUILD,
+                                 top="path")
+
+
+@lru_cache(maxsize=None)
+def path_factors():
+    return design_factors(PATH_CASE / "profile.toml")
+
+
+def test_instance_lines_read_by_opensta(tmp_path):
+    found = path_factors()
+    paths = derate.write_design(found, "aldrift derate", tmp_path)
+    assert len(paths) == 4
+    lines = paths[-1].read_text().splitlines()
+    assert len(lines) == 1 + len(found.design.instances)
+    for path in paths:
+        derate.sta_read(LIBERTY, path, PATH_CASE / "path.v", "path")
+
+
+def test_instance_at_one_probability_gets_the_table_factor():
+    # u6 (buf_8) has its one input at exactly 0.5, so its factor is the table's
+    found = path_factors()
+    run = calculator.run_design(PATH_CASE / "path.v", PATH_CASE / "path.sdc", PATH_CASE / "profile.toml", AGEING,
+                                "tt", BUILD, top="path")
+    assert run.probabilities[found.design.instances["u6"].pins["A"]] == 0.5
+    assert found.factors[TEN_YEARS]["u6"].value == table("sg13g2_buf_8").factors[(TEN_YEARS, 0.5)].value
+    # u1 holds B and C at 1 by set_case_analysis, so its factor is not the table's at 0.5
+    assert found.factors[TEN_YEARS]["u1"].value != table(CELL).factors[(TEN_YEARS, 0.5)].value
+
+
+def test_profile_without_a_probability_or_default_fails(tmp_path):
+    text = (PATH_CASE / "profile.toml").read_text().replace("default = 0.5", 'default = "none"')
+    profile = tmp_path / "profile.toml"
+    profile.write_text(text)
+    with pytest.raises(calculator.CalculatorError, match="no signal probability"):
+        design_factors(profile)
+
+
+def test_command_without_a_design_or_cells_fails(capsys):
+    assert cli.main(["derate", "--verilog", str(PATH_CASE / "path.v")]) == 2
+    assert "--sdc" in capsys.readouterr().err
+
+
+# the factor against ngspice
+@pytest.mark.parametrize("cell_name, time, probability", RATIO_CASES)
+def test_factor_against_two_ngspice_runs(cell_name, time, probability, tmp_path):
+    timing = library(cell_name)
+    found = table(cell_name).factors[(time, probability)]
+    model, profile = ageing.read_ageing(AGEING), ageing.read_profile(PROFILE)
+    stresses = ageing.cell_stress(model, timing.subckt, dict.fromkeys(timing.inputs, probability), time,
+                                  profile.supply, "tt", BUILD)
+    shifts = ageing.mean_shifts(stresses)
+    index = [arc.name for arc in timing.arcs].index(found.arc)
+    slew, load = derate.arc_centre(timing.cell, timing.arcs[index])
+
+    subckt, cell, arcs, header, drives = bench_inputs(cell_name, tmp_path)
+    assert [arc.name for arc in arcs] == [arc.name for arc in timing.arcs]
+    points = [deck.Point(index, slew, load, (0.0,) * len(shifts), "check"),
+              deck.Point(index, slew, load, tuple(shifts), "check")]
+    text = deck.arc_bench(subckt, cell, arcs, points, "tt", header, drives=drives)
+    values, _, _ = ngspice.run(text, tmp_path / "run", len(points), 4, tmp_path / "cache")
+    assert all(value is not ngspice.FAILED for value in values)
+    column = 0 if found.edge == "rise" else 1
+    fresh, aged = values[0][column] * 1e12, values[1][column] * 1e12
+    ratio = aged / fresh
+    error = (found.value / ratio - 1) * 100
+    assert abs(error) <= RATIO_PCT, (
+        f"{found.arc} {found.edge} at {time:g} s, p {probability}: factor {found.value:.6f} "
+        f"({found.fresh * 1e3:.3f} to {found.aged * 1e3:.3f} ps), ngspice {ratio:.6f} ({fresh:.3f} to {aged:.3f} ps), "
+        f"{error:+.3f} %, limit {RATIO_PCT} %")
+    print(f"factor {found.value:.6f} ({found.fresh * 1e3:.3f} to {found.aged * 1e3:.3f} ps), ngspice {ratio:.6f} "
+          f"({fresh:.3f} to {aged:.3f} ps), {error:+.3f} %")
