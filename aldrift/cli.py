@@ -13,7 +13,7 @@ from pathlib import Path
 from . import (ageing, calculator, characterise, design, driver_study, kit, liberty, ngspice, progress, report, sdc,
                sdf, waveform)
 from . import mapping
-from .studies import gates, ring, ring_bench, ring_reference, ring_split, spread
+from .studies import dcalc, gates, ring, ring_bench, ring_reference, ring_split, spread
 
 # the cells of the specification, then the two that Yosys needs to map a design
 CELLS = ("sg13g2_nand3_1", "sg13g2_a22oi_1", "sg13g2_o21ai_1", "sg13g2_xnor2_1", "sg13g2_mux2_1", "sg13g2_buf_8",
@@ -113,10 +113,22 @@ def verify(args):
     if args.corner == gates.CORNER:
         problems = gates.verify(args.corner, Path(args.build), args.jobs, report.REPORTS,
                                   " ".join(["aldrift", *args.argv]), Path(args.reference))
+        problems += dcalc.verify(args.corner, Path(args.build), report.REPORTS,
+                                 " ".join(["aldrift", *args.argv])).problems
     else:
         print(f"aldrift verify: the ring, path and spread studies run at {gates.CORNER} only")
     return report.verify_corner(args.corner, Path(args.build), Path(args.pending), baseline=baseline,
                                 signoff=Path(args.build) / "signoff" / "aldrift" / "report.json", studies=problems)
+
+
+def dcalc_check(args):
+    study = dcalc.verify(args.corner, Path(args.build), report.REPORTS, " ".join(["aldrift", *args.argv]))
+    for problem in study.problems:
+        print(f"aldrift dcalc: FAIL {problem}", file=sys.stderr)
+    if not study.error:
+        print(f"aldrift dcalc: median error {study.gate.measured:.2f} % over {len(study.pairs)} delays and slews, "
+              f"limit {study.gate.limit:g} %; wrote {Path(report.REPORTS) / dcalc.REPORT}")
+    return 1 if study.problems else 0
 
 
 def write_ring_reference(args):
@@ -220,6 +232,11 @@ def main(argv=None):
     verify_parser.add_argument("--reference", default=str(ring_reference.PATH),
                                help="transistor-level ring Monte Carlo that the ring sigma is held to, CSV")
     verify_parser.set_defaults(handler=verify)
+    dcalc_parser = sub.add_parser("dcalc", help="our fresh Liberty against the kit's through OpenSTA report_dcalc, "
+                                  "the part of aldrift verify that needs no ngspice")
+    dcalc_parser.add_argument("--corner", default=dcalc.CORNER, choices=[dcalc.CORNER])
+    dcalc_parser.add_argument("--build", default="build")
+    dcalc_parser.set_defaults(handler=dcalc_check)
     reference_parser = sub.add_parser("ring-reference",
                                       help="the transistor-level ring Monte Carlo that aldrift verify re-runs a tenth of")
     reference_parser.add_argument("--build", default="build")
