@@ -105,6 +105,8 @@ def test_verify_appends_the_derate_problems(monkeypatch, tmp_path):
     failed = cli.derate.Check("sg13g2_nand3_1", "factor at 0 s, p 0.5 (arc rise)", 1.1, 1.0, False)
     monkeypatch.setattr(cli.gates, "verify", lambda *args: ["ring frequency"])
     monkeypatch.setattr(cli.derate, "verify", lambda *args, **kwargs: cli.derate.Tables([], [failed], []))
+    monkeypatch.setattr(cli.dcalc, "verify", lambda *args: cli.dcalc.DcalcStudy(
+        cli.dcalc.Gate(cli.dcalc.WHAT, 1.0, 25.0, True), [], [], {}, {}, {}))
     monkeypatch.setattr(cli.report, "verify_corner", lambda *args, **kwargs: seen.update(kwargs) or 0)
     assert cli.main(["verify", "--build", str(tmp_path)]) == 0
     assert seen["studies"] == ["ring frequency", "derate sg13g2_nand3_1 factor at 0 s, p 0.5 (arc rise): 1.100000 "

@@ -399,6 +399,7 @@ def test_verify_hands_a_missed_gate_to_the_corner_verdict(monkeypatch, tmp_path)
     missed = dcalc.DcalcStudy(dcalc.Gate(dcalc.WHAT, 25.01, 25.0, False), [None], [], {}, {}, {})
     monkeypatch.setattr(cli.gates, "verify", lambda *arguments: ["ring: a problem"])
     monkeypatch.setattr(cli.dcalc, "verify", lambda *arguments: missed)
+    monkeypatch.setattr(cli.derate, "verify", lambda *arguments, **keywords: cli.derate.Tables([], [], []))
     monkeypatch.setattr(cli.report, "verify_corner", lambda *arguments, studies, **keywords:
                         seen.setdefault("studies", studies) and 1)
     assert cli.main(["verify", "--build", str(tmp_path), "--baseline", __file__]) == 1
