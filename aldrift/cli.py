@@ -109,14 +109,15 @@ def verify(args):
         print(f"aldrift: baseline {args.baseline} not found", file=sys.stderr)
         return 2
     baseline = args.baseline or Path(report.REPORTS) / f"baseline_{args.corner}.json"
-    problems = []
+    problems, misses = [], []
     if args.corner == gates.CORNER:
-        problems = gates.verify(args.corner, Path(args.build), args.jobs, report.REPORTS,
-                                  " ".join(["aldrift", *args.argv]), Path(args.reference))
+        problems, misses = gates.verify(args.corner, Path(args.build), args.jobs, report.REPORTS,
+                                        " ".join(["aldrift", *args.argv]), Path(args.reference))
     else:
         print(f"aldrift verify: the ring, path and spread studies run at {gates.CORNER} only")
     return report.verify_corner(args.corner, Path(args.build), Path(args.pending), baseline=baseline,
-                                signoff=Path(args.build) / "signoff" / "aldrift" / "report.json", studies=problems)
+                                signoff=Path(args.build) / "signoff" / "aldrift" / "report.json", studies=problems,
+                                study_misses=misses)
 
 
 def write_ring_reference(args):

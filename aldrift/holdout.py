@@ -120,6 +120,35 @@ def check_cell(result, frame, mask=None):
     return rows
 
 
+def shares(result, frame):
+    """Every hold-out point's error as a share of its limit, with whether the point carries a shift.
+
+    Returns a frame of arc, target, point, aged and share, one row per point and target.
+    """
+    columns = ["slew", "load", *[c for c in frame.columns if c.startswith("dvth_")]]
+    shifted = aged_mask(frame)
+    parts = []
+    for arc, surrogate in zip(result.arcs, result.surrogates):
+        held = frame[(frame.arc == arc.name) & (frame.kind == "holdout")]
+        if held.empty:
+            raise HoldoutError(f"{arc.name}: no hold-out points")
+        if (held.status != "ok").any():
+            raise HoldoutError(f"{arc.name}: hold-out points {list(held.index[held.status != 'ok'])} failed in ngspice")
+        if surrogate is None:
+            raise HoldoutError(f"{arc.name}: no surrogate (a training point failed)")
+        predicted = surrogate.predict(held[columns].to_numpy()) * 1e3
+        for column, target in enumerate(TARGETS):
+            measured = held[target].to_numpy(dtype=float) * 1e3
+            if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(predicted[:, column]))):
+                raise HoldoutError(f"{arc.name} {target}: a hold-out point has no measurement")
+            parts.append(pd.DataFrame({"arc": arc.name, "target": target, "point": held.index.to_numpy(),
+                                       "aged": shifted.loc[held.index].to_numpy(),
+                                       "share": np.abs(predicted[:, column] - measured) / limit_ps(measured)}))
+    if not parts:
+        raise HoldoutError(f"{result.cell}: no arcs to score")
+    return pd.concat(parts, ignore_index=True)
+
+
 SPEEDUP_SLEW = 0.0966
 SPEEDUP_LOAD = 0.0234
 SPEEDUP_SHIFT = 0.050

@@ -3,12 +3,16 @@
 import csv
 import hashlib
 import json
+import math
 import pickle
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from . import ageing, characterise, deck, drift, holdout, kit, liberty, sampling
+from .surrogate import TARGETS
 
 REPORTS = Path("reports")
 
@@ -277,7 +281,14 @@ def aged_holdout(result, cell, corner, build):
             holdout.check_cell(result, frame, holdout.state_mask(frame, result.aged.values())))
 
 
-def verify_corner(corner, build, pending, reports=REPORTS, baseline=None, signoff=None, studies=()):
+def verify_corner(corner, build, pending, reports=REPORTS, baseline=None, signoff=None, studies=(), study_misses=(),
+                  checks=None):
+    """The hold-out and drift gates of a built corner, with its reports; 0 on a pass.
+
+    studies holds the problems of the studies and study_misses their rows for misses.csv (one row
+    per problem is written where no rows are given). checks maps a source to records of what,
+    measured, limit and passed, whose failures go to misses.csv as well.
+    """
     build = Path(build)
     summary_path = build / "lib" / corner / "summary.json"
     if not summary_path.is_file():
@@ -290,26 +301,36 @@ def verify_corner(corner, build, pending, reports=REPORTS, baseline=None, signof
         if process == corner:
             in_library |= written_cells(library_path(aged_corner, build))
     keys = pending_keys(pending)
-    rows, aged_rows, boxes, drifts, library_drifts, histories = [], {}, {}, {}, {}, {}
+    rows, aged_rows, boxes, drifts, library_drifts, histories, shares = [], {}, {}, {}, {}, {}, {}
     problems = [f"study: {problem}" for problem in studies]
+    misses = list(study_misses) or [Miss("studies", note=problem) for problem in studies]
+    misses += check_misses(checks)
     for cell in summary["cells"]:
         try:
             result, cell_rows = cell_holdout(cell, corner, build)
             speedups = holdout.speedups(result, kit.read_subcircuit(cell))
             aged_rows[cell] = (cell_rows, *aged_holdout(result, cell, corner, build))
+            shares[cell] = holdout_shares(result, cell, corner, build)
             in_fresh = cell in written_cells(library)
             aged_holding = [name for name, (process, _) in ageing.AGED_CORNERS.items()
                             if process == corner and cell in written_cells(library_path(name, build))]
             if aged_holding and not in_fresh:
                 problems.append(f"{cell} is in the aged libraries {aged_holding} but not in the fresh one")
+                misses.append(Miss("library", cell, note=problems[-1]))
             drifts[cell], library_drifts[cell] = cell_drift(result, cell, corner, build, in_fresh)
         except (holdout.HoldoutError, characterise.CharacterisationError, kit.KitError, drift.DriftError) as error:
             problems.append(f"{cell}: {error}")
+            misses.append(Miss("not run", cell, note=str(error)))
             continue
         boxes[cell] = result.boxes[0]
         histories[cell] = getattr(result, "history", {})
         rows.extend(cell_rows)
         problems.extend(f"no speed-up: {speedup}" for speedup in speedups)
+        misses.extend(Miss("speed-up", cell, note=speedup) for speedup in speedups)
+        misses.extend(Miss("training cap", arc, "validation", measured=share, limit=1.0, unit="share of limit",
+                           note=f"worst validation point when the arc reached the cap of {characterise.CAP_POINTS} "
+                                "points")
+                      for arc, share in sorted(getattr(result, "capped", {}).items()))
         problems.extend(f"library drift: {cell} {row.group} {row.aged_corner} {row.target} {row.error_ps:.3f} ps "
                         f"against {row.bound_ps:.3f} ps" for row in library_drifts.get(cell, []) if not row.passed)
         missed = cell_misses(result, cell_rows, drifts[cell])
@@ -332,11 +353,16 @@ def verify_corner(corner, build, pending, reports=REPORTS, baseline=None, signof
             signed_aged = None
         if signed and signed_aged:
             signed["aged_verdict"] = signed_aged["verdict"]
+        runs = signoff_runs(signoff, corner, summary_path.stat().st_mtime) if signoff else []
     except ReportError as error:
         problems.append(str(error))
+        misses.append(Miss("not run", note=str(error)))
         earlier = signed = None
+        runs = []
+    if not rows:
+        misses.append(Miss("not run", note="no hold-out rows"))
     write_reports(corner, summary, rows, reports, earlier, signed, aged_rows, boxes, drifts, library_drifts,
-                  histories)
+                  histories, shares, runs, misses, build / "reports")
     for problem in problems:
         print(f"aldrift verify: FAIL {problem}")
     worst = max(rows, key=lambda row: row.error_ps / row.limit_ps) if rows else None
@@ -351,6 +377,11 @@ def verify_corner(corner, build, pending, reports=REPORTS, baseline=None, signof
 
 class ReportError(Exception):
     pass
+
+
+def holdout_shares(result, cell, corner, build):
+    """Every hold-out point's error as a share of its limit, for the histograms."""
+    return holdout.shares(result, holdout.read_points(Path(build) / "models" / corner / f"{cell}.points.csv"))
 
 
 def cell_drift(result, cell, corner, build, written):
@@ -428,21 +459,312 @@ def worst_of(rows):
     return max(rows, key=lambda row: row.error_ps / row.limit_ps)
 
 
-def write_reports(corner, summary, rows, reports, baseline=None, signed=None, aged_rows=None, boxes=None,
-                  drifts=None, library_drifts=None, histories=None):
-    reports = Path(reports)
-    reports.mkdir(parents=True, exist_ok=True)
-    misses = [row for row in rows if not row.passed]
-    with open(reports / "misses.csv", "w", newline="") as handle:
+# misses
+
+@dataclass
+class Miss:
+    """One check over its limit, a row of reports/misses.csv."""
+    source: str
+    arc: str = ""
+    target: str = ""
+    point: str = ""
+    measured: float = None
+    predicted: float = None
+    error: float = None
+    limit: float = None
+    unit: str = ""
+    note: str = ""
+
+
+MISS_COLUMNS = ("source", "corner", "arc", "target", "point", "measured", "predicted", "error", "limit", "unit",
+                "note")
+
+
+def holdout_misses(rows, shares=None):
+    found = []
+    for row in rows:
+        if row.passed:
+            continue
+        note = f"{row.error_pct:.2f} % of the measured value"
+        frame = (shares or {}).get(row.arc.split(":", 1)[0])
+        if frame is not None:
+            own = frame[(frame.arc == row.arc) & (frame.target == row.target)]
+            note += f", {int((own.share > 1).sum())} of {len(own)} hold-out points over the limit"
+        found.append(Miss("hold-out", row.arc, row.target, str(row.point), row.measured_ps, row.predicted_ps,
+                          row.error_ps, row.limit_ps, "ps", note))
+    return found
+
+
+def drift_misses(drifts):
+    return [Miss("drift", row.arc, row.target, f"pair {row.pair}", row.simulated_ps, row.modelled_ps, row.error_ps,
+                 row.bound_ps, "ps", f"aged value {row.aged_ps:.3f} ps")
+            for rows in drifts.values() for row in rows if not row.passed]
+
+
+def library_drift_misses(library_drifts):
+    return [Miss("library drift", f"{cell} {row.group}", row.target,
+                 f"{row.aged_corner} slew {row.slew:g} ns load {row.load:g} pF", row.simulated_ps, row.modelled_ps,
+                 row.error_ps, row.bound_ps, "ps", f"aged value {row.aged_ps:.3f} ps")
+            for cell, rows in library_drifts.items() for row in rows if not row.passed]
+
+
+def signoff_misses(runs):
+    """signoff's arcs items that it did not pass, with its own status and text."""
+    found = []
+    for run in runs:
+        for item in run.arcs or []:
+            if item.status == "pass":
+                continue
+            found.append(Miss("signoff arcs", item.name, point=run.configuration, measured=item.ngspice_ps,
+                              predicted=item.table_ps,
+                              error=None if item.table_ps is None else abs(item.table_ps - item.ngspice_ps),
+                              unit="ps" if item.table_ps is not None else "",
+                              note=f"signoff status {item.status}: {item.text}"))
+    return found
+
+
+def check_misses(checks):
+    """Failed records of other checks, each of what, measured, limit and passed, by source."""
+    found = []
+    for source, records in (checks or {}).items():
+        for record in records:
+            if hasattr(record, "what"):
+                what, measured, limit, passed = record.what, record.measured, record.limit, record.passed
+            else:
+                what, measured, limit, passed = record
+            if not passed:
+                found.append(Miss(source, getattr(record, "cell", ""), str(what), measured=measured, limit=limit))
+    return found
+
+
+def _number(value):
+    return "" if value is None else f"{float(value):.6g}"
+
+
+def write_misses(path, corner, misses, signoff_state):
+    """reports/misses.csv, with a row of source none where nothing missed, so that it never reads empty."""
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# generated by `aldrift verify --corner {corner}` from the build; one row per miss; "
+                     "do not edit\n")
         writer = csv.writer(handle)
-        writer.writerow(["corner", "arc", "target", "point", "measured_ps", "predicted_ps", "error_ps",
-                         "error_pct", "limit_ps"])
-        for row in misses:
-            writer.writerow([corner, row.arc, row.target, row.point, f"{row.measured_ps:.3f}",
-                             f"{row.predicted_ps:.3f}", f"{row.error_ps:.3f}", f"{row.error_pct:.2f}",
-                             f"{row.limit_ps:.3f}"])
+        writer.writerow(MISS_COLUMNS)
+        for miss in misses:
+            writer.writerow([miss.source, corner, miss.arc, miss.target, miss.point, _number(miss.measured),
+                             _number(miss.predicted), _number(miss.error), _number(miss.limit), miss.unit,
+                             miss.note])
+        if not misses:
+            writer.writerow(["none", corner, "", "", "", "", "", "", "", "",
+                             "No hold-out, drift, library drift, study or other check of aldrift verify missed its "
+                             f"limit on this build. {signoff_state}"])
+
+
+# histograms
+
+@dataclass(frozen=True)
+class Bins:
+    """Fixed bins from each edge up to the next, the last holding its upper edge as well, and an
+    open bin over the top. below adds an open bin under the first edge."""
+    edges: tuple
+    below: bool = False
+
+    @property
+    def labels(self):
+        labels = [f"under {self.edges[0]:g}"] if self.below else []
+        labels += [f"{low:g} to {high:g}" for low, high in zip(self.edges, self.edges[1:])]
+        return labels + [f"over {self.edges[-1]:g}"]
+
+    def counts(self, values):
+        values = np.asarray(values, dtype=float).ravel()
+        if not np.all(np.isfinite(values)):
+            raise ReportError(f"{int(np.sum(~np.isfinite(values)))} values to count are not finite")
+        edges = np.asarray(self.edges, dtype=float)
+        under = int(np.sum(values < edges[0]))
+        if under and not self.below:
+            raise ReportError(f"{under} values lie under {edges[0]:g}, which no bin holds")
+        inner, _ = np.histogram(values[(values >= edges[0]) & (values <= edges[-1])], bins=edges)
+        return ([under] if self.below else []) + [int(count) for count in inner] + [int(np.sum(values > edges[-1]))]
+
+
+# tenths of the limit, where 1 still passes; the signoff difference in %, finer near zero
+SHARE_BINS = Bins(tuple(step / 10 for step in range(11)))
+DIFFERENCE_BINS = Bins((-5.0, -2.0, -1.0, -0.5, -0.2, 0.0, 0.2, 0.5, 1.0, 2.0, 5.0), below=True)
+
+
+@dataclass
+class Histogram:
+    name: str          # PNG file stem
+    quantity: str
+    bins: Bins
+    columns: dict      # title -> counts
+
+    @property
+    def png(self):
+        return f"{self.name}.png"
+
+
+def holdout_histogram(corner, shares):
+    """Hold-out errors as a share of their limit, by target, fresh points and points with a shift apart."""
+    frames = [frame for frame in shares.values() if len(frame)]
+    columns = {}
+    for target in TARGETS:
+        for label, aged in (("fresh", False), ("aged", True)):
+            values = [frame.share[(frame.target == target) & (frame.aged == aged)].to_numpy() for frame in frames]
+            columns[f"{target} {label}"] = SHARE_BINS.counts(np.concatenate(values) if values else [])
+    return Histogram(f"holdout_{corner}", "share of limit", SHARE_BINS, columns)
+
+
+def drift_histogram(corner, drifts, library_drifts):
+    surrogate = [row.error_ps / row.bound_ps for rows in drifts.values() for row in rows]
+    library = [row.error_ps / row.bound_ps for rows in library_drifts.values() for row in rows]
+    return Histogram(f"drift_{corner}", "share of bound", SHARE_BINS,
+                     {"surrogate": SHARE_BINS.counts(surrogate), "written libraries": SHARE_BINS.counts(library)})
+
+
+def signoff_histogram(corner, runs):
+    columns = {run.configuration: DIFFERENCE_BINS.counts([item.difference_pct for item in run.arcs
+                                                          if item.table_ps is not None])
+               for run in runs if run.arcs is not None}
+    return Histogram(f"signoff_{corner}", "table − ngspice, % of ngspice", DIFFERENCE_BINS, columns)
+
+
+def histogram_table(histogram):
+    lines = [f"| {histogram.quantity} | " + " | ".join(histogram.columns) + " |",
+             "| --- | " + " | ".join("---" for _ in histogram.columns) + " |"]
+    for index, label in enumerate(histogram.bins.labels):
+        lines.append(f"| {label} | " + " | ".join(str(counts[index]) for counts in histogram.columns.values()) + " |")
+    lines.append("| all | " + " | ".join(str(sum(counts)) for counts in histogram.columns.values()) + " |")
+    return lines
+
+
+def plot_histogram(histogram, folder):
+    """Bars of each column's counts over the same bins as its table, one panel per column."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    path = Path(folder) / histogram.png
+    if not histogram.columns:
+        path.unlink(missing_ok=True)
+        return None
+    panels = len(histogram.columns)
+    rows = (panels + 1) // 2
+    figure, axes = pyplot.subplots(rows, min(panels, 2), figsize=(9.6, 2.6 * rows + 0.6), squeeze=False)
+    labels = histogram.bins.labels
+    for axis, (title, counts) in zip(axes.flat, histogram.columns.items()):
+        axis.bar(range(len(labels)), counts)
+        axis.set_title(title, fontsize=10)
+        axis.set_xticks(range(len(labels)), labels, rotation=60, fontsize=7)
+        axis.set_ylabel("count")
+    for axis in list(axes.flat)[panels:]:
+        axis.set_visible(False)
+    figure.supxlabel(histogram.quantity)
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=110)
+    pyplot.close(figure)
+    return path
+
+
+# signoff's arcs items
+
+@dataclass
+class SignoffArc:
+    name: str
+    status: str
+    text: str
+    table_ps: float = None
+    ngspice_ps: float = None    # the slowest side state
+    two_values: bool = False    # ngspice gave side states apart
+
+    @property
+    def difference_pct(self):
+        return signoff_difference(self.table_ps, self.ngspice_ps)
+
+
+def signoff_difference(table_ps, ngspice_ps):
+    """(table − ngspice) / ngspice in %."""
+    return (table_ps - ngspice_ps) / ngspice_ps * 100
+
+
+@dataclass
+class SignoffRun:
+    configuration: str
+    path: Path
+    arcs: list = None      # None where signoff has not run on this build
+    older: bool = False    # a report is there, from an earlier build
+
+
+def _signoff_item(item, corners):
+    name = str(item["name"])
+    if name.split("/")[1] not in corners:
+        return None
+    arc = SignoffArc(name, str(item["status"]), str(item.get("text", "")))
+    if "table_ps" not in item and "ngspice_ps" not in item:
+        return arc
+    # ngspice_ps holds the fastest and slowest side states that the arc's when allows, and signoff
+    # holds a delay to the slowest
+    ngspice = item["ngspice_ps"]
+    values = [float(value) for value in (ngspice if isinstance(ngspice, list) else [ngspice])]
+    arc.table_ps = float(item["table_ps"])
+    if not 1 <= len(values) <= 2 or not all(math.isfinite(value) and value > 0 for value in values) \
+            or not math.isfinite(arc.table_ps):
+        raise ValueError(f"item {name} gives table_ps {item['table_ps']!r} and ngspice_ps {ngspice!r}")
+    arc.ngspice_ps = max(values)
+    arc.two_values = len(values) == 2 and values[0] != values[1]
+    return arc
+
+
+def read_signoff_arcs(path, corner):
+    """Items of signoff's arcs check at a corner and its aged corners, or None where signoff has not run."""
+    path = Path(path)
+    if not path.is_file():
+        return None
+    corners = {corner, *(name for name, (process, _) in ageing.AGED_CORNERS.items() if process == corner)}
+    try:
+        items = json.loads(path.read_text())["checks"]["arcs"]["items"]
+        arcs = [_signoff_item(item, corners) for item in items]
+    except (ValueError, KeyError, TypeError, AttributeError, IndexError) as error:
+        raise ReportError(f"signoff report {path} cannot be read: {error!r}") from error
+    return [arc for arc in arcs if arc is not None]
+
+
+SIGNOFF_CONFIGURATIONS = ("aldrift", "aldrift-aged")
+
+
+def signoff_runs(signoff, corner, built):
+    """signoff's arcs of each configuration beside signoff's report, dropping a report older than the build."""
+    runs = []
+    for configuration in SIGNOFF_CONFIGURATIONS:
+        path = Path(signoff).parent.parent / configuration / "report.json"
+        run = SignoffRun(configuration, path, read_signoff_arcs(path, corner))
+        if run.arcs is not None and path.stat().st_mtime < built:
+            run.arcs, run.older = None, True
+        runs.append(run)
+    return runs
+
+
+def signoff_state(runs):
+    """A sentence on which signoff reports were read."""
+    if not runs:
+        return "signoff's reports were not read."
+    parts = []
+    for run in runs:
+        if run.arcs is not None:
+            parts.append(f"signoff failed no arcs item of signoff/{run.configuration}.toml on this build")
+        elif run.older:
+            parts.append(f"the signoff report of signoff/{run.configuration}.toml is older than this build and "
+                         "was not read")
+        else:
+            parts.append(f"signoff had not run signoff/{run.configuration}.toml on this build")
+    text = "; ".join(parts)
+    return text[0].upper() + text[1:] + "."
+
+
+# accuracy.md, section by section
+
+def intro_lines(corner, summary):
     near = sampling.NEAR_CENTRES * sampling.NEAR_EACH
-    lines = [
+    return [
         f"# Surrogate accuracy at {corner}",
         "",
         "Generated by `aldrift verify --corner " + corner + "` from the build made by "
@@ -473,10 +795,13 @@ def write_reports(corner, summary, rows, reports, baseline=None, signed=None, ag
         "(doc/method.rst names the earlier ones), and nothing was changed after this hold-out was read. The limit "
         "is 5 % or 2 ps, whichever is larger, at every point, against the magnitude of the measured value.",
         "",
-        "| cell | points | points per arc | sessions | ngspice s | longest session s | s per point | wall s | tables s | "
-        "worker |",
-        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
     ]
+
+
+def timing_lines(summary, rows):
+    lines = ["| cell | points | points per arc | sessions | ngspice s | longest session s | s per point | wall s | "
+             "tables s | worker |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     workers = {}
     for cell, timing in summary["cells"].items():
         per_point = timing["ngspice_s"] / max(timing["points"], 1)
@@ -495,109 +820,141 @@ def write_reports(corner, summary, rows, reports, baseline=None, signed=None, ag
     if any(timing["cached"] for timing in summary["cells"].values()):
         lines.append("A cell marked cached reused the results of an earlier ngspice run of the same decks, so its "
                      "ngspice seconds are that run's and its wall time is this build's.")
-    lines.append("")
-    if baseline:
-        lines += [f"The earlier build in the table below is {baseline['source']}, made by `{baseline['command']}`"
-                  f" on the same machine. {baseline.get('note', '')}".rstrip(), "",
-                  "| cell | points, earlier | points, this build | ngspice s, earlier | ngspice s, this build | "
-                  "s per point, earlier | s per point, this build | wall s, earlier | wall s, this build |",
-                  "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
-        for cell, timing in summary["cells"].items():
-            before = baseline["cells"].get(cell)
-            if before:
-                earlier = (f"{before['points']} | {timing['points']} | {before['ngspice_s']:.1f} | "
-                           f"{timing['ngspice_s']:.1f} | {before['ngspice_s'] / before['points']:.3f}")
-                wall = before.get("wall_s")
-                wall = f"{wall:.1f}" if wall is not None else "not recorded"
-            else:
-                earlier = f"not built | {timing['points']} | not built | {timing['ngspice_s']:.1f} | not built"
-                wall = "not built"
-            lines.append(f"| {cell} | {earlier} | {timing['ngspice_s'] / max(timing['points'], 1):.3f} | {wall} | "
-                         f"{timing['wall_s']:.1f} |")
-        if "wall_s" in baseline:
-            lines.append(f"| corner | | | | | | | {baseline['wall_s']:.1f} | {summary['wall_s']:.1f} |")
-        lines.append("")
-    if boxes:
-        lines += ["The shift box of each device runs from the 1e-6 quantile of its time-zero Gaussian to the "
-                  "1 - 1e-6 quantile of defects plus Gaussian at stressed fraction 1, the longest stress time and "
-                  "the supply of the library profile (tests/cases/library_profile.toml), with the parameters of "
-                  "tests/cases/ageing.toml.", "",
-                  "| cell | device | low mV | high mV |", "| --- | --- | --- | --- |"]
-        for cell, box in boxes.items():
-            if box is None:
-                continue
-            for device, (low, high) in zip(box.devices, box.dvth):
-                lines.append(f"| {cell} | {device} | {low * 1e3:.2f} | {high * 1e3:.2f} |")
-        lines.append("")
-    aged = summary.get("aged", {})
-    if aged:
-        lines += ["Mean shift of each device at the aged corners (signal probability 0.5 on every input):", "",
-                  "| cell | device | " + " | ".join(f"{name} mV" for name in aged) + " |",
-                  "| --- | --- | " + " | ".join("---" for _ in aged) + " |"]
-        first = next(iter(aged.values()))
-        for cell, devices in first["shifts_mV"].items():
-            for device in devices:
-                lines.append(f"| {cell} | {device} | " +
-                             " | ".join(f"{aged[name]['shifts_mV'][cell][device]:.3f}" for name in aged) + " |")
-        lines.append("")
-    if aged_rows:
-        lines += ["| cell | worst, all hold-out points | worst, points with a shift | worst, at the aged states |",
-                  "| --- | --- | --- | --- |"]
-        for cell, (every, shifted, states) in aged_rows.items():
-            lines.append(f"| {cell} | " + " | ".join(
-                f"{row.error_pct:.2f} % ({row.error_ps:.2f} ps) {row.arc.split(':', 1)[-1]} {row.target}"
-                for row in (worst_of(every), worst_of(shifted), worst_of(states))) + " |")
-        lines.append("")
-    if histories:
-        lines += ["Rounds of each arc: the training points of its last round (the validation sets of earlier rounds "
-                  "among them), the validation set of that round, the hold-out points with their twins, and the worst "
-                  "validation point of each round as a share of its limit.",
-                  "", "| arc | rounds | training | validation | hold-out | worst validation per round | stop |",
-                  "| --- | --- | --- | --- | --- | --- | --- |"]
-        for cell, history in histories.items():
-            for arc, entries in history.items():
-                last = entries[-1] if entries else {}
-                shares = ", ".join("failed" if entry["worst"] is None else f"{entry['worst']:.2f}" for entry in entries)
-                held = summary.get("holdout_points", {}).get(arc, "")
-                lines.append(f"| {arc} | {len(entries)} | {last.get('training', 0)} | {last.get('validation', 0)} | "
-                             f"{held} | {shares} | {last.get('stop')} |")
-        lines.append("")
-    if drifts:
-        lines += ["Drift of the surrogate (aged minus fresh) against the same difference from ngspice, at each hold-out "
-                  "point of an aged state and its fresh twin. The bound is a quarter of the simulated drift, 0.3 ps or "
-                  "0.1 % of the aged value, whichever is largest. Worst target of each arc:", "",
-                  "| arc | target | simulated ps | surrogate ps | error ps | bound ps | result |",
-                  "| --- | --- | --- | --- | --- | --- | --- |"]
-        for cell, cell_drifts in drifts.items():
-            for row in worst_per(cell_drifts, "arc"):
-                lines.append(f"| {row.arc} | {row.target} | {row.simulated_ps:.3f} | {row.modelled_ps:.3f} | "
-                             f"{row.error_ps:.3f} | {row.bound_ps:.3f} | {'pass' if row.passed else 'MISS'} |")
-        lines.append("")
-    if library_drifts and any(library_drifts.values()):
-        lines += ["Drift of the written aged libraries against the fresh one, at every kit grid point that training ran "
-                  "at each aged state, against the aged and fresh ngspice runs there, with the same bound. A target "
-                  "marked value compares the aged entry with its own aged run within 0.3 ps or 0.1 % of the value. "
-                  "Worst target and point of each timing group:", "",
-                  "| cell | group | aged corner | target | slew ns | load pF | simulated ps | library ps | error ps | "
-                  "bound ps | result |", "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
-        for cell, cell_drifts in library_drifts.items():
-            for row in worst_per(cell_drifts, "group"):
-                lines.append(f"| {cell} | {row.group} | {row.aged_corner} | {row.target} | {row.slew:g} | {row.load:g} | "
-                             f"{row.simulated_ps:.3f} | {row.modelled_ps:.3f} | {row.error_ps:.3f} | "
-                             f"{row.bound_ps:.3f} | {'pass' if row.passed else 'MISS'} |")
-        lines.append("")
-    if signed:
-        median = "not reported" if signed["median"] is None else f"{float(signed['median']):.2f} %"
-        lines += [f"The last `signoff run signoff/aldrift.toml` on this build gave the verdict {signed['verdict']} "
-                  f"(only PASS is signed off), with {signed['figure']} = {median} (limit 25 %)."]
-        if "aged_verdict" in signed:
-            lines[-1] += (f" `signoff run signoff/aldrift-aged.toml` gave {signed['aged_verdict']} on the aged corners, "
-                          "whose tables the kit has no counterpart for.")
-        lines.append("")
-    else:
-        lines += ["signoff had not run on this build when this report was written.", ""]
-    lines += ["| arc | worst target | worst error % | worst error ps | limit ps | share of limit |",
-              "| --- | --- | --- | --- | --- | --- |"]
+    return lines + [""]
+
+
+def baseline_lines(summary, baseline):
+    if not baseline:
+        return []
+    lines = [f"The earlier build in the table below is {baseline['source']}, made by `{baseline['command']}`"
+             f" on the same machine. {baseline.get('note', '')}".rstrip(), "",
+             "| cell | points, earlier | points, this build | ngspice s, earlier | ngspice s, this build | "
+             "s per point, earlier | s per point, this build | wall s, earlier | wall s, this build |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for cell, timing in summary["cells"].items():
+        before = baseline["cells"].get(cell)
+        if before:
+            earlier = (f"{before['points']} | {timing['points']} | {before['ngspice_s']:.1f} | "
+                       f"{timing['ngspice_s']:.1f} | {before['ngspice_s'] / before['points']:.3f}")
+            wall = before.get("wall_s")
+            wall = f"{wall:.1f}" if wall is not None else "not recorded"
+        else:
+            earlier = f"not built | {timing['points']} | not built | {timing['ngspice_s']:.1f} | not built"
+            wall = "not built"
+        lines.append(f"| {cell} | {earlier} | {timing['ngspice_s'] / max(timing['points'], 1):.3f} | {wall} | "
+                     f"{timing['wall_s']:.1f} |")
+    if "wall_s" in baseline:
+        lines.append(f"| corner | | | | | | | {baseline['wall_s']:.1f} | {summary['wall_s']:.1f} |")
+    return lines + [""]
+
+
+def box_lines(boxes):
+    if not boxes:
+        return []
+    lines = ["The shift box of each device runs from the 1e-6 quantile of its time-zero Gaussian to the "
+             "1 - 1e-6 quantile of defects plus Gaussian at stressed fraction 1, the longest stress time and "
+             "the supply of the library profile (tests/cases/library_profile.toml), with the parameters of "
+             "tests/cases/ageing.toml.", "",
+             "| cell | device | low mV | high mV |", "| --- | --- | --- | --- |"]
+    for cell, box in boxes.items():
+        if box is None:
+            continue
+        for device, (low, high) in zip(box.devices, box.dvth):
+            lines.append(f"| {cell} | {device} | {low * 1e3:.2f} | {high * 1e3:.2f} |")
+    return lines + [""]
+
+
+def shift_lines(aged):
+    if not aged:
+        return []
+    lines = ["Mean shift of each device at the aged corners (signal probability 0.5 on every input):", "",
+             "| cell | device | " + " | ".join(f"{name} mV" for name in aged) + " |",
+             "| --- | --- | " + " | ".join("---" for _ in aged) + " |"]
+    first = next(iter(aged.values()))
+    for cell, devices in first["shifts_mV"].items():
+        for device in devices:
+            lines.append(f"| {cell} | {device} | " +
+                         " | ".join(f"{aged[name]['shifts_mV'][cell][device]:.3f}" for name in aged) + " |")
+    return lines + [""]
+
+
+def aged_worst_lines(aged_rows):
+    if not aged_rows:
+        return []
+    lines = ["| cell | worst, all hold-out points | worst, points with a shift | worst, at the aged states |",
+             "| --- | --- | --- | --- |"]
+    for cell, (every, shifted, states) in aged_rows.items():
+        lines.append(f"| {cell} | " + " | ".join(
+            f"{row.error_pct:.2f} % ({row.error_ps:.2f} ps) {row.arc.split(':', 1)[-1]} {row.target}"
+            for row in (worst_of(every), worst_of(shifted), worst_of(states))) + " |")
+    return lines + [""]
+
+
+def round_lines(summary, histories):
+    if not histories:
+        return []
+    lines = ["Rounds of each arc: the training points of its last round (the validation sets of earlier rounds "
+             "among them), the validation set of that round, the hold-out points with their twins, and the worst "
+             "validation point of each round as a share of its limit.",
+             "", "| arc | rounds | training | validation | hold-out | worst validation per round | stop |",
+             "| --- | --- | --- | --- | --- | --- | --- |"]
+    for cell, history in histories.items():
+        for arc, entries in history.items():
+            last = entries[-1] if entries else {}
+            shares = ", ".join("failed" if entry["worst"] is None else f"{entry['worst']:.2f}" for entry in entries)
+            held = summary.get("holdout_points", {}).get(arc, "")
+            lines.append(f"| {arc} | {len(entries)} | {last.get('training', 0)} | {last.get('validation', 0)} | "
+                         f"{held} | {shares} | {last.get('stop')} |")
+    return lines + [""]
+
+
+def drift_lines(drifts):
+    if not drifts:
+        return []
+    lines = ["Drift of the surrogate (aged minus fresh) against the same difference from ngspice, at each hold-out "
+             "point of an aged state and its fresh twin. The bound is a quarter of the simulated drift, 0.3 ps or "
+             "0.1 % of the aged value, whichever is largest. Worst target of each arc:", "",
+             "| arc | target | simulated ps | surrogate ps | error ps | bound ps | result |",
+             "| --- | --- | --- | --- | --- | --- | --- |"]
+    for cell, cell_drifts in drifts.items():
+        for row in worst_per(cell_drifts, "arc"):
+            lines.append(f"| {row.arc} | {row.target} | {row.simulated_ps:.3f} | {row.modelled_ps:.3f} | "
+                         f"{row.error_ps:.3f} | {row.bound_ps:.3f} | {'pass' if row.passed else 'MISS'} |")
+    return lines + [""]
+
+
+def library_drift_lines(library_drifts):
+    if not (library_drifts and any(library_drifts.values())):
+        return []
+    lines = ["Drift of the written aged libraries against the fresh one, at every kit grid point that training ran "
+             "at each aged state, against the aged and fresh ngspice runs there, with the same bound. A target "
+             "marked value compares the aged entry with its own aged run within 0.3 ps or 0.1 % of the value. "
+             "Worst target and point of each timing group:", "",
+             "| cell | group | aged corner | target | slew ns | load pF | simulated ps | library ps | error ps | "
+             "bound ps | result |", "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for cell, cell_drifts in library_drifts.items():
+        for row in worst_per(cell_drifts, "group"):
+            lines.append(f"| {cell} | {row.group} | {row.aged_corner} | {row.target} | {row.slew:g} | {row.load:g} | "
+                         f"{row.simulated_ps:.3f} | {row.modelled_ps:.3f} | {row.error_ps:.3f} | "
+                         f"{row.bound_ps:.3f} | {'pass' if row.passed else 'MISS'} |")
+    return lines + [""]
+
+
+def signoff_lines(signed):
+    if not signed:
+        return ["signoff had not run on this build when this report was written.", ""]
+    median = "not reported" if signed["median"] is None else f"{float(signed['median']):.2f} %"
+    line = (f"The last `signoff run signoff/aldrift.toml` on this build gave the verdict {signed['verdict']} "
+            f"(only PASS is signed off), with {signed['figure']} = {median} (limit 25 %).")
+    if "aged_verdict" in signed:
+        line += (f" `signoff run signoff/aldrift-aged.toml` gave {signed['aged_verdict']} on the aged corners, "
+                 "whose tables the kit has no counterpart for.")
+    return [line, ""]
+
+
+def holdout_lines(rows, summary):
+    lines = ["| arc | worst target | worst error % | worst error ps | limit ps | share of limit |",
+             "| --- | --- | --- | --- | --- | --- |"]
     for row in per_arc(rows):
         lines.append(f"| {row.arc} | {row.target} | {row.error_pct:.2f} | {row.error_ps:.2f} | {row.limit_ps:.2f} | "
                      f"{row.error_ps / row.limit_ps:.2f} |")
@@ -607,6 +964,78 @@ def write_reports(corner, summary, rows, reports, baseline=None, signed=None, ag
         lines.append(f"| {row.arc} | {row.target} | {row.error_pct:.2f} | {row.error_ps:.2f} | "
                      f"{row.limit_ps:.2f} | {row.point} | {'pass' if row.passed else 'MISS'} |")
     left_out = summary.get("left_out", {})
-    lines += ["", "Cells left out of the written library: " +
-              (", ".join(f"{cell} ({reason})" for cell, reason in left_out.items()) if left_out else "none.")]
-    (reports / "accuracy.md").write_text("\n".join(lines) + "\n")
+    return lines + ["", "Cells left out of the written library: " +
+                    (", ".join(f"{cell} ({reason})" for cell, reason in left_out.items()) if left_out else "none.")]
+
+
+def histogram_lines(holdout_counts, drift_counts, signoff_counts, runs, folder):
+    """The counts behind each PNG, so that the histograms read without the pictures."""
+    folder = Path(folder)
+    lines = ["", "## Error histograms", "",
+             "Every hold-out point's error as a share of its limit, by table, with the fresh points (no shift) "
+             "and the points with a shift apart. A bin runs from its lower edge up to its upper one, and the bin "
+             "up to 1 holds 1, which still passes. Drawn in "
+             f"{folder / holdout_counts.png}.", ""]
+    lines += histogram_table(holdout_counts)
+    lines += ["", "The drift error as a share of its bound, for the rows of the drift tables above: the worst pair "
+              "of each arc and target of the surrogate, and the worst grid point of each timing group, aged corner "
+              "and target of the written libraries (value targets among them). Drawn in "
+              f"{folder / drift_counts.png}.", ""]
+    lines += histogram_table(drift_counts)
+    lines += ["", "The difference between the table and ngspice in signoff's arcs check, (table − ngspice) / "
+              "ngspice in %, over every item that gives both. Where signoff gives two ngspice values, they are the "
+              "fastest and the slowest side state that the arc's when allows, and we take the slowest, which "
+              "signoff holds a delay to. These are signoff's own figures, and each item passes or fails as signoff "
+              "says, so no limit of ours is applied here."]
+    for run in runs:
+        if run.arcs is None and run.older:
+            lines.append(f"{run.path} is older than this build, so its arcs are not used.")
+        elif run.arcs is None:
+            lines.append(f"signoff had not run signoff/{run.configuration}.toml on this build, so its arcs are "
+                         "not shown.")
+        else:
+            counted = [item for item in run.arcs if item.table_ps is not None]
+            others = sorted({item.name.split("/")[2] for item in run.arcs if item.table_ps is None
+                             and len(item.name.split("/")) > 2})
+            lines.append(f"signoff/{run.configuration}.toml: {len(counted)} items with a table and an ngspice "
+                         f"value, {sum(item.two_values for item in counted)} of them with two different ngspice "
+                         f"values, and {len(run.arcs) - len(counted)} items without a table value"
+                         f"{' (' + ', '.join(others) + ')' if others else ''}, which are not counted.")
+    if signoff_counts.columns:
+        lines += [f"Drawn in {folder / signoff_counts.png}.", ""]
+        lines += histogram_table(signoff_counts)
+    return lines
+
+
+def write_accuracy(path, corner, summary, rows, baseline=None, signed=None, aged_rows=None, boxes=None, drifts=None,
+                   library_drifts=None, histories=None, histograms=None):
+    lines = intro_lines(corner, summary) + timing_lines(summary, rows) + baseline_lines(summary, baseline)
+    lines += box_lines(boxes) + shift_lines(summary.get("aged", {})) + aged_worst_lines(aged_rows)
+    lines += round_lines(summary, histories) + drift_lines(drifts) + library_drift_lines(library_drifts)
+    lines += signoff_lines(signed) + holdout_lines(rows, summary)
+    if histograms:
+        lines += histogram_lines(*histograms)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def write_reports(corner, summary, rows, reports, baseline=None, signed=None, aged_rows=None, boxes=None,
+                  drifts=None, library_drifts=None, histories=None, shares=None, runs=(), misses=(), pictures=None):
+    """accuracy.md and misses.csv in reports, and the histograms' PNGs in pictures.
+
+    misses holds the rows of misses.csv from outside the hold-out and drift rows (studies, other checks).
+    """
+    reports = Path(reports)
+    reports.mkdir(parents=True, exist_ok=True)
+    drifts, library_drifts, shares = drifts or {}, library_drifts or {}, shares or {}
+    found = (holdout_misses(rows, shares) + drift_misses(drifts) + library_drift_misses(library_drifts)
+             + signoff_misses(runs) + list(misses))
+    write_misses(reports / "misses.csv", corner, found, signoff_state(runs))
+    histograms = None
+    if pictures is not None:
+        counts = (holdout_histogram(corner, shares), drift_histogram(corner, drifts, library_drifts),
+                  signoff_histogram(corner, runs))
+        for histogram in counts:
+            plot_histogram(histogram, pictures)
+        histograms = (*counts, runs, pictures)
+    write_accuracy(reports / "accuracy.md", corner, summary, rows, baseline, signed, aged_rows, boxes, drifts,
+                   library_drifts, histories, histograms)

@@ -100,6 +100,14 @@ def test_named_baseline_must_exist(tmp_path, capsys):
     assert "nokit.json" in capsys.readouterr().err
 
 
+def test_verify_hands_study_rows_to_the_corner_report(tmp_path, monkeypatch):
+    handed = {}
+    monkeypatch.setattr(cli.gates, "verify", lambda *arguments: (["path miss"], ["path row"]))
+    monkeypatch.setattr(cli.report, "verify_corner", lambda *arguments, **options: handed.update(options) or 1)
+    assert cli.main(["verify", "--build", str(tmp_path)]) == 1
+    assert (handed["studies"], handed["study_misses"]) == (["path miss"], ["path row"])
+
+
 # progress
 @pytest.fixture
 def reported(monkeypatch):

@@ -82,10 +82,16 @@ def test_problems_name_every_miss():
                             annotation=path.check_annotation(50.02, 50.0))
     rows = [path.PathRow("fresh", 0.0, "rise", 105.0, 100.0, inside),
             path.PathRow("tt_aged_10y", TEN_YEARS, "fall", 111.0, 100.0, outside, [stage])]
-    problems = path.PathStudy(rows, [], 2e-12, {}, 0.05, {}, 2, False).problems
-    assert problems == [
+    study = path.PathStudy(rows, [], 2e-12, {}, 0.05, {}, 2, False)
+    assert study.problems == [
         "path at tt_aged_10y, fall input: OpenSTA 111.00 ps against ngspice's 100.00 ps (+11.00 %), limit 10 %",
         "path at tt_aged_10y, fall input: OpenSTA times u2 at 50.020 ps, the calculator at 50.000 ps"]
+    whole, stage_miss = study.misses
+    assert (whole.arc, whole.target, whole.point, whole.measured, whole.predicted, whole.limit) == (
+        "path", "fall input", "tt_aged_10y", 100.0, 111.0, 10.0)
+    assert whole.error == pytest.approx(11.0)
+    assert (stage_miss.arc, stage_miss.measured, stage_miss.predicted) == ("path u2", 50.0, 50.02)
+    assert stage_miss.limit == path.ANNOTATION_PS
 
 
 # the design

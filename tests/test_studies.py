@@ -70,7 +70,8 @@ def test_problems_name_every_failed_check():
     from aldrift.studies import spread
     edge = SimpleNamespace(against_ngspice=spread.check_ngspice(0.7, 0.7), against_linear=spread.check_linear(1.4, 0.7))
     stage = SimpleNamespace(instance="s4", edges={"rise": edge})
-    problems = gates.Studies(rows, sigma, stage, 1.0).problems
+    studies = gates.Studies(rows, sigma, stage, 1.0)
+    problems = studies.problems
     assert len(problems) == 6
     assert problems[0].startswith("ring frequency at tt_aged_10y: +20.00 %")
     assert problems[1].startswith("ring sigma at ten years: 0.0000 % of the mean against ngspice's 0.6400 %")
@@ -78,6 +79,19 @@ def test_problems_name_every_failed_check():
     assert problems[3].startswith("1 of 200 ring chip decks differ from ring_reference.csv (the first is chip 3 at 0 s)")
     assert problems[4].startswith("ring chip 10 at 3.15576e+08 s ran at 1430.020 ps against 1430.000 ps")
     assert problems[5].startswith("spread s4 rise: sigma 1.4000 ps against the linearised 0.7000 ps")
+
+    # a row of misses.csv for each, with the reference as measured and the calculator as predicted
+    misses = studies.misses
+    assert [(miss.arc, miss.target, miss.point) for miss in misses] == [
+        ("ring", "frequency", "tt_aged_10y"), ("ring", "relative sigma", "1 s"), ("ring", "chip drift sigma", "1 s"),
+        ("ring reference", "deck hash", ""), ("ring reference", "period", "chip 10 at 3.15576e+08 s"),
+        ("spread s4", "cell_rise sigma", "against linearised")]
+    assert all(miss.source == "studies" for miss in misses)
+    assert (misses[0].measured, misses[0].predicted, misses[0].error, misses[0].limit) == pytest.approx(
+        (1000.0, 1200.0, 200.0, 100.0))
+    assert (misses[1].measured, misses[1].predicted, misses[1].limit) == pytest.approx((0.64, 0.0, 0.064))
+    assert (misses[4].measured, misses[4].predicted, misses[4].error) == pytest.approx((1430.0, 1430.02, 0.02))
+    assert (misses[5].measured, misses[5].predicted, misses[5].limit) == pytest.approx((0.7, 1.4, 0.21))
 
 
 # a three-stage ring of linear inverters

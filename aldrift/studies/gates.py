@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import ageing
+from ..report import Miss
 from . import path as path_study
 from . import ring_bench, ring_reference, spread
 from . import ring as ring_study
@@ -190,6 +191,34 @@ class Studies:
                              f"against the linearised {figures.against_linear.reference:.4f} ps")
         return found
 
+    @property
+    def misses(self):
+        """A row for misses.csv per failed check, in the order of problems."""
+        found = [Miss("studies", "ring", "frequency", row.label, row.ngspice / 1e6, row.calculator / 1e6,
+                      abs(row.calculator - row.ngspice) / 1e6, row.check.bound / 1e6, "MHz",
+                      f"{row.error_pct:+.2f} %, limit {FREQUENCY_PCT:g} %")
+                 for row in self.frequency if not row.check.passed]
+        point = f"{self.sigma.time:.6g} s"
+        for name, check, scale, unit in (("relative sigma", self.sigma.check, 100, "% of the mean"),
+                                          ("chip drift sigma", self.sigma.drift_check, 1, "%")):
+            if not check.passed:
+                found.append(Miss("studies", "ring", name, point, check.reference * scale, check.value * scale,
+                                  abs(check.value - check.reference) * scale, check.bound * scale, unit))
+        comparison = self.sigma.reference
+        if comparison.stale:
+            found.append(Miss("studies", "ring reference", "deck hash", note=comparison.problems[0]))
+        found += [Miss("studies", "ring reference", "period",
+                       f"chip {row.reference.chip} at {row.reference.time:.6g} s", row.reference.period * 1e12,
+                       row.period * 1e12, abs(row.difference) * 1e12, ring_reference.PERIOD_TOLERANCE_S * 1e12, "ps")
+                  for row in comparison.rows if row.same_deck and not row.passed]
+        for edge, figures in self.stage.edges.items():
+            for against, check in (("ngspice", figures.against_ngspice), ("linearised", figures.against_linear)):
+                if not check.passed:
+                    found.append(Miss("studies", f"spread {self.stage.instance}", f"cell_{edge} sigma",
+                                      f"against {against}", check.reference, check.value,
+                                      abs(check.value - check.reference), check.bound, "ps"))
+        return found
+
 
 def read_case(corner, build, case=ring_study.RING_CASE, ageing_path=None):
     """The ring of the studies, refused when its profile lacks a time of the studies."""
@@ -337,9 +366,10 @@ def report_text(studies, path, command):
 
 
 def verify(corner, build, jobs, reports, command, reference=ring_reference.PATH):
-    """Run the studies of a corner, write their report and return the problems found."""
+    """Run the studies of a corner and write their report. Returns the problems found and a row
+    for misses.csv per failed check."""
     studies = run(corner, build, jobs, reference=reference)
     path = run_path(corner, build, jobs)
     Path(reports).mkdir(parents=True, exist_ok=True)
     (Path(reports) / REPORT).write_text(report_text(studies, path, command))
-    return studies.problems + path.problems
+    return studies.problems + path.problems, studies.misses + path.misses

@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import ageing, calculator, deck, kit, ngspice, sdf, waveform
+from ..report import Miss
 from . import ring_bench, spread
 from .spread import Check
 
@@ -564,6 +565,19 @@ class PathStudy:
                  for row in self.rows if not row.check.passed]
         found += [f"path at {row.label}, {row.edge} input: OpenSTA times {stage.stage.instance} at "
                   f"{stage.opensta:.3f} ps, the calculator at {stage.calculator:.3f} ps"
+                  for row in self.rows for stage in row.stages if not stage.annotation.passed]
+        return found
+
+    @property
+    def misses(self):
+        """A row for misses.csv per failed check, in the order of problems."""
+        found = [Miss("studies", "path", f"{row.edge} input", row.label, row.ngspice, row.opensta,
+                      abs(row.opensta - row.ngspice), row.check.bound, "ps",
+                      f"{row.error_pct:+.2f} %, limit {LIMIT_PCT:g} %")
+                 for row in self.rows if not row.check.passed]
+        found += [Miss("studies", f"path {stage.stage.instance}", "SDF annotation", f"{row.label} {row.edge} input",
+                       stage.calculator, stage.opensta, abs(stage.opensta - stage.calculator), ANNOTATION_PS, "ps",
+                       "OpenSTA's stage delay against the calculator's own")
                   for row in self.rows for stage in row.stages if not stage.annotation.passed]
         return found
 
