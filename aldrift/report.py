@@ -988,6 +988,7 @@ def histogram_lines(holdout_counts, drift_counts, signoff_counts, runs, folder):
               "signoff holds a delay to. These are signoff's own figures, and each item passes or fails as signoff "
               "says, so no limit of ours is applied here."]
     for run in runs:
+        lines.append("")
         if run.arcs is None and run.older:
             lines.append(f"{run.path} is older than this build, so its arcs are not used.")
         elif run.arcs is None:
@@ -1002,7 +1003,7 @@ def histogram_lines(holdout_counts, drift_counts, signoff_counts, runs, folder):
                          f"values, and {len(run.arcs) - len(counted)} items without a table value"
                          f"{' (' + ', '.join(others) + ')' if others else ''}, which are not counted.")
     if signoff_counts.columns:
-        lines += [f"Drawn in {folder / signoff_counts.png}.", ""]
+        lines += ["", f"Drawn in {folder / signoff_counts.png}.", ""]
         lines += histogram_table(signoff_counts)
     return lines
 
