@@ -452,3 +452,63 @@ The last `signoff run signoff/aldrift.toml` on this build gave the verdict OPEN 
 | sg13g2_inv_1:A->Y:none | fall_transition | 1.92 | 0.34 | 2.00 | 522 | pass |
 
 Cells left out of the written library: none.
+
+## Error histograms
+
+Every hold-out point's error as a share of its limit, by table, with the fresh points (no shift) and the points with a shift apart. A bin runs from its lower edge up to its upper one, and the bin up to 1 holds 1, which still passes. Drawn in build/reports/holdout_tt.png.
+
+| share of limit | cell_rise fresh | cell_rise aged | cell_fall fresh | cell_fall aged | rise_transition fresh | rise_transition aged | fall_transition fresh | fall_transition aged |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 0 to 0.1 | 272 | 1688 | 272 | 1662 | 272 | 1677 | 272 | 1610 |
+| 0.1 to 0.2 | 0 | 74 | 0 | 96 | 0 | 76 | 0 | 124 |
+| 0.2 to 0.3 | 0 | 6 | 0 | 9 | 0 | 11 | 0 | 28 |
+| 0.3 to 0.4 | 0 | 0 | 0 | 1 | 0 | 2 | 0 | 2 |
+| 0.4 to 0.5 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 3 |
+| 0.5 to 0.6 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 1 |
+| 0.6 to 0.7 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 0.7 to 0.8 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 0.8 to 0.9 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 0.9 to 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| over 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| all | 272 | 1768 | 272 | 1768 | 272 | 1768 | 272 | 1768 |
+
+The drift error as a share of its bound, for the rows of the drift tables above: the worst pair of each arc and target of the surrogate, and the worst grid point of each timing group, aged corner and target of the written libraries (value targets among them). Drawn in build/reports/drift_tt.png.
+
+| share of bound | surrogate | written libraries |
+| --- | --- | --- |
+| 0 to 0.1 | 58 | 744 |
+| 0.1 to 0.2 | 53 | 22 |
+| 0.2 to 0.3 | 13 | 2 |
+| 0.3 to 0.4 | 9 | 0 |
+| 0.4 to 0.5 | 3 | 0 |
+| 0.5 to 0.6 | 0 | 0 |
+| 0.6 to 0.7 | 0 | 0 |
+| 0.7 to 0.8 | 0 | 0 |
+| 0.8 to 0.9 | 0 | 0 |
+| 0.9 to 1 | 0 | 0 |
+| over 1 | 0 | 0 |
+| all | 136 | 768 |
+
+The difference between the table and ngspice in signoff's arcs check, (table − ngspice) / ngspice in %, over every item that gives both. Where signoff gives two ngspice values, they are the fastest and the slowest side state that the arc's when allows, and we take the slowest, which signoff holds a delay to. These are signoff's own figures, and each item passes or fails as signoff says, so no limit of ours is applied here.
+
+signoff/aldrift.toml: 256 items with a table and an ngspice value, 80 of them with two different ngspice values, and 19 items without a table value (capacitance), which are not counted.
+
+signoff/aldrift-aged.toml: 768 items with a table and an ngspice value, 240 of them with two different ngspice values, and 57 items without a table value (capacitance), which are not counted.
+
+Drawn in build/reports/signoff_tt.png.
+
+| table − ngspice, % of ngspice | aldrift | aldrift-aged |
+| --- | --- | --- |
+| under -5 | 0 | 0 |
+| -5 to -2 | 0 | 0 |
+| -2 to -1 | 0 | 2 |
+| -1 to -0.5 | 16 | 47 |
+| -0.5 to -0.2 | 80 | 214 |
+| -0.2 to 0 | 105 | 353 |
+| 0 to 0.2 | 48 | 133 |
+| 0.2 to 0.5 | 7 | 16 |
+| 0.5 to 1 | 0 | 3 |
+| 1 to 2 | 0 | 0 |
+| 2 to 5 | 0 | 0 |
+| over 5 | 0 | 0 |
+| all | 256 | 768 |
