@@ -524,16 +524,20 @@ def signoff_misses(runs):
 
 
 def check_misses(checks):
-    """Failed records of other checks, each of what, measured, limit and passed, by source."""
+    """Failed records of other checks by source. A record has what, measured, limit and passed,
+    as attributes or as a tuple, and may lead with a cell."""
     found = []
     for source, records in (checks or {}).items():
         for record in records:
             if hasattr(record, "what"):
-                what, measured, limit, passed = record.what, record.measured, record.limit, record.passed
+                cell, what, measured, limit, passed = (getattr(record, "cell", ""), record.what, record.measured,
+                                                       record.limit, record.passed)
+            elif len(record) == 5:
+                cell, what, measured, limit, passed = record
             else:
-                what, measured, limit, passed = record
+                cell, (what, measured, limit, passed) = "", record
             if not passed:
-                found.append(Miss(source, getattr(record, "cell", ""), str(what), measured=measured, limit=limit))
+                found.append(Miss(source, str(cell), str(what), measured=measured, limit=limit))
     return found
 
 

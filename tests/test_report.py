@@ -403,13 +403,14 @@ def test_misses_of_every_source(tmp_path):
     studies = [report.Miss("studies", "ring", "frequency", "tt_aged_10y", 700.0, 800.0, 100.0, 70.0, "MHz")]
     checks = {"derate": [Record("factor at zero time", 1.01, 1.0, False, "sg13g2_inv_1"),
                          Record("factor at zero time", 1.0, 1.0, True, "sg13g2_nand2_1")],
-              "dcalc": [("median error", 27.0, 25.0, False), ("median error", 3.0, 25.0, True)]}
+              "dcalc": [("median error", 27.0, 25.0, False), ("median error", 3.0, 25.0, True)],
+              "tuples": [("sg13g2_inv_1", "factor below 1", 0.98, 1.0, False)]}
     misses = reported(tmp_path, rows=[row("c:A->Y:", "cell_rise", 1.0), row("c:A->Y:", "cell_fall", 5.1)],
                       drifts={"c": [drift_share(1.01), drift_share(0.99)]},
                       library_drifts={"c": [library_share(1.5), library_share(0.5)]}, runs=runs,
                       misses=studies + report.check_misses(checks))
     assert [miss["source"] for miss in misses] == ["hold-out", "drift", "library drift", "signoff arcs", "studies",
-                                                   "derate", "dcalc"]
+                                                   "derate", "dcalc", "tuples"]
     holdout_miss = misses[0]
     assert (holdout_miss["arc"], holdout_miss["target"], holdout_miss["measured"], holdout_miss["predicted"],
             holdout_miss["error"], holdout_miss["limit"], holdout_miss["unit"]) == (
@@ -421,7 +422,9 @@ def test_misses_of_every_source(tmp_path):
     assert misses[3]["note"] == "signoff status fail: the table gives 110 ps"
     assert (misses[5]["arc"], misses[5]["target"], misses[5]["measured"], misses[5]["limit"]) == (
         "sg13g2_inv_1", "factor at zero time", "1.01", "1")
-    assert (misses[6]["target"], misses[6]["measured"], misses[6]["limit"]) == ("median error", "27", "25")
+    assert (misses[6]["arc"], misses[6]["target"], misses[6]["measured"], misses[6]["limit"]) == (
+        "", "median error", "27", "25")
+    assert (misses[7]["arc"], misses[7]["target"], misses[7]["measured"]) == ("sg13g2_inv_1", "factor below 1", "0.98")
 
 
 def test_holdout_miss_counts_its_points_over_the_limit(tmp_path):
