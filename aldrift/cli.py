@@ -109,27 +109,32 @@ def verify(args):
         print(f"aldrift: baseline {args.baseline} not found", file=sys.stderr)
         return 2
     baseline = args.baseline or Path(report.REPORTS) / f"baseline_{args.corner}.json"
-    problems = []
+    problems, misses = [], []
     if args.corner == gates.CORNER:
         command = " ".join(["aldrift", *args.argv])
-        problems = gates.verify(args.corner, Path(args.build), args.jobs, report.REPORTS, command,
-                                Path(args.reference))
-        problems += derate_tables(args.corner, Path(args.build), command)
-        problems += dcalc.verify(args.corner, Path(args.build), report.REPORTS, command).problems
+        problems, misses = gates.verify(args.corner, Path(args.build), args.jobs, report.REPORTS, command,
+                                        Path(args.reference))
+        # a study that failed without a row of its own still gets one
+        misses = list(misses) or [report.Miss("studies", note=problem) for problem in problems]
+        tables = derate_tables(args.corner, Path(args.build), command)
+        kit_median = dcalc.verify(args.corner, Path(args.build), report.REPORTS, command)
+        problems += tables.problems + kit_median.problems
+        misses += report.check_misses({"derate": tables.checks, "report_dcalc": [kit_median.gate]})
     else:
-        print(f"aldrift verify: the ring, path and spread studies and the derate tables run at {gates.CORNER} only")
+        print(f"aldrift verify: the ring, path and spread studies, the derate tables and the report_dcalc median run at {gates.CORNER} only")
     return report.verify_corner(args.corner, Path(args.build), Path(args.pending), baseline=baseline,
-                                signoff=Path(args.build) / "signoff" / "aldrift" / "report.json", studies=problems)
+                                signoff=Path(args.build) / "signoff" / "aldrift" / "report.json", studies=problems,
+                                study_misses=misses)
 
 
 def derate_tables(corner, build, command):
-    """Write the derate table of every cell and return its problems."""
+    """Write the derate table of every cell and return the tables with their checks."""
     started = time.monotonic()
     tables = derate.verify(list(CELLS), corner, build, command, characterise.AGEING, characterise.PROFILE)
     failed = len(tables.problems)
     print(f"aldrift verify: {len(tables.paths)} derate tables under {derate.FOLDER}, {len(tables.checks)} factors "
           f"checked, {failed} failed, in {time.monotonic() - started:.1f} s")
-    return tables.problems
+    return tables
 
 
 def write_derate(args):

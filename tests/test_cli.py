@@ -100,17 +100,33 @@ def test_named_baseline_must_exist(tmp_path, capsys):
     assert "nokit.json" in capsys.readouterr().err
 
 
+def _passing_derate_and_dcalc(monkeypatch, derate_checks=()):
+    monkeypatch.setattr(cli.derate, "verify", lambda *args, **kwargs: cli.derate.Tables([], list(derate_checks), []))
+    monkeypatch.setattr(cli.dcalc, "verify", lambda *args: cli.dcalc.DcalcStudy(
+        cli.dcalc.Gate(cli.dcalc.WHAT, 1.0, 25.0, True), [], [], {}, {}, {}))
+
+
 def test_verify_appends_the_derate_problems(monkeypatch, tmp_path):
     seen = {}
     failed = cli.derate.Check("sg13g2_nand3_1", "factor at 0 s, p 0.5 (arc rise)", 1.1, 1.0, False)
-    monkeypatch.setattr(cli.gates, "verify", lambda *args: ["ring frequency"])
-    monkeypatch.setattr(cli.derate, "verify", lambda *args, **kwargs: cli.derate.Tables([], [failed], []))
-    monkeypatch.setattr(cli.dcalc, "verify", lambda *args: cli.dcalc.DcalcStudy(
-        cli.dcalc.Gate(cli.dcalc.WHAT, 1.0, 25.0, True), [], [], {}, {}, {}))
+    monkeypatch.setattr(cli.gates, "verify", lambda *args: (["ring frequency"], []))
+    _passing_derate_and_dcalc(monkeypatch, [failed])
     monkeypatch.setattr(cli.report, "verify_corner", lambda *args, **kwargs: seen.update(kwargs) or 0)
     assert cli.main(["verify", "--build", str(tmp_path)]) == 0
     assert seen["studies"] == ["ring frequency", "derate sg13g2_nand3_1 factor at 0 s, p 0.5 (arc rise): 1.100000 "
                                "must be exactly 1.000000"]
+    rows = seen["study_misses"]
+    assert [(row.source, row.arc) for row in rows] == [("studies", ""), ("derate", "sg13g2_nand3_1")]
+    assert rows[0].note == "ring frequency" and (rows[1].measured, rows[1].limit) == (1.1, 1.0)
+
+
+def test_verify_hands_study_rows_to_the_corner_report(tmp_path, monkeypatch):
+    handed = {}
+    monkeypatch.setattr(cli.gates, "verify", lambda *arguments: (["path miss"], ["path row"]))
+    _passing_derate_and_dcalc(monkeypatch)
+    monkeypatch.setattr(cli.report, "verify_corner", lambda *arguments, **options: handed.update(options) or 1)
+    assert cli.main(["verify", "--build", str(tmp_path)]) == 1
+    assert (handed["studies"], handed["study_misses"]) == (["path miss"], ["path row"])
 
 
 # progress
