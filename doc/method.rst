@@ -467,6 +467,26 @@ The SDF is version 3.0 with TIMESCALE 1ps and one CELL per instance. For every p
 
 tcl/sdf_check.tcl reads our Liberty, the netlist, the SDC and one SDF in OpenSTA, reports the annotation with report_annotated_delay and times the design with report_checks. The tests hold every written SDF of the test design and of a three-stage ring to no warning and every cell arc annotated.
 
+Derate tables
+-------------
+
+A derate factor says how much slower a cell gets with age, as one number that OpenSTA can apply to a fresh library. We take the ratio of the surrogate's aged delay to its fresh delay at the centre of the kit's grid, the middle entry of index_1 and index_2 (the lower of the two middle ones for an even count). Every sg13g2 grid has seven entries, so the centre is 0.3294 ns and 64.8 fF, or 518.4 fF for sg13g2_buf_8. The aged state is the mean shift of every device after the stress time, from tests/cases/ageing.toml at the library profile's supply, with every input pin at probability p and the internal nets following the cell's logic. The factor is the greatest ratio over every arc of the cell, each side state on its own, and both output edges. A fresh delay at the centre that is not positive is an error. Each surrogate row is predicted on its own, so zero shifts give exactly the fresh delay.
+
+``aldrift verify`` writes one table per cell at tt to reports/derate/CELL.csv, with a row per stress time and a column per probability from 0 to 1 in steps of 0.1. The 13 stress times are 0, every half decade from 1e3 to 1e7 s, and the library profile's one, three and ten years. Each factor must be exactly 1 at zero stress time. Mean shifts are never negative, so the specification's no-speed-up invariant holds at every time and probability, and no factor may fall below 1 − 0.1 ps over the fresh delay of the arc and edge that set it, the allowance of the no-speed-up check.
+
+``aldrift derate --verilog V --sdc S --profile P`` writes one Tcl file per stress time of the profile, with one ``set_timing_derate -cell_delay -late`` line per instance. Each factor is computed as above at that instance's own pin probabilities (a pin held by a tie or set_case_analysis at 0 or 1), so an instance whose pins all sit at one probability gets exactly the table's factor. ``aldrift derate --cells`` writes one line per cell (``[get_lib_cells {*/CELL}]``) at probability 0.5, read back from the tables, for each time of the library profile. OpenSTA reads every file written, and a warning fails the command.
+
+The factor is a bound for the grid centre only. It takes the worst arc and edge of the cell for every arc of an instance, so on a path it overstates the drift of arcs that age less.
+
+Kit median through report_dcalc
+-------------------------------
+
+We time a design of our own in OpenSTA twice, once with the kit's typical Liberty and once with our fresh tt Liberty, and compare every delay and slew that report_dcalc prints. The design (written into build/dcalc/ on every run) holds one instance of each of the eight cells at every pair of three input slews and three loads, 72 instances in all. Each slew and load is the geometric mean of two neighbouring points of the kit's own index for that cell, in its first, middle and last interval, rounded to four digits. The slews are 0.04239, 0.4594 and 1.78 ns, and the loads 4.837, 83.66 and 232.4 fF (13.68, 669.3 and 1859 fF for sg13g2_buf_8). Every input has its own port with set_input_transition, and the output port has set_load.
+
+No side input is held by set_case_analysis. report_dcalc in OpenSTA 3.1.0 prints every arc set between two pins, each ``when`` group and the group without one, with the same values whatever the case analysis, even for an arc that a constant disables. It does not print the ``when``, so the script runs report_edges first, which names each set's condition in the same order. That order is checked twice: the edges of both reports must agree, and every table corner that report_dcalc prints must be the Liberty's own entry of that group, edge and table. The group without ``when`` stands for every sensitising state that no ``when`` names.
+
+Our value is paired with the kit's by instance, pin pair, condition, edge and kind (delay or slew). The figure is the median over all pairs of \|ours − kit\| / \|kit\|, held at the specification's 25 % by ``aldrift verify``. A warning or error from OpenSTA, a time-out, an unparsed line, an arc set missing from either output or an unpaired value fails the check. Values are printed to seven digits, so every value down to 0.05 ps is read to 0.1 %. Note that the two libraries fill the group without ``when`` differently. The kit's is a copy of one of its ``when`` groups, and ours holds the slowest sensitising state at every point, so the largest differences are in those groups.
+
 Ring and spread studies
 -----------------------
 

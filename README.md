@@ -2,7 +2,7 @@
 
 aldrift predicts how the delays of IHP sg13g2 standard cells drift under bias-temperature stress. Each cell is characterised in ngspice with a threshold shift on every transistor, a surrogate of delay and slew is fitted over input slew, load and those shifts, and Liberty is written from the surrogate for OpenSTA and Yosys.
 
-This release holds the six cells of the specification, sg13g2_nand3_1, sg13g2_a22oi_1, sg13g2_o21ai_1, sg13g2_xnor2_1, sg13g2_mux2_1 and sg13g2_buf_8, and the two cells that Yosys needs to map a design, sg13g2_inv_1 and sg13g2_nand2_1. All are built at the typical corner (mos_tt, 1.20 V, 25 °C), fresh and aged by one, three and ten years of bias-temperature stress. The ageing engine reads the team's BTI parameters from tests/cases/ageing.toml and the stress profile of the libraries from tests/cases/library_profile.toml. The calculator times a gate-level design at tt, each instance at its own threshold shifts, and writes one SDF per stress time. `aldrift ring` gives the frequency of an eleven-stage ring of nand3_1 and a22oi_1 against stress time, with its Monte Carlo spread. `aldrift verify` holds that ring, one of its stages and a six-cell path timed by OpenSTA to transistor-level ngspice. The ss and ff corners and the other parts not built yet each stand as a row in signoff/pending.
+This release holds the six cells of the specification, sg13g2_nand3_1, sg13g2_a22oi_1, sg13g2_o21ai_1, sg13g2_xnor2_1, sg13g2_mux2_1 and sg13g2_buf_8, and the two cells that Yosys needs to map a design, sg13g2_inv_1 and sg13g2_nand2_1. All are built at the typical corner (mos_tt, 1.20 V, 25 °C), fresh and aged by one, three and ten years of bias-temperature stress. The ageing engine reads the team's BTI parameters from tests/cases/ageing.toml and the stress profile of the libraries from tests/cases/library_profile.toml. The calculator times a gate-level design at tt, each instance at its own threshold shifts, and writes one SDF per stress time. `aldrift ring` gives the frequency of an eleven-stage ring of nand3_1 and a22oi_1 against stress time, with its Monte Carlo spread. `aldrift verify` holds that ring, one of its stages and a six-cell path timed by OpenSTA to transistor-level ngspice. It also writes a derate table per cell, aged over fresh delay against stress time and signal probability, and holds our fresh library to the kit's through OpenSTA report_dcalc. The ss and ff corners and the other parts not built yet each stand as a row in signoff/pending.
 
 ## Commands
 
@@ -10,7 +10,7 @@ The commands must be run from the checkout, with `PDK_ROOT` pointing at the inst
 
 | command | what it does |
 | --- | --- |
-| `make all` | characterises the cells at tt, writes the fresh and aged tt libraries and the aged netlists, and runs the hold-out and drift gates and the ring, path and spread studies (`aldrift verify`), which write reports/accuracy.md, reports/misses.csv and reports/studies.md, and maps tests/cases/mapping/alu4.v with every Liberty under build/lib (`aldrift map`), which writes reports/mapping.md |
+| `make all` | characterises the cells at tt, writes the fresh and aged tt libraries and the aged netlists, and runs the hold-out and drift gates, the ring, path and spread studies, the derate tables and the report_dcalc median (`aldrift verify`), which write reports/accuracy.md, reports/misses.csv, reports/studies.md, reports/derate/ and reports/dcalc.md, and maps tests/cases/mapping/alu4.v with every Liberty under build/lib (`aldrift map`), which writes reports/mapping.md |
 | `make test` | runs the tests (pytest) in two processes (pytest-xdist), some of which run ngspice |
 | `make studies` | runs the transistor-level ring Monte Carlo, 100 chips fresh and at ten years, and writes reports/ring_reference.csv (`aldrift ring-reference`), then splits the fresh ring's error against ngspice stage by stage into reports/ring_split.md (`aldrift ring-split`) |
 
@@ -33,6 +33,10 @@ Every bench drives cell inputs with our own driver waveform, a straight ramp thr
 
 `aldrift map` maps a small design of our own, a 4-bit adder whose outputs a 4-to-1 multiplexer switches between the sum and the AND, OR and XOR of its operands, onto every Liberty that the build must have written and onto any other found under build/lib (or onto the files given with --liberty). Each mapping must use cells of that library only, be proven equivalent to the RTL, and be timed by OpenSTA with no warning. A library that fails is listed in reports/mapping.md with its cause, and the command fails. The mapping needs sg13g2_inv_1 and sg13g2_nand2_1, because ABC crashes on a library without either of them.
 
+`aldrift derate --verilog V --sdc S --profile P` writes one Tcl file per stress time of the profile under build/derate/, with a `set_timing_derate -cell_delay -late` line for each instance at its own pin probabilities, for OpenSTA to apply to our fresh Liberty. `aldrift derate --cells` writes one line per cell at probability 0.5 for each time of the library profile, read from reports/derate/. OpenSTA reads every file written, and a warning fails the command. A factor is the worst arc of the cell at the centre of the kit's grid, so on the six-cell path it gives a larger drift than the SDF (reports/studies.md).
+
+`aldrift dcalc` times a design of every cell at nine slews and loads in OpenSTA with report_dcalc, once on the kit's typical Liberty and once on ours, and writes the median difference of every delay and slew to reports/dcalc.md. `aldrift verify` runs it too and fails when the median is over the specification's 25 %.
+
 `aldrift ring` runs the calculator on the ring of tests/cases/ring/ at every stress time of its profile, at the mean shifts and over 100 seeded Monte Carlo chips followed through every time, and writes reports/ring.csv and build/reports/ring.png. Other rings can be given with --verilog, --sdc, --profile and --top.
 
 tcl/sdf_check.tcl reads such an SDF in OpenSTA, given ALDRIFT_LIBERTY, ALDRIFT_VERILOG, ALDRIFT_TOP, ALDRIFT_SDC and ALDRIFT_SDF in the environment (`sta -no_init -exit tcl/sdf_check.tcl`). tcl/arrivals.tcl takes the same variables and prints OpenSTA's latest rise and fall arrival at every output port.
@@ -48,6 +52,10 @@ tcl/sdf_check.tcl reads such an SDF in OpenSTA, given ALDRIFT_LIBERTY, ALDRIFT_V
 | build/sdf/DESIGN_Ts.sdf | SDF of a design after T seconds of stress, written by `aldrift sdf` |
 | reports/accuracy.md | point counts, rounds, seeds, run times, the worst hold-out error of every arc and table, and the worst drift error of every arc and timing group |
 | reports/misses.csv | arcs whose worst hold-out error is over the limit, with that error |
+| reports/derate/CELL.csv | the derate factor of each cell, aged over fresh delay at the centre of the kit's grid, the worst over its arcs and edges, per stress time and signal probability (`aldrift verify`) |
+| build/derate/ | set_timing_derate files of a design per stress time, or of every cell with `--cells` (`aldrift derate`) |
+| reports/dcalc.md | the median difference between our fresh tt delays and slews and the kit's through OpenSTA report_dcalc, by kind and cell, the largest differences, and signoff's kit median of the same build where signoff had run (`aldrift verify` or `aldrift dcalc`) |
+| build/dcalc/ | the design and SDC of that check, written on every run, and OpenSTA's output with each Liberty |
 | reports/ring.csv | per stress time, the ring frequency at the mean shifts and its drift in %, the Monte Carlo mean and sigma of 100 chips, the mean and sigma of each chip's drift in %, the number of chips held and those outside the fitted box (`aldrift ring`) |
 | reports/studies.md | the ring against transistor-level ngspice at zero, one, three and ten years, stage by stage, the ring's sigma and each chip's drift against reports/ring_reference.csv, the re-run sample of that file, the stage spread study, and the six-cell path against transistor-level ngspice at the same times, whole and stage by stage (`aldrift verify`) |
 | reports/mapping.md | per Liberty, the cells that Yosys and ABC used for tests/cases/mapping/alu4.v with their area, the equivalence proof, OpenSTA's worst arrival and slack, and the seconds of each tool (`aldrift map`) |

@@ -1,6 +1,6 @@
 # Ring, path and spread studies
 
-Written by `aldrift verify --jobs 6` from the fitted models of this build, the ring and spread studies in 41 s and the path in 4 s. The transistor-level runs use the kit subcircuits with a source of each device's shift on its gate.
+Written by `aldrift verify --corner tt --jobs 6` from the fitted models of this build, the ring and spread studies in 31 s and the path in 2 s. The transistor-level runs use the kit subcircuits with a source of each device's shift on its gate.
 
 ## Ring frequency
 
@@ -56,9 +56,9 @@ The Monte Carlo through the calculator against the transistor-level ring Monte C
 | calculator | 699.144 | 687.957 | 4.3085 | 0.6263 | -1.6002 | 0.0901 |
 | ngspice | 707.788 | 697.469 | 4.1534 | 0.5955 | -1.4579 | 0.0837 |
 
-Relative sigma ratio 1.052, pass. Drift sigma ratio 1.077, pass. The calculator's two Monte Carlos took 8.0 s in one process.
+Relative sigma ratio 1.052, pass. Drift sigma ratio 1.077, pass. The calculator's two Monte Carlos took 5.0 s in one process.
 
-200 of 200 chip decks hash as in the reference. The chips 0, 10, 20, 30, 40, 50, 60, 70, 80, 90 were run again at both times (20 runs, 108 s of ngspice, 21 s on 6 sessions side by side). Their periods differ from the reference by at most 0.0000 ps (chip 70 at 0 s) against a limit of 0.01 ps, pass.
+200 of 200 chip decks hash as in the reference. The chips 0, 10, 20, 30, 40, 50, 60, 70, 80, 90 were run again at both times (20 runs, 86 s of ngspice, 16 s on 6 sessions side by side). Their periods differ from the reference by at most 0.0000 ps (chip 70 at 0 s) against a limit of 0.01 ps, pass.
 
 ## Stage spread
 
@@ -132,7 +132,7 @@ The derate file at 3.15576e+08 s gives each instance the factor of its own pin p
 | rise | 626.10 | 643.25 | 598.94 | 581.94 | +7.40 | +10.54 |
 | fall | 595.60 | 611.90 | 586.29 | 561.45 | +4.37 | +8.99 |
 
-Every stage delay that OpenSTA reports is held to the calculator's own within 0.01 ps; 0 of 48 differ. The study took 3.8 s: 1.6 s for the calculator and its SDF, 0.7 s for OpenSTA and 1.5 s for the transistor-level runs (8.4 s of ngspice in 6 sessions side by side).
+Every stage delay that OpenSTA reports is held to the calculator's own within 0.01 ps; 0 of 48 differ. The study took 2.3 s: 1.6 s for the calculator and its SDF, 0.6 s for OpenSTA and 0.1 s for the transistor-level runs (8.1 s of ngspice in 6 sessions side by side, read from the cache of an earlier run).
 
 ## Verdict
 
