@@ -379,7 +379,16 @@ The drift is the aged value less the fresh one at the same slew and load. It is 
 
 The second check reads the written Liberty files, so an aged library written at zero shift or at twice the drift fails even where the surrogate is right. The mean shifts of one, three and ten years differ by only 19 to 21 %, so a library written at the neighbouring stress time is off by a sixth of the drift, which a quarter of the drift lets through. The aged entries at the same grid points are therefore also held to their own aged runs within 0.3 ps or 0.1 % of the value, which the fit meets with a margin of about eight (sg13g2_nand3_1, worst 0.12 of that bound).
 
-A cell that misses the hold-out gate or the surrogate's drift, one of whose arcs stopped at the training cap over its limit, or one of whose training points failed in ngspice, is left out of the written libraries, and the gate fails the build unless it stands on signoff/pending at the fresh corner and at every aged corner. A miss of the libraries' drift fails the build. The worst errors are in reports/accuracy.md and the hold-out misses in reports/misses.csv.
+A cell that misses the hold-out gate or the surrogate's drift, one of whose arcs stopped at the training cap over its limit, or one of whose training points failed in ngspice, is left out of the written libraries, and the gate fails the build unless it stands on signoff/pending at the fresh corner and at every aged corner. A miss of the libraries' drift fails the build. The worst errors are in reports/accuracy.md and every miss in reports/misses.csv.
+
+Error histograms and misses
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``aldrift verify`` counts the errors behind each gate into fixed bins, writes the counts as tables in reports/accuracy.md and draws each histogram as a PNG under build/reports. The hold-out histogram takes every hold-out point, not only the worst of an arc, as its error over its limit for each of the four tables, and counts the points at zero shift apart from those with a shift. The drift histogram takes the rows of the drift tables, which are the worst pair of each arc and target of the surrogate and the worst grid point of each timing group, aged corner and target of the written libraries. Both count in tenths of the limit up to 1, with one bin above it. A bin holds its lower edge, and the bin up to 1 also holds 1, because an error equal to its limit passes.
+
+The third histogram reads the arcs items in the report.json of ``signoff run signoff/aldrift.toml`` and of ``signoff run signoff/aldrift-aged.toml``, and counts (table_ps − ngspice_ps) / ngspice_ps in %, in bins from −5 to 5 % that are finer near zero, with an open bin at each end. Where ngspice_ps holds two values, they are the fastest and the slowest side state that the arc's ``when`` allows, and we take the slowest, because signoff holds a delay to it. signoff judges these items itself, so no limit of ours is applied and its verdicts stand. A report older than build/lib/tt/summary.json judged an earlier build and is not used, and a missing one is reported as not run. In CI signoff runs after ``aldrift verify``, so there accuracy.md says that signoff had not run on that build. A report that cannot be read, or whose arcs items lack a number, fails ``aldrift verify``.
+
+reports/misses.csv lists every miss in its own row, with its source, arc, target, point, measured and predicted value, error, limit and unit. The sources are the hold-out, the surrogate's drift, the libraries' drift, the studies, the derate checks, the report_dcalc median, signoff's arcs items that signoff did not pass, an arc stopped at the training cap over its limit, a speed-up, and a check that could not run. A hold-out row is the worst point of its arc and target and gives how many of that arc's points are over the limit. When nothing missed, the file holds one row of source none that says so and names the signoff reports it read, so an empty file never stands for a pass.
 
 Slow edge into no load
 ~~~~~~~~~~~~~~~~~~~~~~

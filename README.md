@@ -50,8 +50,9 @@ tcl/sdf_check.tcl reads such an SDF in OpenSTA, given ALDRIFT_LIBERTY, ALDRIFT_V
 | build/netlists/CORNER/CELL.sp | aged transistor netlist of each cell at an aged corner, which signoff simulates |
 | build/models/tt/ | the fitted surrogates and the measured points of each cell |
 | build/sdf/DESIGN_Ts.sdf | SDF of a design after T seconds of stress, written by `aldrift sdf` |
-| reports/accuracy.md | point counts, rounds, seeds, run times, the worst hold-out error of every arc and table, and the worst drift error of every arc and timing group |
-| reports/misses.csv | arcs whose worst hold-out error is over the limit, with that error |
+| reports/accuracy.md | point counts, rounds, seeds, run times, the worst hold-out error of every arc and table, the worst drift error of every arc and timing group, and the bin counts of the error histograms |
+| reports/misses.csv | every miss of `aldrift verify`, one row each, by source (hold-out, drift, library drift, studies, derate, report_dcalc, signoff arcs, training cap, speed-up, a check that could not run) with its measured and predicted value, error and limit, or one row of source none that says nothing missed |
+| build/reports/holdout_tt.png, drift_tt.png, signoff_tt.png | histograms of the hold-out and drift errors as shares of their limits, and of the difference between the table and ngspice in signoff's arcs items per configuration, whose counts are in reports/accuracy.md |
 | reports/derate/CELL.csv | the derate factor of each cell, aged over fresh delay at the centre of the kit's grid, the worst over its arcs and edges, per stress time and signal probability (`aldrift verify`) |
 | build/derate/ | set_timing_derate files of a design per stress time, or of every cell with `--cells` (`aldrift derate`) |
 | reports/dcalc.md | the median difference between our fresh tt delays and slews and the kit's through OpenSTA report_dcalc, by kind and cell, the largest differences, and signoff's kit median of the same build where signoff had run (`aldrift verify` or `aldrift dcalc`) |
