@@ -119,7 +119,7 @@ def verify(args):
         tables = derate_tables(args.corner, Path(args.build), command)
         kit_median = dcalc.verify(args.corner, Path(args.build), report.REPORTS, command)
         problems += tables.problems + kit_median.problems
-        misses += report.check_misses({"derate": tables.checks, "report_dcalc": [kit_median.gate]})
+        misses += report.check_misses({"derate": tables.checks, "report_dcalc": kit_median.gates})
     else:
         print(f"aldrift verify: the ring, path and spread studies, the derate tables and the report_dcalc median run at {gates.CORNER} only")
     return report.verify_corner(args.corner, Path(args.build), Path(args.pending), baseline=baseline,
@@ -166,8 +166,10 @@ def dcalc_check(args):
     for problem in study.problems:
         print(f"aldrift dcalc: FAIL {problem}", file=sys.stderr)
     if not study.error:
-        print(f"aldrift dcalc: median error {study.gate.measured:.2f} % over {len(study.pairs)} delays and slews, "
-              f"limit {study.gate.limit:g} %; wrote {Path(report.REPORTS) / dcalc.REPORT}")
+        figures = ", ".join(f"{gate.measured:.2f} % over {len(dcalc.of_kind(study.pairs, kind))} {name}"
+                            for (kind, name), gate in zip(dcalc.FIGURES.items(), study.gates))
+        print(f"aldrift dcalc: median error {figures} ({study.merged['ours']} values of ours and {study.merged['kit']} of the kit's merged as printed twice), "
+              f"limit {dcalc.LIMIT_PCT:g} % each; wrote {Path(report.REPORTS) / dcalc.REPORT}")
     return 1 if study.problems else 0
 
 

@@ -102,8 +102,8 @@ def test_named_baseline_must_exist(tmp_path, capsys):
 
 def _passing_derate_and_dcalc(monkeypatch, derate_checks=()):
     monkeypatch.setattr(cli.derate, "verify", lambda *args, **kwargs: cli.derate.Tables([], list(derate_checks), []))
-    monkeypatch.setattr(cli.dcalc, "verify", lambda *args: cli.dcalc.DcalcStudy(
-        cli.dcalc.Gate(cli.dcalc.WHAT, 1.0, 25.0, True), [], [], {}, {}, {}))
+    figures = [cli.dcalc.Gate(cli.dcalc.what_of(kind), 1.0, 25.0, True) for kind in cli.dcalc.FIGURES]
+    monkeypatch.setattr(cli.dcalc, "verify", lambda *args: cli.dcalc.DcalcStudy(figures, [], [], {}, {}, {}))
 
 
 def test_verify_appends_the_derate_problems(monkeypatch, tmp_path):

@@ -21,6 +21,7 @@ HAND = {"instance": "a22oi_1_s1_l1", "pin": "B1", "output": "Y", "when": "(!A1 *
         "edge_in": "fall", "edge_out": "rise"}
 HAND_TABLES = {"delay": "cell_rise", "slew": "rise_transition"}
 SWAPPED_TABLES = {"delay": "cell_fall", "slew": "fall_transition"}
+SCALED_TABLES = {"delay": ("cell_rise", "cell_fall"), "slew": ("rise_transition", "fall_transition")}
 
 
 @pytest.fixture(scope="module")
@@ -205,6 +206,50 @@ def test_a_value_read_from_another_edge_table_or_group_shows(design, values, cha
     assert len(dcalc.table_problems([moved], design[0], LIBRARIES["kit"])) == 1
 
 
+def _lookup(edge_in, number, instance="xnor2_1_s0_l0", edge_out="fall", kind="delay"):
+    corners = ((0.0381, 0.0477), (0.0017, 0.0024), ((number, number), (number, number)))
+    return dcalc.Value(instance, "sg13g2_xnor2_1", "B", "Y", "", "non_unate", edge_in, edge_out, kind, number, 0.04239,
+                       0.004837, corners)
+
+
+@pytest.mark.parametrize("order", [("rise", "fall"), ("fall", "rise")])
+def test_one_lookup_printed_for_both_input_edges_is_merged(order):
+    values = [_lookup(order[0], 0.0664803), _lookup(order[1], 0.0664803), _lookup("rise", 0.0664803, edge_out="rise"),
+              _lookup("rise", 0.05, kind="slew")]
+    merged, count = dcalc.merge_lookups(values)
+    assert count == 1
+    assert [(value.edge_in, value.edge_out, value.kind, value.value) for value in merged] == \
+        [(dcalc.EITHER, "fall", "delay", 0.0664803), ("rise", "rise", "delay", 0.0664803), ("rise", "fall", "slew", 0.05)]
+
+
+@pytest.mark.parametrize("numbers", [(0.0664803, 0.0664804), (0.0664804, 0.0664803)])
+def test_one_lookup_printed_with_two_values_fails(numbers):
+    with pytest.raises(dcalc.DcalcError, match="same lookup"):
+        dcalc.merge_lookups([_lookup("rise", numbers[0]), _lookup("fall", numbers[1])])
+
+
+def test_one_lookup_printed_from_two_tables_fails():
+    other = dcalc.Value(**{**_lookup("fall", 0.0664803).__dict__,
+                           "corners": ((0.0381, 0.0477), (0.0024, 0.0031), ((0.0664803,) * 2,) * 2)})
+    with pytest.raises(dcalc.DcalcError, match="same lookup"):
+        dcalc.merge_lookups([_lookup("rise", 0.0664803), other])
+
+
+def test_one_input_edge_printed_twice_fails():
+    with pytest.raises(dcalc.DcalcError, match="twice"):
+        dcalc.merge_lookups([_lookup("rise", 0.0664803), _lookup("rise", 0.0664803)])
+
+
+def test_the_design_merges_exactly_the_non_unate_lookups(values):
+    for label in sorted(LIBRARIES):
+        merged, count = dcalc.merge_lookups(values[label])
+        either = [value for value in merged if value.edge_in == dcalc.EITHER]
+        assert count == len(either) == 108
+        assert all(value.sense == "non_unate" for value in either)
+        assert {(value.cell, value.pin) for value in either} == \
+            {("sg13g2_xnor2_1", "A"), ("sg13g2_xnor2_1", "B"), ("sg13g2_mux2_1", "S")}
+
+
 # OpenSTA runs
 
 def test_a_missing_sta_fails(design, monkeypatch, tmp_path):
@@ -270,6 +315,47 @@ def test_median_of_pairs_just_past_and_just_inside_the_limit():
     past = pairs([1.0, 25.1, 24.9, 90.0, 25.01])
     assert not dcalc.check_median(dcalc.median(pair.error_pct for pair in past)).passed
     assert dcalc.check_median(dcalc.median(pair.error_pct for pair in inside)).passed
+
+
+def _pairs(errors, kind):
+    result = []
+    for index, error in enumerate(errors):
+        kit_value = dcalc.Value(f"i{index}", "c", "A", "Y", "", "negative_unate", "rise", "fall", kind, 1.0, 0.1, 0.01)
+        result.append(dcalc.Pair(dcalc.Value(**{**kit_value.__dict__, "value": 1.0 + error / 100}), kit_value))
+    return result
+
+
+@pytest.mark.parametrize("failing", dcalc.KINDS)
+def test_one_kind_just_past_the_limit_fails_with_the_other_inside(failing):
+    # the median over all pairs stays inside, so only the figure of one kind catches it
+    past = _pairs([25.02, 25.02, 25.02], failing)
+    inside = _pairs([1.0, 1.0, 1.0], "slew" if failing == "delay" else "delay")
+    for pairs in (past + inside, inside + past):
+        gates = dict(zip(dcalc.FIGURES, dcalc.check_pairs(pairs)))
+        assert not gates[failing].passed and gates[failing].measured == pytest.approx(25.02)
+        assert [gate.passed for kind, gate in gates.items() if kind != failing] == [True, True]
+        study = dcalc.DcalcStudy(list(gates.values()), pairs, [], {}, {}, {})
+        assert study.problems == [f"report_dcalc: median error 25.02 % of the {dcalc.FIGURES[failing]} against the "
+                                  "kit's Liberty, limit 25 %"]
+
+
+def test_every_figure_just_inside_the_limit_passes():
+    pairs = _pairs([24.98, 24.98, 24.98], "delay") + _pairs([24.98, 24.98, 24.98], "slew")
+    assert all(gate.passed for gate in dcalc.check_pairs(pairs))
+
+
+def test_both_kinds_just_past_the_limit_fail_every_figure():
+    # the median over every pair lies between the two medians of its kinds, so it never fails alone
+    pairs = _pairs([1.0, 25.01, 90.0], "delay") + _pairs([25.03, 25.02, 0.0], "slew")
+    gates = dcalc.check_pairs(pairs)
+    assert [gate.measured for gate in gates] == pytest.approx([25.01, 25.02, 25.015])
+    assert [gate.passed for gate in gates] == [False, False, False]
+
+
+@pytest.mark.parametrize("kind", dcalc.KINDS)
+def test_a_kind_without_pairs_fails(kind):
+    with pytest.raises(dcalc.DcalcError, match="no values"):
+        dcalc.check_pairs(_pairs([1.0], kind))
 
 
 @pytest.mark.parametrize("measured", [-1.0, math.nan, math.inf])
@@ -373,21 +459,74 @@ def test_signoff_median_is_shown_only_for_a_later_run(tmp_path):
 
 def test_a_check_that_cannot_run_fails_in_verify(tmp_path):
     study = dcalc.verify("tt", tmp_path / "nobuild", tmp_path / "reports", "aldrift verify")
-    assert not study.gate.passed and math.isnan(study.gate.measured)
+    assert len(study.gates) == 3
+    assert all(not gate.passed and math.isnan(gate.measured) for gate in study.gates)
     assert study.problems and "could not run" in (tmp_path / "reports" / dcalc.REPORT).read_text()
 
 
 def test_report_of_a_whole_run(monkeypatch):
     monkeypatch.chdir(ROOT)
     study = dcalc.run("tt", BUILD)
-    # two edges of a unate arc set and four of a non-unate one, each a delay and a slew
-    expected = sum(2 * (4 if group.timing_sense == "non_unate" else 2)
-                   for point in study.points for pin in kit.read_cell(point.cell).outputs for group in pin.timing)
-    assert len(study.pairs) == expected
+    # one lookup per output edge of every arc set, each a delay and a slew; a non-unate set prints each twice
+    groups = [group for point in study.points for pin in kit.read_cell(point.cell).outputs for group in pin.timing]
+    assert len(study.pairs) == 4 * len(groups)
+    twice = 4 * sum(group.timing_sense == "non_unate" for group in groups)
+    assert study.merged == {"ours": twice, "kit": twice}
     assert {pair.kit.cell for pair in study.pairs} == set(CELLS)
     text = dcalc.report_text(study, "Signoff had not run on this build.", "aldrift verify")
     assert text.startswith("<!-- generated by `aldrift verify`")
-    assert f"| pairs (delays and slews) | {len(study.pairs)} |" in text
+    assert f"| delays and slews | {len(study.pairs)} | {study.gates[2].measured:.2f} % | 25 % | pass |" in text
+    assert f"{twice} values of ours and {twice} of the kit's were merged" in text
+
+
+def _scaled_liberty(source, target, tables, factor):
+    """A copy of a Liberty file with every value of the named tables times factor; returns the tables scaled."""
+    lines, scaled, inside = [], 0, False
+    for line in source.read_text().splitlines():
+        stripped = line.strip()
+        if stripped.split(" (")[0] in tables:
+            inside, scaled = True, scaled + 1
+        elif inside and stripped == "}":
+            inside = False
+        elif inside and stripped.startswith('"'):
+            line = re.sub(r"-?\d+(?:\.\d+)?(?:e-?\d+)?", lambda found: f"{float(found.group(0)) * factor:.6g}", line)
+        lines.append(line)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text("\n".join(lines) + "\n")
+    return scaled
+
+
+@pytest.mark.parametrize("kind", dcalc.KINDS)
+def test_a_liberty_with_one_kind_scaled_by_1p3_fails_through_opensta(monkeypatch, tmp_path, kind):
+    # slews and delays apart: with the delays 30 % high the median over all pairs was once inside the limit
+    monkeypatch.chdir(ROOT)
+    build = tmp_path / "build"
+    target = build / "lib" / "tt" / "aldrift_tt.lib"
+    assert _scaled_liberty(LIBERTY, target, SCALED_TABLES[kind], 1.3) == 64
+    study = dcalc.verify("tt", build, tmp_path / "reports", "tests/test_dcalc.py")
+    assert study.error is None
+    gates = dict(zip(dcalc.FIGURES, study.gates))
+    other = "slew" if kind == "delay" else "delay"
+    assert not gates[kind].passed and 25.0 < gates[kind].measured < 35.0
+    assert gates[other].passed and gates[other].measured < 5.0
+    assert any(f"of the {dcalc.FIGURES[kind]} against" in problem for problem in study.problems)
+    assert "| FAIL |" in (tmp_path / "reports" / dcalc.REPORT).read_text()
+
+
+
+@pytest.mark.parametrize("table", [
+    "cell_rise",
+    pytest.param("cell_fall", marks=pytest.mark.xfail(strict=True, reason=(
+        "miss: with every cell_fall value 30 % high the delay median is 24.48 % (middle two 24.37 and 24.60 %), "
+        "because exactly half the delays are falls and the rises' own errors reach past 24 %; no figure is held "
+        "per output edge"))),
+])
+def test_a_liberty_with_one_output_edge_of_delay_scaled_by_1p3_fails(monkeypatch, tmp_path, table):
+    monkeypatch.chdir(ROOT)
+    build = tmp_path / "build"
+    assert _scaled_liberty(LIBERTY, build / "lib" / "tt" / "aldrift_tt.lib", (table,), 1.3) == 32
+    study = dcalc.run("tt", build)
+    assert not all(gate.passed for gate in study.gates)
 
 
 # aldrift verify and aldrift dcalc
@@ -396,15 +535,19 @@ def test_verify_hands_a_missed_gate_to_the_corner_verdict(monkeypatch, tmp_path)
     from aldrift import cli
 
     seen = {}
-    missed = dcalc.DcalcStudy(dcalc.Gate(dcalc.WHAT, 25.01, 25.0, False), [None], [], {}, {}, {})
+    figures = [dcalc.Gate(dcalc.what_of("delay"), 1.0, 25.0, True), dcalc.Gate(dcalc.what_of("slew"), 25.01, 25.0,
+                                                                                False),
+               dcalc.Gate(dcalc.what_of(None), 13.0, 25.0, True)]
+    missed = dcalc.DcalcStudy(figures, [None], [], {}, {}, {})
     monkeypatch.setattr(cli.gates, "verify", lambda *arguments: (["ring: a problem"], []))
     monkeypatch.setattr(cli.dcalc, "verify", lambda *arguments: missed)
     monkeypatch.setattr(cli.derate, "verify", lambda *arguments, **keywords: cli.derate.Tables([], [], []))
-    monkeypatch.setattr(cli.report, "verify_corner", lambda *arguments, studies, **keywords:
-                        seen.setdefault("studies", studies) and 1)
+    monkeypatch.setattr(cli.report, "verify_corner", lambda *arguments, **keywords: seen.update(keywords) or 1)
     assert cli.main(["verify", "--build", str(tmp_path), "--baseline", __file__]) == 1
-    assert seen["studies"][0] == "ring: a problem"
-    assert seen["studies"][1].startswith("report_dcalc: median error 25.01 %")
+    assert seen["studies"] == ["ring: a problem", "report_dcalc: median error 25.01 % of the slews against the "
+                               "kit's Liberty, limit 25 %"]
+    rows = [row for row in seen["study_misses"] if row.source == "report_dcalc"]
+    assert [(row.target, row.measured, row.limit) for row in rows] == [(dcalc.what_of("slew"), 25.01, 25.0)]
 
 
 def test_dcalc_command_fails_without_a_build(monkeypatch, tmp_path):

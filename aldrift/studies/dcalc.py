@@ -5,7 +5,7 @@ import os
 import re
 import subprocess
 import time as clock
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from functools import lru_cache
 from pathlib import Path
 
@@ -29,6 +29,8 @@ SIGNIFICANT = 4
 WORST_COUNT = 10
 KINDS = ("delay", "slew")
 EDGES = {"^": "rise", "v": "fall"}
+# input edge of a lookup that report_dcalc printed for both input edges of a non-unate arc set
+EITHER = "either"
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 
 
@@ -499,6 +501,33 @@ def table_problems(values, points, liberty):
     return problems
 
 
+# one lookup, one value
+
+def merge_lookups(values):
+    """(values, merged): a lookup that report_dcalc printed once for each input edge, the same group, output edge,
+    kind, slew and load, kept once with input edge `either`; two such values that differ fail."""
+    kept, edges, merged = {}, {}, 0
+    for value in values:
+        key = (value.instance, value.pin, value.output, value.condition, value.edge_out, value.kind, value.slew,
+               value.load)
+        first = kept.get(key)
+        if first is None:
+            kept[key] = value
+            edges[key] = {value.edge_in}
+            continue
+        if value.edge_in in edges[key]:
+            raise DcalcError(f"{value.label}: reported twice")
+        # one table at one slew and load gives one value, so a difference means a misread or a second table
+        if (value.value, value.corners, value.sense) != (first.value, first.corners, first.sense):
+            raise DcalcError(f"{value.label}: {value.value:.7f} ns from corners {value.corners}, but the same "
+                             f"lookup for the {first.edge_in} input edge printed {first.value:.7f} ns from "
+                             f"{first.corners}")
+        edges[key].add(value.edge_in)
+        kept[key] = replace(first, edge_in=EITHER)
+        merged += 1
+    return list(kept.values()), merged
+
+
 # pairing and figures
 
 @dataclass(frozen=True)
@@ -562,13 +591,33 @@ class Gate:
 
 
 WHAT = "median report_dcalc error of our fresh tt Liberty against the kit's"
+# the figures that the gate holds, by kind of value, None for every pair
+FIGURES = {"delay": "delays", "slew": "slews", None: "delays and slews"}
 
 
-def check_median(measured, limit=LIMIT_PCT):
+def what_of(kind):
+    return f"{WHAT}, {FIGURES[kind]}"
+
+
+def check_median(measured, limit=LIMIT_PCT, kind=None):
     measured = float(measured)
     if not math.isfinite(measured) or measured < 0:
         raise DcalcError(f"median error {measured} % is not a finite, non-negative number")
-    return Gate(WHAT, measured, limit, measured <= limit)
+    return Gate(what_of(kind), measured, limit, measured <= limit)
+
+
+def of_kind(pairs, kind):
+    return [pair for pair in pairs if kind is None or pair.kit.kind == kind]
+
+
+def check_pairs(pairs, limit=LIMIT_PCT):
+    """One gate per figure: the median error of the delays, of the slews and of every pair; a kind with
+    no pairs fails."""
+    return [check_median(median(pair.error_pct for pair in of_kind(pairs, kind)), limit, kind) for kind in FIGURES]
+
+
+def unmeasured(limit=LIMIT_PCT):
+    return [Gate(what_of(kind), math.nan, limit, False) for kind in FIGURES]
 
 
 def worst(pairs, count=WORST_COUNT):
@@ -607,22 +656,21 @@ def medians_by(pairs, key):
 
 @dataclass
 class DcalcStudy:
-    gate: Gate
+    gates: list              # Gate per figure, in the order of FIGURES
     pairs: list
     points: list
     libraries: dict          # "ours" and "kit" -> Liberty path
     names: dict              # "ours" and "kit" -> library name that OpenSTA printed
     seconds: dict            # OpenSTA wall seconds per run
+    merged: dict = field(default_factory=dict)   # "ours" and "kit" -> values merged by merge_lookups
     error: str = None
 
     @property
     def problems(self):
         if self.error:
             return [f"report_dcalc: {self.error}"]
-        if not self.gate.passed:
-            return [f"report_dcalc: median error {self.gate.measured:.2f} % over {len(self.pairs)} delays and slews "
-                    f"against the kit's Liberty, limit {self.gate.limit:g} %"]
-        return []
+        return [f"report_dcalc: median error {gate.measured:.2f} % of the {FIGURES[kind]} against the kit's "
+                f"Liberty, limit {gate.limit:g} %" for kind, gate in zip(FIGURES, self.gates) if not gate.passed]
 
 
 def run(corner=CORNER, build=Path("build"), cells=None):
@@ -633,7 +681,7 @@ def run(corner=CORNER, build=Path("build"), cells=None):
     libraries = {"ours": build / "lib" / corner / f"aldrift_{corner}.lib", "kit": kit.liberty_path(corner)}
     points = design_points(cells or CELLS, corner)
     verilog, sdc = write_design(points, build / "dcalc", generator="aldrift verify (aldrift.studies.dcalc)")
-    values, names, seconds = {}, {}, {}
+    values, names, seconds, merged = {}, {}, {}, {}
     for label, liberty in libraries.items():
         text, seconds[label] = sta_output(liberty, verilog, sdc)
         (build / "dcalc" / f"{label}.txt").write_text(text)
@@ -644,9 +692,9 @@ def run(corner=CORNER, build=Path("build"), cells=None):
         misread = table_problems(values[label], points, liberty)
         if misread:
             raise DcalcError(f"{len(misread)} values of {liberty} are not its own table entries, first {misread[:3]}")
+        values[label], merged[label] = merge_lookups(values[label])
     pairs = pair_values(values["ours"], values["kit"])
-    gate = check_median(median(pair.error_pct for pair in pairs))
-    return DcalcStudy(gate, pairs, points, libraries, names, seconds)
+    return DcalcStudy(check_pairs(pairs), pairs, points, libraries, names, seconds, merged)
 
 
 def signoff_text(build, corner):
@@ -667,7 +715,6 @@ def signoff_text(build, corner):
 
 
 def report_text(study, signed, command):
-    gate = study.gate
     lines = [f"<!-- generated by `{command}` from this build's fresh Liberty; do not edit -->", "",
              "# Fresh delays through OpenSTA report_dcalc", ""]
     if study.error:
@@ -686,20 +733,22 @@ def report_text(study, signed, command):
               "every arc set of every pin pair (each `when` group and the group without one), and we pair each "
               "delay and slew of ours with the kit's by instance, arc, condition and edge. The error of a pair is "
               "|ours − kit| / |kit|.", "",
+              "A non-unate arc set has one table per output edge, and report_dcalc prints its lookup once for the "
+              "rising and once for the falling input. We keep each lookup once, with input edge `either`, so "
+              f"{study.merged['ours']} values of ours and {study.merged['kit']} of the kit's were merged and "
+              f"{len(study.pairs)} pairs remain. Two printed values of one lookup that differ fail the check.", "",
               "No side input is held by set_case_analysis, because report_dcalc prints every arc set between two "
               "pins with the same values whatever the case analysis. One instance per cell and point therefore "
               "reaches every `when` group, and the group without `when` stands for every sensitising state. The "
               "design and its SDC are written to build/dcalc/ on each run, beside OpenSTA's two outputs.", "",
-              "| figure | value |", "| --- | --- |",
-              f"| median error over all pairs | {gate.measured:.2f} % |",
-              f"| pairs (delays and slews) | {len(study.pairs)} |",
-              f"| limit (the specification's) | {gate.limit:g} % |",
-              f"| verdict | {'pass' if gate.passed else 'FAIL'} |",
-              f"| OpenSTA run time, kit and ours | {study.seconds['kit']:.1f} s and {study.seconds['ours']:.1f} s |",
-              "", signed, "", "## By kind and cell", "",
+              "Each of the three medians below is held at the specification's limit, and any one over it fails.", "",
+              "| pairs | count | median error | limit | verdict |", "| --- | --- | --- | --- | --- |"]
+    for kind, gate in zip(FIGURES, study.gates):
+        lines.append(f"| {FIGURES[kind]} | {len(of_kind(study.pairs, kind))} | {gate.measured:.2f} % | "
+                     f"{gate.limit:g} % | {'pass' if gate.passed else 'FAIL'} |")
+    lines += ["", f"OpenSTA took {study.seconds['kit']:.1f} s with the kit's Liberty and {study.seconds['ours']:.1f} s "
+              "with ours.", "", signed, "", "## By arc set and cell", "",
               "| group | median error % | pairs |", "| --- | --- | --- |"]
-    for name, (value, count) in sorted(medians_by(study.pairs, lambda pair: pair.kit.kind).items()):
-        lines.append(f"| {name} | {value:.2f} | {count} |")
     groups = medians_by(study.pairs, lambda pair: "with" if pair.kit.condition else "without")
     for name in ("with", "without"):
         if name in groups:
@@ -732,7 +781,7 @@ def verify(corner, build, reports, command):
     try:
         study = run(corner, build)
     except (DcalcError, kit.KitError) as error:
-        study = DcalcStudy(Gate(WHAT, math.nan, LIMIT_PCT, False), [], [], {}, {}, {}, error=str(error))
+        study = DcalcStudy(unmeasured(), [], [], {}, {}, {}, error=str(error))
     Path(reports).mkdir(parents=True, exist_ok=True)
     (Path(reports) / REPORT).write_text(report_text(study, signoff_text(build, corner), command))
     return study
