@@ -494,7 +494,7 @@ We time a design of our own in OpenSTA twice, once with the kit's typical Libert
 
 No side input is held by set_case_analysis. report_dcalc in OpenSTA 3.1.0 prints every arc set between two pins, each ``when`` group and the group without one, with the same values whatever the case analysis, even for an arc that a constant disables. It does not print the ``when``, so the script runs report_edges first, which names each set's condition in the same order. That order is checked twice: the edges of both reports must agree, and every table corner that report_dcalc prints must be the Liberty's own entry of that group, edge and table. The group without ``when`` stands for every sensitising state that no ``when`` names.
 
-Our value is paired with the kit's by instance, pin pair, condition, edge and kind (delay or slew). The figure is the median over all pairs of \|ours − kit\| / \|kit\|, held at the specification's 25 % by ``aldrift verify``. A warning or error from OpenSTA, a time-out, an unparsed line, an arc set missing from either output or an unpaired value fails the check. Values are printed to seven digits, so every value down to 0.05 ps is read to 0.1 %. Note that the two libraries fill the group without ``when`` differently. The kit's is a copy of one of its ``when`` groups, and ours holds the slowest sensitising state at every point, so the largest differences are in those groups.
+Our value is paired with the kit's by instance, pin pair, condition, edge and kind (delay or slew). A non-unate arc set has one table per output edge, and report_dcalc prints its lookup once for the rising and once for the falling input, so the two values make one pair (108 per library on the tt build). Two printed values of one lookup that differ fail the check. The error of a pair is \|ours − kit\| / \|kit\|, and ``aldrift verify`` holds the median of it at the specification's 25 % over every pair, over the delays, over the slews, and over the delays and the slews of each output edge. Any one over 25 % fails. The figures are held apart because one kind or one edge can hide behind the others in a joint median. A copy of our Liberty with every cell_rise and cell_fall value 30 % high gave 23.04 % over every pair, and one with every cell_fall value 30 % high gave 24.48 % over the delays; both now fail, on the delays and on the falling delays. The median over every pair always lies between those of the delays and the slews, so it never fails alone. A warning or error from OpenSTA, a time-out, an unparsed line, an arc set missing from either output or an unpaired value fails the check. Values are printed to seven digits, so every value down to 0.05 ps is read to 0.1 %. Note that the two libraries fill the group without ``when`` differently. The kit's is a copy of one of its ``when`` groups, and ours holds the slowest sensitising state at every point, so the largest differences are in those groups.
 
 Ring and spread studies
 -----------------------

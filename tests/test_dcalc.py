@@ -320,7 +320,10 @@ def test_median_of_pairs_just_past_and_just_inside_the_limit():
 def _pairs(errors, kind):
     result = []
     for index, error in enumerate(errors):
-        kit_value = dcalc.Value(f"i{index}", "c", "A", "Y", "", "negative_unate", "rise", "fall", kind, 1.0, 0.1, 0.01)
+        edge_out = ("fall", "rise")[index % 2]
+        edge_in = ("rise", "fall")[index % 2]
+        kit_value = dcalc.Value(f"i{index}", "c", "A", "Y", "", "negative_unate", edge_in, edge_out, kind, 1.0, 0.1,
+                                0.01)
         result.append(dcalc.Pair(dcalc.Value(**{**kit_value.__dict__, "value": 1.0 + error / 100}), kit_value))
     return result
 
@@ -332,11 +335,25 @@ def test_one_kind_just_past_the_limit_fails_with_the_other_inside(failing):
     inside = _pairs([1.0, 1.0, 1.0], "slew" if failing == "delay" else "delay")
     for pairs in (past + inside, inside + past):
         gates = dict(zip(dcalc.FIGURES, dcalc.check_pairs(pairs)))
-        assert not gates[failing].passed and gates[failing].measured == pytest.approx(25.02)
-        assert [gate.passed for kind, gate in gates.items() if kind != failing] == [True, True]
+        missed = [failing, (failing, "rise"), (failing, "fall")]
+        assert all(not gates[kind].passed and gates[kind].measured == pytest.approx(25.02) for kind in missed)
+        assert all(gate.passed for kind, gate in gates.items() if kind not in missed)
         study = dcalc.DcalcStudy(list(gates.values()), pairs, [], {}, {}, {})
-        assert study.problems == [f"report_dcalc: median error 25.02 % of the {dcalc.FIGURES[failing]} against the "
-                                  "kit's Liberty, limit 25 %"]
+        assert study.problems == [f"report_dcalc: median error 25.02 % of the {dcalc.FIGURES[kind]} against the "
+                                  "kit's Liberty, limit 25 %" for kind in missed]
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_one_output_edge_just_past_the_limit_fails_with_the_other_inside(edge):
+    # the other edge holds the delay median of both edges inside the limit
+    other = "fall" if edge == "rise" else "rise"
+    pairs = [pair for pair in _pairs([25.02] * 4, "delay") if pair.kit.edge_out == edge]
+    pairs += [pair for pair in _pairs([1.0] * 4, "delay") if pair.kit.edge_out == other]
+    pairs += _pairs([1.0] * 4, "slew")
+    for order in (pairs, pairs[::-1]):
+        gates = dict(zip(dcalc.FIGURES, dcalc.check_pairs(order)))
+        assert not gates[("delay", edge)].passed and gates[("delay", edge)].measured == pytest.approx(25.02)
+        assert all(gate.passed for kind, gate in gates.items() if kind != ("delay", edge))
 
 
 def test_every_figure_just_inside_the_limit_passes():
@@ -348,8 +365,8 @@ def test_both_kinds_just_past_the_limit_fail_every_figure():
     # the median over every pair lies between the two medians of its kinds, so it never fails alone
     pairs = _pairs([1.0, 25.01, 90.0], "delay") + _pairs([25.03, 25.02, 0.0], "slew")
     gates = dcalc.check_pairs(pairs)
-    assert [gate.measured for gate in gates] == pytest.approx([25.01, 25.02, 25.015])
-    assert [gate.passed for gate in gates] == [False, False, False]
+    assert [gate.measured for gate in gates[:3]] == pytest.approx([25.01, 25.02, 25.015])
+    assert [gate.passed for gate in gates[:3]] == [False, False, False]
 
 
 @pytest.mark.parametrize("kind", dcalc.KINDS)
@@ -459,7 +476,7 @@ def test_signoff_median_is_shown_only_for_a_later_run(tmp_path):
 
 def test_a_check_that_cannot_run_fails_in_verify(tmp_path):
     study = dcalc.verify("tt", tmp_path / "nobuild", tmp_path / "reports", "aldrift verify")
-    assert len(study.gates) == 3
+    assert len(study.gates) == len(dcalc.FIGURES)
     assert all(not gate.passed and math.isnan(gate.measured) for gate in study.gates)
     assert study.problems and "could not run" in (tmp_path / "reports" / dcalc.REPORT).read_text()
 
@@ -516,10 +533,8 @@ def test_a_liberty_with_one_kind_scaled_by_1p3_fails_through_opensta(monkeypatch
 
 @pytest.mark.parametrize("table", [
     "cell_rise",
-    pytest.param("cell_fall", marks=pytest.mark.xfail(strict=True, reason=(
-        "miss: with every cell_fall value 30 % high the delay median is 24.48 % (middle two 24.37 and 24.60 %), "
-        "because exactly half the delays are falls and the rises' own errors reach past 24 %; no figure is held "
-        "per output edge"))),
+    # every cell_fall value 30 % high left the delay median of both edges at 24.48 %, inside the limit
+    "cell_fall",
 ])
 def test_a_liberty_with_one_output_edge_of_delay_scaled_by_1p3_fails(monkeypatch, tmp_path, table):
     monkeypatch.chdir(ROOT)

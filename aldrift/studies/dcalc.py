@@ -591,8 +591,12 @@ class Gate:
 
 
 WHAT = "median report_dcalc error of our fresh tt Liberty against the kit's"
-# the figures that the gate holds, by kind of value, None for every pair
-FIGURES = {"delay": "delays", "slew": "slews", None: "delays and slews"}
+# The figures that the gate holds, by kind of value (None for every pair) and then by kind and
+# output edge. A library with one edge of its delays far off has the other edge's pairs to hide
+# behind in the median of its kind, which every falling delay 30 % high once passed at 24.48 %.
+FIGURES = {"delay": "delays", "slew": "slews", None: "delays and slews",
+           ("delay", "rise"): "rising delays", ("delay", "fall"): "falling delays",
+           ("slew", "rise"): "rising slews", ("slew", "fall"): "falling slews"}
 
 
 def what_of(kind):
@@ -607,12 +611,14 @@ def check_median(measured, limit=LIMIT_PCT, kind=None):
 
 
 def of_kind(pairs, kind):
-    return [pair for pair in pairs if kind is None or pair.kit.kind == kind]
+    kind, edge = kind if isinstance(kind, tuple) else (kind, None)
+    return [pair for pair in pairs
+            if (kind is None or pair.kit.kind == kind) and (edge is None or pair.kit.edge_out == edge)]
 
 
 def check_pairs(pairs, limit=LIMIT_PCT):
-    """One gate per figure: the median error of the delays, of the slews and of every pair; a kind with
-    no pairs fails."""
+    """One gate per figure: the median error of the delays, of the slews, of every pair, and of each
+    kind at each output edge; a figure with no pairs fails."""
     return [check_median(median(pair.error_pct for pair in of_kind(pairs, kind)), limit, kind) for kind in FIGURES]
 
 
@@ -741,7 +747,7 @@ def report_text(study, signed, command):
               "pins with the same values whatever the case analysis. One instance per cell and point therefore "
               "reaches every `when` group, and the group without `when` stands for every sensitising state. The "
               "design and its SDC are written to build/dcalc/ on each run, beside OpenSTA's two outputs.", "",
-              "Each of the three medians below is held at the specification's limit, and any one over it fails.", "",
+              "Each median below is held at the specification's limit, and any one over it fails.", "",
               "| pairs | count | median error | limit | verdict |", "| --- | --- | --- | --- | --- |"]
     for kind, gate in zip(FIGURES, study.gates):
         lines.append(f"| {FIGURES[kind]} | {len(of_kind(study.pairs, kind))} | {gate.measured:.2f} % | "

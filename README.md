@@ -35,7 +35,7 @@ Every bench drives cell inputs with our own driver waveform, a straight ramp thr
 
 `aldrift derate --verilog V --sdc S --profile P` writes one Tcl file per stress time of the profile under build/derate/, with a `set_timing_derate -cell_delay -late` line for each instance at its own pin probabilities, for OpenSTA to apply to our fresh Liberty. `aldrift derate --cells` writes one line per cell at probability 0.5 for each time of the library profile, read from reports/derate/. OpenSTA reads every file written, and a warning fails the command. A factor is the worst arc of the cell at the centre of the kit's grid, so on the six-cell path it gives a larger drift than the SDF (reports/studies.md).
 
-`aldrift dcalc` times a design of every cell at nine slews and loads in OpenSTA with report_dcalc, once on the kit's typical Liberty and once on ours, and writes the median difference of every delay and slew to reports/dcalc.md. `aldrift verify` runs it too and fails when the median is over the specification's 25 %.
+`aldrift dcalc` times a design of every cell at nine slews and loads in OpenSTA with report_dcalc, once on the kit's typical Liberty and once on ours, and writes the median differences of the delays and slews to reports/dcalc.md. `aldrift verify` runs it too and fails when the median over every pair, over the delays, over the slews, or over the delays or slews of one output edge is over the specification's 25 %.
 
 `aldrift ring` runs the calculator on the ring of tests/cases/ring/ at every stress time of its profile, at the mean shifts and over 100 seeded Monte Carlo chips followed through every time, and writes reports/ring.csv and build/reports/ring.png. Other rings can be given with --verilog, --sdc, --profile and --top.
 
@@ -55,7 +55,7 @@ tcl/sdf_check.tcl reads such an SDF in OpenSTA, given ALDRIFT_LIBERTY, ALDRIFT_V
 | build/reports/holdout_tt.png, drift_tt.png, signoff_tt.png | histograms of the hold-out and drift errors as shares of their limits, and of the difference between the table and ngspice in signoff's arcs items per configuration, whose counts are in reports/accuracy.md |
 | reports/derate/CELL.csv | the derate factor of each cell, aged over fresh delay at the centre of the kit's grid, the worst over its arcs and edges, per stress time and signal probability (`aldrift verify`) |
 | build/derate/ | set_timing_derate files of a design per stress time, or of every cell with `--cells` (`aldrift derate`) |
-| reports/dcalc.md | the median difference between our fresh tt delays and slews and the kit's through OpenSTA report_dcalc, by kind and cell, the largest differences, and signoff's kit median of the same build where signoff had run (`aldrift verify` or `aldrift dcalc`) |
+| reports/dcalc.md | the median differences between our fresh tt delays and slews and the kit's through OpenSTA report_dcalc, over every pair, by kind and by kind and output edge, with how many lookups printed twice were merged, by arc set and cell, the largest differences, and signoff's kit median of the same build where signoff had run (`aldrift verify` or `aldrift dcalc`) |
 | build/dcalc/ | the design and SDC of that check, written on every run, and OpenSTA's output with each Liberty |
 | reports/ring.csv | per stress time, the ring frequency at the mean shifts and its drift in %, the Monte Carlo mean and sigma of 100 chips, the mean and sigma of each chip's drift in %, the number of chips held and those outside the fitted box (`aldrift ring`) |
 | reports/studies.md | the ring against transistor-level ngspice at zero, one, three and ten years, stage by stage, the ring's sigma and each chip's drift against reports/ring_reference.csv, the re-run sample of that file, the stage spread study, and the six-cell path against transistor-level ngspice at the same times, whole and stage by stage (`aldrift verify`) |

@@ -8,15 +8,19 @@ A non-unate arc set has one table per output edge, and report_dcalc prints its l
 
 No side input is held by set_case_analysis, because report_dcalc prints every arc set between two pins with the same values whatever the case analysis. One instance per cell and point therefore reaches every `when` group, and the group without `when` stands for every sensitising state. The design and its SDC are written to build/dcalc/ on each run, beside OpenSTA's two outputs.
 
-Each of the three medians below is held at the specification's limit, and any one over it fails.
+Each median below is held at the specification's limit, and any one over it fails.
 
 | pairs | count | median error | limit | verdict |
 | --- | --- | --- | --- | --- |
 | delays | 576 | 1.72 % | 25 % | pass |
 | slews | 576 | 0.75 % | 25 % | pass |
 | delays and slews | 1152 | 1.27 % | 25 % | pass |
+| rising delays | 288 | 1.58 % | 25 % | pass |
+| falling delays | 288 | 1.95 % | 25 % | pass |
+| rising slews | 288 | 0.60 % | 25 % | pass |
+| falling slews | 288 | 1.26 % | 25 % | pass |
 
-OpenSTA took 0.3 s with the kit's Liberty and 0.3 s with ours.
+OpenSTA took 0.4 s with the kit's Liberty and 0.3 s with ours.
 
 Signoff's kit median of the same build (kit_median_error_tt_plain_pct, its own comparison of the written tables with the kit's) is 2.22 %, verdict OPEN.
 
