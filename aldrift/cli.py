@@ -133,7 +133,12 @@ def derate_tables(corner, build, command):
     tables = derate.verify(list(CELLS), corner, build, command, characterise.AGEING, characterise.PROFILE)
     failed = len(tables.problems)
     print(f"aldrift verify: {len(tables.paths)} derate tables under {derate.FOLDER}, {len(tables.checks)} factors "
-          f"checked, {failed} failed, in {time.monotonic() - started:.1f} s")
+          f"and stack floors checked, {failed} failed, in {time.monotonic() - started:.1f} s")
+    if tables.tables:
+        cell, stress_time, probability, nearest = derate.least_margin(tables.tables)
+        print(f"aldrift verify: the stack delay nearest its floor is {cell} {nearest.arc} {nearest.edge} at "
+              f"{stress_time:.6g} s, p {probability:.1f}, {nearest.change_ps:+.4f} ps against the fresh "
+              f"{nearest.fresh * 1e3:.3f} ps")
     return tables
 
 
@@ -154,6 +159,8 @@ def write_derate(args):
                                       Path(args.build), top=args.top)
         paths = derate.write_design(found, command, Path(args.out))
         outputs = [derate.sta_read(liberty, path, args.verilog, found.design.name) for path in paths]
+        if found.idle:
+            print(f"{len(found.idle)} instances have no enabled arc and get no line: {', '.join(found.idle)}")
     for path in paths:
         print(f"wrote {path}")
     print(f"{len(paths)} derate files, {len(outputs)} read by OpenSTA with no warning, in "
@@ -299,10 +306,10 @@ def main(argv=None):
     sdf_parser.add_argument("--build", default="build")
     sdf_parser.add_argument("--out", default="build/sdf")
     sdf_parser.set_defaults(handler=write_sdf)
-    derate_parser = sub.add_parser("derate", help="set_timing_derate lines per instance of a design, or per cell, "
-                                   "one file per stress time")
+    derate_parser = sub.add_parser("derate", help="set_timing_derate lines per instance of a design (late and "
+                                   "early), or per cell (late), one file per stress time")
     derate_parser.add_argument("--cells", action="store_true",
-                               help="one line per cell at the library's probability, from the derate tables")
+                               help="one late line per cell at the library's probability, from the derate tables")
     derate_parser.add_argument("--verilog", help="gate-level netlist")
     derate_parser.add_argument("--sdc")
     derate_parser.add_argument("--profile", help="stress profile, TOML (with --cells, default the library's)")

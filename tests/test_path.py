@@ -204,7 +204,7 @@ def test_derate_scales_each_stage_by_its_own_factor(derated):
     for edge in path.EDGES:
         for before, after in zip(plain[edge].stages, scaled[edge].stages):
             # both delays are printed to 1e-6 ns and the factor to 1e-6
-            expected = before.delay * factors[before.instance].value
+            expected = before.delay * factors[before.instance].late.value
             assert abs(after.delay - expected) <= 2e-6, f"{edge} {before.instance}: {after.delay} against {expected}"
         assert scaled[edge].delay > plain[edge].delay
 
@@ -232,10 +232,31 @@ def test_derate_file_that_opensta_warns_on_fails(tmp_path):
 
 def test_derate_rows_need_both_edges_at_the_time():
     check = path.check_path(100.0, 100.0)
-    rows = [path.PathRow("tt_aged_10y", TEN_YEARS, "rise", 100.0, 100.0, check)]
+    rows = [path.PathRow("fresh", 0.0, edge, 100.0, 100.0, check) for edge in path.EDGES]
+    rows.append(path.PathRow("tt_aged_10y", TEN_YEARS, "rise", 100.0, 100.0, check))
     sta = {edge: SimpleNamespace(delay=0.1) for edge in path.EDGES}
     with pytest.raises(path.PathError, match="one per input edge"):
         path.derate_rows(rows, sta, sta, TEN_YEARS)
+
+
+def test_derate_rows_need_the_fresh_row():
+    check = path.check_path(100.0, 100.0)
+    rows = [path.PathRow("tt_aged_10y", TEN_YEARS, edge, 100.0, 100.0, check) for edge in path.EDGES]
+    rows.append(path.PathRow("fresh", 0.0, "rise", 100.0, 100.0, check))
+    sta = {edge: SimpleNamespace(delay=0.1) for edge in path.EDGES}
+    with pytest.raises(path.PathError, match="no fresh path row for a fall input"):
+        path.derate_rows(rows, sta, sta, TEN_YEARS)
+
+
+def test_derate_drift_is_against_its_own_fresh_figure():
+    check = path.check_path(100.0, 100.0)
+    rows = [path.PathRow("fresh", 0.0, edge, 200.0, 210.0, check) for edge in path.EDGES]
+    rows += [path.PathRow("tt_aged_10y", TEN_YEARS, edge, 206.0, 220.5, check) for edge in path.EDGES]
+    plain = {edge: SimpleNamespace(delay=0.25) for edge in path.EDGES}
+    derated = {edge: SimpleNamespace(delay=0.26) for edge in path.EDGES}
+    [row, _] = path.derate_rows(rows, plain, derated, TEN_YEARS)
+    assert row.drifts() == pytest.approx((10.0, 6.0, 10.5))
+    assert row.drifts_pct() == pytest.approx((4.0, 3.0, 5.0))
 
 
 # which entry OpenSTA takes, and a sum by hand

@@ -1,22 +1,20 @@
-"""Derate factors: the greatest aged over fresh surrogate delay of a cell at the centre of its kit grid."""
+"""Derate factors: per cell at the centre of its kit grid, and per instance at its own operating point."""
 
 import csv
 import math
 import os
 import re
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import ageing, calculator, holdout, kit, report
-from .. import design as design_reader
-from .. import sdc as sdc_reader
 
 EDGES = ("rise", "fall")
 PROBABILITIES = tuple(step / 10 for step in range(11))
 # every half decade from 1e3 to 1e7 s; the profile's one, three and ten years carry on from there
 HALF_DECADES = tuple(float(f"{10 ** (exponent / 2):.6g}") for exponent in range(6, 15))
-# the no-speed-up check's allowance, taken here as a share of the fresh delay at the centre
+# the no-speed-up check's allowance
 ALLOWED_PS = holdout.SPEEDUP_ALLOWED_PS
 FOLDER = Path(report.REPORTS) / "derate"
 DIGITS = 6
@@ -38,12 +36,32 @@ class Factor:
 
 
 @dataclass(frozen=True)
+class Bounds:
+    """Late and early factor of one instance, the greatest and least aged over fresh delay of its enabled arcs."""
+    late: Factor
+    early: Factor
+
+
+@dataclass(frozen=True)
 class Check:
     cell: str
     what: str
     measured: float
     limit: float
     passed: bool
+
+
+@dataclass(frozen=True)
+class ArcDelay:
+    """Surrogate delay of one arc and output edge at the grid centre, aged on its conducting stack only."""
+    arc: str
+    edge: str
+    fresh: float      # ns
+    aged: float       # ns
+
+    @property
+    def change_ps(self):
+        return (self.aged - self.fresh) * 1e3
 
 
 @dataclass
@@ -53,6 +71,7 @@ class Table:
     times: tuple
     probabilities: tuple
     factors: dict     # (time, probability) -> Factor
+    stacks: dict = field(default_factory=dict)     # (time, probability) -> ArcDelay list
 
 
 # centre of the kit grid
@@ -111,6 +130,36 @@ def factor(timing, shifts, points):
     return best
 
 
+def stack_masks(timing):
+    """{(arc index, edge): 0/1 per device}, 1 on the conducting stack of that arc and output edge."""
+    masks = {}
+    for index, arc in enumerate(timing.arcs):
+        for edge in EDGES:
+            names = {device.name for device in kit.conducting_devices(timing.subckt, arc, edge)}
+            if not names:
+                raise DerateError(f"{arc.name} {edge}: no conducting stack")
+            masks[(index, edge)] = [1.0 if device.name in names else 0.0 for device in timing.subckt.devices]
+    return masks
+
+
+def stack_delays(timing, shifts, points, masks):
+    """An ArcDelay per arc and output edge, the shifts applied to its conducting stack and every other device at 0."""
+    shifts = [float(shift) for shift in shifts]
+    zero = [0.0] * len(shifts)
+    found = []
+    for index, (arc, (slew, load)) in enumerate(zip(timing.arcs, points)):
+        model = timing.models[index]
+        for edge in EDGES:
+            target = (f"cell_{edge}",)
+            masked = [shift * keep for shift, keep in zip(shifts, masks[(index, edge)])]
+            fresh = float(model.predict([[slew, load, *zero]], targets=target)[0][0])
+            aged = float(model.predict([[slew, load, *masked]], targets=target)[0][0])
+            if not (math.isfinite(fresh) and math.isfinite(aged)):
+                raise DerateError(f"{arc.name} {edge}: surrogate delay {fresh} or {aged} ns is not finite")
+            found.append(ArcDelay(arc.name, edge, fresh, aged))
+    return found
+
+
 def table_times(profile):
     return tuple(sorted({0.0, *profile.times, *HALF_DECADES}))
 
@@ -118,14 +167,17 @@ def table_times(profile):
 def cell_table(timing, model, profile, corner, build):
     """Factors of one cell over stress time and probability, every input pin at that probability."""
     points = centres(timing)
+    masks = stack_masks(timing)
     times = table_times(profile)
-    factors = {}
+    table = Table(timing.cell.name, corner, times, PROBABILITIES, {}, {})
     for time in times:
         for probability in PROBABILITIES:
             pins = dict.fromkeys(timing.inputs, probability)
             stresses = ageing.cell_stress(model, timing.subckt, pins, time, profile.supply, corner, build)
-            factors[(time, probability)] = factor(timing, ageing.mean_shifts(stresses), points)
-    return Table(timing.cell.name, corner, times, PROBABILITIES, factors)
+            shifts = ageing.mean_shifts(stresses)
+            table.factors[(time, probability)] = factor(timing, shifts, points)
+            table.stacks[(time, probability)] = stack_delays(timing, shifts, points, masks)
+    return table
 
 
 # checks
@@ -144,21 +196,60 @@ def check_factor(cell, time, probability, found):
     return Check(cell, what, found.value, limit, found.value >= limit)
 
 
+def check_stack(cell, time, probability, found):
+    """The delay aged on the conducting stack alone no more than the allowance below the fresh delay."""
+    what = f"stack floor at {time:.6g} s, p {probability:.1f} ({found.arc} {found.edge})"
+    return Check(cell, what, found.change_ps, -ALLOWED_PS, found.change_ps >= -ALLOWED_PS)
+
+
 def check_table(table):
-    return [check_factor(table.cell, time, probability, table.factors[(time, probability)])
-            for time in table.times for probability in table.probabilities]
+    checks = [check_factor(table.cell, time, probability, table.factors[(time, probability)])
+              for time in table.times for probability in table.probabilities]
+    for time in table.times:
+        for probability in table.probabilities:
+            stacks = table.stacks.get((time, probability))
+            if not stacks:
+                raise DerateError(f"{table.cell}: no stack delays at {time:.6g} s, p {probability:.1f}")
+            checks += [check_stack(table.cell, time, probability, found) for found in stacks]
+    return checks
+
+
+def least_margin(tables):
+    """(cell, time, probability, ArcDelay) of the aged stack delay nearest its floor, the first of equals.
+
+    Zero stress time is left out, since there every delay is its fresh one.
+    """
+    worst = None
+    for table in tables:
+        for (time, probability), stacks in table.stacks.items():
+            if time == 0:
+                continue
+            for found in stacks:
+                if worst is None or found.change_ps < worst[3].change_ps:
+                    worst = (table.cell, time, probability, found)
+    if worst is None:
+        raise DerateError("no stack delays")
+    return worst
 
 
 def describe(check):
+    if check.what.startswith("stack floor"):
+        return (f"derate {check.cell} {check.what}: {check.measured:+.4f} ps against the fresh delay, "
+                f"below the floor {check.limit:+.4f} ps")
     relation = "must be exactly" if check.what.startswith("factor at 0 s") else "below the floor"
     return f"derate {check.cell} {check.what}: {check.measured:.6f} {relation} {check.limit:.6f}"
 
 
 # CSV
 
+CENTRE_NOTE = ("the value at the centre and not a bound elsewhere on the grid (sg13g2_inv_1 A rise at 10 y, p 0.5, "
+               "2.5074 ns and 1 fF drifts by 1.2264 against its table's 1.0255), so a design takes the per-instance "
+               "file of `aldrift derate --verilog V --sdc S --profile P`")
+
+
 def table_text(table, command):
     lines = [f"# generated by `{command}` from the {table.corner} models; {table.cell} aged over fresh cell delay, "
-             "the greatest over its arcs and output edges at the centre of the kit grid; do not edit",
+             f"the greatest over its arcs and output edges at the centre of the kit grid; {CENTRE_NOTE}; do not edit",
              ",".join(["stress_time_s", *(f"{probability:.1f}" for probability in table.probabilities)])]
     for time in table.times:
         lines.append(",".join([f"{time:.6g}", *(f"{table.factors[(time, probability)].value:.{DIGITS}f}"
@@ -229,8 +320,8 @@ def tcl_name(name, time):
     return f"{name}_{time:.6g}s.derate.tcl"
 
 
-def instance_line(instance, value):
-    return f"set_timing_derate -cell_delay -late {value:.{DIGITS}f} [get_cells {{{instance}}}]"
+def instance_line(instance, value, bound="late"):
+    return f"set_timing_derate -cell_delay -{bound} {value:.{DIGITS}f} [get_cells {{{instance}}}]"
 
 
 def cell_line(cell, value):
@@ -238,55 +329,99 @@ def cell_line(cell, value):
     return f"set_timing_derate -cell_delay -late {value:.{DIGITS}f} [get_lib_cells {{*/{cell}}}]"
 
 
-def tcl_text(lines, command):
-    return "\n".join([f"# generated by `{command}`; do not edit", *lines]) + "\n"
+def tcl_text(lines, command, note=""):
+    return "\n".join([f"# generated by `{command}`{note}; do not edit", *lines]) + "\n"
 
 
-def instance_factors(design, library, probabilities, pin_constants, model, profile, time, corner, build):
-    """{instance: Factor} at each instance's own pin probabilities, a held pin at its constant."""
-    stresses = calculator.instance_stresses(design, library, probabilities, pin_constants, model, profile, time,
-                                            corner, build)
-    return stress_factors(design, library, stresses)
+def instance_lines(factors):
+    lines = []
+    for name, found in sorted(factors.items()):
+        lines += [instance_line(name, found.late.value, "late"), instance_line(name, found.early.value, "early")]
+    return lines
 
 
-def stress_factors(design, library, stresses):
-    """{instance: Factor} at the mean shifts of each instance's DeviceStress list."""
-    points = {cell: centres(timing) for cell, timing in library.items()}
-    return {name: factor(library[instance.cell], ageing.mean_shifts(stresses[name]), points[instance.cell])
-            for name, instance in design.instances.items()}
+def state_factors(design, library, fresh, aged):
+    """{instance: Bounds} from the calculator's fresh and aged Timing, over every enabled arc and output edge.
+
+    An instance with no enabled arc times nothing and gets no entry.
+    """
+    found = {}
+    for name, instance in sorted(design.instances.items()):
+        timing = library[instance.cell]
+        late = early = None
+        for index, arc in enumerate(timing.arcs):
+            key = (name, index)
+            if key not in fresh.enabled or key not in aged.enabled:
+                raise DerateError(f"instance {name} {arc.name}: not timed by the calculator")
+            if fresh.enabled[key] != aged.enabled[key]:
+                raise DerateError(f"instance {name} {arc.name}: enabled in one state and not the other")
+            if not fresh.enabled[key]:
+                continue
+            for edge in EDGES:
+                fresh_ns, aged_ns = float(fresh.delays[key][edge][0]), float(aged.delays[key][edge][0])
+                if not fresh_ns > 0:
+                    raise DerateError(f"instance {name} {arc.name} {edge}: fresh delay {fresh_ns * 1e3:.4g} ps "
+                                      "is not positive, so it has no ratio")
+                ratio = aged_ns / fresh_ns
+                if not math.isfinite(ratio):
+                    raise DerateError(f"instance {name} {arc.name} {edge}: aged delay {aged_ns} ns is not finite")
+                candidate = Factor(ratio, arc.name, edge, fresh_ns, aged_ns)
+                if late is None or ratio > late.value:
+                    late = candidate
+                if early is None or ratio < early.value:
+                    early = candidate
+        if late is not None:
+            found[name] = Bounds(late, early)
+    return found
 
 
 @dataclass
 class DesignDerate:
     design: object
-    factors: dict     # stress time -> {instance: Factor}
+    factors: dict     # stress time -> {instance: Bounds}
+    idle: list        # instances with no enabled arc
+
+
+def run_factors(run):
+    """{time: {instance: Bounds}} of a calculator.DesignRun against its own zero-shift state.
+
+    At zero stress time the aged state is the fresh one, so every factor must be exactly 1.
+    """
+    fresh = calculator.calculate(run.design, run.constraints, run.library,
+                                 calculator.zero_shifts(run.design, run.library))
+    factors = {}
+    for time, state in run.states.items():
+        factors[time] = state_factors(run.design, run.library, fresh, state)
+        if time == 0:
+            for name, found in factors[time].items():
+                for bound in (found.late, found.early):
+                    if bound.value != 1.0:
+                        raise DerateError(f"instance {name} {bound.arc} {bound.edge}: factor {bound.value!r} at "
+                                          "zero stress time, exactly 1 expected")
+    return factors
 
 
 def design_factors(verilog, sdc, profile_path, ageing_path, corner, build, top=None):
-    """Per-instance factors at every stress time of a profile, with the calculator's net probabilities."""
-    profile = ageing.read_profile(profile_path)
-    model = ageing.read_ageing(ageing_path)
-    build = Path(build)
-    design = design_reader.read_design(verilog, build / "lib" / corner / f"aldrift_{corner}.lib", top=top)
-    constraints = sdc_reader.read_sdc(sdc, design.ports, design.pins())
-    library = calculator.load_library([instance.cell for instance in design.instances.values()], corner, build)
-    constants, pin_constants = calculator.propagate_constants(design, constraints, library)
-    probabilities = calculator.net_probabilities(design, constants, pin_constants, profile, library)
-    factors = {time: instance_factors(design, library, probabilities, pin_constants, model, profile, time, corner,
-                                      build)
-               for time in profile.times}
-    return DesignDerate(design, factors)
+    """Per-instance factors at every stress time of a profile, from the calculator's own fresh and aged timing."""
+    run = calculator.run_design(verilog, sdc, profile_path, ageing_path, corner, Path(build), top=top)
+    factors = run_factors(run)
+    timed = set().union(*(found.keys() for found in factors.values())) if factors else set()
+    return DesignDerate(run.design, factors, sorted(set(run.design.instances) - timed))
 
 
 def write_design(derate, command, out):
     """One Tcl file per stress time; every file is made before the first is written."""
-    texts = {Path(out) / tcl_name(derate.design.name, time):
-             tcl_text([instance_line(name, found.value) for name, found in sorted(factors.items())], command)
+    texts = {Path(out) / tcl_name(derate.design.name, time): tcl_text(instance_lines(factors), command)
              for time, factors in derate.factors.items()}
     Path(out).mkdir(parents=True, exist_ok=True)
     for path, text in texts.items():
         path.write_text(text)
     return list(texts)
+
+
+CELLS_NOTE = (f"; late factors only, every pin at p {ageing.LIBRARY_PROBABILITY:.1f}, each the table's value at "
+              "the centre of the kit grid and not a bound; a design with nets held mostly low or high takes the "
+              "per-instance file of `aldrift derate --verilog V --sdc S --profile P` instead")
 
 
 def write_cells(cells, profile, command, out, tables=FOLDER):
@@ -301,7 +436,7 @@ def write_cells(cells, profile, command, out, tables=FOLDER):
                 raise DerateError(f"{table_path(cell, tables)} holds no factor at {time:.6g} s, "
                                   f"p {ageing.LIBRARY_PROBABILITY:.1f}")
             lines.append(cell_line(cell, found[cell][key]))
-        texts[Path(out) / tcl_name("cells", time)] = tcl_text(lines, command)
+        texts[Path(out) / tcl_name("cells", time)] = tcl_text(lines, command, CELLS_NOTE)
     Path(out).mkdir(parents=True, exist_ok=True)
     for path, text in texts.items():
         path.write_text(text)

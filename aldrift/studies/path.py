@@ -294,13 +294,15 @@ def run_sta(subject, liberty, sdf_path):
 
 
 def write_derate(subject, time, folder):
-    """The derate file of the path at one stress time, each instance at its own mean shifts."""
+    """The derate file of the path at one stress time, each instance at its own operating point.
+
+    Returns the path and {instance: derate.Bounds}.
+    """
     run = subject.run
-    factors = derate.stress_factors(run.design, run.library, run.stresses[time])
-    lines = [derate.instance_line(name, found.value) for name, found in sorted(factors.items())]
+    factors = derate.state_factors(run.design, run.library, run.states[TIMES["fresh"]], run.states[time])
     path = Path(folder) / derate.tcl_name(run.design.name, time)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(derate.tcl_text(lines, "aldrift verify (the path study)"))
+    path.write_text(derate.tcl_text(derate.instance_lines(factors), "aldrift verify (the path study)"))
     return path, factors
 
 
@@ -598,15 +600,29 @@ class DerateRow:
     derated: float                 # ps, the fresh Liberty with the derate file
     sdf: float                     # ps, the fresh Liberty with the SDF of that time
     ngspice: float                 # ps
+    sdf_fresh: float               # ps, the fresh Liberty with the fresh SDF
+    ngspice_fresh: float           # ps
+
+    def drifts(self):
+        """(derate, SDF, ngspice) drift in ps, each against its own fresh figure."""
+        return (self.derated - self.liberty, self.sdf - self.sdf_fresh, self.ngspice - self.ngspice_fresh)
+
+    def drifts_pct(self):
+        return ((self.derated / self.liberty - 1) * 100, (self.sdf / self.sdf_fresh - 1) * 100,
+                (self.ngspice / self.ngspice_fresh - 1) * 100)
 
 
 def derate_rows(rows, plain, derated, time):
-    """A DerateRow per input edge, from the path rows of that time and OpenSTA's paths without and with derate."""
+    """A DerateRow per input edge, from the path rows and OpenSTA's paths without and with the derate file."""
+    fresh = {row.edge: row for row in rows if row.time == TIMES["fresh"]}
     found = []
     for row in rows:
-        if row.time == time:
-            found.append(DerateRow(time, row.edge, plain[row.edge].delay * 1e3, derated[row.edge].delay * 1e3,
-                                   row.opensta, row.ngspice))
+        if row.time != time:
+            continue
+        if row.edge not in fresh:
+            raise PathError(f"no fresh path row for a {row.edge} input")
+        found.append(DerateRow(time, row.edge, plain[row.edge].delay * 1e3, derated[row.edge].delay * 1e3,
+                               row.opensta, row.ngspice, fresh[row.edge].opensta, fresh[row.edge].ngspice))
     if len(found) != len(EDGES):
         raise PathError(f"{len(found)} path rows at {time:.6g} s, one per input edge expected")
     return found
@@ -624,7 +640,7 @@ class PathStudy:
     cached: bool                   # the transistor-level results came from the run folders' cache
     seconds: dict = field(default_factory=dict)
     derate: list = field(default_factory=list)     # DerateRow per input edge, a report figure only
-    factors: dict = field(default_factory=dict)    # instance -> derate.Factor of the derate file
+    factors: dict = field(default_factory=dict)    # instance -> derate.Bounds of the derate file
 
     @property
     def problems(self):
@@ -749,16 +765,27 @@ def report_lines(result):
                          f"{stage.calculator_slew:.2f} | {stage.ngspice_slew:.2f} | "
                          f"{(stage.calculator_slew / stage.ngspice_slew - 1) * 100:+.2f} |")
     if result.derate:
-        factors = ", ".join(f"{name} {found.value:.4f}" for name, found in sorted(result.factors.items()))
-        lines += ["", f"The derate file at {result.derate[0].time:.6g} s gives each instance the factor of its "
-                  f"own pin probabilities ({factors}). OpenSTA on the fresh Liberty with that file, without the "
-                  "SDF, times the path as follows (a report figure, not judged):", "",
-                  "| path input | Liberty alone ps | Liberty with derate ps | SDF ps | ngspice ps | "
-                  "derate against SDF % | derate against ngspice % |",
+        factors = ", ".join(f"{name} {found.late.value:.4f} ({found.late.arc.split(':', 1)[1]} {found.late.edge})"
+                            for name, found in sorted(result.factors.items()))
+        lines += ["", f"The derate file at {result.derate[0].time:.6g} s gives each instance the greatest aged over "
+                  "fresh delay of its enabled arcs and output edges at its own operating point, from the "
+                  f"calculator's own timing, as its late factor ({factors}). OpenSTA times the path on the fresh "
+                  "Liberty alone and with that file, without an SDF (a report figure, not judged):", "",
+                  "| path input | Liberty alone ps | Liberty with derate ps | SDF fresh ps | SDF ps | "
+                  "ngspice fresh ps | ngspice ps |",
                   "| --- | --- | --- | --- | --- | --- | --- |"]
         for row in result.derate:
-            lines.append(f"| {row.edge} | {row.liberty:.2f} | {row.derated:.2f} | {row.sdf:.2f} | {row.ngspice:.2f} "
-                         f"| {(row.derated / row.sdf - 1) * 100:+.2f} | {(row.derated / row.ngspice - 1) * 100:+.2f} |")
+            lines.append(f"| {row.edge} | {row.liberty:.2f} | {row.derated:.2f} | {row.sdf_fresh:.2f} | "
+                         f"{row.sdf:.2f} | {row.ngspice_fresh:.2f} | {row.ngspice:.2f} |")
+        lines += ["", "The fresh Liberty alone is not the fresh SDF (its tables hold the slowest side state), so "
+                  "drift is compared with drift. Each is the aged figure less its own fresh one: the derated path "
+                  "less the Liberty alone, the aged SDF less the fresh SDF, and ngspice aged less fresh.", "",
+                  "| path input | derate drift ps | SDF drift ps | ngspice drift ps | derate drift % | "
+                  "SDF drift % | ngspice drift % |",
+                  "| --- | --- | --- | --- | --- | --- | --- |"]
+        for row in result.derate:
+            lines.append(f"| {row.edge} | " + " | ".join(f"{value:.2f}" for value in row.drifts()) + " | "
+                         + " | ".join(f"{value:+.2f}" for value in row.drifts_pct()) + " |")
     mismatches = sum(not stage.annotation.passed for row in result.rows for stage in row.stages)
     lines += ["", f"Every stage delay that OpenSTA reports is held to the calculator's own within "
               f"{ANNOTATION_PS:g} ps; {mismatches} of {sum(len(row.stages) for row in result.rows)} differ. "
