@@ -462,3 +462,15 @@ def test_factor_against_two_ngspice_runs(cell_name, time, probability, tmp_path)
         f"{error:+.3f} %, limit {RATIO_PCT} %")
     print(f"factor {found.value:.6f} ({found.fresh * 1e3:.3f} to {found.aged * 1e3:.3f} ps), ngspice {ratio:.6f} "
           f"({fresh:.3f} to {aged:.3f} ps), {error:+.3f} %")
+
+
+def test_table_is_not_a_bound_off_the_centre():
+    # the counter-example that the tables' first line cites, at the slowest slew and least load of the grid
+    timing = library("sg13g2_inv_1")
+    model, profile = ageing.read_ageing(AGEING), ageing.read_profile(PROFILE)
+    shifts = ageing.mean_shifts(ageing.cell_stress(model, timing.subckt, {"A": 0.5}, TEN_YEARS, profile.supply,
+                                                   "tt", BUILD))
+    fresh = timing.timing(0, 2.5074, 0.001, (0.0,) * len(shifts), "rise")[0]
+    aged = timing.timing(0, 2.5074, 0.001, shifts, "rise")[0]
+    assert round(aged / fresh, 4) == 1.2264
+    assert round(table("sg13g2_inv_1").factors[(TEN_YEARS, 0.5)].value, 4) == 1.0255
