@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. Each finding below is a failing case that was shown against the kit files or a small run, with the change it made to the design and the test or run that covers it. Rows 12 to 15 come from a second reading of the plan and had not been simulated when they were entered. Rows 16 to 19 come from the review of the plan's changes after the first slice. Rows 20 to 23 come from a check of the first slice's library and surrogates against separate decks on points of new seeds (624 fresh table points and 120 aged points), and from a mutation score of the tests. Row 24 comes from the aged corners, whose drift is smaller than the limit that they are signed off to. Row 25 comes from the check of the ideal edge's ramp, and rows 26 to 30 from a review of the calculator as built by a reviewer who had no part in it, each shown on made-up cells or in OpenSTA. Rows 31 to 34 come from a review of the plan for training in rounds and the drift gate by a reviewer who had no part in it, who ran short ngspice cases with the project's deck and fit. Rows 35 to 37 come from the first builds with rounds, and rows 38 to 42 from a review of the rounds and the drift gate as built by a reviewer who had no part in them, each shown with a run of the project's code (a made-up simulator in place of ngspice for rows 40 and 42). Rows 43 to 46 come from the two-stage cells sg13g2_xnor2_1 and sg13g2_mux2_1: rows 43 to 45 from a review of their plan by a reviewer who had no part in it, who ran the project's arc bench in ngspice and OpenSTA on the kit's Liberty, and row 46 from the stack rule's own test. That reviewer found no fault in the stack rule on any arc (+50 mV on a stack device slowed its edge by at least 0.445 ps on xnor2_1 at nine points and moved it by −0.010 ps at worst on mux2_1), in the internal net probabilities, in the sense check, or in OpenSTA's reading of mux2_1's COND text. Rows 47 to 52 come from a review of the ring and spread studies as built, by a reviewer who had no part in them, who ran the project's calculator and transistor-level ngspice of the ring, of its Monte Carlo and of two small gate-driven designs. That reviewer found no fault in the start-up kick and the three settling cycles (cycles 2 to 29 of the fresh ring within 0.005 ps), in the 10 ps step of the Monte Carlo (each draw's deviation within 0.048 ps of a 2 ps run), in the period rule on a four-stage ring with a positive unate mux2_1 stage (−2.52 %), in the fitted-box check or in the draw order. Rows 53 to 57 come from a review of the plan for the driver waveform, the committed corners and the CI budget, by a reviewer who had no part in it, who read signoff's and OpenSTA's handling of driver waveforms and worked cases through them without running a simulation. That reviewer found no fault in leaving out signoff's ``[models] waveform`` key, in the ideal edge (signoff never simulates a slew of 0) or in the ring reference's hash. Row 58 comes from the rebuild on the driver waveform. Row 59 comes from the first ``aldrift verify`` with sg13g2_buf_8, and row 60 from a probe of the fitted box's corners at a slow edge into no load. Row 61 comes from the build's cost on the driver waveform, and its change was reviewed by a reviewer who had no part in it, who ran about 1,340 points of all eight cells against a sixteenth of the step and read ngspice's breakpoint handling. That reviewer found no point over 0.1 %, and found the drive probe moved by the change, which the row now states. A row whose part is not built yet says so, and that part stands on signoff/pending.
+The plan was reviewed before any design work by reviewers who had no part in it. Each finding below is a failing case that was shown against the kit files or a small run, with the change it made to the design and the test or run that covers it. Rows 12 to 15 come from a second reading of the plan and had not been simulated when they were entered. Rows 16 to 19 come from the review of the plan's changes after the first slice. Rows 20 to 23 come from a check of the first slice's library and surrogates against separate decks on points of new seeds (624 fresh table points and 120 aged points), and from a mutation score of the tests. Row 24 comes from the aged corners, whose drift is smaller than the limit that they are signed off to. Row 25 comes from the check of the ideal edge's ramp, and rows 26 to 30 from a review of the calculator as built by a reviewer who had no part in it, each shown on made-up cells or in OpenSTA. Rows 31 to 34 come from a review of the plan for training in rounds and the drift gate by a reviewer who had no part in it, who ran short ngspice cases with the project's deck and fit. Rows 35 to 37 come from the first builds with rounds, and rows 38 to 42 from a review of the rounds and the drift gate as built by a reviewer who had no part in them, each shown with a run of the project's code (a made-up simulator in place of ngspice for rows 40 and 42). Rows 43 to 46 come from the two-stage cells sg13g2_xnor2_1 and sg13g2_mux2_1: rows 43 to 45 from a review of their plan by a reviewer who had no part in it, who ran the project's arc bench in ngspice and OpenSTA on the kit's Liberty, and row 46 from the stack rule's own test. That reviewer found no fault in the stack rule on any arc (+50 mV on a stack device slowed its edge by at least 0.445 ps on xnor2_1 at nine points and moved it by −0.010 ps at worst on mux2_1), in the internal net probabilities, in the sense check, or in OpenSTA's reading of mux2_1's COND text. Rows 47 to 52 come from a review of the ring and spread studies as built, by a reviewer who had no part in them, who ran the project's calculator and transistor-level ngspice of the ring, of its Monte Carlo and of two small gate-driven designs. That reviewer found no fault in the start-up kick and the three settling cycles (cycles 2 to 29 of the fresh ring within 0.005 ps), in the 10 ps step of the Monte Carlo (each draw's deviation within 0.048 ps of a 2 ps run), in the period rule on a four-stage ring with a positive unate mux2_1 stage (−2.52 %), in the fitted-box check or in the draw order. Rows 53 to 57 come from a review of the plan for the driver waveform, the committed corners and the CI budget, by a reviewer who had no part in it, who read signoff's and OpenSTA's handling of driver waveforms and worked cases through them without running a simulation. That reviewer found no fault in leaving out signoff's ``[models] waveform`` key, in the ideal edge (signoff never simulates a slew of 0) or in the ring reference's hash. Row 58 comes from the rebuild on the driver waveform. Row 59 comes from the first ``aldrift verify`` with sg13g2_buf_8, and row 60 from a probe of the fitted box's corners at a slow edge into no load. Row 61 comes from the build's cost on the driver waveform, and its change was reviewed by a reviewer who had no part in it, who ran about 1,340 points of all eight cells against a sixteenth of the step and read ngspice's breakpoint handling. That reviewer found no point over 0.1 %, and found the drive probe moved by the change, which the row now states. Rows 62 to 70 come from a review of the derate tables and the report_dcalc median as built, by a reviewer who had no part in them, who ran the project's arc bench in ngspice at three points per arc, ran ``aldrift dcalc`` on Liberty copies with scaled tables, and ran ``aldrift derate`` on the mapped alu4 design and the six-cell path. That reviewer found no fault in report_dcalc's handling of case analysis, in the check of every printed lookup against its own Liberty table, or in the zero-time factor and the CSV read-back. A row whose part is not built yet says so, and that part stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -317,3 +317,48 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - medium
      - The cap is the larger of a twelfth of the ramp and a 200th of the expected output edge. The driver waveform's 12 points are breakpoints, at which ngspice cuts its step, so the input edge still gets four to six time points per segment. The drive probe runs on the same rule, and its resistances moved by at most 0.04 %.
      - tests/test_time_step.py: six sg13g2_nand3_1 points and eight sg13g2_buf_8 points at a sixteenth of the step, and an ideal edge into 300 fF behind the internal stage of sg13g2_mux2_1 at zero and −20 mV, where a 100th of the output edge missed by 0.142 %.
+   * - 62
+     - The derate factor of a cell, the greatest over its arcs at the centre of the kit's grid, is no bound elsewhere. At ten years and p 0.5, sg13g2_inv_1 A rise drifts by 1.2266 in ngspice (105.71 to 129.66 ps) at 2.5074 ns and 1 fF, where the table gives 1.0255, and the largest drift on each cell's grid is 1.4 to 9.6 times the table's. With one factor per instance from the table, 21 of 304 enabled arc edges of the mapped alu4 design drift past it (_52_ nand2_1 A rise 1.0303 against 1.0259), and so does u1 of the six-cell path.
+     - high
+     - A design takes its factors from the calculator's own fresh and aged timing at each instance's own slew, load and shifts, with the aged input slews carried, per output edge, as late and early lines. The cell table keeps its definition and says in its first line that it is the value at the centre and not a bound, with the counter-example.
+     - tests/test_derate.py: per-instance factors against the calculator's Timing by hand, the counter-example at 2.5074 ns and 1 fF on the surrogate, and what the table is at the centre.
+   * - 63
+     - The report_dcalc gate took one median over delays and slews together. Half the pairs are slews, so a Liberty copy with every cell_rise and cell_fall value 30 % high gave 23.04 % and passed (delays 32.13 %, slews 0.76 %).
+     - high
+     - The medians over the delays, the slews, every pair, and the delays and slews of each output edge are each held at 25 %. A copy with every cell_fall value 30 % high (24.48 % over the delays) now fails on the falling delays.
+     - tests/test_dcalc.py: Liberty copies with the delays, the slews, cell_rise alone and cell_fall alone scaled by 1.3 through OpenSTA, and a figure just past 25 % with the others inside.
+   * - 64
+     - The committed reports/dcalc.md was the failure page of a test, because the test ran ``aldrift verify`` with the report_dcalc part not stubbed and it wrote into the checkout's reports/.
+     - high
+     - Every test of verify's study list stubs the derate and report_dcalc parts, and the report was written again by ``aldrift dcalc``.
+     - tests/test_report.py: no committed report names a pytest or /tmp folder.
+   * - 65
+     - The derate floor looked only at the factor, the greatest arc, so a planted sign flip of the PMOS shift passed it on six of eight cells (sg13g2_nand3_1 at ten years and p 0.5 became 1.0037 against 1.0254), because an arc on the NMOS stack still set the factor above 1.
+     - medium
+     - Every arc and output edge of every cell at each stress time and probability takes the mean shifts on its conducting stack alone and must not be faster than fresh by more than 0.1 ps, which is the no-speed-up invariant itself. The floor on the factor stays.
+     - tests/test_derate.py: a value 0.001 ps either side of the allowance, and the planted flip on sg13g2_nand3_1, which only the stack check catches.
+   * - 66
+     - Aged arcs can get faster, and only late factors were written. At ten years and p 0.5, sg13g2_inv_1 A fall goes from 147.20 to 132.97 ps (0.9034) at 2.5074 ns and 1 fF in ngspice, because the aged PMOS fights the falling output less, and sg13g2_buf_8 rise gives 0.975.
+     - medium
+     - Each instance also gets early lines, the least aged over fresh delay of its enabled arcs per output edge. The stack check cannot see this speed-up, because it comes from the device that does not conduct, as the specification's invariant allows.
+     - tests/test_derate.py: late and early against the calculator's Timing, with unequal values in both orders.
+   * - 67
+     - The per-cell lines are at p 0.5 only, and a net held mostly low drifts more (sg13g2_xnor2_1 at ten years 1.0346 at p 0 against 1.0308 at p 0.5).
+     - low
+     - The first line of the per-cell file says it is late at p 0.5 and sends a design to the per-instance file, which takes each pin's own probability.
+     - tests/test_derate.py: the first line of the --cells file.
+   * - 68
+     - The derated path figure compared OpenSTA on the fresh Liberty with the derate file against ngspice (+10.54 %), which mostly measured the Liberty alone. That is already 6.3 % slower than the fresh SDF, because a group without ``when`` holds the slowest side state.
+     - low
+     - reports/studies.md compares drift with drift, the derated path less the Liberty alone against the SDF and ngspice at ten years less fresh, and keeps the absolute figures.
+     - tests/test_path.py: the drift arithmetic and a missing fresh row.
+   * - 69
+     - A non-unate arc set without ``when`` prints one lookup for both input edges, so 108 of 1260 report_dcalc pairs counted twice (1.30 % against 1.27 % counted once).
+     - low
+     - Each lookup is one pair, and two printed values of one lookup that differ fail the check.
+     - tests/test_dcalc.py: two equal values merged in either order, and two different ones failing.
+   * - 70
+     - The architecture's Verification table gives report_dcalc on the path and the mapped design, but together they hold neither every arc nor every side state (ABC uses no sg13g2_a22oi_1 or sg13g2_buf_8 in alu4, and the path holds one arc of each of its cells).
+     - low
+     - A generated design holds every cell at nine slews and loads, and report_dcalc prints every arc set of each pin pair. doc/method.rst gives the design. The architecture document is not edited here.
+     - tests/test_dcalc.py: the design covers every arc set of every cell in our Liberty.

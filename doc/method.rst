@@ -479,13 +479,17 @@ tcl/sdf_check.tcl reads our Liberty, the netlist, the SDC and one SDF in OpenSTA
 Derate tables
 -------------
 
-A derate factor says how much slower a cell gets with age, as one number that OpenSTA can apply to a fresh library. We take the ratio of the surrogate's aged delay to its fresh delay at the centre of the kit's grid, the middle entry of index_1 and index_2 (the lower of the two middle ones for an even count). Every sg13g2 grid has seven entries, so the centre is 0.3294 ns and 64.8 fF, or 518.4 fF for sg13g2_buf_8. The aged state is the mean shift of every device after the stress time, from tests/cases/ageing.toml at the library profile's supply, with every input pin at probability p and the internal nets following the cell's logic. The factor is the greatest ratio over every arc of the cell, each side state on its own, and both output edges. A fresh delay at the centre that is not positive is an error. Each surrogate row is predicted on its own, so zero shifts give exactly the fresh delay.
+A derate factor says how much slower a cell gets with age, as one number that OpenSTA can apply to a fresh library. A design takes late and early factors per instance and output edge, and the cell tables give one figure per cell.
 
-``aldrift verify`` writes one table per cell at tt to reports/derate/CELL.csv, with a row per stress time and a column per probability from 0 to 1 in steps of 0.1. The 13 stress times are 0, every half decade from 1e3 to 1e7 s, and the library profile's one, three and ten years. Each factor must be exactly 1 at zero stress time. Mean shifts are never negative, so the specification's no-speed-up invariant holds at every time and probability, and no factor may fall below 1 − 0.1 ps over the fresh delay of the arc and edge that set it, the allowance of the no-speed-up check.
+``aldrift derate --verilog V --sdc S --profile P`` runs the calculator on the design twice for each stress time of the profile, once with every shift at zero and once with each instance at its own mean shifts. Both runs propagate slews, so the aged run carries the aged input slews. For each instance and output edge we take the ratio of aged to fresh delay on every enabled arc (an arc from a pin held by a tie or set_case_analysis never switches). The greatest ratio is the late factor and the least the early factor, written as ``set_timing_derate -cell_delay -late -rise F [get_cells {I}]`` and its ``-early`` and ``-fall`` forms, one Tcl file per stress time. A fresh delay that is not positive on an enabled arc is an error, because a slow edge into no load can give a negative delay and a ratio means nothing there. At zero stress time every factor must be exactly 1. An instance with no enabled arc times nothing and gets no line. OpenSTA reads every file written, and a warning fails the command.
 
-``aldrift derate --verilog V --sdc S --profile P`` writes one Tcl file per stress time of the profile, with one ``set_timing_derate -cell_delay -late`` line per instance. Each factor is computed as above at that instance's own pin probabilities (a pin held by a tie or set_case_analysis at 0 or 1), so an instance whose pins all sit at one probability gets exactly the table's factor. ``aldrift derate --cells`` writes one line per cell (``[get_lib_cells {*/CELL}]``) at probability 0.5, read back from the tables, for each time of the library profile. OpenSTA reads every file written, and a warning fails the command.
+``aldrift verify`` writes one table per cell at tt to reports/derate/CELL.csv, with a row per stress time and a column per probability from 0 to 1 in steps of 0.1. The 13 stress times are 0, every half decade from 1e3 to 1e7 s, and the library profile's one, three and ten years. An entry is the greatest aged over fresh surrogate delay over the cell's arcs (each side state on its own) and both edges, with every input at that probability and the internal nets following the cell's logic. It is taken at the centre of the kit's grid, the middle entry of index_1 and index_2 (the lower of the two middle ones for an even count), which is 0.3294 ns and 64.8 fF, or 518.4 fF for sg13g2_buf_8. Each surrogate row is predicted on its own, so zero shifts give exactly the fresh delay. Note that the entry is the value at the centre and not a bound elsewhere on the grid. sg13g2_inv_1 A rise at ten years and p 0.5 drifts by 1.2264 at 2.5074 ns and 1 fF, where its table gives 1.0255. ``aldrift derate --cells`` writes one late line per cell at p 0.5 from these tables (``[get_lib_cells {*/CELL}]``). A net held mostly low drifts more (sg13g2_xnor2_1 at ten years gives 1.0346 at p 0 and 1.0308 at p 0.5), so a design takes the per-instance file.
 
-The factor is a bound for the grid centre only. It takes the worst arc and edge of the cell for every arc of an instance, so on a path it overstates the drift of arcs that age less.
+The tables are checked against the specification's no-speed-up invariant. For every arc and output edge of every cell at each stress time and probability, the mean shifts are applied to that arc and edge's conducting stack only, with every other device at zero, and the surrogate delay at the centre must not fall below the fresh delay by more than 0.1 ps, the allowance of the no-speed-up check. Each table entry must also stay at or above 1 − 0.1 ps over the fresh delay of the arc and edge that set it, and be exactly 1 at zero stress time. The stack check catches a sign error in one device type that the entry alone would miss, because the entry is set by the arc that ages most. An aged arc can still get faster through a device that does not conduct: sg13g2_inv_1 A fall at 2.5074 ns and 1 fF goes from 147.20 to 132.97 ps at ten years in ngspice, because the aged PMOS fights the falling output less. The early factors carry that.
+
+One factor of a table was compared with the ratio of two arc-bench runs in ngspice at the centre, fresh and at the mean shifts, for the arc and edge that set it: sg13g2_nand3_1 A to Y rise at ten years and p 0.5 gives 1.025441 against 1.025436, within 0.2 %.
+
+The six-cell path in reports/studies.md is timed by OpenSTA on the fresh Liberty alone and with its ten-year per-instance file. The fresh Liberty holds the slowest side state in groups without ``when`` and is already slower than the fresh SDF, so drift is compared with drift: the derated path less the Liberty alone, the ten-year SDF less the fresh SDF, and ngspice at ten years less fresh. This is a report figure and not a gate.
 
 Kit median through report_dcalc
 -------------------------------

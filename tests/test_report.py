@@ -468,3 +468,11 @@ def test_verify_reports_signoff_arcs_not_run(built):
     assert "signoff had not run signoff/aldrift.toml on this build" in miss["note"].lower()
     assert "signoff had not run signoff/aldrift-aged.toml on this build, so its arcs are not shown" in (
         reports / "accuracy.md").read_text()
+
+
+def test_committed_reports_name_no_scratch_folder():
+    # a test that ran verify into the checkout once left a report of a pytest folder in reports/
+    root = Path(__file__).resolve().parent.parent / "reports"
+    written = [path for path in root.rglob("*") if path.suffix in (".md", ".csv")]
+    assert len(written) >= 10
+    assert [path.name for path in written if "/tmp/" in path.read_text() or "pytest-of" in path.read_text()] == []
