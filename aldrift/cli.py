@@ -161,6 +161,9 @@ def write_derate(args):
         outputs = [derate.sta_read(liberty, path, args.verilog, found.design.name) for path in paths]
         if found.idle:
             print(f"{len(found.idle)} instances have no enabled arc and get no line: {', '.join(found.idle)}")
+        if found.lineless:
+            print(f"{len(found.lineless)} instance edges start no enabled arc and get no line: "
+                  + ", ".join(f"{name} -{edge}" for name, edge in found.lineless))
     for path in paths:
         print(f"wrote {path}")
     print(f"{len(paths)} derate files, {len(outputs)} read by OpenSTA with no warning, in "
@@ -309,7 +312,7 @@ def main(argv=None):
     sdf_parser.add_argument("--out", default="build/sdf")
     sdf_parser.set_defaults(handler=write_sdf)
     derate_parser = sub.add_parser("derate", help="set_timing_derate lines per instance of a design (late and "
-                                   "early), or per cell (late), one file per stress time")
+                                   "early on each edge), or per cell (late), one file per stress time")
     derate_parser.add_argument("--cells", action="store_true",
                                help="one late line per cell at the library's probability, from the derate tables")
     derate_parser.add_argument("--verilog", help="gate-level netlist")

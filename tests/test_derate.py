@@ -1,6 +1,9 @@
 """Derate factors: the centre, the greatest over arcs, the table checks, the CSV, OpenSTA's lines and ngspice."""
 
+import os
+import re
 import shutil
+import subprocess
 from functools import lru_cache
 from types import SimpleNamespace
 
@@ -14,6 +17,7 @@ from design_runs import AGEING, BUILD, CASES, ROOT, TEN_YEARS
 
 PROFILE = CASES / "library_profile.toml"
 PATH_CASE = CASES / "path"
+EDGE_CASE = CASES / "derate_edge"
 LIBERTY = BUILD / "lib" / "tt" / "aldrift_tt.lib"
 TABLES = ROOT / "reports" / "derate"
 CELL = "sg13g2_nand3_1"
@@ -278,6 +282,46 @@ def test_opensta_warning_on_an_unknown_cell_fails(tmp_path):
         derate.sta_read(LIBERTY, path)
 
 
+# the edge that OpenSTA's -rise selects
+def edge_delays(output):
+    """{(title, input edge, output edge): ns or None} from derate_edge/edge.tcl."""
+    found = {}
+    for block in re.split(r"^== ", output, flags=re.M)[1:]:
+        heading, _, body = block.partition("\n")
+        title, start, end = heading.split()
+        if "No paths found." in body:
+            found[(title, start, end)] = None
+            continue
+        match = re.search(r"^y \(output\)\s+\S+\s+(\S+)\s+\S+\s+\(", body, re.M)
+        assert match, f"no arrival for {heading}: {body}"
+        found[(title, start, end)] = float(match.group(1))
+    assert len(found) == 8, output
+    return found
+
+
+@pytest.mark.parametrize("top, sense", [("edge_inv", "negative_unate"), ("edge_buf", "positive_unate")])
+def test_opensta_rise_selects_the_input_edge(top, sense):
+    environment = dict(os.environ, ALDRIFT_LIBERTY=str(LIBERTY), ALDRIFT_VERILOG=str(EDGE_CASE / "edge.v"),
+                       ALDRIFT_TOP=top)
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(EDGE_CASE / "edge.tcl")],
+                            capture_output=True, text=True, timeout=derate.STA_TIMEOUT_S, env=environment)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0 and not re.search(r"warning|error", output, re.I), output
+    found = edge_delays(output)
+    # one arc per input edge, each to the output edge its sense gives
+    timed = {(start, end) for (title, start, end), delay in found.items() if title == "plain" and delay is not None}
+    assert timed == {(deck.input_edge(sense, end), end) for end in derate.EDGES}
+    for start, end in timed:
+        before, after = found[("plain", start, end)], found[("derated", start, end)]
+        if start == "rise":
+            assert abs(after - 2 * before) <= 2e-6, f"{top} {start} to {end}: {before} then {after}"
+        else:
+            assert after == before, f"{top} {start} to {end}: {before} then {after}"
+    # so the rising output's factor goes on the line of the input edge that makes it
+    moved = [end for start, end in timed if start == "rise"]
+    assert moved == ["fall" if sense == "negative_unate" else "rise"]
+
+
 def design_factors(profile):
     return derate.design_factors(PATH_CASE / "path.v", PATH_CASE / "path.sdc", profile, AGEING, "tt", BUILD,
                                  top="path")
@@ -292,12 +336,22 @@ def test_instance_lines_read_by_opensta(tmp_path):
     found = path_factors()
     paths = derate.write_design(found, "aldrift derate", tmp_path)
     assert len(paths) == 4
-    assert found.idle == []
+    assert found.idle == [] and found.lineless == []
     lines = paths[-1].read_text().splitlines()
-    assert len(lines) == 1 + 2 * len(found.design.instances)
-    u1 = found.factors[TEN_YEARS]["u1"]
-    assert lines[1:3] == [f"set_timing_derate -cell_delay -late {u1.late.value:.6f} [get_cells {{u1}}]",
-                          f"set_timing_derate -cell_delay -early {u1.early.value:.6f} [get_cells {{u1}}]"]
+    assert "-rise and -fall name the edge at each arc's input" in lines[0]
+    assert len(lines) == 1 + 4 * len(found.design.instances)
+    # u1 inverts, so its rising output is on the -fall lines
+    u1 = found.factors[TEN_YEARS]["u1"].output
+    assert lines[1:5] == [f"set_timing_derate -cell_delay -rise -late {u1['fall'].late.value:.6f} [get_cells {{u1}}]",
+                          f"set_timing_derate -cell_delay -rise -early {u1['fall'].early.value:.6f} [get_cells {{u1}}]",
+                          f"set_timing_derate -cell_delay -fall -late {u1['rise'].late.value:.6f} [get_cells {{u1}}]",
+                          f"set_timing_derate -cell_delay -fall -early {u1['rise'].early.value:.6f} [get_cells {{u1}}]"]
+    # u6 does not
+    u6 = found.factors[TEN_YEARS]["u6"].output
+    assert lines[-4:] == [f"set_timing_derate -cell_delay -rise -late {u6['rise'].late.value:.6f} [get_cells {{u6}}]",
+                          f"set_timing_derate -cell_delay -rise -early {u6['rise'].early.value:.6f} [get_cells {{u6}}]",
+                          f"set_timing_derate -cell_delay -fall -late {u6['fall'].late.value:.6f} [get_cells {{u6}}]",
+                          f"set_timing_derate -cell_delay -fall -early {u6['fall'].early.value:.6f} [get_cells {{u6}}]"]
     for path in paths:
         derate.sta_read(LIBERTY, path, PATH_CASE / "path.v", "path")
 
@@ -308,25 +362,38 @@ def path_run():
                                  "tt", BUILD, top="path")
 
 
-def test_instance_factors_are_the_calculators_own_ratios():
+@pytest.mark.parametrize("instance", ["u3", "u4"])
+def test_instance_factors_are_the_calculators_own_ratios(instance):
     run = path_run()
-    found = path_factors().factors[TEN_YEARS]["u3"]
+    found = path_factors().factors[TEN_YEARS][instance].output
     fresh, aged = run.states[0.0], run.states[TEN_YEARS]
-    ratios = {}
-    for index, arc in enumerate(run.library[run.design.instances["u3"].cell].arcs):
-        if fresh.enabled[("u3", index)]:
+    ratios = {edge: [] for edge in derate.EDGES}
+    for index, arc in enumerate(run.library[run.design.instances[instance].cell].arcs):
+        if fresh.enabled[(instance, index)]:
             for edge in derate.EDGES:
-                ratios[(arc.name, edge)] = aged.delays[("u3", index)][edge][0] / fresh.delays[("u3", index)][edge][0]
-    assert len(ratios) >= 2
-    assert found.late.value == max(ratios.values())
-    assert found.early.value == min(ratios.values())
-    assert ratios[(found.late.arc, found.late.edge)] == found.late.value
-    assert found.early.value < found.late.value
+                ratios[edge].append(aged.delays[(instance, index)][edge][0] / fresh.delays[(instance, index)][edge][0])
+    for edge in derate.EDGES:
+        assert ratios[edge]
+        assert found[edge].late.value == max(ratios[edge])
+        assert found[edge].early.value == min(ratios[edge])
+        assert found[edge].late.edge == found[edge].early.edge == edge
 
 
-def test_zero_stress_time_gives_exactly_one():
-    for found in path_factors().factors[0.0].values():
-        assert (found.late.value, found.early.value) == (1.0, 1.0)
+def test_output_edges_of_an_instance_drift_apart():
+    # a factor over both edges gave u3's falling output its rising output's drift
+    found = path_factors().factors[TEN_YEARS]["u3"].output
+    assert found["rise"].late.value - found["fall"].late.value > 0.02
+
+
+def test_zero_stress_time_gives_exactly_one(tmp_path):
+    found = path_factors()
+    for factors in found.factors[0.0].values():
+        assert [ratio.value for ratio in factors.ratios] == [1.0] * len(factors.ratios)
+    zero = derate.DesignDerate(found.design, {0.0: found.factors[0.0]}, [], [])
+    [path] = derate.write_design(zero, "aldrift derate", tmp_path)
+    lines = path.read_text().splitlines()[1:]
+    assert len(lines) == 4 * len(found.design.instances)
+    assert all(" 1.000000 " in line for line in lines)
 
 
 def test_zero_stress_time_not_at_the_fresh_state_fails(monkeypatch):
@@ -343,8 +410,9 @@ def state(delays, enabled):
     return SimpleNamespace(delays=delays, enabled=enabled)
 
 
-def two_arc_design():
-    timing = stand_in(Model((0.1, 0.1), (0.1, 0.1)), Model((0.1, 0.1), (0.1, 0.1)))
+def two_arc_design(senses=("negative_unate", "negative_unate")):
+    arcs = [kit.Arc("cell", f"A{number}", "Y", (), sense) for number, sense in enumerate(senses)]
+    timing = SimpleNamespace(arcs=arcs, cell=SimpleNamespace(name="cell"))
     design = SimpleNamespace(instances={"i1": SimpleNamespace(cell="cell")})
     return design, {"cell": timing}
 
@@ -354,29 +422,94 @@ def delays(values):
             for index, pair in enumerate(values)}
 
 
+ENABLED = {("i1", 0): True, ("i1", 1): True}
+
+
+def two_arc_factors(fresh, aged, senses=("negative_unate", "negative_unate"), enabled=ENABLED):
+    design, library = two_arc_design(senses)
+    return derate.state_factors(design, library, state(delays(fresh), enabled), state(delays(aged), enabled))
+
+
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_late_and_early_in_either_order(order):
-    design, library = two_arc_design()
+def test_late_and_early_per_output_edge_in_either_order(order):
+    # arc 0 sets the rising output's late and the falling output's early, arc 1 the other two
     fresh = [(0.1, 0.2), (0.1, 0.2)]
     aged = [(0.103, 0.19), (0.102, 0.196)]
-    arcs = [0, 1] if order == (0, 1) else [1, 0]
-    enabled = {("i1", 0): True, ("i1", 1): True}
-    found = derate.state_factors(design, library, state(delays([fresh[index] for index in arcs]), enabled),
-                                 state(delays([aged[index] for index in arcs]), enabled))["i1"]
-    assert found.late.value == pytest.approx(1.03)
-    assert (found.late.arc, found.late.edge) == (library["cell"].arcs[arcs.index(0)].name, "rise")
-    assert found.early.value == pytest.approx(0.95)
-    assert (found.early.arc, found.early.edge) == (library["cell"].arcs[arcs.index(0)].name, "fall")
+    found = two_arc_factors([fresh[index] for index in order], [aged[index] for index in order])["i1"]
+    first, second = f"cell:A{order.index(0)}->Y:none", f"cell:A{order.index(1)}->Y:none"
+    rise, fall = found.output["rise"], found.output["fall"]
+    assert (rise.late.value, rise.late.arc) == (pytest.approx(1.03), first)
+    assert (rise.early.value, rise.early.arc) == (pytest.approx(1.02), second)
+    assert (fall.late.value, fall.late.arc) == (pytest.approx(0.98), second)
+    assert (fall.early.value, fall.early.arc) == (pytest.approx(0.95), first)
+    # both arcs invert, so OpenSTA's -fall carries the rising output
+    assert found.opensta == {"rise": fall, "fall": rise}
+
+
+def test_lines_per_edge_and_sense():
+    found = two_arc_factors([(0.1, 0.2), (0.1, 0.2)], [(0.103, 0.19), (0.102, 0.196)])
+    assert derate.instance_lines(found) == [
+        "set_timing_derate -cell_delay -rise -late 0.980000 [get_cells {i1}]",
+        "set_timing_derate -cell_delay -rise -early 0.950000 [get_cells {i1}]",
+        "set_timing_derate -cell_delay -fall -late 1.030000 [get_cells {i1}]",
+        "set_timing_derate -cell_delay -fall -early 1.020000 [get_cells {i1}]"]
+
+
+def test_arcs_of_both_senses_share_each_line():
+    # a rising input makes the positive arc's rising output and the negative arc's falling output
+    found = two_arc_factors([(0.1, 0.2), (0.1, 0.2)], [(0.103, 0.19), (0.102, 0.196)],
+                            senses=("positive_unate", "negative_unate"))["i1"]
+    rise, fall = found.opensta["rise"], found.opensta["fall"]
+    assert [(rise.late.arc, rise.late.edge), (rise.early.arc, rise.early.edge)] == [
+        ("cell:A0->Y:none", "rise"), ("cell:A1->Y:none", "fall")]
+    assert (rise.late.value, rise.early.value) == (pytest.approx(1.03), pytest.approx(0.98))
+    assert [(fall.late.arc, fall.late.edge), (fall.early.arc, fall.early.edge)] == [
+        ("cell:A1->Y:none", "rise"), ("cell:A0->Y:none", "fall")]
+    assert (fall.late.value, fall.early.value) == (pytest.approx(1.02), pytest.approx(0.95))
+
+
+def test_edge_that_no_enabled_arc_starts_gets_no_line(tmp_path):
+    fresh, aged = delays([(0.1, 0.2), (0.1, 0.2)]), delays([(0.103, 0.19), (0.102, 0.196)])
+    for key in fresh:
+        del fresh[key]["rise"], aged[key]["rise"]
+    design, library = two_arc_design()
+    found = derate.state_factors(design, library, state(fresh, ENABLED), state(aged, ENABLED))
+    assert list(found["i1"].output) == ["fall"] and list(found["i1"].opensta) == ["rise"]
+    assert derate.lineless(found) == [("i1", "fall")]
+    assert [line.split()[2:4] for line in derate.instance_lines(found)] == [["-rise", "-late"], ["-rise", "-early"]]
+
+
+def test_edge_in_one_state_only_fails():
+    fresh, aged = delays([(0.1, 0.2), (0.1, 0.2)]), delays([(0.103, 0.19), (0.102, 0.196)])
+    del aged[("i1", 1)]["fall"]
+    design, library = two_arc_design()
+    with pytest.raises(derate.DerateError, match="a fall output delay in one state and not the other"):
+        derate.state_factors(design, library, state(fresh, ENABLED), state(aged, ENABLED))
+
+
+def test_bounds_of_nothing_fails():
+    with pytest.raises(derate.DerateError):
+        derate.bounds([])
+
+
+def test_command_names_the_edges_without_a_line(monkeypatch, tmp_path, capsys):
+    found = two_arc_factors([(0.1, 0.2), (0.1, 0.2)], [(0.103, 0.19), (0.102, 0.196)])
+    design = SimpleNamespace(name="stand_in")
+    monkeypatch.setattr(derate, "design_factors",
+                        lambda *args, **kwargs: derate.DesignDerate(design, {TEN_YEARS: found}, [], [("i1", "fall")]))
+    monkeypatch.setattr(derate, "sta_read", lambda *args, **kwargs: "")
+    assert cli.main(["derate", "--verilog", "x.v", "--sdc", "x.sdc", "--profile", "x.toml",
+                     "--out", str(tmp_path)]) == 0
+    assert "1 instance edges start no enabled arc and get no line: i1 -fall" in capsys.readouterr().out
 
 
 def test_disabled_arc_is_left_out():
     # the disabled arc would set both factors, and its fresh delay is not even positive
-    design, library = two_arc_design()
     enabled = {("i1", 0): True, ("i1", 1): False}
-    found = derate.state_factors(design, library, state(delays([(0.1, 0.2), (-0.01, 0.2)]), enabled),
-                                 state(delays([(0.101, 0.202), (0.5, 0.01)]), enabled))["i1"]
-    assert (found.late.value, found.early.value) == (pytest.approx(1.01), pytest.approx(1.01))
-    assert found.late.arc == library["cell"].arcs[0].name
+    found = two_arc_factors([(0.1, 0.2), (-0.01, 0.2)], [(0.101, 0.202), (0.5, 0.01)], enabled=enabled)["i1"]
+    assert [ratio.arc for ratio in found.ratios] == ["cell:A0->Y:none"] * 2
+    assert found.output["rise"].late.value == pytest.approx(1.01)
+    assert found.output["fall"].early.value == pytest.approx(1.01)
 
 
 def test_instance_with_every_arc_disabled_gets_no_factor():
@@ -393,16 +526,13 @@ def test_arc_held_by_a_constant_sets_no_factor():
     arcs = run.library[run.design.instances["u1"].cell].arcs
     enabled = [arc.name for index, arc in enumerate(arcs) if run.states[0.0].enabled[("u1", index)]]
     assert len(enabled) == 1 and enabled[0].split(":")[1].startswith("A->")
-    assert found.late.arc == found.early.arc == enabled[0]
+    assert {ratio.arc for ratio in found.ratios} == {enabled[0]}
 
 
 @pytest.mark.parametrize("fresh", [0.0, -0.004, float("nan")])
 def test_instance_fresh_delay_not_positive_fails(fresh):
-    design, library = two_arc_design()
-    enabled = {("i1", 0): True, ("i1", 1): True}
     with pytest.raises(derate.DerateError, match=r"instance i1 cell:A1->Y:none fall: fresh delay .* not positive"):
-        derate.state_factors(design, library, state(delays([(0.1, 0.2), (0.1, fresh)]), enabled),
-                             state(delays([(0.101, 0.202), (0.101, 0.2)]), enabled))
+        two_arc_factors([(0.1, 0.2), (0.1, fresh)], [(0.101, 0.202), (0.101, 0.2)])
 
 
 def test_table_is_the_value_at_the_grid_centre():

@@ -203,8 +203,8 @@ def test_derate_scales_each_stage_by_its_own_factor(derated):
     assert set(factors) == {stage.instance for stage in subject().stages}
     for edge in path.EDGES:
         for before, after in zip(plain[edge].stages, scaled[edge].stages):
-            # both delays are printed to 1e-6 ns and the factor to 1e-6
-            expected = before.delay * factors[before.instance].late.value
+            # both delays are printed to 1e-6 ns and the factor to 1e-6; the factor is the stage output edge's
+            expected = before.delay * factors[before.instance].output[before.edge].late.value
             assert abs(after.delay - expected) <= 2e-6, f"{edge} {before.instance}: {after.delay} against {expected}"
         assert scaled[edge].delay > plain[edge].delay
 

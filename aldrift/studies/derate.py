@@ -8,7 +8,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import ageing, calculator, holdout, kit, report
+from .. import ageing, calculator, deck, holdout, kit, report
 
 EDGES = ("rise", "fall")
 PROBABILITIES = tuple(step / 10 for step in range(11))
@@ -36,10 +36,59 @@ class Factor:
 
 
 @dataclass(frozen=True)
+class ArcRatio:
+    """Aged over fresh delay of one enabled arc of an instance on one output edge."""
+    value: float
+    arc: str
+    edge: str           # output edge
+    input_edge: str     # the edge at the arc's input, which OpenSTA's -rise and -fall select
+    fresh: float        # ns
+    aged: float         # ns
+
+
+@dataclass(frozen=True)
 class Bounds:
-    """Late and early factor of one instance, the greatest and least aged over fresh delay of its enabled arcs."""
-    late: Factor
-    early: Factor
+    """Late and early factor, the greatest and least of a set of ratios."""
+    late: ArcRatio
+    early: ArcRatio
+
+
+def bounds(ratios):
+    """Bounds of the ratios, the first of equals."""
+    late = early = None
+    for ratio in ratios:
+        if late is None or ratio.value > late.value:
+            late = ratio
+        if early is None or ratio.value < early.value:
+            early = ratio
+    if late is None:
+        raise DerateError("no ratios to bound")
+    return Bounds(late, early)
+
+
+def edge_bounds(ratios, edge_of):
+    return {edge: bounds([ratio for ratio in ratios if edge_of(ratio) == edge])
+            for edge in EDGES if any(edge_of(ratio) == edge for ratio in ratios)}
+
+
+@dataclass(frozen=True)
+class InstanceFactors:
+    ratios: tuple       # ArcRatio per enabled arc and output edge
+
+    @property
+    def output(self):
+        """{output edge: Bounds} over the enabled arcs that end in that edge."""
+        return edge_bounds(self.ratios, lambda ratio: ratio.edge)
+
+    @property
+    def opensta(self):
+        """{input edge: Bounds} over the enabled arcs and output edges that start with it.
+
+        OpenSTA's -rise and -fall of set_timing_derate -cell_delay select the arc's input edge, so a
+        negative unate arc takes its rising output's factor on the -fall line. An instance whose
+        enabled arcs have both senses puts both output edges on each line.
+        """
+        return edge_bounds(self.ratios, lambda ratio: ratio.input_edge)
 
 
 @dataclass(frozen=True)
@@ -320,8 +369,8 @@ def tcl_name(name, time):
     return f"{name}_{time:.6g}s.derate.tcl"
 
 
-def instance_line(instance, value, bound="late"):
-    return f"set_timing_derate -cell_delay -{bound} {value:.{DIGITS}f} [get_cells {{{instance}}}]"
+def instance_line(instance, value, bound, edge):
+    return f"set_timing_derate -cell_delay -{edge} -{bound} {value:.{DIGITS}f} [get_cells {{{instance}}}]"
 
 
 def cell_line(cell, value):
@@ -336,19 +385,27 @@ def tcl_text(lines, command, note=""):
 def instance_lines(factors):
     lines = []
     for name, found in sorted(factors.items()):
-        lines += [instance_line(name, found.late.value, "late"), instance_line(name, found.early.value, "early")]
+        for edge, edge_found in found.opensta.items():
+            lines += [instance_line(name, edge_found.late.value, "late", edge),
+                      instance_line(name, edge_found.early.value, "early", edge)]
     return lines
 
 
-def state_factors(design, library, fresh, aged):
-    """{instance: Bounds} from the calculator's fresh and aged Timing, over every enabled arc and output edge.
+def lineless(factors):
+    """(instance, OpenSTA edge) of every edge that no enabled arc starts with, so gets no line."""
+    return [(name, edge) for name, found in sorted(factors.items()) for edge in EDGES if edge not in found.opensta]
 
-    An instance with no enabled arc times nothing and gets no entry.
+
+def state_factors(design, library, fresh, aged):
+    """{instance: InstanceFactors} from the calculator's fresh and aged Timing, over every enabled arc.
+
+    An instance with no enabled arc times nothing and gets no entry. An output edge missing from an
+    arc's delays in both states is one that the arc does not have.
     """
     found = {}
     for name, instance in sorted(design.instances.items()):
         timing = library[instance.cell]
-        late = early = None
+        ratios = []
         for index, arc in enumerate(timing.arcs):
             key = (name, index)
             if key not in fresh.enabled or key not in aged.enabled:
@@ -358,6 +415,11 @@ def state_factors(design, library, fresh, aged):
             if not fresh.enabled[key]:
                 continue
             for edge in EDGES:
+                if (edge in fresh.delays[key]) != (edge in aged.delays[key]):
+                    raise DerateError(f"instance {name} {arc.name}: a {edge} output delay in one state and not "
+                                      "the other")
+                if edge not in fresh.delays[key]:
+                    continue
                 fresh_ns, aged_ns = float(fresh.delays[key][edge][0]), float(aged.delays[key][edge][0])
                 if not fresh_ns > 0:
                     raise DerateError(f"instance {name} {arc.name} {edge}: fresh delay {fresh_ns * 1e3:.4g} ps "
@@ -365,27 +427,24 @@ def state_factors(design, library, fresh, aged):
                 ratio = aged_ns / fresh_ns
                 if not math.isfinite(ratio):
                     raise DerateError(f"instance {name} {arc.name} {edge}: aged delay {aged_ns} ns is not finite")
-                candidate = Factor(ratio, arc.name, edge, fresh_ns, aged_ns)
-                if late is None or ratio > late.value:
-                    late = candidate
-                if early is None or ratio < early.value:
-                    early = candidate
-        if late is not None:
-            found[name] = Bounds(late, early)
+                ratios.append(ArcRatio(ratio, arc.name, edge, deck.input_edge(arc.sense, edge), fresh_ns, aged_ns))
+        if ratios:
+            found[name] = InstanceFactors(tuple(ratios))
     return found
 
 
 @dataclass
 class DesignDerate:
     design: object
-    factors: dict     # stress time -> {instance: Bounds}
+    factors: dict     # stress time -> {instance: InstanceFactors}
     idle: list        # instances with no enabled arc
+    lineless: list    # (instance, OpenSTA edge) that no enabled arc starts with
 
 
 def run_factors(run):
-    """{time: {instance: Bounds}} of a calculator.DesignRun against its own zero-shift state.
+    """{time: {instance: InstanceFactors}} of a calculator.DesignRun against its own zero-shift state.
 
-    At zero stress time the aged state is the fresh one, so every factor must be exactly 1.
+    At zero stress time the aged state is the fresh one, so every ratio must be exactly 1.
     """
     fresh = calculator.calculate(run.design, run.constraints, run.library,
                                  calculator.zero_shifts(run.design, run.library))
@@ -394,9 +453,9 @@ def run_factors(run):
         factors[time] = state_factors(run.design, run.library, fresh, state)
         if time == 0:
             for name, found in factors[time].items():
-                for bound in (found.late, found.early):
-                    if bound.value != 1.0:
-                        raise DerateError(f"instance {name} {bound.arc} {bound.edge}: factor {bound.value!r} at "
+                for ratio in found.ratios:
+                    if ratio.value != 1.0:
+                        raise DerateError(f"instance {name} {ratio.arc} {ratio.edge}: factor {ratio.value!r} at "
                                           "zero stress time, exactly 1 expected")
     return factors
 
@@ -406,12 +465,17 @@ def design_factors(verilog, sdc, profile_path, ageing_path, corner, build, top=N
     run = calculator.run_design(verilog, sdc, profile_path, ageing_path, corner, Path(build), top=top)
     factors = run_factors(run)
     timed = set().union(*(found.keys() for found in factors.values())) if factors else set()
-    return DesignDerate(run.design, factors, sorted(set(run.design.instances) - timed))
+    missing = sorted({pair for found in factors.values() for pair in lineless(found)})
+    return DesignDerate(run.design, factors, sorted(set(run.design.instances) - timed), missing)
+
+
+DESIGN_NOTE = ("; -rise and -fall name the edge at each arc's input, as OpenSTA reads them, so an inverting arc "
+               "takes its rising output's factor from the -fall lines")
 
 
 def write_design(derate, command, out):
     """One Tcl file per stress time; every file is made before the first is written."""
-    texts = {Path(out) / tcl_name(derate.design.name, time): tcl_text(instance_lines(factors), command)
+    texts = {Path(out) / tcl_name(derate.design.name, time): tcl_text(instance_lines(factors), command, DESIGN_NOTE)
              for time, factors in derate.factors.items()}
     Path(out).mkdir(parents=True, exist_ok=True)
     for path, text in texts.items():

@@ -296,13 +296,14 @@ def run_sta(subject, liberty, sdf_path):
 def write_derate(subject, time, folder):
     """The derate file of the path at one stress time, each instance at its own operating point.
 
-    Returns the path and {instance: derate.Bounds}.
+    Returns the path and {instance: derate.InstanceFactors}.
     """
     run = subject.run
     factors = derate.state_factors(run.design, run.library, run.states[TIMES["fresh"]], run.states[time])
     path = Path(folder) / derate.tcl_name(run.design.name, time)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(derate.tcl_text(derate.instance_lines(factors), "aldrift verify (the path study)"))
+    path.write_text(derate.tcl_text(derate.instance_lines(factors), "aldrift verify (the path study)",
+                                     derate.DESIGN_NOTE))
     return path, factors
 
 
@@ -640,7 +641,7 @@ class PathStudy:
     cached: bool                   # the transistor-level results came from the run folders' cache
     seconds: dict = field(default_factory=dict)
     derate: list = field(default_factory=list)     # DerateRow per input edge, a report figure only
-    factors: dict = field(default_factory=dict)    # instance -> derate.Bounds of the derate file
+    factors: dict = field(default_factory=dict)    # instance -> derate.InstanceFactors of the derate file
 
     @property
     def problems(self):
@@ -765,12 +766,27 @@ def report_lines(result):
                          f"{stage.calculator_slew:.2f} | {stage.ngspice_slew:.2f} | "
                          f"{(stage.calculator_slew / stage.ngspice_slew - 1) * 100:+.2f} |")
     if result.derate:
-        factors = ", ".join(f"{name} {found.late.value:.4f} ({found.late.arc.split(':', 1)[1]} {found.late.edge})"
-                            for name, found in sorted(result.factors.items()))
-        lines += ["", f"The derate file at {result.derate[0].time:.6g} s gives each instance the greatest aged over "
-                  "fresh delay of its enabled arcs and output edges at its own operating point, from the "
-                  f"calculator's own timing, as its late factor ({factors}). OpenSTA times the path on the fresh "
-                  "Liberty alone and with that file, without an SDF (a report figure, not judged):", "",
+        lines += ["", f"The derate file at {result.derate[0].time:.6g} s gives each instance a late and an early "
+                  "factor per output edge, the greatest and least aged over fresh delay of its enabled arcs that "
+                  "end in that edge, from the calculator's own timing at the instance's operating point. OpenSTA's "
+                  "-rise and -fall select the edge at the arc's input, so the factor of a rising output is written "
+                  "on the -fall line of an inverting arc.", "",
+                  "| instance | enabled arcs | rising output late | early | line | falling output late | early | "
+                  "line |",
+                  "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+        for name, found in sorted(result.factors.items()):
+            arcs = ", ".join(dict.fromkeys(ratio.arc.split(":", 1)[1] for ratio in found.ratios))
+            cells = []
+            for edge in EDGES:
+                if edge not in found.output:
+                    cells += ["none", "none", "none"]
+                    continue
+                starts = sorted({ratio.input_edge for ratio in found.ratios if ratio.edge == edge})
+                cells += [f"{found.output[edge].late.value:.4f}", f"{found.output[edge].early.value:.4f}",
+                          " ".join(f"-{start}" for start in starts)]
+            lines.append(f"| {name} | {arcs} | " + " | ".join(cells) + " |")
+        lines += ["", "OpenSTA times the path on the fresh Liberty alone and with that file, without an SDF (a report "
+                  "figure, not judged):", "",
                   "| path input | Liberty alone ps | Liberty with derate ps | SDF fresh ps | SDF ps | "
                   "ngspice fresh ps | ngspice ps |",
                   "| --- | --- | --- | --- | --- | --- | --- |"]

@@ -1,6 +1,6 @@
 # Ring, path and spread studies
 
-Written by `aldrift verify --corner tt --jobs 2` from the fitted models of this build, the ring and spread studies in 120 s and the path in 6 s. The transistor-level runs use the kit subcircuits with a source of each device's shift on its gate.
+Written by `aldrift verify --corner tt --jobs 2` from the fitted models of this build, the ring and spread studies in 111 s and the path in 6 s. The transistor-level runs use the kit subcircuits with a source of each device's shift on its gate.
 
 ## Ring frequency
 
@@ -56,9 +56,9 @@ The Monte Carlo through the calculator against the transistor-level ring Monte C
 | calculator | 699.144 | 687.957 | 4.3085 | 0.6263 | -1.6002 | 0.0901 |
 | ngspice | 707.788 | 697.469 | 4.1534 | 0.5955 | -1.4579 | 0.0837 |
 
-Relative sigma ratio 1.052, pass. Drift sigma ratio 1.077, pass. The calculator's two Monte Carlos took 7.6 s in one process.
+Relative sigma ratio 1.052, pass. Drift sigma ratio 1.077, pass. The calculator's two Monte Carlos took 8.1 s in one process.
 
-200 of 200 chip decks hash as in the reference. The chips 0, 10, 20, 30, 40, 50, 60, 70, 80, 90 were run again at both times (20 runs, 114 s of ngspice, 58 s on 2 sessions side by side). Their periods differ from the reference by at most 0.0000 ps (chip 70 at 0 s) against a limit of 0.01 ps, pass.
+200 of 200 chip decks hash as in the reference. The chips 0, 10, 20, 30, 40, 50, 60, 70, 80, 90 were run again at both times (20 runs, 107 s of ngspice, 56 s on 2 sessions side by side). Their periods differ from the reference by at most 0.0000 ps (chip 70 at 0 s) against a limit of 0.01 ps, pass.
 
 ## Stage spread
 
@@ -125,21 +125,32 @@ Fresh stage delays and output slews in ps (rise and fall name the path input's e
 | u5 | fall (rise to rise) | 112.48 | 104.30 | +7.84 | 53.64 | 50.34 | +6.56 |
 | u6 | fall (rise to rise) | 88.33 | 88.75 | -0.48 | 34.61 | 35.29 | -1.94 |
 
-The derate file at 3.15576e+08 s gives each instance the greatest aged over fresh delay of its enabled arcs and output edges at its own operating point, from the calculator's own timing, as its late factor (u1 1.0326 (A->Y:B1C1 rise), u2 1.0301 (A1->Y:A21B10B20 rise), u3 1.0313 (A1->Y:A20B11 rise), u4 1.0187 (A->Y:B1 rise), u5 1.0212 (A0->X:A11S0 fall), u6 1.0194 (A->X:none fall)). OpenSTA times the path on the fresh Liberty alone and with that file, without an SDF (a report figure, not judged):
+The derate file at 3.15576e+08 s gives each instance a late and an early factor per output edge, the greatest and least aged over fresh delay of its enabled arcs that end in that edge, from the calculator's own timing at the instance's operating point. OpenSTA's -rise and -fall select the edge at the arc's input, so the factor of a rising output is written on the -fall line of an inverting arc.
+
+| instance | enabled arcs | rising output late | early | line | falling output late | early | line |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| u1 | A->Y:B1C1 | 1.0326 | 1.0326 | -fall | 1.0034 | 1.0034 | -rise |
+| u2 | A1->Y:A21B10B20 | 1.0301 | 1.0301 | -fall | 1.0031 | 1.0031 | -rise |
+| u3 | A1->Y:A20B11 | 1.0313 | 1.0313 | -fall | 1.0063 | 1.0063 | -rise |
+| u4 | A->Y:B1 | 1.0187 | 1.0187 | -rise | 1.0182 | 1.0182 | -fall |
+| u5 | A0->X:A11S0 | 1.0179 | 1.0179 | -rise | 1.0212 | 1.0212 | -fall |
+| u6 | A->X:none | 1.0171 | 1.0171 | -rise | 1.0194 | 1.0194 | -fall |
+
+OpenSTA times the path on the fresh Liberty alone and with that file, without an SDF (a report figure, not judged):
 
 | path input | Liberty alone ps | Liberty with derate ps | SDF fresh ps | SDF ps | ngspice fresh ps | ngspice ps |
 | --- | --- | --- | --- | --- | --- | --- |
-| rise | 626.10 | 641.81 | 589.01 | 598.94 | 572.88 | 581.94 |
-| fall | 595.60 | 610.43 | 574.56 | 586.29 | 550.74 | 561.45 |
+| rise | 626.10 | 636.85 | 589.01 | 598.94 | 572.88 | 581.94 |
+| fall | 595.60 | 607.75 | 574.56 | 586.29 | 550.74 | 561.45 |
 
 The fresh Liberty alone is not the fresh SDF (its tables hold the slowest side state), so drift is compared with drift. Each is the aged figure less its own fresh one: the derated path less the Liberty alone, the aged SDF less the fresh SDF, and ngspice aged less fresh.
 
 | path input | derate drift ps | SDF drift ps | ngspice drift ps | derate drift % | SDF drift % | ngspice drift % |
 | --- | --- | --- | --- | --- | --- | --- |
-| rise | 15.71 | 9.93 | 9.06 | +2.51 | +1.69 | +1.58 |
-| fall | 14.84 | 11.73 | 10.71 | +2.49 | +2.04 | +1.94 |
+| rise | 10.75 | 9.93 | 9.06 | +1.72 | +1.69 | +1.58 |
+| fall | 12.16 | 11.73 | 10.71 | +2.04 | +2.04 | +1.94 |
 
-Every stage delay that OpenSTA reports is held to the calculator's own within 0.01 ps; 0 of 48 differ. The study took 6.1 s: 1.7 s for the calculator and its SDF, 0.6 s for OpenSTA and 3.8 s for the transistor-level runs (7.5 s of ngspice in 2 sessions side by side).
+Every stage delay that OpenSTA reports is held to the calculator's own within 0.01 ps; 0 of 48 differ. The study took 6.3 s: 1.8 s for the calculator and its SDF, 0.6 s for OpenSTA and 3.8 s for the transistor-level runs (7.0 s of ngspice in 2 sessions side by side).
 
 ## Verdict
 
