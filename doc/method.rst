@@ -481,7 +481,9 @@ Derate tables
 
 A derate factor says how much slower a cell gets with age, as one number that OpenSTA can apply to a fresh library. A design takes late and early factors per instance and output edge, and the cell tables give one figure per cell.
 
-``aldrift derate --verilog V --sdc S --profile P`` runs the calculator on the design twice for each stress time of the profile, once with every shift at zero and once with each instance at its own mean shifts. Both runs propagate slews, so the aged run carries the aged input slews. For each instance and output edge we take the ratio of aged to fresh delay on every enabled arc (an arc from a pin held by a tie or set_case_analysis never switches). The greatest ratio is the late factor and the least the early factor, written as ``set_timing_derate -cell_delay -late -rise F [get_cells {I}]`` and its ``-early`` and ``-fall`` forms, one Tcl file per stress time. A fresh delay that is not positive on an enabled arc is an error, because a slow edge into no load can give a negative delay and a ratio means nothing there. At zero stress time every factor must be exactly 1. An instance with no enabled arc times nothing and gets no line. OpenSTA reads every file written, and a warning fails the command.
+``aldrift derate --verilog V --sdc S --profile P`` times the design with the calculator fresh and at each stress time of the profile, each instance at its own mean shifts, and writes one Tcl file per stress time. Both runs propagate slews, so the aged run carries the aged input slews. Each instance gets a late and an early factor for each output edge, the greatest and least aged over fresh delay (cell_rise for a rising output, cell_fall for a falling one) over its enabled arcs, at the instance's own slews, loads and pin probabilities. An arc that a tie or set_case_analysis disables sets no factor, and an instance with no enabled arc gets no line. A fresh delay on an enabled arc that is not positive is an error, because a slow edge into no load can give a negative delay and a ratio means nothing there. At zero stress time every factor must be exactly 1.
+
+The factors go into four ``set_timing_derate -cell_delay`` lines per instance, late and early with ``-rise`` and with ``-fall``. In OpenSTA 3.1.0 these options select the edge at the arc's input, not its output. A derate of 2 on ``-rise -late`` doubles the delay of sg13g2_inv_1 from a rising input (80.16 to 160.33 ps, a falling output) and leaves its rising output alone, and it doubles the rising output of sg13g2_buf_8 (tests/cases/derate_edge). The factors of a rising output therefore go on the ``-fall`` lines of an inverting arc and on the ``-rise`` lines of a non-inverting one. An instance whose enabled arcs have both senses, such as sg13g2_xnor2_1 with B free, takes on each line the greatest or least over both output edges that its input edge starts. An input edge that no enabled arc starts gets no line, and the command lists it. OpenSTA reads every file written, and a warning fails the command.
 
 ``aldrift verify`` writes one table per cell at tt to reports/derate/CELL.csv, with a row per stress time and a column per probability from 0 to 1 in steps of 0.1. The 13 stress times are 0, every half decade from 1e3 to 1e7 s, and the library profile's one, three and ten years. An entry is the greatest aged over fresh surrogate delay over the cell's arcs (each side state on its own) and both edges, with every input at that probability and the internal nets following the cell's logic. It is taken at the centre of the kit's grid, the middle entry of index_1 and index_2 (the lower of the two middle ones for an even count), which is 0.3294 ns and 64.8 fF, or 518.4 fF for sg13g2_buf_8. Each surrogate row is predicted on its own, so zero shifts give exactly the fresh delay. Note that the entry is the value at the centre and not a bound elsewhere on the grid. sg13g2_inv_1 A rise at ten years and p 0.5 drifts by 1.2264 at 2.5074 ns and 1 fF, where its table gives 1.0255. ``aldrift derate --cells`` writes one late line per cell at p 0.5 from these tables (``[get_lib_cells {*/CELL}]``). A net held mostly low drifts more (sg13g2_xnor2_1 at ten years gives 1.0346 at p 0 and 1.0308 at p 0.5), so a design takes the per-instance file.
 
@@ -489,7 +491,7 @@ The tables are checked against the specification's no-speed-up invariant. For ev
 
 One factor of a table was compared with the ratio of two arc-bench runs in ngspice at the centre, fresh and at the mean shifts, for the arc and edge that set it: sg13g2_nand3_1 A to Y rise at ten years and p 0.5 gives 1.025441 against 1.025436, within 0.2 %.
 
-The six-cell path in reports/studies.md is timed by OpenSTA on the fresh Liberty alone and with its ten-year per-instance file. The fresh Liberty holds the slowest side state in groups without ``when`` and is already slower than the fresh SDF, so drift is compared with drift: the derated path less the Liberty alone, the ten-year SDF less the fresh SDF, and ngspice at ten years less fresh. This is a report figure and not a gate.
+The six-cell path in reports/studies.md is timed by OpenSTA on the fresh Liberty alone and with its ten-year per-instance file. The fresh Liberty holds the slowest side state in groups without ``when`` and is already slower than the fresh SDF, so drift is compared with drift: the derated path less the Liberty alone, the ten-year SDF less the fresh SDF, and ngspice at ten years less fresh. This is a report figure and not a gate. At ten years the derated path drifts by 10.75 ps for a rising input and 12.16 ps for a falling one, the SDF by 9.93 and 11.73 ps and ngspice by 9.06 and 10.71 ps. A single factor over both output edges gave 15.71 and 14.84 ps, because u1 to u3 slow by about 3 % on their rising output and only 0.3 to 0.6 % on their falling one.
 
 Kit median through report_dcalc
 -------------------------------

@@ -33,7 +33,7 @@ Every bench drives cell inputs with our own driver waveform, a straight ramp thr
 
 `aldrift map` maps a small design of our own, a 4-bit adder whose outputs a 4-to-1 multiplexer switches between the sum and the AND, OR and XOR of its operands, onto every Liberty that the build must have written and onto any other found under build/lib (or onto the files given with --liberty). Each mapping must use cells of that library only, be proven equivalent to the RTL, and be timed by OpenSTA with no warning. A library that fails is listed in reports/mapping.md with its cause, and the command fails. The mapping needs sg13g2_inv_1 and sg13g2_nand2_1, because ABC crashes on a library without either of them.
 
-`aldrift derate --verilog V --sdc S --profile P` writes one Tcl file per stress time of the profile under build/derate/, with a `set_timing_derate -cell_delay -late` line for each instance at its own pin probabilities, for OpenSTA to apply to our fresh Liberty. `aldrift derate --cells` writes one line per cell at probability 0.5 for each time of the library profile, read from reports/derate/. OpenSTA reads every file written, and a warning fails the command. A factor is the worst arc of the cell at the centre of the kit's grid, so on the six-cell path it gives a larger drift than the SDF (reports/studies.md).
+`aldrift derate --verilog V --sdc S --profile P` writes one Tcl file per stress time of the profile under build/derate/, for OpenSTA to apply to our fresh Liberty. Each instance gets late and early `set_timing_derate -cell_delay` lines for each output edge, from the calculator's own fresh and aged timing at the instance's own slews, loads and pin probabilities. OpenSTA's `-rise` and `-fall` name the edge at the arc's input, so an inverting arc takes its rising output's factor from the `-fall` lines. On the six-cell path at ten years this gives a drift of 10.75 and 12.16 ps from a rising and a falling input, against the SDF's 9.93 and 11.73 ps (reports/studies.md). `aldrift derate --cells` writes one late line per cell at probability 0.5 for each time of the library profile, read from reports/derate/, the worst arc and edge of the cell at the centre of the kit's grid, which is a value there and not a bound. OpenSTA reads every file written, and a warning fails the command.
 
 `aldrift dcalc` times a design of every cell at nine slews and loads in OpenSTA with report_dcalc, once on the kit's typical Liberty and once on ours, and writes the median differences of the delays and slews to reports/dcalc.md. `aldrift verify` runs it too and fails when the median over every pair, over the delays, over the slews, or over the delays or slews of one output edge is over the specification's 25 %.
 
@@ -53,8 +53,8 @@ tcl/sdf_check.tcl reads such an SDF in OpenSTA, given ALDRIFT_LIBERTY, ALDRIFT_V
 | reports/accuracy.md | point counts, rounds, seeds, run times, the worst hold-out error of every arc and table, the worst drift error of every arc and timing group, and the bin counts of the error histograms |
 | reports/misses.csv | every miss of `aldrift verify`, one row each, by source (hold-out, drift, library drift, studies, derate, report_dcalc, signoff arcs, training cap, speed-up, a check that could not run) with its measured and predicted value, error and limit, or one row of source none that says nothing missed |
 | build/reports/holdout_tt.png, drift_tt.png, signoff_tt.png | histograms of the hold-out and drift errors as shares of their limits, and of the difference between the table and ngspice in signoff's arcs items per configuration, whose counts are in reports/accuracy.md |
-| reports/derate/CELL.csv | the derate factor of each cell, aged over fresh delay at the centre of the kit's grid, the worst over its arcs and edges, per stress time and signal probability (`aldrift verify`) |
-| build/derate/ | set_timing_derate files of a design per stress time, or of every cell with `--cells` (`aldrift derate`) |
+| reports/derate/CELL.csv | the derate factor of each cell, the greatest aged over fresh delay over its arcs and edges at the centre of the kit's grid (a value there, not a bound), per stress time and signal probability (`aldrift verify`) |
+| build/derate/ | set_timing_derate files of a design per stress time, late and early per instance and edge, or late per cell with `--cells` (`aldrift derate`) |
 | reports/dcalc.md | the median differences between our fresh tt delays and slews and the kit's through OpenSTA report_dcalc, over every pair, by kind and by kind and output edge, with how many lookups printed twice were merged, by arc set and cell, the largest differences, and signoff's kit median of the same build where signoff had run (`aldrift verify` or `aldrift dcalc`) |
 | build/dcalc/ | the design and SDC of that check, written on every run, and OpenSTA's output with each Liberty |
 | reports/ring.csv | per stress time, the ring frequency at the mean shifts and its drift in %, the Monte Carlo mean and sigma of 100 chips, the mean and sigma of each chip's drift in %, the number of chips held and those outside the fitted box (`aldrift ring`) |
