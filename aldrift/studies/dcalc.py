@@ -1,9 +1,7 @@
 """Our fresh Liberty against the kit's through OpenSTA report_dcalc, on a design that holds every arc of every cell."""
 
 import math
-import os
 import re
-import subprocess
 import time as clock
 from dataclasses import dataclass, field, replace
 from functools import lru_cache
@@ -11,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import kit
+from .. import kit, opensta
 
 CORNER = "tt"
 LIMIT_PCT = 25.0
@@ -130,35 +128,20 @@ def write_design(points, folder, generator="aldrift.studies.dcalc"):
 
 # OpenSTA
 
-def complaint(output):
-    """The first line of OpenSTA's output that warns or errs, or None."""
-    found = re.search(r"^.*(warning|error).*$", output, re.I | re.M)
-    return found.group(0).strip() if found else None
-
-
 def sta_output(liberty, verilog, sdc, timeout=STA_TIMEOUT_S, script=SCRIPT):
     """What dcalc.tcl prints for one Liberty, and its seconds; a failed run, a warning or an error raises."""
     liberty, verilog, sdc, script = Path(liberty), Path(verilog), Path(sdc), Path(script)
     for label, path in (("Liberty", liberty), ("Verilog", verilog), ("SDC", sdc), ("OpenSTA script", script)):
         if not path.is_file():
             raise DcalcError(f"{label} {path} not found")
-    environment = dict(os.environ, ALDRIFT_LIBERTY=str(liberty), ALDRIFT_VERILOG=str(verilog), ALDRIFT_TOP=TOP,
+    environment = dict(ALDRIFT_LIBERTY=str(liberty), ALDRIFT_VERILOG=str(verilog), ALDRIFT_TOP=TOP,
                        ALDRIFT_SDC=str(sdc), ALDRIFT_DIGITS=str(DIGITS))
     started = clock.monotonic()
     try:
-        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
-                                text=True, timeout=timeout, env=environment)
-    except FileNotFoundError:
-        raise DcalcError("sta (OpenSTA) is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise DcalcError(f"OpenSTA with {liberty} ran past {timeout} s") from None
+        output = opensta.run(script, f"with {liberty}", timeout, environment)
+    except opensta.OpenStaError as error:
+        raise DcalcError(str(error)) from None
     seconds = clock.monotonic() - started
-    output = result.stdout + result.stderr
-    if result.returncode != 0:
-        raise DcalcError(f"OpenSTA with {liberty} exited with {result.returncode}: {output.strip()[-500:]}")
-    found = complaint(output)
-    if found:
-        raise DcalcError(f"OpenSTA with {liberty}: {found}")
     return output, seconds
 
 

@@ -2,13 +2,10 @@
 
 import csv
 import math
-import os
-import re
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import ageing, calculator, deck, holdout, kit, report
+from .. import ageing, calculator, deck, holdout, kit, opensta, report
 
 EDGES = ("rise", "fall")
 PROBABILITIES = tuple(step / 10 for step in range(11))
@@ -520,20 +517,11 @@ def sta_read(liberty, tcl, verilog=None, top=None):
     script = Path(tcl).with_suffix(".check.tcl")
     script.write_text("\n".join(lines) + "\n")
     try:
-        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
-                                text=True, timeout=STA_TIMEOUT_S, env=dict(os.environ))
-    except FileNotFoundError:
-        raise DerateError("sta (OpenSTA) is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise DerateError(f"OpenSTA on {tcl} ran past {STA_TIMEOUT_S} s") from None
+        output = opensta.run(script, f"on {tcl}", STA_TIMEOUT_S)
+    except opensta.OpenStaError as error:
+        raise DerateError(str(error)) from None
     finally:
         script.unlink(missing_ok=True)
-    output = result.stdout + result.stderr
-    if result.returncode != 0:
-        raise DerateError(f"OpenSTA on {tcl} exited with {result.returncode}: {output.strip()[-500:]}")
-    complaint = re.search(r"^.*(warning|error).*$", output, re.I | re.M)
-    if complaint:
-        raise DerateError(f"OpenSTA on {tcl}: {complaint.group(0).strip()}")
     if "derate-read" not in output.splitlines():
         raise DerateError(f"OpenSTA on {tcl} stopped before the end of the file")
     return output

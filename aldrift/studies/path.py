@@ -1,9 +1,7 @@
 """The six-cell path: OpenSTA on the calculator's SDF against the same chain in transistor-level ngspice."""
 
 import math
-import os
 import re
-import subprocess
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -11,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import ageing, calculator, deck, kit, ngspice, sdf, waveform
+from .. import ageing, calculator, deck, kit, ngspice, opensta, sdf, waveform
 from ..report import Miss
 from . import derate, ring_bench, spread
 from .spread import Check
@@ -255,22 +253,13 @@ def sta_output(subject, liberty, sdf_path, script=SCRIPT, variable="ALDRIFT_SDF"
         if not path.is_file():
             raise PathError(f"{name} {path} not found")
     case = subject.case
-    environment = dict(os.environ, ALDRIFT_LIBERTY=str(liberty), ALDRIFT_VERILOG=str(case["verilog"]),
+    environment = dict(ALDRIFT_LIBERTY=str(liberty), ALDRIFT_VERILOG=str(case["verilog"]),
                        ALDRIFT_TOP=case["top"], ALDRIFT_SDC=str(case["sdc"]), ALDRIFT_FROM=subject.start,
                        ALDRIFT_TO=subject.end, **{variable: str(sdf_path)})
     try:
-        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
-                                text=True, timeout=STA_TIMEOUT_S, env=environment)
-    except FileNotFoundError:
-        raise PathError("sta (OpenSTA) is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise PathError(f"OpenSTA on {sdf_path} ran past {STA_TIMEOUT_S} s") from None
-    output = result.stdout + result.stderr
-    if result.returncode != 0:
-        raise PathError(f"OpenSTA on {sdf_path} exited with {result.returncode}: {output.strip()[-500:]}")
-    complaint = re.search(r"^.*(warning|error).*$", output, re.I | re.M)
-    if complaint:
-        raise PathError(f"OpenSTA on {sdf_path}: {complaint.group(0).strip()}")
+        output = opensta.run(script, f"on {sdf_path}", STA_TIMEOUT_S, environment)
+    except opensta.OpenStaError as error:
+        raise PathError(str(error)) from None
     return output
 
 
