@@ -1,6 +1,6 @@
 # Ring, path and spread studies
 
-Written by `aldrift verify --corner tt --jobs 2` from the fitted models of this build, the ring and spread studies in 111 s and the path in 6 s. The transistor-level runs use the kit subcircuits with a source of each device's shift on its gate.
+Written by `aldrift verify --corner tt --jobs 6` from the fitted models of this build, the ring and spread studies in 38 s and the path in 2 s. The transistor-level runs use the kit subcircuits with a source of each device's shift on its gate.
 
 ## Ring frequency
 
@@ -56,9 +56,9 @@ The Monte Carlo through the calculator against the transistor-level ring Monte C
 | calculator | 699.144 | 687.957 | 4.3085 | 0.6263 | -1.6002 | 0.0901 |
 | ngspice | 707.788 | 697.469 | 4.1534 | 0.5955 | -1.4579 | 0.0837 |
 
-Relative sigma ratio 1.052, pass. Drift sigma ratio 1.077, pass. The calculator's two Monte Carlos took 8.1 s in one process.
+Relative sigma ratio 1.052, pass. Drift sigma ratio 1.077, pass. The calculator's two Monte Carlos took 5.9 s in one process.
 
-200 of 200 chip decks hash as in the reference. The chips 0, 10, 20, 30, 40, 50, 60, 70, 80, 90 were run again at both times (20 runs, 107 s of ngspice, 56 s on 2 sessions side by side). Their periods differ from the reference by at most 0.0000 ps (chip 70 at 0 s) against a limit of 0.01 ps, pass.
+200 of 200 chip decks hash as in the reference. The chips 0, 10, 20, 30, 40, 50, 60, 70, 80, 90 were run again at both times (20 runs, 101 s of ngspice, 20 s on 6 sessions side by side). Their periods differ from the reference by at most 0.0000 ps (chip 70 at 0 s) against a limit of 0.01 ps, pass.
 
 ## Stage spread
 
@@ -150,7 +150,7 @@ The fresh Liberty alone is not the fresh SDF (its tables hold the slowest side s
 | rise | 10.75 | 9.93 | 9.06 | +1.72 | +1.69 | +1.58 |
 | fall | 12.16 | 11.73 | 10.71 | +2.04 | +2.04 | +1.94 |
 
-Every stage delay that OpenSTA reports is held to the calculator's own within 0.01 ps; 0 of 48 differ. The study took 6.3 s: 1.8 s for the calculator and its SDF, 0.6 s for OpenSTA and 3.8 s for the transistor-level runs (7.0 s of ngspice in 2 sessions side by side).
+Every stage delay that OpenSTA reports is held to the calculator's own within 0.01 ps; 0 of 48 differ. The study took 2.5 s: 1.8 s for the calculator and its SDF, 0.6 s for OpenSTA and 0.1 s for the transistor-level runs (8.1 s of ngspice in 6 sessions side by side, read from the cache of an earlier run).
 
 ## Verdict
 
