@@ -121,7 +121,8 @@ def verify(args):
         problems += tables.problems + kit_median.problems
         misses += report.check_misses({"derate": tables.checks, "report_dcalc": kit_median.gates})
     else:
-        print(f"aldrift verify: the ring, path and spread studies, the derate tables and the report_dcalc median run at {gates.CORNER} only")
+        print("aldrift verify: the ring, path and spread studies, the derate tables and the report_dcalc median "
+              f"run at {gates.CORNER} only")
     return report.verify_corner(args.corner, Path(args.build), Path(args.pending), baseline=baseline,
                                 signoff=Path(args.build) / "signoff" / "aldrift" / "report.json", studies=problems,
                                 study_misses=misses)
@@ -178,7 +179,8 @@ def dcalc_check(args):
     if not study.error:
         figures = ", ".join(f"{gate.measured:.2f} % over {len(dcalc.of_kind(study.pairs, kind))} {name}"
                             for (kind, name), gate in zip(dcalc.FIGURES.items(), study.gates))
-        print(f"aldrift dcalc: median error {figures} ({study.merged['ours']} values of ours and {study.merged['kit']} of the kit's merged as printed twice), "
+        print(f"aldrift dcalc: median error {figures} ({study.merged['ours']} values of ours and "
+              f"{study.merged['kit']} of the kit's merged as printed twice), "
               f"limit {dcalc.LIMIT_PCT:g} % each; wrote {Path(report.REPORTS) / dcalc.REPORT}")
     return 1 if study.problems else 0
 

@@ -163,36 +163,34 @@ def test_tolerance_is_restored_after_a_tight_edge(tmp_path):
     assert after[1] == alone[0]
 
 
+def point_at_two_steps(cell_name, arc_name, slew, load, shift, scale, folder):
+    """(values at the rule's step, values at scale times it) in s of one arc bench point."""
+    subckt, cell, arcs, header, drives = bench_inputs(cell_name, folder)
+    number = [arc.name for arc in arcs].index(f"{cell_name}:{arc_name}")
+    points = [deck.Point(number, slew, load, (shift,) * len(subckt.devices), "check")]
+    runs = []
+    for step_scale in (1.0, scale):
+        text = deck.arc_bench(subckt, cell, arcs, points, "tt", header, drives=drives, step_scale=step_scale)
+        values, _, _ = ngspice.run(text, folder / f"run{step_scale:g}", 1, 4, folder / "cache")
+        assert values[0] is not ngspice.FAILED
+        runs.append(np.array(values[0]))
+    return runs
+
+
 # the worst case of the two-stage cells: a 2.5 ns ramp into no load. A quarter of the step keeps
 # the test short and still shows the 12.5 % error of the ramp's step without the tight tolerance.
 @pytest.mark.parametrize("cell_name, arc_name", [("sg13g2_mux2_1", "S->X:A01A10"), ("sg13g2_xnor2_1", "A->Y:B1")])
 def test_buffered_values_hold_at_a_quarter_of_the_step(cell_name, arc_name, tmp_path):
-    subckt, cell, arcs, header, drives = bench_inputs(cell_name, tmp_path)
-    number = [arc.name for arc in arcs].index(f"{cell_name}:{arc_name}")
-    points = [deck.Point(number, 2.5074, 0.0, (0.0,) * len(subckt.devices), "check")]
-    runs = {}
-    for scale in (1.0, QUARTER):
-        text = deck.arc_bench(subckt, cell, arcs, points, "tt", header, drives=drives, step_scale=scale)
-        values, _, _ = ngspice.run(text, tmp_path / f"run{scale:g}", 1, 4, tmp_path / "cache")
-        assert values[0] is not ngspice.FAILED
-        runs[scale] = np.array(values[0])
-    errors = np.abs(runs[1.0] - runs[QUARTER]) / np.abs(runs[QUARTER])
+    coarse, fine = point_at_two_steps(cell_name, arc_name, 2.5074, 0.0, 0.0, QUARTER, tmp_path)
+    errors = np.abs(coarse - fine) / np.abs(fine)
     assert errors.max() <= TOLERANCE, (
-        f"{arc_name}: {runs[1.0] * 1e12} ps against {runs[QUARTER] * 1e12} ps at a quarter of the step")
+        f"{arc_name}: {coarse * 1e12} ps against {fine * 1e12} ps at a quarter of the step")
 
 
 # An ideal edge into the heaviest load behind an internal stage, where the output edge's 200th
 # sets the step. A 100th missed a sixteenth of it by 0.142 % at the box's lowest shifts.
 @pytest.mark.parametrize("shift", [0.0, -0.02])
 def test_ideal_edge_into_heavy_load_behind_a_stage(shift, tmp_path):
-    subckt, cell, arcs, header, drives = bench_inputs("sg13g2_mux2_1", tmp_path)
-    number = [arc.name for arc in arcs].index("sg13g2_mux2_1:S->X:A01A10")
-    points = [deck.Point(number, 0.0, 0.3, (shift,) * len(subckt.devices), "check")]
-    runs = {}
-    for scale in (1.0, FINER):
-        text = deck.arc_bench(subckt, cell, arcs, points, "tt", header, drives=drives, step_scale=scale)
-        values, _, _ = ngspice.run(text, tmp_path / f"run{scale:g}", 1, 4, tmp_path / "cache")
-        assert values[0] is not ngspice.FAILED
-        runs[scale] = np.array(values[0])
-    errors = np.abs(runs[1.0] - runs[FINER]) / np.abs(runs[FINER])
-    assert errors.max() <= TOLERANCE, f"{runs[1.0] * 1e12} ps against {runs[FINER] * 1e12} ps at a sixteenth of the step"
+    coarse, fine = point_at_two_steps("sg13g2_mux2_1", "S->X:A01A10", 0.0, 0.3, shift, FINER, tmp_path)
+    errors = np.abs(coarse - fine) / np.abs(fine)
+    assert errors.max() <= TOLERANCE, f"{coarse * 1e12} ps against {fine * 1e12} ps at a sixteenth of the step"
