@@ -435,7 +435,7 @@ Each kit timing group is written from the side states that its ``when`` allows. 
 
 The grid starts as the kit's and gains interval midpoints wherever bilinear interpolation misses the surrogate by more than 0.5 % (or 0.1 ps for small values) on any side state's table. The refinement runs on each state's own tables because the slowest-state table has a crease where two states cross, which no grid resolves. Between points an interpolated crease lies above the true slowest delay.
 
-Input capacitance is charge over swing, measured by ngspice in every side state of the pin and averaged over the states. The input is our driver waveform at a 0.1 ns slew, into a 1 fF output load, each edge from its operating point, and the charge is integrated over the whole run. The rising and falling edge give rise_capacitance and fall_capacitance, and capacitance is their mean.
+Input capacitance is charge over swing, measured by ngspice in every assignment of the other inputs, whether or not the output depends on the pin, and averaged over them. On a pin that has assignments outside its side states (every pin of sg13g2_nand3_1, but neither pin of sg13g2_xnor2_1) the mean therefore lies below the charge that the pin draws in a side state. The input is our driver waveform at a 0.1 ns slew, into a 1 fF output load, each edge from its operating point, and the charge is integrated over the whole run. The rising and falling edge give rise_capacitance and fall_capacitance, and capacitance is their mean.
 
 Calculator
 ----------
